@@ -1,0 +1,17 @@
+* amroc core
+.subckt amroc_core VDDA VSSA PD VREF OTA_OUT VG
+XLOGIC VDDA VSSA PD PDB pd_logic
+XMIR   VDDA VSSA PDB VG VCAS VA VB VREF NB S mirror
+XOTA   VDDA VSSA PD VB VA OTA_OUT NB ota
+XSU    VDDA VSSA PD PDB VG VCAS NB S startup
+XPNP   VSSA VA E2 pnp_array
+XRES   VSSA VA VB E2 VREF res_array
+
+* estimated wire loads until the core is drawn
+CWVG   VG   VSSA 0.3p
+CWOUT  OTA_OUT VSSA 0.05p
+CWCAS  VCAS VSSA 0.2p
+CWVA   VA   VSSA 0.1p
+CWVB   VB   VSSA 0.1p
+CWREF  VREF VSSA 0.1p
+.ends amroc_core

@@ -1,0 +1,31 @@
+* amroc wide-swing cascode PMOS mirror
+.subckt mirror VDDA VSSA PDB VG VCAS VA VB VREF NB S
+* unit 800/8 (6,400 um2): near weak inversion at 2.5 uA, VSG 1.19 V at sf -40 C,
+* sigma(dI/I) about 0.28% from A_VT 12 mV um at gm/I 19/V
+* junctions for 16 fingers of 50 um, drains shared in pairs
+XMA  dA   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
+XMB  dB   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
+XMO1 dO1  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
+XMO2 dO2  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
+* OTA tail reference, 0.8 unit: 2 uA into the NMOS diode NB
+XMT  dT   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=640 l=8 ad=186 as=209 pd=666 ps=707
+* start-up feed, 0.2 unit: 0.5 uA into the native diode at S
+XMS  dS   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 ad=46 as=52 pd=166 ps=177
+
+* cascodes 200/2 a unit: weak inversion, VSG about 0.2 V under the VCAS diode's
+XCA  VA   VCAS dA  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=216 ps=216
+XCB  VB   VCAS dB  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=216 ps=216
+XCO1 VREF VCAS dO1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=216 ps=216
+XCO2 VREF VCAS dO2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=216 ps=216
+XCT  NB   VCAS dT  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 ad=46 as=46 pd=173 ps=173
+XCS  S    VCAS dS  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=12 as=12 pd=46 ps=46
+
+* cascode bias: long diode at 0.5 uA puts VCAS about 0.25 V below the cascodes' need
+XMCB VCAS VCAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=3.5 as=3.5 pd=13 ps=13
+* its sink: a quarter of the NB diode (10/4)
+XNCB VCAS NB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=4 ad=1.5 as=1.5 pd=6 ps=6
+
+* PD parks VG and VCAS at VDDA
+XMPG VG   PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XMPC VCAS PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
+.ends mirror
