@@ -35,13 +35,16 @@ XMP15 DN11 PD   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 p
 XMN18 A    PD   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.58 as=0.58 pd=3.16 ps=3.16
 XMP13 X    PDB  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
 XMP14 B    PDB  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
-* dominant pole of the replica loop at B (0.2 pF); without it the charger current rings
+* dominant pole of the replica loop at B, split between the rails: without it the charger
+* current rings, and the half to VDDA lifts B with a supply ramp, since B has no pull-up until the
+* replica conducts and the natives alone take tens of microseconds to start it
 XCB  B     VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCK  VDDA  B    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * charger: 1:1 copy of MP11, about 0.2 uA into N2
 XMPCHG N2  X    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4.6 as=4.6 pd=17 ps=17
-* core-fed pull-down: NB diode 10/4 at 2 uA, so 2.2/4 sinks 0.44 uA and releases near 45%
-XMN5 N2    NB   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=4 ad=1.3 as=1.3 pd=5.6 ps=5.6
+* core-fed pull-down: NB diode 10/4 at 2 uA, so 4/4 sinks 0.8 uA, twice the charger at ff_hot
+XMN5 N2    NB   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.3 as=2.3 pd=9.2 ps=9.2
 * PD parks N2 at VSSA
 XMN8 N2    PD   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.58 as=0.58 pd=3.16 ps=3.16
 * estimated wire load on N2

@@ -1,0 +1,26 @@
+amroc line sensitivity, VDDA 2.0 to 3.6 V
+.include cells/amroc.spice
+
+VDD VDDA 0 {vdd}
+VPD PDSRC 0 0
+RPD PDSRC PD 1k
+XDUT VDDA 0 PD VREF amroc
+CL VREF 0 5p
+XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+
+.control
+* operating point at the corner's supply first: a zero-current solution shows here
+op
+let vref = v(VREF)
+echo "vref = $&vref"
+source $ROOT/benches/margins.ctl
+
+* sweep down from the top, where the start-up has the most headroom
+dc VDD 3.6 2.0 -0.02
+let vref = v(VREF)
+set wr_singlescale
+set wr_vecnames
+wrdata line.dat vref
+.endc
+.end

@@ -1,0 +1,16 @@
+*ng_script
+* save the device quantities that margins.ctl reads, before a transient
+save @m.xdut.xcore.xota.xm1.msky130_fd_pr__nfet_05v0_nvt[vds] @m.xdut.xcore.xota.xm1.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+save @m.xdut.xcore.xota.xm2.msky130_fd_pr__nfet_05v0_nvt[vds] @m.xdut.xcore.xota.xm2.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+save @m.xdut.xcore.xota.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xota.xm3.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xdut.xcore.xota.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xota.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xdut.xcore.xota.xm5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcore.xota.xm5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save @m.xdut.xcore.xmir.xma.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xma.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xdut.xcore.xmir.xmb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xmb.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xdut.xcore.xmir.xmo1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xmo1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xdut.xcore.xmir.xmo2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xmo2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xdut.xcore.xmir.xca.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xca.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xdut.xcore.xmir.xcb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xcb.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xdut.xcore.xmir.xco1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xco1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xdut.xcore.xmir.xco2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xco2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xdut.xcore.xmir.xma.msky130_fd_pr__pfet_g5v0d10v5[vgs]

@@ -1,0 +1,405 @@
+"""amroc bench figures from ngspice wrdata files."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+BAND = 0.005             # settling band, fraction of final VREF
+FINAL_WINDOW = 2e-6      # final values: average over the last 2 us
+MIN_AFTER_EVENT = 60e-6  # data needed after the event
+RELEASE_RISE = 0.2       # n2 must rise above this for a discharge pulse
+TEMP_LOW, TEMP_HIGH, TEMP_NOMINAL = -40.0, 105.0, 27.0
+VDD_LOW, VDD_HIGH = 2.0, 3.6
+COVER = 1e-6             # sweep end tolerance, fraction of the span
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?$",
+                    re.IGNORECASE)
+VALUE_OPTIONS = ("--event", "--from", "--to", "--scale")
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class MeasureError(Exception):
+    """A figure that cannot be measured."""
+
+
+# reading
+
+def read_columns(path):
+    """Columns of a wrdata file by name; the first is the scale."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
+             if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    names = lines[0][1]
+    for name in names:
+        if _is_number(name):
+            raise MeasureError(f"{path}: first line is not column names (set wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column name in {' '.join(names)} "
+                           "(a complex vector? write real() and imag() parts)")
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, "
+                               f"expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numbers") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data lines, need at least 2")
+    data = np.array(rows)
+    finite = np.isfinite(data)
+    if not finite.all():
+        row, col = np.argwhere(~finite)[0]
+        raise MeasureError(f"{path}: line {lines[row + 1][0]}: {names[col]} is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(columns, name):
+    """One named column, or an error naming those there are."""
+    if name not in columns:
+        raise MeasureError(f"no column {name!r} (columns: {' '.join(columns)})")
+    return columns[name]
+
+
+def parse_value(text):
+    """A number, with an optional SPICE scale suffix (10u, 2.5meg)."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise MeasureError(f"not a number: {text!r}")
+    value = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise MeasureError(f"not a finite number: {text!r}")
+    return value
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# scales
+
+def increasing_time(t):
+    """Check a time scale: non-decreasing with some span."""
+    t = np.asarray(t, dtype=float)
+    if len(t) < 2 or np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise MeasureError("scale is not increasing")
+    return t
+
+
+def sorted_sweep(x, *ys):
+    """A strictly monotonic sweep, turned to increasing."""
+    x = np.asarray(x, dtype=float)
+    ys = [np.asarray(y) for y in ys]
+    step = np.diff(x)
+    if len(x) >= 2 and np.all(step < 0):
+        return (x[::-1], *[y[::-1] for y in ys])
+    if len(x) < 2 or not np.all(step > 0):
+        raise MeasureError("sweep is not monotonic")
+    return (x, *ys)
+
+
+def _tolerance(x):
+    return COVER * (x[-1] - x[0])
+
+
+def _covers(x, low, high):
+    return x[0] <= low + _tolerance(x) and x[-1] >= high - _tolerance(x)
+
+
+# numeric core
+
+def interpolate(x, y, x0):
+    """y at x0, linear between samples."""
+    return float(np.interp(x0, x, y))
+
+
+def time_average(t, y, t1, t2):
+    """Trapezoid average of y over [t1, t2] on any time grid."""
+    t = increasing_time(t)
+    y = np.asarray(y, dtype=float)
+    tol = _tolerance(t)
+    if not t2 > t1:
+        raise MeasureError(f"empty window {t1:g} to {t2:g}")
+    if t1 < t[0] - tol or t2 > t[-1] + tol:
+        raise MeasureError(f"window {t1:g} to {t2:g} is outside the data "
+                           f"({t[0]:g} to {t[-1]:g})")
+    t1, t2 = max(t1, t[0]), min(t2, t[-1])
+    if np.count_nonzero((t >= t1) & (t <= t2)) < 3:
+        raise MeasureError(f"fewer than 3 points in window {t1:g} to {t2:g}")
+    inside = (t > t1) & (t < t2)
+    tt = np.concatenate(([t1], t[inside], [t2]))
+    yy = np.concatenate(([interpolate(t, y, t1)], y[inside], [interpolate(t, y, t2)]))
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2 / (t2 - t1))
+
+
+def settle(t, v, t_event, final, band=BAND):
+    """Time from t_event to the last exit from final +- band*final (s), never below 0."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if final <= 0:
+        raise MeasureError(f"final value {final:g} is not positive")
+    width = band * final
+    after = t >= t_event
+    t, v = t[after], v[after]
+    if len(t) == 0:
+        raise MeasureError("no data after the event")
+    outside = np.flatnonzero(np.abs(v - final) > width)
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise MeasureError("still outside the settling band at the end of the data")
+    # find the crossing into the band
+    edge = final + width if v[last] > final else final - width
+    crossing = t[last] + (edge - v[last]) / (v[last + 1] - v[last]) * (t[last + 1] - t[last])
+    return max(float(crossing) - t_event, 0.0)
+
+
+def falling_crossings(t, y, level):
+    """Interpolated times at which y falls through level."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    index = np.flatnonzero((y[:-1] > level) & (y[1:] <= level))
+    return [float(t[i] + (y[i] - level) / (y[i] - y[i + 1]) * (t[i + 1] - t[i]))
+            for i in index]
+
+
+def release_time(t, n2, t_event, rise=RELEASE_RISE):
+    """Last fall of n2 through half its maximum after t_event; None with no pulse."""
+    t = np.asarray(t, dtype=float)
+    n2 = np.asarray(n2, dtype=float)
+    after = t >= t_event
+    t, n2 = t[after], n2[after]
+    peak = float(np.max(n2))
+    if peak <= rise:
+        return None
+    falls = falling_crossings(t, n2, peak / 2)
+    if not falls:
+        raise MeasureError(f"n2 rises to {peak:g} V but never falls through half of it")
+    return falls[-1]
+
+
+def wake(columns, t_event, need_release=False):
+    """Wake-up figures and notes from time, vref, n2, s, icore."""
+    t = increasing_time(column(columns, "time"))
+    vref, n2, s, icore = (column(columns, name) for name in ("vref", "n2", "s", "icore"))
+    if not t[0] <= t_event < t[-1]:
+        raise MeasureError(f"event {t_event:g} s is outside the data ({t[0]:g} to {t[-1]:g})")
+    if t[-1] < t_event + MIN_AFTER_EVENT - _tolerance(t):
+        raise MeasureError(f"data ends {(t[-1] - t_event) * 1e6:g} us after the event, "
+                           f"need {MIN_AFTER_EVENT * 1e6:g} us")
+    start = t[-1] - FINAL_WINDOW
+    final = time_average(t, vref, start, t[-1])
+    figures = {"vref": final, "t_wake_us": settle(t, vref, t_event, final) * 1e6}
+    notes = []
+    release = release_time(t, n2, t_event)
+    if release is None:
+        if need_release:
+            raise MeasureError("no discharge pulse: n2 never rises above "
+                               f"{RELEASE_RISE:g} V after the event")
+        notes.append("no discharge pulse")
+    else:
+        icore_final = time_average(t, icore, start, t[-1])
+        if icore_final <= 0:
+            raise MeasureError(f"final icore {icore_final:g} A is not positive")
+        figures["release_pct"] = 100 * interpolate(t, icore, release) / icore_final
+    figures["s_v"] = float(np.max(s[t >= t_event]))
+    return figures, notes
+
+
+def box_tempco(temperature, vref):
+    """Box-method tempco (ppm/C) and VREF at 27 C."""
+    temperature, vref = sorted_sweep(temperature, vref)
+    if len(temperature) < 3:
+        raise MeasureError(f"{len(temperature)} points in the temperature sweep, need 3")
+    if not _covers(temperature, TEMP_LOW, TEMP_HIGH):
+        raise MeasureError(f"sweep {temperature[0]:g} to {temperature[-1]:g} C "
+                           f"does not cover {TEMP_LOW:g} to {TEMP_HIGH:g} C")
+    vref27 = interpolate(temperature, vref, TEMP_NOMINAL)
+    if vref27 <= 0:
+        raise MeasureError(f"vref at 27 C is {vref27:g} V")
+    span = temperature[-1] - temperature[0]
+    return float((vref.max() - vref.min()) / (vref27 * span) * 1e6), vref27
+
+
+def line_sensitivity(vdd, vref, low=VDD_LOW, high=VDD_HIGH):
+    """Line sensitivity (mV/V) over [low, high] and VREF at both ends."""
+    vdd, vref = sorted_sweep(vdd, vref)
+    if not _covers(vdd, low, high):
+        raise MeasureError(f"sweep {vdd[0]:g} to {vdd[-1]:g} V does not cover "
+                           f"{low:g} to {high:g} V")
+    inside = (vdd > low) & (vdd < high)
+    if np.count_nonzero(inside) + 2 < 3:
+        raise MeasureError(f"fewer than 3 points in {low:g} to {high:g} V")
+    at_low, at_high = interpolate(vdd, vref, low), interpolate(vdd, vref, high)
+    values = np.concatenate(([at_low], vref[inside], [at_high]))
+    return float((values.max() - values.min()) / (high - low) * 1000), at_low, at_high
+
+
+def loop_margins(f, t_complex):
+    """UGF (Hz), phase margin (deg), DC gain (dB) and the count of unity crossings of T."""
+    f, t_complex = sorted_sweep(f, t_complex)
+    t_complex = np.asarray(t_complex, dtype=complex)
+    if len(f) < 3:
+        raise MeasureError(f"{len(f)} points in the frequency sweep, need 3")
+    if f[0] <= 0:
+        raise MeasureError("frequency is not positive")
+    magnitude = np.abs(t_complex)
+    if np.any(magnitude == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    if t_complex[0].real <= 0:
+        raise MeasureError(f"loop gain at {f[0]:g} Hz is {t_complex[0]:.4g}: not positive, "
+                           "wrong sign (positive feedback)")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"|T| at {f[0]:g} Hz is {magnitude[0]:g}, not above 1")
+    above = magnitude >= 1
+    down = np.flatnonzero(above[:-1] & ~above[1:])
+    up = np.flatnonzero(~above[:-1] & above[1:])
+    if len(down) == 0:
+        raise MeasureError("|T| never falls through 1")
+    if above[-1]:
+        raise MeasureError(f"|T| is above 1 again at {f[-1]:g} Hz, the end of the sweep")
+    phase = np.degrees(np.unwrap(np.angle(t_complex)))
+    # log-log interpolation at the last downward crossing
+    i = down[-1]
+    log_f, log_m = np.log(f[i:i + 2]), np.log(magnitude[i:i + 2])
+    fraction = -log_m[0] / (log_m[1] - log_m[0])
+    ugf = math.exp(log_f[0] + fraction * (log_f[1] - log_f[0]))
+    pm = 180 + phase[i] + fraction * (phase[i + 1] - phase[i])
+    return {"ugf_hz": ugf, "pm_deg": float(pm),
+            "dc_gain_db": float(20 * np.log10(magnitude[0]))}, len(down) + len(up)
+
+
+# figures by kind
+
+def figures_wake(columns, args):
+    return wake(columns, parse_value(args.event), args.need_release)
+
+
+def figures_tempco(columns, args):
+    tc, vref27 = box_tempco(column(columns, "temp-sweep"), column(columns, "vref"))
+    return {"tc_ppm": tc, "vref27": vref27}, []
+
+
+def figures_line(columns, args):
+    mv_per_v, at_low, at_high = line_sensitivity(column(columns, "v-sweep"),
+                                                 column(columns, "vref"))
+    return {"line_mv_per_v": mv_per_v, "vref_2v0": at_low, "vref_3v6": at_high}, []
+
+
+def figures_loop(columns, args):
+    t_complex = column(columns, "tre") + 1j * column(columns, "tim")
+    figures, crossings = loop_margins(column(columns, "frequency"), t_complex)
+    notes = []
+    if crossings > 1:
+        notes.append(f"|T| crosses 1 {crossings} times; margins at the last downward crossing")
+    return figures, notes
+
+
+def figures_window(columns, args):
+    if not NAME.match(args.name):
+        raise MeasureError(f"figure name {args.name!r} is not a word")
+    scale = next(iter(columns))
+    if args.column == scale:
+        raise MeasureError(f"column {args.column!r} is the scale")
+    average = time_average(columns[scale], column(columns, args.column),
+                           parse_value(args.start), parse_value(args.stop))
+    return {args.name: parse_value(args.scale) * average}, []
+
+
+KINDS = {"wake": figures_wake, "tempco": figures_tempco, "line": figures_line,
+         "loop": figures_loop, "window": figures_window}
+
+
+# output
+
+def format_number(value):
+    """Six significant digits, plain decimal."""
+    if not math.isfinite(value):
+        raise MeasureError(f"figure is not finite: {value}")
+    if value == 0:
+        return "0"
+    decimals = max(5 - math.floor(math.log10(abs(value))), 0)
+    text = f"{value:.{decimals}f}"
+    return "0" if float(text) == 0 else text
+
+
+def data_path(name):
+    """FILE as given, or under SIGNOFF_DIR when relative."""
+    if os.path.isabs(name):
+        return name
+    return os.path.join(os.environ.get("SIGNOFF_DIR", ""), name)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="measure.py",
+                                  description="amroc bench figures from an ngspice wrdata file")
+    kinds = top.add_subparsers(dest="kind", required=True)
+    wake_kind = kinds.add_parser("wake", help="settling, release and start-up node")
+    wake_kind.add_argument("file")
+    wake_kind.add_argument("--event", required=True, help="event time, s (SPICE suffixes allowed)")
+    wake_kind.add_argument("--need-release", action="store_true",
+                           help="fail when n2 shows no discharge pulse")
+    for kind, text in (("tempco", "box-method tempco"), ("line", "line sensitivity"),
+                       ("loop", "loop gain margins")):
+        kinds.add_parser(kind, help=text).add_argument("file")
+    window = kinds.add_parser("window", help="time average of a column")
+    window.add_argument("file")
+    window.add_argument("--name", required=True)
+    window.add_argument("--column", required=True)
+    window.add_argument("--from", dest="start", required=True)
+    window.add_argument("--to", dest="stop", required=True)
+    window.add_argument("--scale", default="1")
+    return top
+
+
+def joined(argv):
+    """Options joined to their values, so that --scale -1e6 reads as a value."""
+    out = []
+    for word in argv:
+        if out and out[-1] in VALUE_OPTIONS:
+            out[-1] += "=" + word
+        else:
+            out.append(word)
+    return out
+
+
+def main(argv=None):
+    args = parser().parse_args(joined(sys.argv[1:] if argv is None else argv))
+    try:
+        columns = read_columns(data_path(args.file))
+        with np.errstate(divide="raise", over="raise", invalid="raise"):
+            figures, notes = KINDS[args.kind](columns, args)
+        lines = [f"{name} = {format_number(value)}" for name, value in figures.items()]
+    except MeasureError as error:
+        print(f"measure.py {args.kind}: error: {error}", file=sys.stderr, flush=True)
+        return 1
+    except (ArithmeticError, FloatingPointError, ValueError) as error:
+        print(f"measure.py {args.kind}: error: {type(error).__name__}: {error}",
+              file=sys.stderr, flush=True)
+        return 1
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr, flush=True)
+    print("\n".join(lines), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

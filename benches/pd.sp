@@ -1,0 +1,26 @@
+amroc supply current in power-down
+.include cells/amroc.spice
+
+* wake, let the core settle, then assert PD and average once the nodes have parked
+VDD VDDA 0 {vdd}
+VPD PDSRC 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 45u 0 45.01u {vdd})
+RPD PDSRC PD 1k
+XDUT VDDA 0 PD VREF amroc
+CL VREF 0 5p
+XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+
+.save v(VREF) i(VDD) v(XDUT.XCORE.XSU.X) v(XDUT.LOOP) v(XDUT.XCORE.XSU.N2)
+.control
+tran 20n 100u 0 1u
+meas tran vref_awake avg v(VREF) from=40u to=45u
+meas tran ipd avg i(VDD) from=90u to=100u
+meas tran vx avg v(XDUT.XCORE.XSU.X) from=90u to=100u
+meas tran vg avg v(XDUT.LOOP) from=90u to=100u
+meas tran vref_pd avg v(VREF) from=90u to=100u
+let ipd_ua = -ipd*1e6
+meas tran vdda avg v(VDDA) from=90u to=100u
+let x_below_vdda = vdda - vx
+print ipd_ua x_below_vdda
+.endc
+.end

@@ -1,0 +1,23 @@
+amroc box-method tempco, -40 to 105 C
+.include cells/amroc.spice
+
+VDD VDDA 0 {vdd}
+VPD PD 0 0
+XDUT VDDA 0 PD VREF amroc
+CL VREF 0 5p
+XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+
+.control
+* operating point at the corner's temperature first: a zero-current solution shows here
+op
+let vref = v(VREF)
+echo "vref = $&vref"
+source $ROOT/benches/margins.ctl
+dc temp -40 105 1
+let vref = v(VREF)
+set wr_singlescale
+set wr_vecnames
+wrdata tempco.dat vref
+.endc
+.end

@@ -1,0 +1,31 @@
+amroc wake-up from PD, supply settled
+.include cells/amroc.spice
+.param tpd=10u
+
+* supply settled, PD falls at tpd through 1 kohm with a 10 ns edge
+VDD VDDA 0 {vdd}
+VPD PDSRC 0 pwl(0 {vdd} {tpd} {vdd} {tpd+10n} 0)
+RPD PDSRC PD 1k
+XDUT VDDA 0 PD VREF amroc
+
+* load: 5 pF and the ADC buffer's 1 pF gate pair
+CL VREF 0 5p
+XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+
+.save v(VREF) v(XDUT.XCORE.XSU.N2) v(XDUT.XCORE.S) @m.xdut.xcore.xmir.xma.msky130_fd_pr__pfet_g5v0d10v5[id]
+.control
+source $ROOT/benches/margins_save.ctl
+tran 20n 90u
+source $ROOT/benches/margins.ctl
+
+* core current: leg A
+let vref = v(VREF)
+let n2 = v(XDUT.XCORE.XSU.N2)
+let s = v(XDUT.XCORE.S)
+let icore = @m.xdut.xcore.xmir.xma.msky130_fd_pr__pfet_g5v0d10v5[id]
+set wr_singlescale
+set wr_vecnames
+wrdata wake_pd.dat vref n2 s icore
+.endc
+.end

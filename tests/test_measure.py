@@ -1,0 +1,581 @@
+"""Tests of the bench measurements."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "measure.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+LINE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]* = -?\d+(\.\d+)?$")
+
+
+# helpers
+
+def write_data(path, columns):
+    """A file as ngspice wrdata writes it with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    text = " " + " ".join(f"{name:<17}" for name in names) + "\n"
+    text += "".join(" " + " ".join(f"{value: .10e}" for value in row) + "\n" for row in rows)
+    path.write_text(text)
+    return path
+
+
+def run(*args, signoff_dir=None):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if signoff_dir is not None:
+        env["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout):
+    lines = stdout.splitlines()
+    assert all(LINE.match(line) for line in lines), lines
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def time_grid(t_end, step=20e-9, seed=1):
+    """A non-uniform grid, as a transient gives."""
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.3, 1.7, int(2 * t_end / step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < t_end], t_end)
+
+
+def wake_columns(t, vref, t_event=10e-6, n2=None, icore=None, s=None):
+    zeros = np.zeros_like(t)
+    return {"time": t, "vref": vref,
+            "n2": zeros if n2 is None else n2,
+            "s": zeros if s is None else s,
+            "icore": np.full_like(t, 10e-6) if icore is None else icore}
+
+
+def exponential_settle(t, t_event, final, step, tau):
+    return np.where(t < t_event, final - step,
+                    final - step * np.exp(-np.clip(t - t_event, 0, None) / tau))
+
+
+# reading
+
+def test_read_columns(tmp_path):
+    path = write_data(tmp_path / "a.dat", {"time": [0, 1e-6, 2e-6], "vref": [0.1, 0.2, 0.3]})
+    columns = measure.read_columns(path)
+    assert list(columns) == ["time", "vref"]
+    assert columns["vref"] == pytest.approx([0.1, 0.2, 0.3])
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                    # empty
+    " time vref\n",                                        # names only
+    " time vref\n 0 0.1\n",                                # one data line
+    " 0 0.1\n 1 0.2\n 2 0.3\n",                            # no names
+    " time vref\n 0 0.1\n 1 0.2 0.5\n 2 0.3\n",            # ragged
+    " time vref\n 0 0.1\n 1 0.2x\n 2 0.3\n",               # garbled
+    " time vref\n 0 0.1\n 1 nan\n 2 0.3\n",                # NaN
+    " time vref\n 0 0.1\n 1 -inf\n 2 0.3\n",               # infinite
+    " time vref vref\n 0 0.1 0\n 1 0.2 0\n 2 0.3 0\n",     # complex vector
+])
+def test_read_columns_refuses(tmp_path, text):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_columns(path)
+
+
+def test_read_columns_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_columns(tmp_path / "none.dat")
+
+
+def test_missing_column():
+    with pytest.raises(MeasureError, match="icore"):
+        measure.column({"time": np.zeros(3)}, "icore")
+
+
+@pytest.mark.parametrize("text, value", [("10u", 10e-6), ("2.5meg", 2.5e6), ("1e-6", 1e-6),
+                                         ("3M", 3e-3), ("-4", -4.0), (".5n", 0.5e-9)])
+def test_parse_value(text, value):
+    assert measure.parse_value(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "u", "10x", "1e", "nan", "1 0"])
+def test_parse_value_refuses(text):
+    with pytest.raises(MeasureError):
+        measure.parse_value(text)
+
+
+@pytest.mark.parametrize("value, text", [(3.217, "3.21700"), (0.7483653, "0.748365"),
+                                         (-12.5, "-12.5000"), (1234567.0, "1234567"),
+                                         (0.0, "0"), (2.5e-5, "0.0000250000")])
+def test_format_number(value, text):
+    assert measure.format_number(value) == text
+
+
+def test_format_number_refuses_nan():
+    with pytest.raises(MeasureError):
+        measure.format_number(float("nan"))
+
+
+# time average
+
+def test_time_average_non_uniform():
+    # ramp 0 to 1 over 1 us, then 1: mean over [0.5, 2.5] us is (0.375 + 1.5) / 2
+    t = np.concatenate((np.linspace(0, 1e-6, 200), np.geomspace(1.001e-6, 3e-6, 7)))
+    y = np.clip(t / 1e-6, 0, 1)
+    average = measure.time_average(t, y, 0.5e-6, 2.5e-6)
+    assert average == pytest.approx(0.9375, rel=1e-9)
+    inside = (t >= 0.5e-6) & (t <= 2.5e-6)
+    assert abs(y[inside].mean() - 0.9375) > 0.1  # a sample mean would be wrong
+
+
+def test_time_average_sine():
+    t = np.sort(np.random.default_rng(2).uniform(0, 1e-3, 4000))
+    y = 1 + np.sin(2 * np.pi * 1e4 * t)
+    assert measure.time_average(t, y, 2e-4, 7e-4) == pytest.approx(1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("t1, t2", [(-1e-6, 2e-6), (1e-6, 11e-6), (3e-6, 2e-6),
+                                    (2.01e-6, 2.05e-6)])
+def test_time_average_refuses(t1, t2):
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.time_average(t, np.ones_like(t), t1, t2)
+
+
+def test_time_average_refuses_backward_time():
+    with pytest.raises(MeasureError):
+        measure.time_average([0, 2, 1, 3], [1, 1, 1, 1], 0, 3)
+
+
+# settling
+
+@pytest.mark.parametrize("tau", [0.5e-6, 2e-6])
+def test_settle_exponential(tau):
+    t_event, final, step = 10e-6, 0.75, 0.75
+    t = time_grid(90e-6)
+    vref = exponential_settle(t, t_event, final, step, tau)
+    result, _ = measure.wake(wake_columns(t, vref), t_event)
+    expected = tau * math.log(step / (0.005 * final))
+    assert result["t_wake_us"] == pytest.approx(expected * 1e6, rel=0.01)
+    assert result["vref"] == pytest.approx(final, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_from_either_side(sign):
+    t_event, final, step, tau = 10e-6, 0.75, 0.3 * sign, 1e-6
+    t = time_grid(90e-6)
+    vref = exponential_settle(t, t_event, final, step, tau)
+    expected = tau * math.log(abs(step) / (0.005 * final))
+    assert measure.settle(t, vref, t_event, final) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("last", [0.98, 1.02])
+def test_settle_ringing(last):
+    # overshoot to 1.1, undershoot, last swing from `last` straight to final at 3 us
+    final = 0.75
+    corners_t = np.array([0, 1, 2, 3, 4, 5, 100]) * 1e-6
+    corners_v = final * np.array([0, 1.1, 0.9, last, 1.0, 1.0, 1.0])
+    t = np.union1d(corners_t, time_grid(100e-6, step=0.1e-6))
+    v = np.interp(t, corners_t, corners_v)
+    # last exit at 3 us + (|last - 1| - 0.005) / |last - 1| * 1 us = 3.75 us
+    assert measure.settle(t, v, 0.0, final) == pytest.approx(3.75e-6, rel=1e-9)
+
+
+def test_settle_picks_the_last_exit():
+    # a late, small excursion outside the band sets the time, not the early large one
+    final = 1.0
+    corners_t = np.array([0, 1, 2, 20, 21, 22, 100]) * 1e-6
+    corners_v = np.array([0, 1, 1, 1, 1.01, 1, 1])
+    t = np.union1d(corners_t, np.linspace(0, 100e-6, 501))
+    v = np.interp(t, corners_t, corners_v)
+    assert measure.settle(t, v, 0.0, final) == pytest.approx(21.5e-6, rel=1e-9)
+
+
+def test_settle_already_settled():
+    t = time_grid(90e-6)
+    vref = 0.75 + 0.001 * np.sin(t / 1e-6)
+    # a glitch before the event does not count
+    vref[t < 5e-6] = 0.0
+    result, _ = measure.wake(wake_columns(t, vref), 10e-6)
+    assert result["t_wake_us"] == 0.0
+
+
+def test_settle_ignores_samples_before_event():
+    # out of the band at 9 us, in it at 11 us: interpolation would cross after the event
+    t = np.array([0, 9, 11, 50, 90]) * 1e-6
+    v = np.array([0, 0, 0.75, 0.75, 0.75])
+    assert measure.settle(t, v, 10e-6, 0.75) == 0.0
+
+
+def test_final_over_last_2_us():
+    # a 1 mV step at 87 us, inside the band: the final value sees only the last 2 us
+    t = np.union1d(time_grid(90e-6), [86e-6, 87e-6])
+    vref = 0.75 + 1e-3 * np.clip(t / 1e-6 - 86, 0, 1)
+    result, _ = measure.wake(wake_columns(t, vref), 10e-6)
+    assert result["vref"] == pytest.approx(0.751, rel=1e-9)
+
+
+def test_settle_never_settles():
+    t = time_grid(90e-6)
+    vref = 0.75 * t / 90e-6
+    with pytest.raises(MeasureError):
+        measure.wake(wake_columns(t, vref), 10e-6)
+
+
+def test_wake_needs_60_us_after_event():
+    t = time_grid(69e-6)
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6)
+    with pytest.raises(MeasureError, match="60"):
+        measure.wake(wake_columns(t, vref), 10e-6)
+    measure.wake(wake_columns(t, vref), 9e-6)
+
+
+@pytest.mark.parametrize("t_event", [-1e-6, 95e-6])
+def test_wake_event_outside_data(t_event):
+    t = time_grid(90e-6)
+    with pytest.raises(MeasureError):
+        measure.wake(wake_columns(t, np.full_like(t, 0.75)), t_event)
+
+
+def test_wake_missing_column():
+    t = time_grid(90e-6)
+    columns = wake_columns(t, np.full_like(t, 0.75))
+    del columns["n2"]
+    with pytest.raises(MeasureError, match="n2"):
+        measure.wake(columns, 10e-6)
+
+
+# release and start-up node
+
+def pulse(t, start, stop, height, edge=0.1e-6):
+    return height * np.clip(np.minimum((t - start) / edge, (stop - t) / edge), 0, 1)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.6), (0.6, 1.0)])
+def test_release_last_fall_through_half_maximum(first, second):
+    t = np.union1d(time_grid(90e-6), [12e-6, 12.1e-6, 20e-6, 20.1e-6])
+    n2 = pulse(t, 11e-6, 12.1e-6, first) + pulse(t, 19e-6, 20.1e-6, second)
+    # half the larger pulse is 0.5: the second pulse falls through it at 20.1 - 0.1 * 0.5 / h
+    expected = 20.1e-6 - 0.1e-6 * 0.5 / second
+    assert measure.release_time(t, n2, 10e-6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_release_pct():
+    t = np.union1d(time_grid(90e-6), [15e-6])
+    n2 = pulse(t, 11e-6, 15.05e-6, 1.0)
+    # 0 at 10 us, 20 uA at 30 us, 10 uA from 40 us
+    icore = np.interp(t, [0, 10e-6, 30e-6, 40e-6, 90e-6], [0, 0, 20e-6, 10e-6, 10e-6])
+    s = pulse(t, 10.5e-6, 13e-6, 0.3) + pulse(t, 30e-6, 40e-6, 0.2)
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6)
+    result, notes = measure.wake(wake_columns(t, vref, n2=n2, icore=icore, s=s), 10e-6)
+    # n2 falls through 0.5 at 15 us, where icore is 5 uA, half the final 10 uA
+    assert result["release_pct"] == pytest.approx(50.0, rel=1e-6)
+    assert result["s_v"] == pytest.approx(0.3, rel=1e-9)
+    assert notes == []
+
+
+def test_s_max_after_event_only():
+    t = time_grid(90e-6)
+    s = pulse(t, 2e-6, 4e-6, 0.9) + pulse(t, 30e-6, 40e-6, 0.2)
+    result, _ = measure.wake(wake_columns(t, np.full_like(t, 0.75), s=s), 10e-6)
+    assert result["s_v"] == pytest.approx(0.2, rel=1e-9)
+
+
+def test_no_discharge_pulse():
+    t = time_grid(90e-6)
+    n2 = pulse(t, 11e-6, 15e-6, 0.15)
+    columns = wake_columns(t, np.full_like(t, 0.75), n2=n2)
+    result, notes = measure.wake(columns, 10e-6)
+    assert "release_pct" not in result
+    assert notes == ["no discharge pulse"]
+    with pytest.raises(MeasureError):
+        measure.wake(columns, 10e-6, need_release=True)
+
+
+def test_pulse_never_released():
+    t = time_grid(90e-6)
+    n2 = np.clip((t - 11e-6) / 1e-6, 0, 1)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.wake(wake_columns(t, np.full_like(t, 0.75), n2=n2), 10e-6)
+
+
+def test_release_negative_icore():
+    t = time_grid(90e-6)
+    n2 = pulse(t, 11e-6, 15e-6, 1.0)
+    with pytest.raises(MeasureError, match="icore"):
+        measure.wake(wake_columns(t, np.full_like(t, 0.75), n2=n2,
+                                  icore=np.full_like(t, -10e-6)), 10e-6)
+
+
+# tempco
+
+def parabola(temperature, vertex, curvature, v0=0.75):
+    return v0 * (1 - curvature * (temperature - vertex) ** 2)
+
+
+@pytest.mark.parametrize("vertex, far", [(27.0, 105.0), (70.0, -40.0)])
+@pytest.mark.parametrize("curvature", [1e-6, -1e-6])
+def test_box_tempco_parabola(vertex, far, curvature):
+    temperature = np.arange(-40, 106, 5.0)   # 27 C falls between samples
+    vref = parabola(temperature, vertex, curvature)
+    extreme = parabola(far, vertex, curvature)
+    expected = abs(parabola(vertex, vertex, curvature) - extreme)
+    vref27 = parabola(27.0, vertex, curvature)
+    tc, at27 = measure.box_tempco(temperature, vref)
+    assert at27 == pytest.approx(vref27, rel=1e-4)
+    assert tc == pytest.approx(expected / (vref27 * 145) * 1e6, rel=1e-3)
+    # the sweep written hot to cold gives the same
+    assert measure.box_tempco(temperature[::-1], vref[::-1])[0] == pytest.approx(tc, rel=1e-12)
+
+
+def test_box_tempco_value():
+    temperature = np.linspace(-40, 105, 30)
+    tc, _ = measure.box_tempco(temperature, parabola(temperature, 27.0, 1e-6))
+    # 0.75 * 1e-6 * 78^2 / (0.75 * 145) * 1e6
+    assert tc == pytest.approx(6084 / 145, rel=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [(-40, 100), (-30, 105)])
+def test_box_tempco_coverage(low, high):
+    temperature = np.linspace(low, high, 30)
+    with pytest.raises(MeasureError, match="cover"):
+        measure.box_tempco(temperature, np.full_like(temperature, 0.75))
+
+
+def test_box_tempco_too_few_points():
+    with pytest.raises(MeasureError):
+        measure.box_tempco([-40, 105], [0.75, 0.76])
+
+
+def test_box_tempco_not_monotonic():
+    with pytest.raises(MeasureError):
+        measure.box_tempco([-40, 27, 0, 105], [0.75, 0.75, 0.75, 0.75])
+
+
+# line
+
+def test_line_slope():
+    vdd = np.linspace(1.8, 4.0, 23)
+    vref = 0.75 + 1.5e-3 * (vdd - 2.0)
+    mv_per_v, at_low, at_high = measure.line_sensitivity(vdd, vref)
+    assert mv_per_v == pytest.approx(1.5, rel=1e-9)
+    assert at_low == pytest.approx(0.75, rel=1e-12)
+    assert at_high == pytest.approx(0.75 + 2.4e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_line_not_monotonic(sign):
+    # a peak (or dip) of 2 mV at 2.8 V, equal ends; large values outside 2.0..3.6 V do not count
+    vdd = np.arange(1.5, 4.05, 0.1)
+    vref = 0.75 + sign * 2e-3 * np.clip(1 - np.abs(vdd - 2.8) / 0.8, 0, 1)
+    vref[vdd > 3.65] = 0.9
+    vref[vdd < 1.95] = 0.6
+    mv_per_v, at_low, at_high = measure.line_sensitivity(vdd, vref)
+    assert at_high - at_low == pytest.approx(0, abs=1e-12)
+    assert mv_per_v == pytest.approx(2 / 1.6, rel=1e-6)
+    assert measure.line_sensitivity(vdd[::-1], vref[::-1])[0] == pytest.approx(mv_per_v)
+
+
+def test_line_interpolated_ends():
+    vdd = np.array([1.9, 2.1, 2.9, 3.5, 3.7])
+    vref = np.array([0.70, 0.72, 0.74, 0.78, 0.76])
+    _, at_low, at_high = measure.line_sensitivity(vdd, vref)
+    assert at_low == pytest.approx(0.71)
+    assert at_high == pytest.approx(0.77)
+
+
+@pytest.mark.parametrize("low, high", [(2.1, 3.6), (2.0, 3.5)])
+def test_line_coverage(low, high):
+    vdd = np.linspace(low, high, 17)
+    with pytest.raises(MeasureError, match="cover"):
+        measure.line_sensitivity(vdd, np.full_like(vdd, 0.75))
+
+
+def test_line_too_few_points():
+    with pytest.raises(MeasureError):
+        measure.line_sensitivity([2.0, 3.6], [0.75, 0.76])
+
+
+# loop gain
+
+def frequencies(per_decade=100):
+    return np.logspace(0, 9, 9 * per_decade + 1)
+
+
+def poles(f, a0, *pole_hz):
+    s = 2j * np.pi * f
+    t = np.full_like(s, a0)
+    for p in pole_hz:
+        t = t / (1 + s / (2 * np.pi * p))
+    return t
+
+
+def test_loop_single_pole():
+    a0, p1 = 1e4, 100.0
+    f = frequencies()
+    result, crossings = measure.loop_margins(f, poles(f, a0, p1))
+    ugf = p1 * math.sqrt(a0 ** 2 - 1)
+    assert result["ugf_hz"] == pytest.approx(ugf, rel=1e-3)
+    assert result["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(ugf / p1)), abs=0.05)
+    assert result["dc_gain_db"] == pytest.approx(80.0, abs=1e-3)
+    assert crossings == 1
+
+
+@pytest.mark.parametrize("p2", [2e5, 1e6, 5e6])
+def test_loop_two_poles(p2):
+    a0, p1 = 1e4, 100.0
+    f = frequencies(50)
+    result, _ = measure.loop_margins(f, poles(f, a0, p1, p2))
+    # |T| = 1: x^2 / (p1 p2)^2 + x (1 / p1^2 + 1 / p2^2) + 1 - a0^2 = 0, x = f^2
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - a0 ** 2
+    ugf = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    pm = 180 - math.degrees(math.atan(ugf / p1) + math.atan(ugf / p2))
+    assert result["ugf_hz"] == pytest.approx(ugf, rel=0.01)
+    assert result["pm_deg"] == pytest.approx(pm, abs=0.5)
+
+
+def test_loop_three_poles_unstable():
+    # phase passes -180 before the crossing: unwrapped, the margin is negative
+    a0, p = 1e3, 1e3
+    f = frequencies()
+    result, _ = measure.loop_margins(f, poles(f, a0, p, p, p))
+    ugf = p * math.sqrt(a0 ** (2 / 3) - 1)
+    pm = 180 - 3 * math.degrees(math.atan(ugf / p))
+    assert pm < -50
+    assert result["ugf_hz"] == pytest.approx(ugf, rel=0.01)
+    assert result["pm_deg"] == pytest.approx(pm, abs=0.5)
+
+
+def test_loop_sign_inverted():
+    f = frequencies()
+    with pytest.raises(MeasureError, match="sign"):
+        measure.loop_margins(f, -poles(f, 1e4, 100.0, 1e6))
+
+
+def test_loop_low_gain():
+    f = frequencies()
+    with pytest.raises(MeasureError, match="above 1"):
+        measure.loop_margins(f, poles(f, 0.8, 100.0))
+
+
+def test_loop_never_crosses():
+    f = frequencies()[:300]   # up to 1 kHz, |T| still far above 1
+    with pytest.raises(MeasureError, match="never"):
+        measure.loop_margins(f, poles(f, 1e4, 100.0))
+
+
+@pytest.mark.parametrize("bump", [2.0, 1.2])
+def test_loop_several_crossings(bump):
+    # |T| falls through 1 at 1e5 Hz, rises to `bump` at 1e6 Hz, last falls through 1 at 1e7 Hz
+    f = frequencies()
+    log_f = np.log10(f)
+    log_m = np.interp(log_f, [0, 5, 6, 7, 9], [4, 0, math.log10(bump), 0, -2])
+    t = 10 ** log_m * np.exp(-1j * np.radians(45 * log_f / 9 * 2))
+    result, crossings = measure.loop_margins(f, t)
+    assert crossings == 3
+    assert result["ugf_hz"] == pytest.approx(1e7, rel=1e-6)
+    assert result["pm_deg"] == pytest.approx(180 - 90 * 7 / 9, abs=1e-6)
+
+
+def test_loop_ends_above_one():
+    f = frequencies()
+    log_m = np.interp(np.log10(f), [0, 5, 9], [4, -1, 1])
+    with pytest.raises(MeasureError, match="end of the sweep"):
+        measure.loop_margins(f, 10 ** log_m + 0j)
+
+
+# command line
+
+def wake_file(path, tau=1e-6):
+    t = time_grid(90e-6)
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, tau)
+    n2 = pulse(t, 11e-6, 15e-6, 1.0)
+    return write_data(path, wake_columns(t, vref, n2=n2, s=pulse(t, 10.5e-6, 13e-6, 0.3)))
+
+
+def test_cli_wake(tmp_path):
+    wake_file(tmp_path / "wake_pd.dat")
+    result = run("wake", "wake_pd.dat", "--event", "10u", signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["vref", "t_wake_us", "release_pct", "s_v"]
+    assert values["t_wake_us"] == pytest.approx(math.log(200), rel=0.01)
+    assert values["vref"] == pytest.approx(0.75, rel=1e-5)
+    assert values["release_pct"] == pytest.approx(100, rel=1e-5)
+    assert values["s_v"] == pytest.approx(0.3, rel=1e-5)
+
+
+def test_cli_wake_no_pulse(tmp_path):
+    t = time_grid(90e-6)
+    path = write_data(tmp_path / "w.dat", wake_columns(t, np.full_like(t, 0.75)))
+    result = run("wake", path, "--event", "10e-6")
+    assert result.returncode == 0, result.stderr
+    assert list(figures(result.stdout)) == ["vref", "t_wake_us", "s_v"]
+    assert "note: no discharge pulse" in result.stderr
+    result = run("wake", path, "--event", "10e-6", "--need-release")
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_cli_tempco_line_loop(tmp_path):
+    temperature = np.linspace(-40, 105, 30)
+    write_data(tmp_path / "tc.dat", {"temp-sweep": temperature,
+                                     "vref": parabola(temperature, 27.0, 1e-6)})
+    vdd = np.linspace(2.0, 3.6, 17)
+    write_data(tmp_path / "line.dat", {"v-sweep": vdd, "vref": 0.75 + 1e-3 * (vdd - 2)})
+    f = frequencies(20)
+    t = poles(f, 1e4, 100.0)
+    write_data(tmp_path / "loop.dat", {"frequency": f, "tre": t.real, "tim": t.imag})
+    tc = figures(run("tempco", "tc.dat", signoff_dir=tmp_path).stdout)
+    line = figures(run("line", "line.dat", signoff_dir=tmp_path).stdout)
+    loop = figures(run("loop", "loop.dat", signoff_dir=tmp_path).stdout)
+    assert tc["tc_ppm"] == pytest.approx(6084 / 145, rel=1e-3)
+    assert tc["vref27"] == pytest.approx(0.75, rel=1e-5)
+    assert line == pytest.approx({"line_mv_per_v": 1.0, "vref_2v0": 0.75, "vref_3v6": 0.7516})
+    assert list(loop) == ["ugf_hz", "pm_deg", "dc_gain_db"]
+    assert loop["pm_deg"] == pytest.approx(90.0, abs=0.1)
+
+
+def test_cli_window(tmp_path):
+    t = np.concatenate((np.linspace(0, 1e-6, 200), np.geomspace(1.001e-6, 3e-6, 7)))
+    write_data(tmp_path / "i.dat", {"time": t, "idd": -np.clip(t / 1e-6, 0, 1) * 1e-6})
+    result = run("window", "i.dat", "--name", "idd_ua", "--column", "idd", "--from", "0.5u",
+                 "--to", "2.5e-6", "--scale", "-1e6", signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "idd_ua = 0.937500\n"
+
+
+@pytest.mark.parametrize("args", [
+    ["window", "i.dat", "--name", "x", "--column", "idd", "--from", "2u", "--to", "4u"],
+    ["window", "i.dat", "--name", "x", "--column", "idd", "--from", "1.01u", "--to", "1.02u"],
+    ["window", "i.dat", "--name", "x", "--column", "vref", "--from", "0", "--to", "1u"],
+    ["window", "i.dat", "--name", "x y", "--column", "idd", "--from", "0", "--to", "1u"],
+    ["window", "none.dat", "--name", "x", "--column", "idd", "--from", "0", "--to", "1u"],
+    ["window", "nan.dat", "--name", "x", "--column", "idd", "--from", "0", "--to", "1u"],
+    ["wake", "i.dat", "--event", "0"],
+    ["tempco", "i.dat"],
+    ["loop", "garbled.dat"],
+    ["line"],
+    ["nosuchkind", "i.dat"],
+])
+def test_cli_failures(tmp_path, args):
+    t = np.linspace(0, 3e-6, 31)
+    write_data(tmp_path / "i.dat", {"time": t, "idd": t})
+    (tmp_path / "nan.dat").write_text(" time idd\n 0 1\n 1e-6 nan\n 2e-6 1\n")
+    (tmp_path / "garbled.dat").write_text(" frequency tre tim\n 1 100 0\n 10 1 0 0\n")
+    result = run(*args, signoff_dir=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip()
