@@ -10,7 +10,7 @@ CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 
-.save v(VREF) i(VDD) v(XDUT.XCORE.XSU.X) v(XDUT.LOOP) v(XDUT.XCORE.XSU.N2)
+.save v(VREF) v(VDDA) i(VDD) v(XDUT.XCORE.XSU.X) v(XDUT.LOOP) v(XDUT.XCORE.XSU.N2)
 .control
 tran 20n 100u 0 1u
 meas tran vref_awake avg v(VREF) from=40u to=45u
