@@ -7,8 +7,9 @@ XMA  dA   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=8
 XMB  dB   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
 XMO1 dO1  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
 XMO2 dO2  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
-* OTA tail reference, 0.8 unit: 2 uA into the NMOS diode NB
-XMT  dT   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=640 l=8 ad=186 as=209 pd=666 ps=707
+* OTA tail reference, 1.8 uA into the NMOS diode NB (2 uA with the start-up keep-alive), no cascode.
+* NB also releases the start-up, so it carries as little capacitance as the tail allows
+XMT  NB   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23 as=26 pd=86 ps=90
 * start-up feed, 0.2 unit: 0.5 uA into the native diode at S
 XMS  dS   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 ad=46 as=52 pd=166 ps=177
 
@@ -17,13 +18,12 @@ XCA  VA   VCAS dA  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=21
 XCB  VB   VCAS dB  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=216 ps=216
 XCO1 VREF VCAS dO1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=216 ps=216
 XCO2 VREF VCAS dO2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=216 ps=216
-XCT  NB   VCAS dT  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=2 ad=46 as=46 pd=173 ps=173
 XCS  S    VCAS dS  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=12 as=12 pd=46 ps=46
 
 * cascode bias: long diode at 0.5 uA puts VCAS about 0.25 V below the cascodes' need
 XMCB VCAS VCAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=3.5 as=3.5 pd=13 ps=13
-* its sink: a quarter of the NB diode (10/4)
-XNCB VCAS NB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=4 ad=1.5 as=1.5 pd=6 ps=6
+* its sink: a quarter of the NB diode (5/2)
+XNCB VCAS NB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=2 ad=0.73 as=0.73 pd=3.5 ps=3.5
 
 * PD parks VG and VCAS at VDDA
 XMPG VG   PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16

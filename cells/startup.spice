@@ -1,5 +1,5 @@
 * amroc start-up: replica-held charger, discharge on a core-fed native diode
-.subckt startup VDDA VSSA PD PDB VG VCAS NB S
+.subckt startup VDDA VSSA PD PDB VG VCAS NB S VREF
 
 * flat replica current: (VGS(MN12) - VGS(MN14)) / R, about 0.2 uA at any VDDA
 * MN11 follows B from VDDA, MN12 senses A and holds B, MN14 and MN15 mirror it into MP11
@@ -41,22 +41,31 @@ XMP14 B    PDB  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 p
 XCB  B     VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCK  VDDA  B    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* keep-alive: half of MP11 into NB, so NB sits near its threshold before the core conducts
+* and the release follows the core current without first charging NB from VSSA
+XMP16 NB   X    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2.3 as=2.3 pd=9.2 ps=9.2
 * charger: 1:1 copy of MP11, about 0.2 uA into N2
 XMPCHG N2  X    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4.6 as=4.6 pd=17 ps=17
-* core-fed pull-down: NB diode 10/4 at 2 uA, so 4/4 sinks 0.8 uA, twice the charger at ff_hot
-XMN5 N2    NB   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.3 as=2.3 pd=9.2 ps=9.2
+* core-fed pull-down, 0.44 of the NB diode (5/2): with the keep-alive it overtakes the charger
+* at 49 to 96% of the working current over the corners
+XMN5 N2    NB   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=2 ad=1.3 as=1.3 pd=5.6 ps=5.6
+* hold: once VREF is up, N2 goes to VSSA, so the discharge pair does not leak into VG at 105 C,
+* where the native diode leaves S near 0 V; with the core dead VREF is low and N2 is free again
+XMN19 N2   VREF VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.3 as=2.3 pd=9.2 ps=9.2
 * PD parks N2 at VSSA
 XMN8 N2    PD   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.58 as=0.58 pd=3.16 ps=3.16
 * estimated wire load on N2
 CWN2 N2 VSSA 0.02p
 
-* N2 clamp: diode to S, so the discharge pair mirrors the charger current (50:1)
-* and pulls the same current at any VDDA
-XMN17 N2   N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.29 as=0.29 pd=2.16 ps=2.16
-* discharge of VG and VCAS, sources on S: about 20 uA each while the core is off;
-* short, so N2 carries little gate and falls fast at release
-XMN6 VG    N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=56 ps=56
-XMN7 VCAS  N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=56 ps=56
+* N2 clamp: diode to S, so the discharge devices mirror the charger current and pull the same
+* current at any VDDA; 1/2 rather than narrower, whose width effect moved the ratio 32 to 138
+XMN17 N2   N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=3.2 ps=3.2
+* discharge of VG, source on S: 80 times the clamp, 15 to 20 uA while the core is off
+XMN6 VG    N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23 as=23 pd=86 ps=86
+* discharge of VCAS, 2 uA: against the cascode-bias diode it leaves VCAS near its working level,
+* so the cascodes do not empty the mirror drains, which the core would have to refill before
+* its current reaches the legs and NB
+XMN7 VCAS  N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.3 as=2.3 pd=9.2 ps=9.2
 * native diode at S, fed by the mirror: S stays under 0.55 V with the discharge current in it
 XMN10 S    S    S10  VSSA sky130_fd_pr__nfet_05v0_nvt   w=20 l=1 ad=11.6 as=11.6 pd=43 ps=43
 XMN10S S10 PDB  VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=11.6 as=11.6 pd=43 ps=43
