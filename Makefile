@@ -6,7 +6,7 @@ CONFIG := signoff/amroc.toml
 BENCHES := wake_pd ramp_1us ramp_1ms tempco line idd pd loop psrr
 RESULTS := build/results_tt.md
 
-.PHONY: all results test unit signoff review-runs clean
+.PHONY: all results test unit signoff review-runs crossings clean
 
 all: results
 
@@ -38,6 +38,10 @@ test: unit signoff
 # design runs of the review table, outside CI
 review-runs:
 	$(PYTHON) review/review_runs.py all
+
+# the sign-off benches at four more corners where the ranges cross, outside CI
+crossings:
+	$(SIGNOFF) run review/crossings.toml | tee build/crossings.log
 
 clean:
 	rm -rf build

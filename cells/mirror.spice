@@ -7,17 +7,21 @@ XMA  dA   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=8
 XMB  dB   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
 XMO1 dO1  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
 XMO2 dO2  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
-* OTA tail reference, 1.8 uA into the NMOS diode NB (2 uA with the start-up keep-alive), no cascode.
-* NB also releases the start-up, so it carries as little capacitance as the tail allows
-XMT  NB   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23 as=26 pd=86 ps=90
+* OTA tail reference, 1.8 uA into the NMOS diode NB (2 uA with the start-up keep-alive).
+* NB also releases the start-up, so this leg is small: its drain node refills fast on wake,
+* and its cascode keeps NB from seeing current before the core legs can conduct
+XMT  dT   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23 as=26 pd=86 ps=90
 * start-up feed, 0.2 unit: 0.5 uA into the native diode at S
 XMS  dS   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 ad=46 as=52 pd=166 ps=177
 
-* cascodes 200/2 a unit: weak inversion, VSG about 0.2 V under the VCAS diode's
-XCA  VA   VCAS dA  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=216 ps=216
-XCB  VB   VCAS dB  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=216 ps=216
-XCO1 VREF VCAS dO1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=216 ps=216
-XCO2 VREF VCAS dO2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=216 ps=216
+* cascodes 200/4 a unit, weak inversion. They hold up to 2.9 V at 3.6 V, and at L = 2 their
+* impact-ionisation current, larger in legs A and B (lower drains) than in OUT, moved VREF by
+* -4 mV/V at ss, 105 C
+XCA  VA   VCAS dA  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=216 ps=216
+XCB  VB   VCAS dB  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=216 ps=216
+XCO1 VREF VCAS dO1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=216 ps=216
+XCO2 VREF VCAS dO2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=216 ps=216
+XCT  NB   VCAS dT  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23 as=23 pd=86 ps=86
 XCS  S    VCAS dS  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=12 as=12 pd=46 ps=46
 
 * cascode bias: long diode at 0.5 uA puts VCAS about 0.25 V below the cascodes' need

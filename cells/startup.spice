@@ -62,10 +62,10 @@ CWN2 N2 VSSA 0.02p
 XMN17 N2   N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=3.2 ps=3.2
 * discharge of VG, source on S: 80 times the clamp, 15 to 20 uA while the core is off
 XMN6 VG    N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23 as=23 pd=86 ps=86
-* discharge of VCAS, 2 uA: against the cascode-bias diode it leaves VCAS near its working level,
-* so the cascodes do not empty the mirror drains, which the core would have to refill before
-* its current reaches the legs and NB
-XMN7 VCAS  N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.3 as=2.3 pd=9.2 ps=9.2
+* discharge of VCAS, 16 times the clamp (3 to 4 uA): against the cascode-bias diode it leaves VCAS
+* near its working level, so the cascodes do not empty the mirror drains, which the core would
+* have to refill before its current reaches the legs and NB
+XMN7 VCAS  N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=18 ps=18
 * native diode at S, fed by the mirror: S stays under 0.55 V with the discharge current in it
 XMN10 S    S    S10  VSSA sky130_fd_pr__nfet_05v0_nvt   w=20 l=1 ad=11.6 as=11.6 pd=43 ps=43
 XMN10S S10 PDB  VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=11.6 as=11.6 pd=43 ps=43

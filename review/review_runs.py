@@ -116,6 +116,8 @@ def cell_netlist(replace=None):
     return "\n".join(replace.get(cell, CELL_TEXT[cell]) for cell in CELLS)
 
 
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
 Job = namedtuple("Job", "folder deck header cells")
 
 
@@ -125,6 +127,8 @@ def run_job(job):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+    # use the sign-off runs' simulator settings: the kit's models need the hsa compatibility mode
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "header.spice").write_text(job.header)
     (folder / "cells.spice").write_text(job.cells)
     shutil.copy(DECKS / job.deck, folder / job.deck)
@@ -187,7 +191,8 @@ def read_wrdata(path):
         raise ReviewError(f"no data file {path}")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    rows = [[float(field) for field in line.split()] for line in lines[1:] if line.strip()]
+    data = np.array(rows)
     if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
         raise ReviewError(f"{path}: unexpected shape {data.shape} for columns {names}")
     if not np.isfinite(data).all():
@@ -246,7 +251,8 @@ def vdd_tag(vdd):
 
 def check_working(where, vref):
     if vref < VREF_WORKING:
-        raise ReviewError(f"{where}: VREF {vref:.4g} V, the zero-current state, not the working point")
+        raise ReviewError(f"{where}: VREF {vref:.4g} V, the zero-current state, "
+                          "not the working point")
 
 
 # R1 start-up headroom
@@ -267,7 +273,8 @@ def run_r1():
         fall = last_fall(t[after], data["n2"][after], n2_peak / 2)
         falls = n2_peak > N2_RISE and n2_end < n2_peak / 2 and fall is not None
         vref_final = window_mean(t, data["vref"], R1_STOP - R1_WINDOW, R1_STOP)
-        outside = np.nonzero(after & (np.abs(data["vref"] - vref_final) > R1_SETTLE_BAND * vref_final))[0]
+        unsettled = np.abs(data["vref"] - vref_final) > R1_SETTLE_BAND * vref_final
+        outside = np.nonzero(after & unsettled)[0]
         rows[vdd] = {
             "vref": vref_final,
             "vref_max": float(np.max(data["vref"][after])),
@@ -333,8 +340,8 @@ def run_r1():
                     f"{row['fall_us']:.2f}" if row["falls"] else "-",
                     f"{row['icore'] * 1e6:.3f}", f"{(row['icore'] / top['icore'] - 1) * 100:+.2f}"])
     table(header, out)
-    print("(d: against 2.4 V; t_wake: last time VREF is outside 0.5% of its final value, from PD's fall; "
-          "fall: N2's last fall through half its peak, from PD's fall)")
+    print("(d: against 2.4 V; t_wake: last time VREF is outside 0.5% of its final value, "
+          "from PD's fall; fall: N2's last fall through half its peak, from PD's fall)")
 
 
 # R2 release sweep
@@ -367,11 +374,11 @@ def run_r2():
         def pct_at(vsg_point):
             return None if vsg_point is None else float(np.interp(vsg_point, vsg, pct))
 
-        n2_top = float(n2[0])
+        n2_off = float(n2[0])
         row = {
             "vref_op": op["vref"], "icore_op": op["icore"], "share_op": op["ie_q1"] / op["icore"],
-            "n2_top": n2_top, "idis_top": float(idis[0]),
-            "release": pct_at(first_crossing(vsg, n2, n2_top / 2, falling=True)),
+            "n2_off": n2_off, "idis_off": float(idis[0]),
+            "release": pct_at(first_crossing(vsg, n2, n2_off / 2, falling=True)),
             "release_half_vdd": pct_at(first_crossing(vsg, n2, corner.vdd / 2, falling=True)),
             "idis_half": pct_at(first_crossing(vsg, idis, idis[0] / 2, falling=True)),
             "pnp_half": pct_at(first_crossing(vsg[active], share[active], R2_PNP_SHARE,
@@ -385,18 +392,18 @@ def run_r2():
         curves[name] = {"pct": pct, "vg": data["vg"], "n2": n2, "idis": idis,
                         "ic_q1": data["ic_q1"], "share": share}
 
-    print("R2 release sweep: amroc_core with VG forced (VDDA down to VDDA - 1.6 V), OTA_OUT on 1 pF, "
-          "PD low; core current = leg A, in % of the closed-loop operating point")
+    print("R2 release sweep: amroc_core with VG forced (VDDA down to VDDA - 1.6 V), "
+          "OTA_OUT on 1 pF, PD low; core current = leg A, in % of the closed-loop operating point")
     for name in names:
         row = rows[name]
         figure(f"r2_{name}_vref_op_v", row["vref_op"], 6)
         figure(f"r2_{name}_icore_op_ua", row["icore_op"] * 1e6)
         figure(f"r2_{name}_q1_share_op_pct", row["share_op"] * 100)
-        figure(f"r2_{name}_n2_top_v", row["n2_top"])
-        figure(f"r2_{name}_idis_top_ua", row["idis_top"] * 1e6)
+        figure(f"r2_{name}_n2_off_v", row["n2_off"])
+        figure(f"r2_{name}_idis_off_ua", row["idis_off"] * 1e6)
         figure(f"r2_{name}_release_pct", row["release"], 3)
         if row["release_half_vdd"] is None:
-            print(f"r2 {name}: N2 tops at {row['n2_top']:.4f} V, under VDDA/2 = "
+            print(f"r2 {name}: N2 sits at {row['n2_off']:.4f} V with the core off, under VDDA/2 = "
                   f"{CORNERS[name].vdd / 2:.4f} V: it never falls through VDDA/2")
         else:
             figure(f"r2_{name}_release_half_vdda_pct", row["release_half_vdd"], 3)
@@ -404,20 +411,21 @@ def run_r2():
         figure(f"r2_{name}_q1_half_pct", row["pnp_half"], 3)
         figure(f"r2_{name}_q1_1na_pct", row["pnp_floor"], 3)
 
-    header = ["corner", "VREF op V", "Icore op uA", "Q1 share op %", "N2 top V", "Idis top uA",
-              "release %", "at VDDA/2 %", "Idis half %", "Q1 1 nA %", "Q1 half %"]
+    header = ["corner", "VREF op V", "Icore op uA", "Q1 share op %", "N2 core off V",
+              "Idis core off uA", "release %", "at VDDA/2 %", "Idis half %", "Q1 1 nA %",
+              "Q1 half %"]
     out = []
     for name in names:
         row = rows[name]
         out.append([name, f"{row['vref_op']:.4f}", f"{row['icore_op'] * 1e6:.3f}",
-                    f"{row['share_op'] * 100:.1f}", f"{row['n2_top']:.3f}",
-                    f"{row['idis_top'] * 1e6:.2f}", f"{row['release']:.1f}",
+                    f"{row['share_op'] * 100:.1f}", f"{row['n2_off']:.3f}",
+                    f"{row['idis_off'] * 1e6:.2f}", f"{row['release']:.1f}",
                     "-" if row["release_half_vdd"] is None else f"{row['release_half_vdd']:.1f}",
                     f"{row['idis_half']:.1f}", f"{row['pnp_floor']:.1f}", f"{row['pnp_half']:.1f}"])
     table(header, out)
-    print("(release: N2 falls through half its top value; at VDDA/2: through half the supply; "
-          "Idis half: XMN6 at half its current with the core off; Q1 1 nA: Q1's emitter passes 1 nA; "
-          "Q1 half: Q1's emitter carries half of leg A)")
+    print("(release: N2 falls through half its core-off value; at VDDA/2: through half the supply; "
+          "Idis half: XMN6 at half its current with the core off; "
+          "Q1 1 nA: Q1's emitter passes 1 nA; Q1 half: Q1's emitter carries half of leg A)")
 
     print("R2 curves against core current (in % of the operating point)")
     for name in names:
@@ -564,7 +572,8 @@ def run_r6():
         figure(f"r6_{label}_vref_27c_v", vref_27, 6)
         figure(f"r6_{label}_tc_ppm", tc, 3)
     table(["R1 length", "VREF 27 C V", "box TC ppm/C", "V(105) - V(-40) mV", "peak at C"],
-          [[f"{fraction * 100:+g}%", f"{vref_27:.5f}", f"{tc:.2f}", f"{span * 1e3:+.3f}", f"{peak:g}"]
+          [[f"{fraction * 100:+g}%", f"{vref_27:.5f}", f"{tc:.2f}", f"{span * 1e3:+.3f}",
+            f"{peak:g}"]
            for label, fraction, vref_27, tc, span, peak in rows])
 
 
