@@ -24,8 +24,8 @@ XCO2 VREF VCAS dO2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=21
 XCT  NB   VCAS dT  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23 as=23 pd=86 ps=86
 XCS  S    VCAS dS  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=12 as=12 pd=46 ps=46
 
-* cascode bias: long diode at 0.5 uA puts VCAS about 0.25 V below the cascodes' need
-XMCB VCAS VCAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=3.5 as=3.5 pd=13 ps=13
+* cascode bias: a 2/8 diode at 0.5 uA leaves the mirror devices 95 to 200 mV above VDSAT
+XMCB VCAS VCAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1.2 as=1.2 pd=5.2 ps=5.2
 * its sink: a quarter of the NB diode (5/2)
 XNCB VCAS NB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=2 ad=0.73 as=0.73 pd=3.5 ps=3.5
 
