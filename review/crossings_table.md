@@ -2,13 +2,13 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | wake-up to within 0.5% of final VREF after PD falls, supply settled | at most 20 | 15.551 | us | sf_cold_reshigh | 10.79 | 15.551 | met on the schematic |
-| wake-up to within 0.5% of final VREF from the end of a 1 us VDDA ramp from zero | at most 20 | 17.953 | us | sf_cold_reshigh | 9.8492 | 17.953 | met on the schematic |
+| wake-up to within 0.5% of final VREF from the end of a 1 us VDDA ramp from zero | at most 20 | 18.483 | us | sf_cold_reshigh | 10.062 | 18.483 | met on the schematic |
 | wake-up to within 0.5% of final VREF from the end of a 1 ms VDDA ramp from zero | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
 | box method over -40 to 105 C, untrimmed | at most 60 | 28.777 | ppm/C | sf_cold | 24.566 | 28.777 | met on the schematic |
 | line sensitivity over VDDA 2.0 to 3.6 V | at most 2 | 0.041397 | mV/V | sf_cold | 0.010145 | 0.041397 | met on the schematic |
-| supply current at VDDA 3.6 V, from a transient | at most 30 | 15.143 | uA | tt | 15.143 | 15.143 | met on the schematic |
-| supply current at 3.6 V over that at 2.0 V | at most 1.15 | 1.0099 |  | ss_cold | 1.0043 | 1.0099 | met on the schematic |
-| supply current with PD asserted, at 105 C and both supply ends | at most 0.5 | 0.061403 | uA | sf_cold temp=105 vdd=3.6 | 0.018581 | 0.061403 | met on the schematic |
+| supply current at VDDA 3.6 V, from a transient | at most 30 | 15.144 | uA | tt | 15.144 | 15.144 | met on the schematic |
+| supply current at 3.6 V over that at 2.0 V | at most 1.15 | 1.0101 |  | ss_cold | 1.0043 | 1.0101 | met on the schematic |
+| supply current with PD asserted, at 105 C and both supply ends | at most 0.5 | 0.061409 | uA | sf_cold temp=105 vdd=3.6 | 0.01858 | 0.061409 | met on the schematic |
 | VREF mismatch sigma, fixed seeds, typical corner | at most 0.006 | 0.0044879 | V | tt, sigma of 30 samples | 0.0044879 | 0.0044879 | met on the schematic |
 | phase margin of the OTA loop, loop gain by Tian's method | at least 45 | 56.642 | deg | ss_cold | 56.642 | 62.992 | met on the schematic |
 | main function: VREF settled after wake, typical corner | at least 0.7425, at most 0.7575 | 0.74856 | V | tt | 0.74856 | 0.74856 | met on the schematic |
@@ -17,11 +17,11 @@
 | start-up: VREF settled after a 1 ms ramp from zero, every corner | at least 0.735, at most 0.765 | 0.7438 | V | sf_cold | 0.7438 | 0.74856 | met on the schematic |
 | start-up under mismatch: every fixed-seed sample wakes from PD to a working reference | at least 0.7, at most 0.8 | 0.73379 | V | tt sample 30 | 0.73379 | 0.75465 | met on the schematic |
 | Verilog-A model against the transistors on VREF(T, VDDA), fitted at the same corner | at most 1.5 |  | mV |  |  |  | not measured |
-| PSRR at 10 kHz | at least 45 | 36.88 | dB | fs_hot | 36.88 | 42.347 | missed on the schematic (stretch) |
+| PSRR at 10 kHz | at least 45 | 48.987 | dB | fs_hot | 48.987 | 54.411 | met on the schematic (stretch) |
 | box-method tempco at the typical corner | at most 30 | 25.775 | ppm/C | tt | 25.775 | 25.775 | met on the schematic (stretch) |
 | VREF at the tempco bench's starting operating point | at least 0.735, at most 0.765 | 0.7438 | V | sf_cold | 0.7438 | 0.74856 | met on the schematic |
 | VREF at the line bench's starting operating point | at least 0.735, at most 0.765 | 0.7438 | V | sf_cold | 0.7438 | 0.74856 | met on the schematic |
 | VREF at the loop bench's operating point | at least 0.735, at most 0.765 | 0.7438 | V | sf_cold | 0.7438 | 0.74856 | met on the schematic |
 | VREF at the PSRR bench's operating point | at least 0.735, at most 0.765 | 0.7438 | V | sf_cold | 0.7438 | 0.74856 | met on the schematic |
-| wake-up to within 0.5% of final VREF after a PD pulse of 0.2, 1 or 4 us on a running core | at most 20 | 14.949 | us | sf_cold_reshigh tpulse=0.2u | 9.2238 | 14.949 | met on the schematic |
-| VREF settled after a short PD pulse | at least 0.735, at most 0.765 | 0.7438 | V | sf_cold tpulse=0.2u | 0.7438 | 0.74856 | met on the schematic |
+| wake-up to within 0.5% of final VREF after a PD pulse of 0.2, 1 or 4 us on a running core | at most 20 | 14.935 | us | sf_cold_reshigh tpulse=0.2u | 9.2238 | 14.935 | met on the schematic |
+| VREF settled after a short PD pulse | at least 0.735, at most 0.765 | 0.7438 | V | sf_cold tpulse=0.2u | 0.7438 | 0.74854 | met on the schematic |
