@@ -37,7 +37,10 @@ test: unit signoff
 
 # design runs of the review table, outside CI
 review-runs:
-	$(PYTHON) review/review_runs.py all
+	@mkdir -p build
+	$(PYTHON) review/review_runs.py all > build/review_results.txt
+	cp build/review_results.txt review/results.txt
+	@cat review/results.txt
 
 # the sign-off benches at four more corners where the ranges cross, outside CI
 crossings:

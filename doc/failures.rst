@@ -1,11 +1,11 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. Figures are from the schematic, in runs of `signoff sim` on the bench named, unless a note says otherwise.
+Each note gives what failed, its cause and the fix, in the order met. Figures are from the schematic, in `signoff sim` or `signoff run` on the bench named, unless a note says otherwise.
 
 Native pair at L = 25 um
 ------------------------
-The first OTA pair (nfet_05v0_nvt, 64/25) stopped ngspice at the first operating point with "pdits is negative". The kit's native model has no valid parameter set at that length. The pair is now 80/20, the same 1,600 um2.
+The first OTA pair (nfet_05v0_nvt, 64/25) stopped ngspice at the first operating point with "pdits is negative". The kit's native model has no valid parameter set at that length. The pair became 80/20, and is now 40/20 (see "Slow dead zone").
 
 Native at VGS = 0 as the replica's current source
 -------------------------------------------------
@@ -13,40 +13,72 @@ A native NMOS with its gate on its source was the first choice for the replica's
 
 Replica stacked on the charger's diode
 --------------------------------------
-The first VGS/R replica put the PMOS diode MP11, a native follower and MN12's VGS in one branch. Worked from the single-device runs, that stack needs about 2.1 V at sf, -40 C, above the 2.0 V supply. The fix moves MP11 into its own branch, fed through the native mirror MN14 and MN15 from the bottom of R_rep, so no branch holds more than one gate-source voltage and a saturation voltage.
+The first VGS/R replica put the PMOS diode MP11, a native follower and MN12's VGS in one branch. Worked from the single-device runs, that stack needs about 2.1 V at sf, -40 C, above the 2.0 V supply. MP11 now has its own branch, fed through the native mirror MN14 and MN15 from the bottom of R_rep, so no branch holds more than one gate-source voltage and a saturation voltage.
 
 First resistor set
 ------------------
-R1a = 62, R2 = 6, R3 = 19 units of 7.9 kohm gave VREF = 0.785 V at tt and a box tempco of 42 ppm/C with its peak near 0 C (tempco bench, tt). One R3 unit was 5% of VREF, too coarse to centre it. The unit is now 3.66 kohm, with R1a = 138, R1b = 134, R2 = 13 and R3 = 40 units: 0.749 V and 25.5 ppm/C at tt.
+R1a = 62, R2 = 6, R3 = 19 units of 7.9 kohm gave VREF = 0.785 V at tt and a box tempco of 42 ppm/C with its peak near 0 C (tempco bench, tt). One R3 unit was 5% of VREF, too coarse to centre it. The unit is now 3.66 kohm, with R1a = 138, R1b = 134, R2 = 13 and R3 = 40 units.
 
 Discharge sized on VDDA
 -----------------------
-With N2 charged to VDDA and plain discharge devices, the discharge pulled VG down to S within 0.4 us at tt. The core current reached 40 times its working value before the pull-down released N2, and S rose to 0.60 to 0.65 V at tt, ff_hot and fs_hot, above the 0.55 V that the review set (wake_pd, all corners). The fix is a diode MN17 from N2 to S: N2 settles one VGS above S, and the discharge devices mirror the charger at 100 to 1, about 20 uA at any VDDA. S now peaks at 0.20 to 0.31 V.
+With N2 charged to VDDA and plain discharge devices, the discharge pulled VG down to S within 0.4 us at tt. The core current reached 40 times its working value before the pull-down released N2, and S rose to 0.60 to 0.65 V at tt, ff_hot and fs_hot, above the 0.55 V that the review set (wake_pd, five corners). The fix is the diode MN17 from N2 to S: N2 settles one VGS above S, and the discharge devices mirror the charger, so the discharge current is the same at any VDDA. S now peaks at 0.15 to 0.29 V.
 
 Slow N2 and ringing replica
 ---------------------------
-With 50/2 discharge devices N2 carried 0.6 pF and took 2 us to reach its level from the 0.2 uA charger, and the charger current rang by about 20% (wake_pd, ss_cold). The discharge devices are now 50/1, and a capacitor on B sets the replica's dominant pole.
+With 50/2 discharge devices N2 carried 0.6 pF and took 2 us to reach its level from the 0.2 uA charger, and the charger current rang by about 20% (wake_pd, ss_cold). The discharge devices were shortened, and a capacitor on B sets the replica's dominant pole.
 
 Replica undershoot after PD
 ---------------------------
-With 0.8 pF on B and B parked at VDDA, A also rose to VDDA in PD. On wake MN12 pulled B to 0.25 V, and the 0.05 uA pull-up then took 25 us to bring it back, so the charger fell to 10 nA and the start-up released at 35 us (wake_pd, ss_cold, t_wake 30.6 us). PD now also parks A at VSSA and cuts MN11 at VDDA, and B carries 0.2 pF. t_wake at ss_cold is 10.6 us.
+With 0.8 pF on B and B parked at VDDA, A also rose to VDDA in PD. On wake MN12 pulled B to 0.25 V, and the 0.05 uA pull-up then took 25 us to bring it back, so the charger fell to 10 nA and the start-up released at 35 us (wake_pd, ss_cold, t_wake 30.6 us). PD now also parks A at VSSA and cuts MN11 at VDDA, and B carries 0.2 pF.
 
 Weaker discharge
 ----------------
-A trial with 25/1 discharge devices (10 uA) and a pull-down releasing at 30% reduced the overshoot (release_pct 60 to 200%) but raised t_wake at sf_cold from 11.9 to 17.1 us, too close to the 20 us limit (wake_pd, five corners). It was reverted.
+A trial with 25/1 discharge devices (10 uA) and an earlier pull-down reduced the overshoot but raised t_wake at sf_cold from 11.9 to 17.1 us (wake_pd, five corners). It was reverted.
 
 Replica dead after a fast ramp
 ------------------------------
-With PD held low, B starts at 0 V after a supply ramp and has no pull-up until the replica conducts; the natives alone took about 10 us to start it, and ramp_1us gave t_wake = 22.9 us at tt. The capacitor on B is now split, half to VSSA and half to VDDA, so a ramp lifts B to about half of VDDA. ramp_1us is now 7.1 to 13.6 us over the corners.
+With PD held low, B starts at 0 V after a supply ramp and has no pull-up until the replica conducts; the natives alone took about 10 us to start it, and ramp_1us gave t_wake = 22.9 us at tt. The capacitor on B is now split, half to VSSA and half to VDDA, so a ramp lifts B to about half of VDDA.
 
 Weak release at ff_hot
 ----------------------
-At ff_hot the charger carries 0.40 uA and the first pull-down (2.2/4) only 0.5 uA, so XMN5 sat at the edge of saturation, N2 at 0.14 V, and the discharge devices leaked 4.4 nA each into VG (loop bench, ff_hot, where the OTA's gain fell to 37 dB). XMN5 is now 4/4, twice the charger at ff_hot.
+At ff_hot the charger carries 0.40 uA and the first pull-down only 0.5 uA, so XMN5 sat at the edge of saturation with N2 at 0.14 V, and the discharge devices leaked 4.4 nA each into VG (loop bench, ff_hot, where the OTA's gain fell to 37 dB). XMN5 was enlarged; the hold device XMN19 (see "Discharge leaking at 105 C") now takes N2 to VSSA once VREF is up.
 
-Release after the overshoot (open)
-----------------------------------
-The pull-down on NB follows the core current with a delay, while the discharge moves VG at about 0.5 V/us. The start-up releases N2 after the core current has overshot its working value: release_pct is 114 to 400% over the five corners (wake_pd). The wake rows are met with 40% margin, but a release between 30% and 90% of the working current is not, and stands in signoff/pending.
+Release lagging the core current
+--------------------------------
+The pull-down on NB followed the core current with a delay of several hundred nanoseconds while VG moved at 0.5 V/us, so the start-up released N2 only after the core current had overshot to 1.1 to 4 times its working value (wake_pd, five corners). Three causes were found by probing: the VCAS discharge pulled VCAS 1 V below its working level, and the cascodes then emptied the mirror drains, which the core had to refill before any current reached the legs; VG's fall coupled NB 0.2 to 0.5 V below VSSA through the tail reference's gate-drain capacitance; and NB carried 0.5 pF. The fixes are a VCAS discharge of a few microamperes, which the cascode-bias diode balances near VCAS's working level; a keep-alive current from the replica into NB, which holds NB near its threshold before the core conducts; and a small tail reference (80/2) with a small NB diode (5/2). The release now comes at 82 to 149% of the working current (see "Release point", which stays open).
+
+Tail reference without a cascode
+--------------------------------
+With the tail reference uncascoded, NB saw current as soon as VG fell, while the cascoded legs were still off behind a high VCAS. After a 0.2 us PD pulse, which parks VCAS but leaves VG partly parked, the start-up released, VCAS then drifted down through the cascode-bias sink alone, and t_wake was 21.9 us at ss_cold and 23.9 us at sf, -40 C with high resistors (wake_pulse, tpulse = 0.2 us). The tail reference has its cascode again (80/4), so NB sees current only when the legs can conduct.
+
+Discharge leaking at 105 C
+--------------------------
+At sf, 2.0 V, VREF rose 1.6 mV between 92 and 105 C (tempco, sf_cold, 49 ppm/C). The native diode leaves S near 0 V there, and N2, held by XMN5 alone at 0.16 V, let the discharge devices leak about 10 nA into VG. The hold device XMN19, gated by VREF, now takes N2 to VSSA once the core runs and lets it go when VREF is low.
+
+Cascode impact ionisation
+-------------------------
+At ss, 3.6 V the box tempco was 120 ppm/C, and at ss, 105 C VREF fell by 4.4 mV/V with VDDA (crossing run, corner ss at 3.6 V and -40 C). Current probes on the legs showed 0.2 uA more leaving the cascodes' drains than their channels carried: impact-ionisation current in the 200/2 cascodes, which hold up to 2.9 V. Legs A and B, whose drains sit lower than VREF, carry more of it, so the loop lowers the mirror current and VREF with it. The cascodes are now 200/4: the worst box tempco over the five corners fell from 41 to 29 ppm/C and the worst line sensitivity from 1.5 to 0.04 mV/V. The case is kept as the row tempco_3v6.
+
+Cascodes at 400/4
+-----------------
+The first L = 4 cascodes were 400/4. Their gate area slowed the VCAS discharge so much that the start-up released while the cascodes were still off, and t_wake reached 32 to 47 us at several corners (crossing run). They are now 200/4, with the VCAS discharge scaled to them.
+
+Mirror margin after the longer cascodes
+---------------------------------------
+The 200/4 cascodes need more VSG, and the mirror devices were left 42 mV above VDSAT at ss_cold, under the 50 mV that the review asks for (loop bench, margins). The cascode-bias diode is now 2/8, which leaves 95 to 200 mV over the five corners.
+
+VG wire load to VSSA
+--------------------
+PSRR at 10 kHz was 37 to 42 dB, under the 45 dB stretch row (psrr, five corners). Above the loop's dominant pole VG follows VDDA only through its capacitive divider, and the 0.3 pF wire estimate to VSSA against about 34 pF of gate to VDDA leaves 1% of the ripple across the mirror's VSG, which gm/I of about 20/V turns into 15% of current ripple. A 1.8 pF MIM from VG to VDDA did not help; taking the wire estimate to VDDA gave 49 to 54 dB. VG is therefore to be routed over an N-well shield tied to VDDA, and the estimate now points there. The layout must keep that shield.
 
 Bench load coupled to VDDA
 --------------------------
-The first benches modelled the ADC buffer's 1 pF gate pair as PMOS gates with source, drain and well on VDDA. That couples VDDA straight into VREF and set the PSRR at about 41 dB (psrr, tt). The load is now two nfet_g5v0d10v5 gates (18/10, 1.0 pF at 0.75 V by an AC run) to VSSA.
+The first benches modelled the ADC buffer's 1 pF gate pair as PMOS gates with source, drain and well on VDDA. That couples VDDA straight into VREF and set the PSRR near 41 dB (psrr, tt). The load is now two nfet_g5v0d10v5 gates (18/10, 1.0 pF at 0.75 V by an AC run) to VSSA.
+
+Slow dead zone
+--------------
+After release the OTA has to finish the wake from below the working current, where VA and VB settle through R1 against the pair's gate capacitance (about 2 us). The pair went from 80/20 to 40/20, which halved that capacitance; the phase margin at ss_cold rose from 51.5 to 57 degrees and VREF sigma grew from 3.6 to 4.5 mV (vref_sigma, 30 seeds).
+
+Release point (open)
+--------------------
+The start-up is meant to release between 30% and 90% of the working current over corners and mismatch. Two figures describe it. With VG forced from a source (review run R2), N2 falls at 26 to 42% of the working current over the five corners. In a wake the release lags, and comes at 82 to 149% (wake_pd and ramp_1us, five corners) and 78 to 137% over the 30 seeds at tt. Moving the static point up to about 50% slowed the wake at the cold corners to 16 to 18 us, because the OTA then finishes from the dead zone. The wake rows hold with 25% margin as it stands, and the case stays in signoff/pending.

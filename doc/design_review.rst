@@ -1,0 +1,73 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, working cases by hand from the kit's model cards. Their findings R1 to R8 are below, each with the case that fails, its severity, the fix, and the test or run that covers it now. A second reading of the plan and the specification later raised cases C1 to C3. No requirement was eased for any of them.
+
+The design runs quoted here come from `make review-runs` (review/review_runs.py, output in review/results.txt), `make crossings` (review/crossings.toml, output in review/crossings_table.md and review/crossings_mismatch.txt) and `make test` (`signoff run signoff/amroc.toml`). All of them simulate the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 29 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Wake at ss_cold and sf_cold. With an enhancement diode at S, S sits 0.8 to 0.9 V up when cold, so the discharge cannot pull VG far enough to turn the 1.2 V PMOS mirror on, and the core hangs near 0.1 V.
+     - blocker
+     - MN10 is a native diode with a PD-gated enhancement device in series. The discharge current is mirrored from the charger (clamp MN17), so S stays at 0.15 to 0.29 V during the discharge at every corner.
+     - wake_pd, ramp_1us, ramp_1ms and wake_pulse at every corner print s_v, and the vref rows hold there. R1 run (sf, -40 C, VDDA 1.6 to 2.4 V): N2 falls at every supply of the sweep, and the core is within 1% of its 2.4 V value from 1.8 V up (VREF 0.7356 V at 1.8 V, 0.7438 V at 2.0 V).
+   * - R2
+     - Release inside the dead zone. Below about 55% of the core current the pnps carry under 1 nA, both branches look like R1, and the sign of VA - VB is set by mismatch; a release there can leave the start-up half on.
+     - blocker
+     - R1b is R1a less 4 units (e = 2.9%), so VA > VB below the working point and the OTA raises the current there by construction. R2 and R3 re-centre VREF.
+     - R2 run, VG forced at every corner: Q1 passes 1 nA at 23 to 52% of the working current, and N2 falls at 26 to 41%. start_mismatch (30 seeds at tt) and the 30 seeds at sf_cold and fs_hot (crossings) all wake to 0.729 to 0.755 V. The release window is a separate open case (C2).
+   * - R3
+     - PD at 105 C, 3.6 V. With the replica cut at its VDDA side, X drifts down and the charger drives the parked N2: 0.3 uA at once and up to 12 uA later.
+     - major
+     - PD parks X and B at VDDA and A at VSSA, cuts the replica at its VSSA end and MN11 at VDDA, and parks N2, S, NB, VG and VCAS.
+     - pd bench at every corner, 105 C, 2.0 and 3.6 V: 0.019 to 0.061 uA against 0.5 uA; X sits within 1 mV of VDDA.
+   * - R4
+     - A strong-inversion OTA load puts the diode-side native drain below its source at ss_cold, and gives a 1 mV systematic offset at 3.3 V.
+     - blocker
+     - The load runs at the mirror's current density (320/8 at 1 uA against 800/8 at 2.5 uA), so the diode-side drain sits at VG.
+     - Every bench prints VDS - VDSAT of the OTA devices and the mirror. Loop bench: native pair 0.20 V (sf_cold) to 2.4 V, loads 0.67 V and up, tail 0.22 V and up, mirror 95 mV (ss_cold) to 204 mV; the 30 seeds at sf_cold keep the mirror above 115 mV.
+   * - R5
+     - Mirror mismatch under-counted about five times: leg A against leg B acts through VREF/2 + S, about 0.77 V per unit of current error.
+     - blocker
+     - Mirror units of 800/8 (6,400 um2), each its own instance; gate area on VG about 34 pF by an AC run.
+     - vref_sigma: 4.5 mV over 30 seeds at tt (limit 6). R5 run: leg B 1% wider moves VREF by -11.2 mV at tt, 1.4 times the plan's -8 mV, through a 1.5% drop of the core current.
+   * - R6
+     - The plan's VEB and resistor ratio gave 0.767 V and about 47 ppm/C at tt.
+     - major
+     - One 3.66 kohm unit throughout: R1a 138, R1b 134, R2 13, R3 40 units.
+     - vref_tt 0.7486 V; tempco 24.6 to 28.8 ppm/C over the five corners. R6 run at tt: R1 at -2%, 0 and +2% gives 28.2, 25.8 and 43.0 ppm/C and 0.7564, 0.7486 and 0.7410 V.
+   * - R7
+     - The skewed corners were read backwards, so the worst headroom and release cases never ran.
+     - major
+     - Locked corners sf_cold (2.0 V, -40 C, res low) and fs_hot (3.6 V, 105 C, res high).
+     - Every row runs at both. The worst wake is at fs_hot (14.9 us) and the least native-pair margin at sf_cold (0.20 V).
+   * - R8
+     - Non-dominant poles near the unity-gain frequency: 43 to 51 degrees at ss_cold.
+     - major
+     - Unity-gain frequency below a third of the lowest non-dominant pole, through the large VG capacitance; the pair was halved to 40/20, which halves the capacitance on VA and VB.
+     - pm row: 56.6 degrees at ss_cold to 63.0 at ff_hot; unity-gain frequency 85 to 223 kHz.
+   * - C1
+     - The macro would ship with its OTA loop open: only amroc_core is drawn, and OTA_OUT and VG are joined only in cells/amroc.spice.
+     - major
+     - Not built yet. The layout of the top cell amroc, which joins OTA_OUT to VG in metal and has only the four user pins, with DRC and LVS against cells/amroc.spice, stands in signoff/pending.
+     - signoff/pending (layout_amroc_top).
+   * - C2
+     - A release at 10% of the core current leaves the OTA about 80 us to finish the wake, and a short PD pulse that leaves VG partly parked may not re-arm the start-up.
+     - major
+     - The pull-down sits on NB, which a keep-alive from the replica holds near its threshold, so the release follows the core current. A wake case with PD pulses of 0.2, 1 and 4 us is a row (wake_short_pd).
+     - wake_short_pd: 9.2 to 14.3 us over the five corners; the crossings add up to 14.9 us. The release comes at 82 to 149% of the working current in a wake and at 26 to 41% with VG forced; a release between 30% and 90% over corners and mismatch is not met and stays in signoff/pending.
+   * - C3
+     - A model whose target is V0 + b1 (VDDA - 3.3) gives a settled VREF with VDDA at zero, so a ramp shows no wake-up.
+     - major
+     - Not built yet. The model must give zero VREF target and zero supply current below a fitted start-up supply, fit its time constant to the transistors' 0.5% wake time, and be compared with the transistors for PD and both ramps.
+     - signoff/pending (model_verilog_a).
+
+The reviewers also checked and found sound the current budget and its growth, the mirror's PD leakage at 105 C, the VREF time constant, the natives' enhancement devices in PD, the supply currents taken from transients, and the sign-off CPU time. The current budget holds: 15.1 uA at 3.6 V and tt, and 1.010 for 3.6 V over 2.0 V at worst.

@@ -37,31 +37,37 @@ VDDA ─┬──────────────┬────────
 | PD | input | high (VDDA) = power down, CMOS level referred to VDDA |
 | VREF | output | 0.75 V, source resistance about R3 (146 kohm), load up to 5 pF plus a 1 pF gate |
 
+amroc_core also brings out OTA_OUT and VG, which amroc joins; only amroc's four pins are for the user.
+
 ## Results
 
-Worst figure of each row over the five corners (and the 30 fixed seeds where the row asks for them), from the schematic of amroc_core with junction areas and estimated wire loads. Run: `signoff run signoff/amroc.toml`, whose verdict is SIGNOFF OPEN because the rows in signoff/pending are not built yet.
+Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: the schematic of amroc_core, with junction areas and estimated wire loads. Run: `signoff run signoff/amroc.toml` (`make test`), whose verdict is SIGNOFF OPEN because the items in signoff/pending are not built or not met yet.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| wake from PD | <= 20 us | 12.0 us | sf_cold | met |
-| wake after a 1 us ramp | <= 20 us | 13.6 us | sf_cold | met |
-| wake after a 1 ms ramp | <= 20 us | 0 us | all | met (the core settles during the ramp) |
-| VREF, tt | 0.7425 to 0.7575 V | 0.7489 V | tt | met |
-| VREF, every corner | 0.735 to 0.765 V | 0.7443 V | sf_cold | met |
-| VREF after either ramp | 0.735 to 0.765 V | 0.7443 V | sf_cold | met |
-| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7361 V | tt, seed 30 | met |
-| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.0 mV | tt | met |
-| tempco, box method | <= 60 ppm/C | 39.4 ppm/C | ss_cold | met |
-| tempco at tt (stretch) | <= 30 ppm/C | 25.5 ppm/C | tt | met |
-| line, 2.0 to 3.6 V | <= 2 mV/V | 1.40 mV/V | ss_cold | met |
-| supply current at 3.6 V | <= 30 uA | 16.1 uA | tt | met |
-| supply current, 3.6 V over 2.0 V | <= 1.15 | 1.003 | sf_cold | met |
-| PD current at 105 C | <= 0.5 uA | 0.063 uA | sf_cold, 3.6 V | met |
-| phase margin | >= 45 deg | 51.6 deg | ss_cold | met |
-| PSRR at 10 kHz (stretch) | >= 45 dB | 39.8 dB | fs_hot | missed |
+| wake from PD | <= 20 us | 14.9 us | fs_hot | met |
+| wake after a 1 us ramp | <= 20 us | 14.7 us | ss_cold | met |
+| wake after a 1 ms ramp | <= 20 us | 0 us | every corner | met (the core settles during the ramp) |
+| VREF, tt | 0.7425 to 0.7575 V | 0.7486 V | tt | met |
+| VREF, every corner | 0.735 to 0.765 V | 0.7438 V | sf_cold | met |
+| VREF after either ramp | 0.735 to 0.765 V | 0.7438 V | sf_cold | met |
+| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7338 V | tt, seed 30 | met |
+| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.5 mV | tt | met |
+| tempco, box method | <= 60 ppm/C | 28.8 ppm/C | sf_cold | met |
+| tempco at tt (stretch) | <= 30 ppm/C | 25.8 ppm/C | tt | met |
+| line, 2.0 to 3.6 V | <= 2 mV/V | 0.041 mV/V | sf_cold | met |
+| supply current at 3.6 V | <= 30 uA | 15.1 uA | tt | met |
+| supply current, 3.6 V over 2.0 V | <= 1.15 | 1.010 | ss_cold | met |
+| PD current at 105 C | <= 0.5 uA | 0.061 uA | sf_cold, 3.6 V | met |
+| phase margin | >= 45 deg | 56.6 deg | ss_cold | met |
+| PSRR at 10 kHz (stretch) | >= 45 dB | 49.0 dB | fs_hot | met |
 | model against transistors | <= 1.5 mV | not built | | pending |
 
-signoff/pending lists what is not built or not met yet: the Verilog-A model, the layout, the datasheet, the planted faults, the runs at the range crossings, the trim, and the start-up's release point, which lies above the working current (see doc/design_review.rst).
+The project adds its own rows to the same run: VREF at the starting operating point of each DC bench (0.7438 V worst), the wake after PD pulses of 0.2, 1 and 4 us on a running core (14.3 us worst), and the tempco with VDDA at 3.6 V at every corner (28.4 ppm/C worst).
+
+Outside CI, `make crossings` runs the same rows at four more corners where the ranges cross (ss at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors) and 30 seeds at sf_cold and fs_hot; every row holds there, with a worst wake of 18.0 us after a 1 us ramp at sf, -40 C with high resistors (review/crossings_table.md, review/crossings_mismatch.txt). `make review-runs` gives the figures of the design review (review/results.txt).
+
+signoff/pending lists what is not built or not met yet: the Verilog-A model, the layout, the datasheet, the planted faults, the trim, and the start-up's release point, which comes at 82 to 149% of the working current in a wake rather than between 30% and 90% (doc/design_review.rst, case C2).
 
 ## Use
 
@@ -70,8 +76,9 @@ signoff/pending lists what is not built or not met yet: the Verilog-A model, the
 | `make` | runs every bench at tt on the schematic and writes build/results_tt.md |
 | `make test` | the unit tests of the measurement code, then `signoff run signoff/amroc.toml` over every corner and the 30 seeds; this is what CI runs (.ci/run) |
 | `make review-runs` | the design runs of the review table (doc/design_review.rst), outside CI |
+| `make crossings` | the rows at the crossing corners and 30 seeds at sf_cold and fs_hot, outside CI |
 
-A whole `make test` takes under a minute on 8 cores.
+A whole `make test` takes about a minute on 8 cores.
 
 ## Tools
 
