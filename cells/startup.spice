@@ -44,11 +44,11 @@ XCK  VDDA  B    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * keep-alive: half of MP11 into NB, so NB sits near its threshold before the core conducts
 * and the release follows the core current without first charging NB from VSSA
 XMP16 NB   X    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2.3 as=2.3 pd=9.2 ps=9.2
-* charger: 1:1 copy of MP11, about 0.2 uA into N2
-XMPCHG N2  X    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4.6 as=4.6 pd=17 ps=17
-* core-fed pull-down, 0.44 of the NB diode (5/2): with the keep-alive it overtakes the charger
-* at 49 to 96% of the working current over the corners
-XMN5 N2    NB   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=2 ad=1.3 as=1.3 pd=5.6 ps=5.6
+* charger: twice MP11, about 0.5 uA into N2 at tt, so N2 charges its discharge gates within a microsecond
+XMPCHG N2  X    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.3 as=9.3 pd=34 ps=34
+* core-fed pull-down, 0.88 of the NB diode (5/2): with the keep-alive it overtakes the charger
+* at 43 to 90% of the working current in a wake over the corners
+XMN5 N2    NB   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4.4 l=2 ad=2.6 as=2.6 pd=10 ps=10
 * hold: once VREF is up, N2 goes to VSSA, so the discharge pair does not leak into VG at 105 C,
 * where the native diode leaves S near 0 V; with the core dead VREF is low and N2 is free again
 XMN19 N2   VREF VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.3 as=2.3 pd=9.2 ps=9.2
@@ -60,12 +60,12 @@ CWN2 N2 VSSA 0.02p
 * N2 clamp: diode to S, so the discharge devices mirror the charger current and pull the same
 * current at any VDDA; 1/2 rather than narrower, whose width effect moved the ratio 32 to 138
 XMN17 N2   N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=3.2 ps=3.2
-* discharge of VG, source on S: 80 times the clamp, 15 to 20 uA while the core is off
-XMN6 VG    N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23 as=23 pd=86 ps=86
-* discharge of VCAS, 16 times the clamp (3 to 4 uA): against the cascode-bias diode it leaves VCAS
+* discharge of VG, source on S: 40 times the clamp, 15 to 20 uA while the core is off
+XMN6 VG    N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=46 ps=46
+* discharge of VCAS, 8 times the clamp (3 to 4 uA): against the cascode-bias diode it leaves VCAS
 * near its working level, so the cascodes do not empty the mirror drains, which the core would
 * have to refill before its current reaches the legs and NB
-XMN7 VCAS  N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.6 as=4.6 pd=18 ps=18
+XMN7 VCAS  N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.3 as=2.3 pd=9.2 ps=9.2
 * native diode at S, fed by the mirror: S stays under 0.55 V with the discharge current in it
 XMN10 S    S    S10  VSSA sky130_fd_pr__nfet_05v0_nvt   w=20 l=1 ad=11.6 as=11.6 pd=43 ps=43
 XMN10S S10 PDB  VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=11.6 as=11.6 pd=43 ps=43
