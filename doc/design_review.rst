@@ -17,13 +17,13 @@ The design runs quoted here come from `make review-runs` (review/review_runs.py,
    * - R1
      - Wake at ss_cold and sf_cold. With an enhancement diode at S, S sits 0.8 to 0.9 V up when cold, so the discharge cannot pull VG far enough to turn the 1.2 V PMOS mirror on, and the core hangs near 0.1 V.
      - blocker
-     - MN10 is a native diode with a PD-gated enhancement device in series. The discharge current is mirrored from the charger (clamp MN17), so S stays at 0.15 to 0.29 V during the discharge at every corner.
-     - wake_pd, ramp_1us, ramp_1ms and wake_pulse at every corner print s_v, and the vref rows hold there. R1 run (sf, -40 C, VDDA 1.6 to 2.4 V): N2 falls at every supply of the sweep, and the core is within 1% of its 2.4 V value from 1.8 V up (VREF 0.7356 V at 1.8 V, 0.7438 V at 2.0 V).
+     - MN10 is a native diode with a PD-gated enhancement device in series. The discharge current is mirrored from the charger (clamp MN17), so S stays at 0.16 to 0.30 V during the discharge at every corner.
+     - wake_pd, ramp_1us, ramp_1ms and wake_pulse at every corner print s_v, and the vref rows hold there. R1 run (sf, -40 C, VDDA 1.6 to 2.4 V): N2 falls at every supply of the sweep, and the core is within 1% of its 2.4 V value from 1.9 V up (VREF 0.7356 V at 1.8 V, 0.7438 V at 2.0 V), with S at most 0.21 V.
    * - R2
      - Release inside the dead zone. Below about 55% of the core current the pnps carry under 1 nA, both branches look like R1, and the sign of VA - VB is set by mismatch; a release there can leave the start-up half on.
      - blocker
      - R1b is R1a less 4 units (e = 2.9%), so VA > VB below the working point and the OTA raises the current there by construction. R2 and R3 re-centre VREF.
-     - R2 run, VG forced at every corner: Q1 passes 1 nA at 23 to 52% of the working current, and N2 falls at 26 to 41%. start_mismatch (30 seeds at tt) and the 30 seeds at sf_cold and fs_hot (crossings) all wake to 0.729 to 0.755 V. The release window is a separate open case (C2).
+     - R2 run, VG forced at every corner: Q1 passes 1 nA at 23 to 52% of the working current, and N2 falls at 27 to 41%. start_mismatch (30 seeds at tt) and the 30 seeds at sf_cold and fs_hot (crossings) all wake to 0.729 to 0.755 V. The release window is a separate open case (C2).
    * - R3
      - PD at 105 C, 3.6 V. With the replica cut at its VDDA side, X drifts down and the charger drives the parked N2: 0.3 uA at once and up to 12 uA later.
      - major
@@ -43,12 +43,12 @@ The design runs quoted here come from `make review-runs` (review/review_runs.py,
      - The plan's VEB and resistor ratio gave 0.767 V and about 47 ppm/C at tt.
      - major
      - One 3.66 kohm unit throughout: R1a 138, R1b 134, R2 13, R3 40 units.
-     - vref_tt 0.7486 V; tempco 24.6 to 28.8 ppm/C over the five corners. R6 run at tt: R1 at -2%, 0 and +2% gives 28.2, 25.8 and 43.0 ppm/C and 0.7564, 0.7486 and 0.7410 V.
+     - vref_tt 0.7486 V; tempco 24.6 to 28.7 ppm/C over the five corners. R6 run at tt: R1 at -2%, 0 and +2% gives 28.8, 25.8 and 42.9 ppm/C and 0.7564, 0.7486 and 0.7410 V.
    * - R7
      - The skewed corners were read backwards, so the worst headroom and release cases never ran.
      - major
      - Locked corners sf_cold (2.0 V, -40 C, res low) and fs_hot (3.6 V, 105 C, res high).
-     - Every row runs at both. The worst wake is at fs_hot (14.9 us) and the least native-pair margin at sf_cold (0.20 V).
+     - Every row runs at both. The worst wake is at fs_hot (15.0 us) and the least native-pair margin at sf_cold (0.20 V).
    * - R8
      - Non-dominant poles near the unity-gain frequency: 43 to 51 degrees at ss_cold.
      - major
@@ -63,11 +63,11 @@ The design runs quoted here come from `make review-runs` (review/review_runs.py,
      - A release at 10% of the core current leaves the OTA about 80 us to finish the wake, and a short PD pulse that leaves VG partly parked may not re-arm the start-up.
      - major
      - The pull-down sits on NB, which a keep-alive from the replica holds near its threshold, so the release follows the core current. A wake case with PD pulses of 0.2, 1 and 4 us is a row (wake_short_pd).
-     - wake_short_pd: 9.2 to 14.3 us over the five corners; the crossings add up to 14.9 us. The release comes at 82 to 149% of the working current in a wake and at 26 to 41% with VG forced; a release between 30% and 90% over corners and mismatch is not met and stays in signoff/pending.
+     - wake_short_pd: 7.5 to 13.9 us over the five corners. The release comes at 43 to 90% of the working current in a wake over the five corners, 32 to 94% over 30 seeds at tt, sf_cold and fs_hot, and 27 to 41% with VG forced. The 90% bound is missed by ss_cold after a 1 us ramp (90.1%) and by three seeds at fs_hot, so the case stays in signoff/pending.
    * - C3
      - A model whose target is V0 + b1 (VDDA - 3.3) gives a settled VREF with VDDA at zero, so a ramp shows no wake-up.
      - major
      - Not built yet. The model must give zero VREF target and zero supply current below a fitted start-up supply, fit its time constant to the transistors' 0.5% wake time, and be compared with the transistors for PD and both ramps.
      - signoff/pending (model_verilog_a).
 
-The reviewers also checked and found sound the current budget and its growth, the mirror's PD leakage at 105 C, the VREF time constant, the natives' enhancement devices in PD, the supply currents taken from transients, and the sign-off CPU time. The current budget holds: 15.1 uA at 3.6 V and tt, and 1.010 for 3.6 V over 2.0 V at worst.
+The reviewers also checked and found sound the current budget and its growth, the mirror's PD leakage at 105 C, the VREF time constant, the natives' enhancement devices in PD, the supply currents taken from transients, and the sign-off CPU time. The current budget holds: 15.4 uA at 3.6 V and tt, and 1.012 for 3.6 V over 2.0 V at worst.

@@ -21,7 +21,7 @@ R1a = 62, R2 = 6, R3 = 19 units of 7.9 kohm gave VREF = 0.785 V at tt and a box 
 
 Discharge sized on VDDA
 -----------------------
-With N2 charged to VDDA and plain discharge devices, the discharge pulled VG down to S within 0.4 us at tt. The core current reached 40 times its working value before the pull-down released N2, and S rose to 0.60 to 0.65 V at tt, ff_hot and fs_hot, above the 0.55 V that the review set (wake_pd, five corners). The fix is the diode MN17 from N2 to S: N2 settles one VGS above S, and the discharge devices mirror the charger, so the discharge current is the same at any VDDA. S now peaks at 0.15 to 0.29 V.
+With N2 charged to VDDA and plain discharge devices, the discharge pulled VG down to S within 0.4 us at tt. The core current reached 40 times its working value before the pull-down released N2, and S rose to 0.60 to 0.65 V at tt, ff_hot and fs_hot, above the 0.55 V that the review set (wake_pd, five corners). The fix is the diode MN17 from N2 to S: N2 settles one VGS above S, and the discharge devices mirror the charger, so the discharge current is the same at any VDDA. S now peaks at 0.16 to 0.29 V (wake_pd and ramp_1us, five corners).
 
 Slow N2 and ringing replica
 ---------------------------
@@ -45,7 +45,7 @@ At ff_hot the charger carries 0.40 uA and the first pull-down only 0.5 uA, so XM
 
 Release lagging the core current
 --------------------------------
-The pull-down on NB followed the core current with a delay of several hundred nanoseconds while VG moved at 0.5 V/us, so the start-up released N2 only after the core current had overshot to 1.1 to 4 times its working value (wake_pd, five corners). Three causes were found by probing: the VCAS discharge pulled VCAS 1 V below its working level, and the cascodes then emptied the mirror drains, which the core had to refill before any current reached the legs; VG's fall coupled NB 0.2 to 0.5 V below VSSA through the tail reference's gate-drain capacitance; and NB carried 0.5 pF. The fixes are a VCAS discharge of a few microamperes, which the cascode-bias diode balances near VCAS's working level; a keep-alive current from the replica into NB, which holds NB near its threshold before the core conducts; and a small tail reference (80/2) with a small NB diode (5/2). The release now comes at 82 to 149% of the working current (see "Release point", which stays open).
+The pull-down on NB followed the core current with a delay of several hundred nanoseconds while VG moved at 0.5 V/us, so the start-up released N2 only after the core current had overshot to 1.1 to 4 times its working value (wake_pd, five corners). Three causes were found by probing: the VCAS discharge pulled VCAS 1 V below its working level, and the cascodes then emptied the mirror drains, which the core had to refill before any current reached the legs; VG's fall coupled NB 0.2 to 0.5 V below VSSA through the tail reference's gate-drain capacitance; and NB carried 0.5 pF. The fixes are a VCAS discharge of a few microamperes, which the cascode-bias diode balances near VCAS's working level; a keep-alive current from the replica into NB, which holds NB near its threshold before the core conducts; and a small tail reference (80/2) with a small NB diode (5/2). The release then came at 82 to 149% of the working current (see "Release point").
 
 Tail reference without a cascode
 --------------------------------
@@ -81,4 +81,8 @@ After release the OTA has to finish the wake from below the working current, whe
 
 Release point (open)
 --------------------
-The start-up is meant to release between 30% and 90% of the working current over corners and mismatch. Two figures describe it. With VG forced from a source (review run R2), N2 falls at 26 to 42% of the working current over the five corners. In a wake the release lags, and comes at 82 to 149% (wake_pd and ramp_1us, five corners) and 78 to 137% over the 30 seeds at tt. Moving the static point up to about 50% slowed the wake at the cold corners to 16 to 18 us, because the OTA then finishes from the dead zone. The wake rows hold with 25% margin as it stands, and the case stays in signoff/pending.
+The start-up is meant to release between 30% and 90% of the working current over corners and mismatch. Two figures describe it. With VG forced from a source (review run R2), N2 falls at 27 to 41% of the working current over the five corners. In a wake the release lags the core current and comes later.
+
+Attempt 1: with the pull-down sized to release near 50% with VG forced, the wake slowed to 16 to 18 us at the cold corners, because the OTA then finishes from the dead zone; the pull-down was set back.
+Attempt 2: a charger of 0.2 uA and 80:1 discharge devices released at 82 to 149% in a wake (wake_pd and ramp_1us, five corners).
+Attempt 3: the charger doubled (16/8) and the discharge ratios halved (40:1 on VG, 8:1 on VCAS), so N2 carries half the gate and is charged twice as fast. The release now comes at 43 to 90% over the five corners, 41 to 77% over the four crossing corners, and 46 to 73%, 32 to 88% and 57 to 94% over 30 seeds at tt, sf_cold and fs_hot. The wake rows did not move (14.97 us worst over the five corners). The 90% bound is still exceeded by ss_cold after a 1 us ramp (90.1%) and by 3 of the 30 seeds at fs_hot (up to 94.3%), so the case stays in signoff/pending.

@@ -43,31 +43,31 @@ amroc_core also brings out OTA_OUT and VG, which amroc joins; only amroc's four 
 
 Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: the schematic of amroc_core, with junction areas and estimated wire loads. Run: `signoff run signoff/amroc.toml` (`make test`), whose verdict is SIGNOFF OPEN because the items in signoff/pending are not built or not met yet.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| wake from PD | <= 20 us | 14.9 us | fs_hot | met |
-| wake after a 1 us ramp | <= 20 us | 14.7 us | ss_cold | met |
-| wake after a 1 ms ramp | <= 20 us | 0 us | every corner | met (the core settles during the ramp) |
-| VREF, tt | 0.7425 to 0.7575 V | 0.7486 V | tt | met |
-| VREF, every corner | 0.735 to 0.765 V | 0.7438 V | sf_cold | met |
-| VREF after either ramp | 0.735 to 0.765 V | 0.7438 V | sf_cold | met |
-| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7338 V | tt, seed 30 | met |
-| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.5 mV | tt | met |
-| tempco, box method | <= 60 ppm/C | 28.8 ppm/C | sf_cold | met |
-| tempco at tt (stretch) | <= 30 ppm/C | 25.8 ppm/C | tt | met |
-| line, 2.0 to 3.6 V | <= 2 mV/V | 0.041 mV/V | sf_cold | met |
-| supply current at 3.6 V | <= 30 uA | 15.1 uA | tt | met |
-| supply current, 3.6 V over 2.0 V | <= 1.15 | 1.010 | ss_cold | met |
-| PD current at 105 C | <= 0.5 uA | 0.061 uA | sf_cold, 3.6 V | met |
-| phase margin | >= 45 deg | 56.6 deg | ss_cold | met |
-| PSRR at 10 kHz (stretch) | >= 45 dB | 49.0 dB | fs_hot | met |
-| model against transistors | <= 1.5 mV | not built | | pending |
+| row | limit | worst | where | status | source | run |
+|---|---|---|---|---|---|---|
+| wake from PD | <= 20 us | 15.0 us | fs_hot | met | schematic | signoff run |
+| wake after a 1 us ramp | <= 20 us | 14.5 us | fs_hot | met | schematic | signoff run |
+| wake after a 1 ms ramp | <= 20 us | 0 us | every corner | met (the core settles during the ramp) | schematic | signoff run |
+| VREF, tt | 0.7425 to 0.7575 V | 0.7486 V | tt | met | schematic | signoff run |
+| VREF, every corner | 0.735 to 0.765 V | 0.7438 V | sf_cold | met | schematic | signoff run |
+| VREF after either ramp | 0.735 to 0.765 V | 0.7438 V | sf_cold | met | schematic | signoff run |
+| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7338 V | tt, seed 30 | met | schematic | signoff run |
+| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.5 mV | tt | met | schematic | signoff run |
+| tempco, box method | <= 60 ppm/C | 28.7 ppm/C | sf_cold | met | schematic | signoff run |
+| tempco at tt (stretch) | <= 30 ppm/C | 25.8 ppm/C | tt | met | schematic | signoff run |
+| line, 2.0 to 3.6 V | <= 2 mV/V | 0.041 mV/V | sf_cold | met | schematic | signoff run |
+| supply current at 3.6 V | <= 30 uA | 15.4 uA | tt | met | schematic | signoff run |
+| supply current, 3.6 V over 2.0 V | <= 1.15 | 1.012 | ss_cold | met | schematic | signoff run |
+| PD current at 105 C | <= 0.5 uA | 0.061 uA | sf_cold, 3.6 V | met | schematic | signoff run |
+| phase margin | >= 45 deg | 56.6 deg | ss_cold | met | schematic | signoff run |
+| PSRR at 10 kHz (stretch) | >= 45 dB | 50.8 dB | fs_hot | met | schematic | signoff run |
+| model against transistors | <= 1.5 mV | not built | | pending | | |
 
-The project adds its own rows to the same run: VREF at the starting operating point of each DC bench (0.7438 V worst), the wake after PD pulses of 0.2, 1 and 4 us on a running core (14.3 us worst), and the tempco with VDDA at 3.6 V at every corner (28.4 ppm/C worst).
+The project adds its own rows to the same run: VREF at the starting operating point of each DC bench (0.7438 V worst), the wake after PD pulses of 0.2, 1 and 4 us on a running core (13.9 us worst), and the tempco with VDDA at 3.6 V at every corner (28.4 ppm/C worst).
 
-Outside CI, `make crossings` runs the same rows at four more corners where the ranges cross (ss at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors) and 30 seeds at sf_cold and fs_hot; every row holds there, with a worst wake of 18.0 us after a 1 us ramp at sf, -40 C with high resistors (review/crossings_table.md, review/crossings_mismatch.txt). `make review-runs` gives the figures of the design review (review/results.txt).
+Outside CI, `make crossings` runs the same rows at four more corners where the ranges cross (ss at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors) and 30 seeds at sf_cold and fs_hot; every row holds there, with a worst wake of 18.6 us after a 1 us ramp at sf, -40 C with high resistors (review/crossings_table.md, review/crossings_mismatch.txt). `make review-runs` gives the figures of the design review (review/results.txt).
 
-signoff/pending lists what is not built or not met yet: the Verilog-A model, the layout, the datasheet, the planted faults, the trim, and the start-up's release point, which comes at 82 to 149% of the working current in a wake rather than between 30% and 90% (doc/design_review.rst, case C2).
+signoff/pending lists what is not built or not met yet: the Verilog-A model, the layout, the datasheet, the planted faults, the trim, and the start-up's release point, which comes at 43 to 90% of the working current in a wake at the five corners but up to 94% over mismatch at fs_hot, above the 30% to 90% window (doc/design_review.rst, case C2).
 
 ## Use
 
@@ -85,6 +85,10 @@ A whole `make test` takes about a minute on 8 cores.
 - ngspice 45, with the SKY130 kit (sky130A) under $PDK_ROOT; the benches load libs.tech/combined.
 - Python 3 with numpy, and pytest for the tests.
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the locked corners, holds each figure to the locked limits in signoff/amroc.limits.toml, and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Benches
+
+The benches in benches/ are plain ngspice decks, one per bench name of signoff/amroc.toml. Each instantiates the macro (the loop bench, amroc_core with Tian's probe between OTA_OUT and VG), loads VREF with 5 pF and a 1 pF gate pair, drives PD through 1 kohm with 10 ns edges, and prints the VDS - VDSAT margins of the OTA and mirror devices (benches/margins.ctl). Settling, release, tempco, line and loop figures are computed from the decks' data files by benches/measure.py, whose own tests are in tests/test_measure.py.
 
 ## Documents
 
