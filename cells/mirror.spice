@@ -1,6 +1,6 @@
 * amroc wide-swing cascode PMOS mirror
 .subckt mirror VDDA VSSA PDB VG VCAS VA VB VREF NB S
-* unit 800/8 (6,400 um2): near weak inversion at 2.5 uA, VSG 1.19 V at sf -40 C,
+* unit 800/8 (6,400 um2): near weak inversion at 2.5 uA, VSG 1.20 V at sf -40 C,
 * sigma(dI/I) about 0.28% from A_VT 12 mV um at gm/I 19/V
 * junctions for 16 fingers of 50 um, drains shared in pairs
 XMA  dA   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884

@@ -1,7 +1,8 @@
 * amroc five-transistor OTA, native input pair
 .subckt ota VDDA VSSA PD INP INN OUT NB
-* native pair 80/20 (1,600 um2; the kit has no valid model at l=25): its gate sits 0 to 0.1 V above the tail node, which keeps
-* the output-side drain saturated with VG only just above VA at 2.0 V, -40 C
+* native pair 40/20 (800 um2; the kit has no valid model at l = 25): its gate sits 0.2 V or less
+* above the tail node, which keeps the output-side drain saturated with VG only just above VA at
+* 2.0 V, -40 C; half of the first 80/20, to halve the gate capacitance on VA and VB
 XM1 D1  INP T VSSA sky130_fd_pr__nfet_05v0_nvt w=40 l=20 ad=11.6 as=11.6 pd=46 ps=46
 XM2 OUT INN T VSSA sky130_fd_pr__nfet_05v0_nvt w=40 l=20 ad=11.6 as=11.6 pd=46 ps=46
 * load at the mirror's current density (320/8 at 1 uA against 800/8 at 2.5 uA), so D1 sits at VG

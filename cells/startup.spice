@@ -60,7 +60,7 @@ CWN2 N2 VSSA 0.02p
 * N2 clamp: diode to S, so the discharge devices mirror the charger current and pull the same
 * current at any VDDA; 1/2 rather than narrower, whose width effect moved the ratio 32 to 138
 XMN17 N2   N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=3.2 ps=3.2
-* discharge of VG, source on S: 40 times the clamp, 15 to 20 uA while the core is off
+* discharge of VG, source on S: 40 times the clamp, 13 to 22 uA while the core is off
 XMN6 VG    N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=46 ps=46
 * discharge of VCAS, 8 times the clamp (3 to 4 uA): against the cascode-bias diode it leaves VCAS
 * near its working level, so the cascodes do not empty the mirror drains, which the core would
