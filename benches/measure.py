@@ -172,6 +172,16 @@ def settle(t, v, t_event, final, band=BAND):
     return max(float(crossing) - t_event, 0.0)
 
 
+def peak_after(t, y, t_event):
+    """Highest value of y at or after t_event (the sample at the event included)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    after = t >= t_event
+    if not np.any(after):
+        raise MeasureError("no data after the event")
+    return float(np.max(y[after]))
+
+
 def falling_crossings(t, y, level):
     """Interpolated times at which y falls through level."""
     t = np.asarray(t, dtype=float)
@@ -207,7 +217,8 @@ def wake(columns, t_event, need_release=False):
                            f"need {MIN_AFTER_EVENT * 1e6:g} us")
     start = t[-1] - FINAL_WINDOW
     final = time_average(t, vref, start, t[-1])
-    figures = {"vref": final, "t_wake_us": settle(t, vref, t_event, final) * 1e6}
+    figures = {"vref": final, "t_wake_us": settle(t, vref, t_event, final) * 1e6,
+               "vref_peak": peak_after(t, vref, t_event)}
     notes = []
     release = release_time(t, n2, t_event)
     if release is None:

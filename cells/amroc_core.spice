@@ -2,8 +2,8 @@
 .subckt amroc_core VDDA VSSA PD VREF OTA_OUT VG
 XLOGIC VDDA VSSA PD PDB pd_logic
 XMIR   VDDA VSSA PDB VG VCAS VA VB VREF NB S mirror
-XOTA   VDDA VSSA PD VB VA OTA_OUT NB ota
-XSU    VDDA VSSA PD PDB VG VCAS NB S VREF startup
+XOTA   VDDA VSSA PD VB VA OTA_OUT NB LG ota
+XSU    VDDA VSSA PD PDB VG VCAS NB S VREF LG startup
 XPNP   VSSA VA E2 pnp_array
 XRES   VSSA VA VB E2 VREF res_array
 

@@ -1,5 +1,5 @@
 * amroc start-up: replica-held charger, discharge on a core-fed native diode
-.subckt startup VDDA VSSA PD PDB VG VCAS NB S VREF
+.subckt startup VDDA VSSA PD PDB VG VCAS NB S VREF LG
 
 * flat replica current: (VGS(MN12) - VGS(MN14)) / R, about 0.2 uA at any VDDA
 * MN11 follows B from VDDA, MN12 senses A and holds B, MN14 and MN15 mirror it into MP11
@@ -46,9 +46,10 @@ XCK  VDDA  B    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMP16 NB   X    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2.3 as=2.3 pd=9.2 ps=9.2
 * charger: twice MP11, about 0.5 uA into N2 at tt, so N2 charges its discharge gates within a microsecond
 XMPCHG N2  X    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.3 as=9.3 pd=34 ps=34
-* core-fed pull-down, 0.88 of the NB diode (5/2): with the keep-alive it overtakes the charger
-* at 43 to 90% of the working current in a wake over the corners
-XMN5 N2    NB   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4.4 l=2 ad=2.6 as=2.6 pd=10 ps=10
+* core-fed pull-down, 0.48 of the NB diode (5/2): with the keep-alive it overtakes the charger
+* late enough that the OTA, whose load gate LG the discharge has taken down with VG, has
+* little left to do; 4.4/2 released at 30 to 45% and left the OTA a 15 us crawl at tt
+XMN5 N2    NB   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=1.4 as=1.4 pd=6 ps=6
 * hold: once VREF is up, N2 goes to VSSA, so the discharge pair does not leak into VG at 105 C,
 * where the native diode leaves S near 0 V; with the core dead VREF is low and N2 is free again
 XMN19 N2   VREF VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.3 as=2.3 pd=9.2 ps=9.2
@@ -62,10 +63,17 @@ CWN2 N2 VSSA 0.02p
 XMN17 N2   N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=3.2 ps=3.2
 * discharge of VG, source on S: 40 times the clamp, 13 to 22 uA while the core is off
 XMN6 VG    N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=46 ps=46
-* discharge of VCAS, 8 times the clamp (3 to 4 uA): against the cascode-bias diode it leaves VCAS
-* near its working level, so the cascodes do not empty the mirror drains, which the core would
-* have to refill before its current reaches the legs and NB
-XMN7 VCAS  N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.3 as=2.3 pd=9.2 ps=9.2
+* discharge of VCAS, 24 times the clamp (10 to 12 uA): VCAS comes down ahead of VG, so the
+* cascodes pass the legs' current to VA, VB and NB while VG falls and the release sees the core
+* current at once. At 8 times, a 0.2 us PD pulse left VCAS parked high and VG nearly at its level:
+* the discharge took VG 0.2 V past it before the cascodes opened, and VREF peaked at 1.97 V.
+* Below its level VCAS only narrows the mirror's VDS; the cascode-bias diode restores it
+XMN7 VCAS  N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=7 as=7 pd=28 ps=28
+* discharge of the OTA load gate LG, 8/2: LG parks at VDDA with no current in the pair, and a
+* load left there after the release keeps the OTA's source side off, so the pair only sinks VG
+* and the core current overshot to twice its final value (VREF 1.0 to 1.2 V). Taken down faster
+* than VG, LG comes back by itself (M3 is its diode), so the OTA leaves the release balanced
+XMN20 LG   N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.3 as=2.3 pd=9.2 ps=9.2
 * native diode at S, fed by the mirror: S stays under 0.55 V with the discharge current in it
 XMN10 S    S    S10  VSSA sky130_fd_pr__nfet_05v0_nvt   w=20 l=1 ad=11.6 as=11.6 pd=43 ps=43
 XMN10S S10 PDB  VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=11.6 as=11.6 pd=43 ps=43

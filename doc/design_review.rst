@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working cases by hand from the kit's model cards. Their findings R1 to R8 are below, each with the case that fails, its severity, the fix, and the test or run that covers it now. A second reading of the plan and the specification later raised cases C1 to C3. No requirement was eased for any of them.
+The plan was reviewed before any design work by reviewers who had no part in it, working cases by hand from the kit's model cards. Their findings R1 to R8 are below, each with the case that fails, its severity, the fix, and the test or run that covers it now. A second reading of the plan and the specification later raised cases C1 to C3, and the review after the first circuit raised C4 to C8. No requirement was eased for any of them. C5 to C8 concern the trim and the Verilog-A model, which are not built yet; they stand in signoff/pending under trim_4bit and model_verilog_a and are not in this table until that work lands.
 
 The design runs quoted here come from `make review-runs` (review/review_runs.py, output in review/results.txt), `make crossings` (review/crossings.toml, output in review/crossings_table.md and review/crossings_mismatch.txt) and `make test` (`signoff run signoff/amroc.toml`). All of them simulate the schematic.
 
@@ -63,11 +63,16 @@ The design runs quoted here come from `make review-runs` (review/review_runs.py,
      - A release at 10% of the core current leaves the OTA about 80 us to finish the wake, and a short PD pulse that leaves VG partly parked may not re-arm the start-up.
      - major
      - The pull-down sits on NB, which a keep-alive from the replica holds near its threshold, so the release follows the core current. A wake case with PD pulses of 0.2, 1 and 4 us is a row (wake_short_pd).
-     - wake_short_pd: 7.5 to 13.9 us over the five corners. The release comes at 43 to 90% of the working current in a wake over the five corners, 32 to 94% over 30 seeds at tt, sf_cold and fs_hot, and 27 to 41% with VG forced. The 90% bound is missed by ss_cold after a 1 us ramp (90.1%) and by three seeds at fs_hot, so the case stays in signoff/pending.
+     - wake_short_pd: 6.6 to 11.5 us over the five corners, 12.6 us at worst at the crossing corners. With the overshoot repair (C4) the clamp fades the discharge as the core conducts, so N2's fall now comes at 77 to 123% of the working current in a wake (wake_pd, ramp_1us) and no longer marks the end of the discharge; the 30 to 90% window has left signoff/pending, and the vref_peak and wake rows judge the case directly.
    * - C3
      - A model whose target is V0 + b1 (VDDA - 3.3) gives a settled VREF with VDDA at zero, so a ramp shows no wake-up.
      - major
      - Not built yet. The model must give zero VREF target and zero supply current below a fitted start-up supply, fit its time constant to the transistors' 0.5% wake time, and be compared with the transistors for PD and both ramps.
      - signoff/pending (model_verilog_a).
+   * - C4
+     - The wake overshoots: at 2089e28 VREF peaked at 1.02 to 1.21 V after PD fell, 1.31 V (tt) and 1.41 V (sf_cold) after a 1 us ramp, and 1.76 V after a 0.2 us PD pulse at tt, with the core current at 1.8 to 2 times its final value; no row looked at the peak.
+     - major
+     - The waveforms showed the discharge already stopped at 43 to 82% of the working current; the OTA's load gate, parked at VDDA, kept its source side off for 2 to 3 us after the release, so it only sank VG. The discharge now takes the load gate LG down with VG (MN20), the pull-down MN5 is 2.4/2 so the release leaves the OTA little to do, and the VCAS discharge MN7 is 24/2 so a short PD pulse cannot leave the cascodes off while VG falls (doc/failures.rst: the overshoot and the short pulse).
+     - Rows peak_wake_pd (five corners and 30 seeds), peak_short_pd, peak_ramp_1us, peak_ramp_1ms: worst 0.751 V over the five corners, 0.757 V over the 30 seeds at tt, 0.751 V at the four crossing corners and 0.756 V over 30 seeds at sf_cold and fs_hot (make crossings). The planted fault tests/faults/discharge_source.patch (discharge sources on VSSA) fails peak_wake_pd: 1.11 V at ss_cold.
 
 The reviewers also checked and found sound the current budget and its growth, the mirror's PD leakage at 105 C, the VREF time constant, the natives' enhancement devices in PD, the supply currents taken from transients, and the sign-off CPU time. The current budget holds: 15.4 uA at 3.6 V and tt, and 1.012 for 3.6 V over 2.0 V at worst.

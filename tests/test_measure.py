@@ -250,6 +250,28 @@ def test_wake_event_outside_data(t_event):
         measure.wake(wake_columns(t, np.full_like(t, 0.75)), t_event)
 
 
+def test_wake_peak_known():
+    t = time_grid(90e-6)
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6) + pulse(t, 20e-6, 21e-6, 0.1)
+    figures, _ = measure.wake(wake_columns(t, vref), 10e-6)
+    assert figures["vref_peak"] == pytest.approx(0.85, abs=2e-3)
+
+
+def test_wake_peak_before_event_does_not_count():
+    t = time_grid(90e-6)
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6) + pulse(t, 2e-6, 4e-6, 1.0)
+    figures, _ = measure.wake(wake_columns(t, vref), 10e-6)
+    assert figures["vref_peak"] == pytest.approx(0.75, abs=1e-3)
+
+
+def test_wake_peak_missing_vref():
+    t = time_grid(90e-6)
+    columns = wake_columns(t, np.full_like(t, 0.75))
+    del columns["vref"]
+    with pytest.raises(MeasureError, match="vref"):
+        measure.wake(columns, 10e-6)
+
+
 def test_wake_missing_column():
     t = time_grid(90e-6)
     columns = wake_columns(t, np.full_like(t, 0.75))
@@ -511,7 +533,7 @@ def test_cli_wake(tmp_path):
     result = run("wake", "wake_pd.dat", "--event", "10u", signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["vref", "t_wake_us", "release_pct", "s_v"]
+    assert list(values) == ["vref", "t_wake_us", "vref_peak", "release_pct", "s_v"]
     assert values["t_wake_us"] == pytest.approx(math.log(200), rel=0.01)
     assert values["vref"] == pytest.approx(0.75, rel=1e-5)
     assert values["release_pct"] == pytest.approx(100, rel=1e-5)
@@ -523,7 +545,7 @@ def test_cli_wake_no_pulse(tmp_path):
     path = write_data(tmp_path / "w.dat", wake_columns(t, np.full_like(t, 0.75)))
     result = run("wake", path, "--event", "10e-6")
     assert result.returncode == 0, result.stderr
-    assert list(figures(result.stdout)) == ["vref", "t_wake_us", "s_v"]
+    assert list(figures(result.stdout)) == ["vref", "t_wake_us", "vref_peak", "s_v"]
     assert "note: no discharge pulse" in result.stderr
     result = run("wake", path, "--event", "10e-6", "--need-release")
     assert result.returncode != 0 and result.stdout == ""
