@@ -12,7 +12,7 @@ STRINGS = [
     ("R2", "VB", "E2", 13, "VT ln 8 across R2"),
     ("R3", "VREF", "VSSA", 40, "output: 2 legs of current into R3 give 0.75 V"),
 ]
-END_DUMMIES = 2
+END_DUMMIES = 5          # one dummy at each end of each of the layout's 5 rows
 
 
 def string_lines(name, first, last, units):
@@ -31,7 +31,7 @@ def main(path):
     for name, first, last, units, reason in STRINGS:
         out.append(f"* {name}: {units} units, {units * UNIT_OHM / 1e3:.1f} k; {reason}")
         out += string_lines(name, first, last, units)
-    out.append(f"* end dummies of the array, {END_DUMMIES} each side, shorted to VSSA")
+    out.append(f"* row-end dummies of the array, one at each end of {END_DUMMIES} rows, shorted to VSSA")
     for index in range(2 * END_DUMMIES):
         out.append(f"XRD_{index + 1:02d} VSSA VSSA VSSA {UNIT}")
     out.append(".ends res_array")

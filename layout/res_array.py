@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+"""res_array: the core's resistors as one array of res_high_po units (w 1.41, l 14.67).
+
+Five rows of 67 unit bodies at one pitch (1.89 um), long side vertical. Each row holds 65 active
+units and one dummy at each end. R1a and R1b alternate unit by unit (A B A B ...); R3 (8 a row)
+and R2 (3 or 2 a row) sit at places mirrored about the row's centre, so every string's centroid
+lies at the centre of the array. Rows run as a serpentine (row 0 left to right, row 1 right to
+left, ...); each string is joined in series head to head, alternately at the top and bottom heads.
+
+Wiring: a head is licon slots, li and mcon up to met1 (as the kit's generator draws it); a via
+takes it up to a short vertical met2 stub, which crosses the channel between rows to the string's
+met1 track. Links run on met1 tracks in the channels, crossings on met2 (stubs, and the jumpers
+in the side gutters where a string leaves a row at its bottom head). A p+ tap ring with met1 on
+it (VSSA) surrounds the array; the dummies' heads join the ring.
+
+Pins: VA, VB, VREF on met2 at the left edge (channel 0), E2 on met2 at the right edge, VSSA on
+the bottom met1 rail. The band under the top rail (one row pitch high, full width) is left empty
+for the later 4-bit trim (about 30 units and four switches).
+"""
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tech  # noqa: E402
+
+NAME = "res_array"
+
+# unit geometry (um), as the kit's generator draws res_high_po 1p41
+W = 1.41            # poly width = resistor width
+L = 14.67           # poly-resistor id (66/13) length = the model's l
+HEAD = 2.08         # poly past the body at each end: a 2.0 um licon slot and 0.08 surround
+DX = W + 0.48       # column pitch: 0.48 poly-resistor spacing (the generator's)
+POLY_LEN = L + 2 * HEAD
+
+# array
+ROWS = 5
+ACTIVE = 65         # active units a row: 5 x 65 = 138 + 134 + 13 + 40
+COLS = ACTIVE + 2   # a dummy at each end
+
+# wiring (um)
+TW = 0.26           # met1 track / met2 stub width
+TP = 0.50           # track pitch
+MARGIN = 0.30       # head met1 to the nearest track
+STUB_DX = 0.40      # stub offset from the column centre: up-stubs left, down-stubs right
+RINGW = 1.50        # side ring met1 width
+RAILH = 2.00        # bottom and top rail met1 height
+GUTTER = 3.00       # ring to the first poly: jumper slots
+SLOT0 = RINGW + 0.55
+SLOTP = 0.60
+
+STRINGS = ["R1a", "R1b", "R2", "R3"]
+PORTS = {"R1a": ("VA", "VSSA"), "R1b": ("VB", "VSSA"), "R2": ("VB", "E2"), "R3": ("VREF", "VSSA")}
+COUNTS = {"R1a": 138, "R1b": 134, "R2": 13, "R3": 40}
+
+
+def row_pattern(row):
+    """Names of the 67 units of a row, left to right ('D' is a dummy)."""
+    if row % 2 == 0:
+        r3 = {4, 12, 20, 28, 36, 44, 52, 60}
+        r2 = {16, 32, 48}
+    else:
+        r3 = {2, 10, 18, 26, 38, 46, 54, 62}
+        r2 = {30, 34}
+    free = [p for p in range(ACTIVE) if p not in r3 and p not in r2]
+    n = len(free)
+    ab = []
+    for i in range(n):
+        if row == 0:                      # A B ... A B; row 4 mirrors it
+            ab.append("R1a" if i % 2 == 0 else "R1b")
+        elif row == ROWS - 1:
+            ab.append("R1b" if i % 2 == 0 else "R1a")
+        else:                             # mirrored about the centre: A at both ends
+            j = i if i < (n + 1) // 2 else n - 1 - i
+            ab.append("R1a" if j % 2 == 0 else "R1b")
+    names = []
+    k = 0
+    for p in range(ACTIVE):
+        if p in r3:
+            names.append("R3")
+        elif p in r2:
+            names.append("R2")
+        else:
+            names.append(ab[k])
+            k += 1
+    return ["D"] + names + ["D"]
+
+
+def um(v):
+    return int(round(v * 1000 / 5)) * 5
+
+
+def box(cell, layer_idx, x1, y1, x2, y2):
+    cell.shapes(layer_idx).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+def build(layout):
+    layout.dbu = tech.DBU
+    li = {k: layout.layer(*v) for k, v in {
+        "poly": tech.POLY, "polyres": tech.POLY_RES, "licon": tech.LICON, "li": tech.LI,
+        "mcon": tech.MCON, "met1": tech.MET1, "via": tech.VIA, "met2": tech.MET2,
+        "rpm": tech.RPM, "psdm": tech.PSDM, "npc": tech.NPC, "tap": tech.TAP,
+        "m1lbl": tech.LABEL[tech.MET1], "m1pin": tech.PIN[tech.MET1],
+        "m2lbl": tech.LABEL[tech.MET2], "m2pin": tech.PIN[tech.MET2]}.items()}
+
+    # ---- the unit: poly, id layer, two heads up to met1; origin at the poly's lower left
+    unit = layout.create_cell(NAME + "_unit")
+    box(unit, li["poly"], 0, 0, W, POLY_LEN)
+    box(unit, li["polyres"], 0, HEAD, W, HEAD + L)
+    cx = W / 2
+    for y0, sgn in ((0.0, 1), (POLY_LEN, -1)):         # bottom head grows up, top head down
+        def yy(d):
+            return y0 + sgn * d
+        for xs in (0.255, W - 0.445):                     # two 0.19 x 2.0 slots, 0.52 apart
+            box(unit, li["licon"], xs, yy(0.08), xs + 0.19, yy(2.08))
+        box(unit, li["li"], 0, yy(0), W, yy(2.16))
+        box(unit, li["met1"], cx - 0.655, yy(0.03), cx + 0.655, yy(2.135))
+        for i in range(6):                                 # 4 x 6 mcons, 0.36 pitch
+            for xo in (-0.625, -0.265, 0.095, 0.455):
+                box(unit, li["mcon"], cx + xo, yy(0.10 + 0.36 * i), cx + xo + 0.17, yy(0.27 + 0.36 * i))
+
+    top = layout.create_cell(NAME)
+
+    # ---- placement: channel heights from the track count, found by a first pass
+    pattern = [row_pattern(r) for r in range(ROWS)]
+    x_poly0 = RINGW + GUTTER
+
+    def xc(col):
+        return x_poly0 + col * DX + W / 2
+
+    # series links: per channel, net -> via points (x, kind); kind: "up" (stub to the head of the
+    # row below), "down" (stub to the head of the row above), "gutter" (jumper or pin), "ring"
+    chan = [dict() for _ in range(ROWS + 1)]
+    jumpers = []                                        # (x, net, lower channel)
+    slot = {s: k for k, s in enumerate(STRINGS)}
+    width = x_poly0 + (COLS - 1) * DX + W + GUTTER + RINGW
+    left_gutter = [SLOT0 + k * SLOTP for k in range(4)]
+    right_gutter = [width - SLOT0 - k * SLOTP for k in range(4)]
+    pin_nets = {}                                       # net -> (channel, side)
+
+    def add(ch, net, x, kind):
+        pts = chan[ch].setdefault(net, [])
+        if (x, kind) not in pts:
+            pts.append((x, kind))
+
+    def head(row, col, end, net):
+        """join a unit's head to net in its channel; returns the channel"""
+        if end == "top":
+            add(row + 1, net, xc(col) - STUB_DX, "up")
+            return row + 1
+        add(row, net, xc(col) + STUB_DX, "down")
+        return row
+
+    for s in STRINGS:
+        units = []
+        for r in range(ROWS):
+            cols = [c for c in range(COLS) if pattern[r][c] == s]
+            units += [(r, c) for c in (cols if r % 2 == 0 else cols[::-1])]
+        assert len(units) == COUNTS[s], (s, len(units))
+        first, last = PORTS[s]
+        add(0, first, left_gutter[0], "gutter")
+        pin_nets[first] = (0, "left")
+        prev_ch = 0
+        for k, (r, c) in enumerate(units):
+            node = first if k == 0 else f"{s}_{k}"
+            if prev_ch == r - 1:                          # left the last row at its bottom head
+                gx = (right_gutter if (r - 1) % 2 == 0 else left_gutter)[slot[s]]
+                add(r - 1, node, gx, "gutter")
+                jumpers.append((gx, node, r - 1))
+                add(r, node, gx, "gutter")
+                prev_ch = r
+            entry = "bot" if prev_ch == r else "top"
+            head(r, c, entry, node)
+            nxt = last if k == len(units) - 1 else f"{s}_{k + 1}"
+            prev_ch = head(r, c, "top" if entry == "bot" else "bot", nxt)
+        if last == "VSSA":
+            add(prev_ch, "VSSA", width - RINGW / 2, "ring")   # run into the right ring
+        else:
+            add(prev_ch, last, right_gutter[0], "gutter")
+            pin_nets[last] = (prev_ch, "right")
+
+    # track assignment in each channel (greedy on intervals)
+    tracks = []
+    for ch in range(ROWS + 1):
+        segs = sorted((min(x for x, _ in pts) - 0.35, max(x for x, _ in pts) + 0.35, net)
+                      for net, pts in chan[ch].items())
+        ends_at = []
+        assign = {}
+        for lo, hi, net in segs:
+            for t, e in enumerate(ends_at):
+                if lo - e >= 0.4:
+                    ends_at[t] = hi
+                    assign[net] = t
+                    break
+            else:
+                assign[net] = len(ends_at)
+                ends_at.append(hi)
+        tracks.append((segs, assign, len(ends_at)))
+    ntr = max(n for _, _, n in tracks)
+    chan_h = 2 * MARGIN + ntr * TW + (ntr - 1) * (TP - TW)     # head met1 to head met1
+    poly_gap = chan_h - 0.06                                    # head met1 is 0.03 inside the poly
+    row_pitch = POLY_LEN + poly_gap
+    y_row0 = RAILH + chan_h + 0.03                              # the bottom rail stands for a head
+
+    def y_row(r):
+        return y_row0 + r * row_pitch
+
+    def y_track(ch, t):
+        """centre of track t in channel ch (channel ch lies below row ch)"""
+        base = y_row(ch) + 0.03 - chan_h                        # top of the head met1 (or rail) below
+        return base + MARGIN + TW / 2 + t * TP
+
+    y_top_chan = y_row(ROWS - 1) + POLY_LEN                     # poly end of the last row
+    reserve = row_pitch                                        # the trim band
+    height = y_top_chan - 0.03 + chan_h + reserve + RAILH
+
+    # ---- units and implants
+    for r in range(ROWS):
+        for c in range(COLS):
+            top.insert(db.CellInstArray(unit.cell_index(), db.Trans(um(x_poly0 + c * DX), um(y_row(r)))))
+        x1, x2 = x_poly0, x_poly0 + (COLS - 1) * DX + W
+        y1, y2 = y_row(r), y_row(r) + POLY_LEN
+        box(top, li["rpm"], x1 - 0.20, y1 - 0.20, x2 + 0.20, y2 + 0.20)
+        box(top, li["psdm"], x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+        box(top, li["npc"], x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+        # dummies: both heads to the side rings on met1
+        for c, xr in ((0, 0.0), (COLS - 1, width)):
+            for yh in (y1 + 0.03, y2 - 2.135):
+                box(top, li["met1"], xr, yh, xc(c), yh + 2.105)
+
+    def via(x, y):
+        box(top, li["via"], x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def via_pair(x, y, along_x):
+        """two vias side by side, with a met2 pad that encloses them (0.065 / 0.085)"""
+        d = 0.16
+        if along_x:
+            via(x - d, y)
+            via(x + d, y)
+            box(top, li["met2"], x - d - 0.14, y - 0.16, x + d + 0.14, y + 0.16)
+        else:
+            via(x, y - d)
+            via(x, y + d)
+
+    # ---- tracks (met1) and stubs (met2)
+    for ch in range(ROWS + 1):
+        segs, assign, _ = tracks[ch]
+        for lo, hi, net in segs:
+            yt = y_track(ch, assign[net])
+            box(top, li["met1"], lo, yt - TW / 2, hi, yt + TW / 2)
+            for x, kind in chan[ch][net]:
+                if kind == "ring":
+                    continue
+                if kind == "gutter":
+                    via(x, yt)
+                    continue
+                via_pair(x, yt, True)
+                if kind == "down":
+                    yh = y_row(ch) + 0.46                          # vias on the bottom head of row ch
+                else:
+                    yh = y_row(ch - 1) + POLY_LEN - 0.46           # vias on the top head of row ch - 1
+                via_pair(x, yh, False)
+                lo, hi = (yh - 0.32, yt + 0.16) if yh < yt else (yt - 0.16, yh + 0.32)
+                box(top, li["met2"], x - TW / 2, lo, x + TW / 2, hi)
+
+    # ---- jumpers (met2) in the side gutters
+    for gx, net, ch in jumpers:
+        y1 = y_track(ch, tracks[ch][1][net])
+        y2 = y_track(ch + 1, tracks[ch + 1][1][net])
+        box(top, li["met2"], gx - TW / 2, y1 - 0.16, gx + TW / 2, y2 + 0.16)
+
+    # ---- pins on met2 at the edges
+    for net, (ch, side) in pin_nets.items():
+        yt = y_track(ch, tracks[ch][1][net])
+        if side == "left":
+            gx = left_gutter[0]
+            box(top, li["met2"], 0, yt - TW / 2, gx + 0.16, yt + TW / 2)
+            box(top, li["m2pin"], 0, yt - TW / 2, 0.5, yt + TW / 2)
+            top.shapes(li["m2lbl"]).insert(db.Text(net, db.Trans(um(0.25), um(yt))))
+        else:
+            gx = right_gutter[0]
+            box(top, li["met2"], gx - 0.16, yt - TW / 2, width, yt + TW / 2)
+            box(top, li["m2pin"], width - 0.5, yt - TW / 2, width, yt + TW / 2)
+            top.shapes(li["m2lbl"]).insert(db.Text(net, db.Trans(um(width - 0.25), um(yt))))
+
+    # ---- VSSA ring: p+ tap under met1 (rails top and bottom, sides)
+    def tap_strip(x1, y1, x2, y2):
+        """p+ tap x1..x2, y1..y2 with licons, li and mcons along it at a 0.5 um pitch"""
+        box(top, li["tap"], x1, y1, x2, y2)
+        box(top, li["psdm"], x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        box(top, li["li"], x1, y1, x2, y2)
+        horiz = (x2 - x1) > (y2 - y1)
+        a1, a2 = (x1, x2) if horiz else (y1, y2)
+        n = int(((a2 - a1) - 0.6) / 0.5) + 1
+        start = (a1 + a2) / 2 - (n - 1) * 0.25
+        cx_, cy_ = (x1 + x2) / 2, (y1 + y2) / 2
+        for i in range(n):
+            a = start + i * 0.5
+            px, py = (a, cy_) if horiz else (cx_, a)
+            box(top, li["licon"], px - 0.085, py - 0.085, px + 0.085, py + 0.085)
+            box(top, li["mcon"], px - 0.085, py - 0.085, px + 0.085, py + 0.085)
+
+    box(top, li["met1"], 0, 0, width, RAILH)
+    box(top, li["met1"], 0, height - RAILH, width, height)
+    box(top, li["met1"], 0, 0, RINGW, height)
+    box(top, li["met1"], width - RINGW, 0, width, height)
+    tap_strip(0.45, 0.7, width - 0.45, 1.3)
+    tap_strip(0.45, height - 1.3, width - 0.45, height - 0.7)
+    tap_strip(0.45, 1.3, 1.05, height - 1.3)
+    tap_strip(width - 1.05, 1.3, width - 0.45, height - 1.3)
+    box(top, li["m1pin"], width / 2 - 1.0, 0, width / 2 + 1.0, RAILH)
+    top.shapes(li["m1lbl"]).insert(db.Text("VSSA", db.Trans(um(width / 2), um(RAILH / 2))))
+    return top
+
+
+def main():
+    layout = db.Layout()
+    top = build(layout)
+    out = os.path.join(tech.GDS_DIR, NAME + ".gds")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    layout.write(out)
+    bb = top.dbbox()
+    print(f"wrote {out}: {bb.width():.2f} x {bb.height():.2f} um")
+    for text in top.each_shape(layout.layer(*tech.LABEL[tech.MET2])):
+        print(f"  pin {text.text_string} met2 at ({text.text_pos.x * tech.DBU:.3f}, {text.text_pos.y * tech.DBU:.3f})")
+    for text in top.each_shape(layout.layer(*tech.LABEL[tech.MET1])):
+        print(f"  pin {text.text_string} met1 at ({text.text_pos.x * tech.DBU:.3f}, {text.text_pos.y * tech.DBU:.3f})")
+
+
+if __name__ == "__main__":
+    main()
