@@ -12,9 +12,7 @@ XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 
 .save v(VREF) i(VDD)
 .control
-source $ROOT/benches/margins_save.ctl
 tran 20n 150u 0 1u
-source $ROOT/benches/margins.ctl
 meas tran i3v6 avg i(VDD) from=60u to=70u
 meas tran i2v0 avg i(VDD) from=140u to=150u
 meas tran vref_3v6 avg v(VREF) from=60u to=70u

@@ -14,7 +14,6 @@ XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 op
 let vref = v(VREF)
 echo "vref = $&vref"
-source $ROOT/benches/margins.ctl
 
 * sweep down from the top, where the start-up has the most headroom
 dc VDD 3.6 2.0 -0.02

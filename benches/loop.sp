@@ -23,8 +23,6 @@ op
 let vref = v(VREF)
 echo "vref = $&vref"
 
-source $ROOT/benches/margins.ctl
-
 * run 1: voltage injection; run 2: current injection
 ac dec 40 1 100meg
 alter vi acmag=0

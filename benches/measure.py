@@ -207,9 +207,10 @@ def release_time(t, n2, t_event, rise=RELEASE_RISE):
 
 
 def wake(columns, t_event, need_release=False):
-    """Wake-up figures and notes from time, vref, n2, s, icore."""
+    """Wake-up figures and notes from time, vref, n2 and s (node voltages only, so that the
+    same bench runs on the schematic and on the extracted netlist)."""
     t = increasing_time(column(columns, "time"))
-    vref, n2, s, icore = (column(columns, name) for name in ("vref", "n2", "s", "icore"))
+    vref, n2, s = (column(columns, name) for name in ("vref", "n2", "s"))
     if not t[0] <= t_event < t[-1]:
         raise MeasureError(f"event {t_event:g} s is outside the data ({t[0]:g} to {t[-1]:g})")
     if t[-1] < t_event + MIN_AFTER_EVENT - _tolerance(t):
@@ -227,10 +228,7 @@ def wake(columns, t_event, need_release=False):
                                f"{RELEASE_RISE:g} V after the event")
         notes.append("no discharge pulse")
     else:
-        icore_final = time_average(t, icore, start, t[-1])
-        if icore_final <= 0:
-            raise MeasureError(f"final icore {icore_final:g} A is not positive")
-        figures["release_pct"] = 100 * interpolate(t, icore, release) / icore_final
+        figures["release_us"] = (release - t_event) * 1e6
     figures["s_v"] = float(np.max(s[t >= t_event]))
     return figures, notes
 

@@ -12,12 +12,7 @@ XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 
 .save v(VREF) v(VDDA) i(VDD) v(XDUT.XCORE.XSU.X) v(XDUT.LOOP) v(XDUT.XCORE.XSU.N2)
 .control
-* margins while awake, just before PD rises
-source $ROOT/benches/margins_save.ctl
-stop when time > 44u
 tran 20n 100u 0 1u
-source $ROOT/benches/margins.ctl
-resume
 meas tran vref_awake avg v(VREF) from=40u to=45u
 meas tran ipd avg i(VDD) from=90u to=100u
 meas tran vx avg v(XDUT.XCORE.XSU.X) from=90u to=100u

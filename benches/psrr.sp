@@ -15,7 +15,6 @@ op
 * a zero-current solution shows here
 let vref = v(VREF)
 echo "vref = $&vref"
-source $ROOT/benches/margins.ctl
 
 ac dec 40 1 100meg
 * rejection in dB, positive when VREF moves less than VDDA

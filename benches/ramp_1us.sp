@@ -13,19 +13,15 @@ CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 
-.save v(VREF) v(XDUT.XCORE.XSU.N2) v(XDUT.XCORE.S) @m.xdut.xcore.xmir.xma.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save v(VREF) v(XDUT.XCORE.XSU.N2) v(XDUT.XCORE.S)
 .control
-source $ROOT/benches/margins_save.ctl
 tran 20n 71u 0 1u
-source $ROOT/benches/margins.ctl
 
-* core current: leg A
 let vref = v(VREF)
 let n2 = v(XDUT.XCORE.XSU.N2)
 let s = v(XDUT.XCORE.S)
-let icore = @m.xdut.xcore.xmir.xma.msky130_fd_pr__pfet_g5v0d10v5[id]
 set wr_singlescale
 set wr_vecnames
-wrdata ramp_1us.dat vref n2 s icore
+wrdata ramp_1us.dat vref n2 s
 .endc
 .end

@@ -13,7 +13,6 @@ XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 op
 let vref = v(VREF)
 echo "vref = $&vref"
-source $ROOT/benches/margins.ctl
 dc temp -40 105 1
 let vref = v(VREF)
 set wr_singlescale

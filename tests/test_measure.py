@@ -55,12 +55,11 @@ def time_grid(t_end, step=20e-9, seed=1):
     return np.append(t[t < t_end], t_end)
 
 
-def wake_columns(t, vref, t_event=10e-6, n2=None, icore=None, s=None):
+def wake_columns(t, vref, t_event=10e-6, n2=None, s=None):
     zeros = np.zeros_like(t)
     return {"time": t, "vref": vref,
             "n2": zeros if n2 is None else n2,
-            "s": zeros if s is None else s,
-            "icore": np.full_like(t, 10e-6) if icore is None else icore}
+            "s": zeros if s is None else s}
 
 
 def exponential_settle(t, t_event, final, step, tau):
@@ -101,8 +100,8 @@ def test_read_columns_missing_file(tmp_path):
 
 
 def test_missing_column():
-    with pytest.raises(MeasureError, match="icore"):
-        measure.column({"time": np.zeros(3)}, "icore")
+    with pytest.raises(MeasureError, match="n2"):
+        measure.column({"time": np.zeros(3)}, "n2")
 
 
 @pytest.mark.parametrize("text, value", [("10u", 10e-6), ("2.5meg", 2.5e6), ("1e-6", 1e-6),
@@ -295,16 +294,14 @@ def test_release_last_fall_through_half_maximum(first, second):
     assert measure.release_time(t, n2, 10e-6) == pytest.approx(expected, rel=1e-9)
 
 
-def test_release_pct():
+def test_release_us():
     t = np.union1d(time_grid(90e-6), [15e-6])
     n2 = pulse(t, 11e-6, 15.05e-6, 1.0)
-    # 0 at 10 us, 20 uA at 30 us, 10 uA from 40 us
-    icore = np.interp(t, [0, 10e-6, 30e-6, 40e-6, 90e-6], [0, 0, 20e-6, 10e-6, 10e-6])
     s = pulse(t, 10.5e-6, 13e-6, 0.3) + pulse(t, 30e-6, 40e-6, 0.2)
     vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6)
-    result, notes = measure.wake(wake_columns(t, vref, n2=n2, icore=icore, s=s), 10e-6)
-    # n2 falls through 0.5 at 15 us, where icore is 5 uA, half the final 10 uA
-    assert result["release_pct"] == pytest.approx(50.0, rel=1e-6)
+    result, notes = measure.wake(wake_columns(t, vref, n2=n2, s=s), 10e-6)
+    # n2 falls through 0.5 at 15 us, 5 us after the event
+    assert result["release_us"] == pytest.approx(5.0, rel=1e-6)
     assert result["s_v"] == pytest.approx(0.3, rel=1e-9)
     assert notes == []
 
@@ -321,7 +318,7 @@ def test_no_discharge_pulse():
     n2 = pulse(t, 11e-6, 15e-6, 0.15)
     columns = wake_columns(t, np.full_like(t, 0.75), n2=n2)
     result, notes = measure.wake(columns, 10e-6)
-    assert "release_pct" not in result
+    assert "release_us" not in result
     assert notes == ["no discharge pulse"]
     with pytest.raises(MeasureError):
         measure.wake(columns, 10e-6, need_release=True)
@@ -334,12 +331,12 @@ def test_pulse_never_released():
         measure.wake(wake_columns(t, np.full_like(t, 0.75), n2=n2), 10e-6)
 
 
-def test_release_negative_icore():
+def test_wake_missing_s():
     t = time_grid(90e-6)
-    n2 = pulse(t, 11e-6, 15e-6, 1.0)
-    with pytest.raises(MeasureError, match="icore"):
-        measure.wake(wake_columns(t, np.full_like(t, 0.75), n2=n2,
-                                  icore=np.full_like(t, -10e-6)), 10e-6)
+    columns = wake_columns(t, np.full_like(t, 0.75))
+    del columns["s"]
+    with pytest.raises(MeasureError, match="s"):
+        measure.wake(columns, 10e-6)
 
 
 # tempco
@@ -533,10 +530,11 @@ def test_cli_wake(tmp_path):
     result = run("wake", "wake_pd.dat", "--event", "10u", signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["vref", "t_wake_us", "vref_peak", "release_pct", "s_v"]
+    assert list(values) == ["vref", "t_wake_us", "vref_peak", "release_us", "s_v"]
     assert values["t_wake_us"] == pytest.approx(math.log(200), rel=0.01)
     assert values["vref"] == pytest.approx(0.75, rel=1e-5)
-    assert values["release_pct"] == pytest.approx(100, rel=1e-5)
+    # n2 falls through half its height at 14.95 us
+    assert values["release_us"] == pytest.approx(4.95, rel=1e-5)
     assert values["s_v"] == pytest.approx(0.3, rel=1e-5)
 
 
