@@ -2,11 +2,14 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+# Python with the klayout module, for the layout scripts
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/amroc.toml
+CONFIGS := signoff/amroc.toml signoff/amroc_core.toml signoff/amroc_top.toml
 BENCHES := wake_pd wake_pulse ramp_1us ramp_1ms tempco line idd pd loop psrr
 RESULTS := build/results_tt.md
 
-.PHONY: all results test unit signoff review-runs crossings margins clean
+.PHONY: all gds results test unit signoff review-runs crossings margins clean
 
 all: results
 
@@ -14,8 +17,14 @@ all: results
 cells/res_array.spice: scripts/gen_res_array.py
 	$(PYTHON) scripts/gen_res_array.py $@
 
-# every bench at tt on the schematic, one table
-results: cells/res_array.spice
+# the drawn core and macro top (GDS is never committed)
+gds:
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/amroc_core.py
+	$(KLAYOUT_PYTHON) layout/amroc.py
+
+# every bench at tt on the extracted core, one table
+results: cells/res_array.spice gds
 	@mkdir -p build
 	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |" > $(RESULTS)
 	@echo "|---|---|---|---|---|---|---|---|" >> $(RESULTS)
@@ -30,8 +39,9 @@ results: cells/res_array.spice
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# every configuration in signoff/, whole; a FAIL stops here
+signoff: gds
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: unit signoff
 
@@ -43,7 +53,7 @@ review-runs:
 	@cat review/results.txt
 
 # the sign-off benches at four more corners where the ranges cross, outside CI
-crossings:
+crossings: gds
 	@mkdir -p build
 	$(SIGNOFF) run review/crossings.toml > build/crossings.log 2>&1; status=$$?; \
 	  cat build/crossings.log; \

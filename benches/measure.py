@@ -1,4 +1,4 @@
-"""amroc bench figures from ngspice wrdata files."""
+"""amroc bench figures from ngspice wrdata files and ASCII raw files."""
 
 import argparse
 import math
@@ -31,12 +31,14 @@ class MeasureError(Exception):
 # reading
 
 def read_columns(path):
-    """Columns of a wrdata file by name; the first is the scale."""
+    """Columns of a wrdata file, or of an ngspice ASCII raw file, by name; the first is the scale."""
     try:
         with open(path, encoding="ascii", errors="replace") as handle:
             text = handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if text.startswith("Title:"):
+        return read_raw(path, text)
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
              if line.strip()]
     if not lines:
@@ -65,6 +67,60 @@ def read_columns(path):
         row, col = np.argwhere(~finite)[0]
         raise MeasureError(f"{path}: line {lines[row + 1][0]}: {names[col]} is not finite")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_raw(path, text):
+    """Columns of an ngspice ASCII raw file (real data, one plot), named as ngspice names the
+    vectors, with v( ) taken off node voltages and in lower case."""
+    head, sep, body = text.partition("\nValues:\n")
+    if not sep:
+        raise MeasureError(f"{path}: raw file without a Values section")
+    fields = {}
+    names = []
+    lines = head.splitlines()
+    for index, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            names = [entry.split()[1] for entry in lines[index + 1:] if entry.strip()]
+            break
+        fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: raw file flags {fields.get('Flags')!r}, need real")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: raw file without its variable and point counts") from None
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variables listed, header says {count}")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in names]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated variable in {' '.join(names)}")
+    tokens = body.split()
+    if len(tokens) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(tokens)} values, expected {points} points of "
+                           f"{count} variables")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise MeasureError(f"{path}: values that are not numbers") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise MeasureError(f"{path}: point numbers out of order")
+    data = table[:, 1:]
+    if points < 2:
+        raise MeasureError(f"{path}: {points} points, need at least 2")
+    if not np.isfinite(data).all():
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def one_of(columns, names):
+    """The one column among names that the file has: the same probe is named one way on the
+    schematic (xsu.n2) and another on an extracted netlist (xsu_n2)."""
+    found = [name for name in names if name in columns]
+    if len(found) != 1:
+        raise MeasureError(f"need exactly one of {' '.join(names)}; found "
+                           f"{' '.join(found) or 'none'} (columns: {' '.join(columns)})")
+    return columns[found[0]]
 
 
 def column(columns, name):
@@ -298,8 +354,23 @@ def loop_margins(f, t_complex):
 
 # figures by kind
 
+# a wake bench's probes, as the raw file names them on the schematic or on the extraction
+WAKE_PROBES = {"vref": ["vref"],
+               "n2": ["xdut.xcore.xsu.n2", "xdut.xcore.xsu_n2", "xdut.xcore_xsu_n2"],
+               "s": ["xdut.xcore.s", "xdut.xcore_s"]}
+
+
+def wake_probes(columns):
+    """The wake columns by their short names, from a wrdata file (already short) or a raw file."""
+    if "n2" in columns:
+        return columns
+    named = {"time": column(columns, "time")}
+    named.update({short: one_of(columns, names) for short, names in WAKE_PROBES.items()})
+    return named
+
+
 def figures_wake(columns, args):
-    return wake(columns, parse_value(args.event), args.need_release)
+    return wake(wake_probes(columns), parse_value(args.event), args.need_release)
 
 
 def figures_tempco(columns, args):

@@ -10,17 +10,15 @@ CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 
-.save v(VREF) v(VDDA) i(VDD) v(XDUT.XCORE.XSU.X) v(XDUT.LOOP) v(XDUT.XCORE.XSU.N2)
+.save v(VREF) v(VDDA) i(VDD) v(XDUT.LOOP)
 .control
 tran 20n 100u 0 1u
 meas tran vref_awake avg v(VREF) from=40u to=45u
 meas tran ipd avg i(VDD) from=90u to=100u
-meas tran vx avg v(XDUT.XCORE.XSU.X) from=90u to=100u
 meas tran vg avg v(XDUT.LOOP) from=90u to=100u
 meas tran vref_pd avg v(VREF) from=90u to=100u
 let ipd_ua = -ipd*1e6
 meas tran vdda avg v(VDDA) from=90u to=100u
-let x_below_vdda = vdda - vx
-print ipd_ua x_below_vdda
+print ipd_ua
 .endc
 .end

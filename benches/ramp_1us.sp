@@ -13,15 +13,14 @@ CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 
-.save v(VREF) v(XDUT.XCORE.XSU.N2) v(XDUT.XCORE.S)
+* N2 and S are xcore.xsu.n2 and xcore.s in the schematic, xcore.xsu_n2 in amroc_core's extraction
+* and xcore_xsu_n2, xcore_s in the top's: save every form, the names that exist are kept
+.save v(VREF) v(XDUT.XCORE.XSU.N2) v(XDUT.XCORE.XSU_N2) v(XDUT.XCORE_XSU_N2) v(XDUT.XCORE.S)
++ v(XDUT.XCORE_S)
 .control
 tran 20n 71u 0 1u
 
-let vref = v(VREF)
-let n2 = v(XDUT.XCORE.XSU.N2)
-let s = v(XDUT.XCORE.S)
-set wr_singlescale
-set wr_vecnames
-wrdata ramp_1us.dat vref n2 s
+set filetype=ascii
+write ramp_1us.raw
 .endc
 .end

@@ -6,13 +6,5 @@ XOTA   VDDA VSSA PD VB VA OTA_OUT NB LG ota
 XSU    VDDA VSSA PD PDB VG VCAS NB S VREF LG startup
 XPNP   VSSA VA E2 pnp_array
 XRES   VSSA VA VB E2 VREF res_array
-
-* estimated wire loads until the core is drawn. VG runs over an N-well shield tied to VDDA, so
-* its wire load is to VDDA: 0.3 pF to VSSA takes the PSRR at 10 kHz from 49 to 37 dB (fs_hot)
-CWVG   VG   VDDA 0.3p
-CWOUT  OTA_OUT VSSA 0.05p
-CWCAS  VCAS VSSA 0.2p
-CWVA   VA   VSSA 0.1p
-CWVB   VB   VSSA 0.1p
-CWREF  VREF VSSA 0.1p
+* no wire loads here: the rows run on the extracted layout (layout/amroc_core.py)
 .ends amroc_core

@@ -55,8 +55,6 @@ XMN5 N2    NB   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=1.4 as=1.4 p
 XMN19 N2   VREF VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.3 as=2.3 pd=9.2 ps=9.2
 * PD parks N2 at VSSA
 XMN8 N2    PD   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.58 as=0.58 pd=3.16 ps=3.16
-* estimated wire load on N2
-CWN2 N2 VSSA 0.02p
 
 * N2 clamp: diode to S, so the discharge devices mirror the charger current and pull the same
 * current at any VDDA; 1/2 rather than narrower, whose width effect moved the ratio 32 to 138

@@ -31,3 +31,9 @@ DBU = 0.001          # um per database unit
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PR_GDS = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds")
 GDS_DIR = os.environ.get("AMROC_GDS_DIR", "build/gds")
+
+# upper metals and the MIM capacitor's top connection (sky130A.lyt: met3,70/44,met4)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+LABEL[MET4] = (71, 5)
+PIN[MET4] = (71, 16)

@@ -599,3 +599,87 @@ def test_cli_failures(tmp_path, args):
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.strip()
+
+
+# ngspice ASCII raw files (the wake benches write one, so that a probe may have either name)
+
+def write_raw(path, columns, flags="real"):
+    """A file as ngspice writes it with filetype=ascii."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    text = ("Title: * test\nDate: today\nPlotname: Transient Analysis\n"
+            f"Flags: {flags}\nNo. Variables: {len(names)}\nNo. Points: {points}\nVariables:\n")
+    text += "".join(f"\t{i}\t{'time' if name == 'time' else f'v({name})'}\t"
+                    f"{'time' if name == 'time' else 'voltage'}\n" for i, name in enumerate(names))
+    text += "Values:\n"
+    for point in range(points):
+        text += f" {point}" + "".join(f"\t{columns[name][point]:.15e}\n" for name in names) + "\n"
+    path.write_text(text)
+    return path
+
+
+def raw_wake(t, n2_name):
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6)
+    return {"time": t, "vref": vref, n2_name: pulse(t, 11e-6, 15e-6, 1.0),
+            "xdut.xcore.s": pulse(t, 10.5e-6, 13e-6, 0.3)}
+
+
+@pytest.mark.parametrize("n2_name", ["xdut.xcore.xsu.n2", "xdut.xcore.xsu_n2", "xdut.xcore_xsu_n2"])
+def test_raw_wake_either_probe_name(tmp_path, n2_name):
+    t = time_grid(90e-6)
+    path = write_raw(tmp_path / "w.raw", raw_wake(t, n2_name))
+    result = run("wake", path, "--event", "10u", "--need-release")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["release_us"] == pytest.approx(4.95, rel=1e-4)
+    assert values["s_v"] == pytest.approx(0.3, rel=1e-6)
+    assert values["vref"] == pytest.approx(0.75, rel=1e-5)
+
+
+def test_raw_columns_known_values(tmp_path):
+    t = np.array([0.0, 1e-6, 2e-6])
+    path = write_raw(tmp_path / "k.raw", {"time": t, "vref": np.array([0.1, 0.2, 0.4])})
+    columns = measure.read_columns(path)
+    assert list(columns) == ["time", "vref"]
+    assert columns["vref"][2] == pytest.approx(0.4)
+    assert columns["time"][1] == pytest.approx(1e-6)
+
+
+def test_raw_both_probe_names_fail(tmp_path):
+    t = time_grid(90e-6)
+    data = raw_wake(t, "xdut.xcore.xsu.n2")
+    data["xdut.xcore.xsu_n2"] = data["xdut.xcore.xsu.n2"]
+    result = run("wake", write_raw(tmp_path / "w.raw", data), "--event", "10u")
+    assert result.returncode != 0 and "exactly one" in result.stderr
+
+
+def test_raw_no_probe_name_fails(tmp_path):
+    t = time_grid(90e-6)
+    data = raw_wake(t, "xdut.xcore.xsu.n2")
+    del data["xdut.xcore.xsu.n2"]
+    result = run("wake", write_raw(tmp_path / "w.raw", data), "--event", "10u")
+    assert result.returncode != 0 and "none" in result.stderr
+
+
+def test_raw_truncated_fails(tmp_path):
+    t = time_grid(90e-6)
+    path = write_raw(tmp_path / "w.raw", raw_wake(t, "xdut.xcore.xsu_n2"))
+    text = path.read_text()
+    path.write_text(text[: len(text) - 200])
+    with pytest.raises(MeasureError, match="values"):
+        measure.read_columns(path)
+
+
+def test_raw_complex_fails(tmp_path):
+    t = np.array([0.0, 1e-6, 2e-6])
+    path = write_raw(tmp_path / "c.raw", {"time": t, "vref": t}, flags="complex")
+    with pytest.raises(MeasureError, match="real"):
+        measure.read_columns(path)
+
+
+def test_raw_garbled_value_fails(tmp_path):
+    t = np.array([0.0, 1e-6, 2e-6])
+    path = write_raw(tmp_path / "g.raw", {"time": t, "vref": t})
+    path.write_text(path.read_text().replace("1.000000000000000e-06", "1.0x0e-06", 1))
+    with pytest.raises(MeasureError, match="not numbers"):
+        measure.read_columns(path)
