@@ -9,7 +9,7 @@ CONFIGS := signoff/amroc.toml signoff/amroc_core.toml signoff/amroc_top.toml
 BENCHES := wake_pd wake_pulse ramp_1us ramp_1ms tempco line idd pd loop psrr
 RESULTS := build/results_tt.md
 
-.PHONY: all gds results test unit signoff review-runs crossings margins clean
+.PHONY: all gds layout-png results test unit signoff review-runs crossings margins clean
 
 all: results
 
@@ -22,6 +22,10 @@ gds:
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/amroc_core.py
 	$(KLAYOUT_PYTHON) layout/amroc.py
+
+# the layout picture in doc/ (committed, with its generator)
+layout-png: gds
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/amroc.gds doc/layout_amroc.png
 
 # every bench at tt on the extracted core, one table
 results: cells/res_array.spice gds

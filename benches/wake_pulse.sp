@@ -19,7 +19,7 @@ XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 .save v(VREF) v(XDUT.XCORE.XSU.N2) v(XDUT.XCORE.XSU_N2) v(XDUT.XCORE_XSU_N2) v(XDUT.XCORE.S)
 + v(XDUT.XCORE_S)
 .control
-tran 20n 132u 0 1u
+tran 20n 132u 0 50n
 
 set filetype=ascii
 write wake_pulse.raw

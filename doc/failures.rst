@@ -104,3 +104,31 @@ With attempt 3 in place, a 0.2 us PD pulse on a running core still lifted VREF t
 Release window after the overshoot repair
 -----------------------------------------
 The repair above changed what N2's fall means. The clamp MN17 makes the discharge current 40 times the charger current less the pull-down's, so the discharge now fades as the core current rises and has nearly stopped by the time N2 falls through half its height. N2's fall comes at 77 to 123% of the working current in a wake over the five corners (wake_pd and ramp_1us), so the 30 to 90% window no longer describes when the discharge ends. The case that the window guarded, a wake that overshoots or crawls, is now judged by the vref_peak and wake rows directly, and the release_window entry has left signoff/pending.
+
+Mirror implant spacing
+----------------------
+The first mirror layout failed one rule: PSDM spacing between the islands of CT, CS and MCB in the bias band (`signoff run` on the mirror alone, drc). One PSDM shape now covers the three islands.
+
+OTA load fingers too far from a tap
+-----------------------------------
+The OTA loads drawn as one row of 40 um fingers failed Magic's LU.3 rule (p-diffusion within 15 um of an n-tap) at 15 places: the middle of each finger was about 21 um from the nearest tap. The loads are now two rows of 20 um fingers with an n-tap strip between them; the mirror uses 25 um fingers between n-tap strips for the same reason.
+
+OTA pair dummies on the signal strips
+-------------------------------------
+The pair's first dummies shared the A-side drain strips, so each had its drain on D1 and its gate on VSSA; LVS counted them as a third native device, since only a device with drain, gate and source on one net is dropped as a dummy. Each dummy now stands on its own island with every terminal on VSSA.
+
+Start-up wire estimate in the drawn schematic
+---------------------------------------------
+LVS of the start-up refused the schematic: "the schematic holds ideal elements, which can't be drawn: CWN2". The estimated wire loads (CWN2 in the start-up, CW* in amroc_core) left the schematic once the blocks were drawn; the rows now run on the extraction, where N2's wiring comes to 42 fF, twice the 20 fF estimate.
+
+Core: N-well shield without enough taps
+---------------------------------------
+The N-well under VG's route (about 700 um long, 2 um wide) had one tap at its end, by the mirror's VDDA rail. Magic's nwell.4 check ("All nwells must contain metal-connected N+ taps") flagged the parts more than about 100 um from it, and the KLayout deck's hvi.2a flagged 0.6 um between the shield's thick-oxide layer and the mirror's (`signoff run signoff/amroc_core.toml --only drc,lvs`). The shield now has a contacted n-tap every 40 um, and its thick-oxide edge keeps 1.3 um from the mirror's.
+
+Core: via on the pnp's emitter pin
+----------------------------------
+A via2 placed on the pnp array's E1 pin landed on the array's own via2 there (via2.2, and Magic's via2 width rule). The core's wire now meets E1 on met3, which the array brings to that pin.
+
+Coarse time step in the pulse and ramp benches
+----------------------------------------------
+On the extracted core, peak_short_pd read 0.906 V at ss_cold after a 0.2 us PD pulse, against 0.751 V on the schematic (`signoff run signoff/amroc.toml`). The wake_pulse and ramp_1us decks allowed ngspice a 1 us largest step, against wake features of about 0.1 us. The same extracted run at ss_cold with the largest step at 1 us, 200 ns, 50 ns and 20 ns peaked at 0.906, 0.787, 0.777 and 0.777 V: the 1 us figure was the integration's, not the circuit's. Both decks now take 50 ns, as wake_pd already did (20 ns); ramp_1ms keeps 1 us over its 1 ms ramp, since its figures come after the ramp, once the core has settled.
