@@ -18,7 +18,7 @@ bottom and top, row.m1[j] / row.li[j] the (x0, y0, x1, y1) of strip j's met1 and
 lies left of finger j within an island, so a caller interleaves devices by choosing which fingers and
 strips it wires to which net (common centroid: pairs of fingers sharing a drain strip).
 
-The other helpers draw what the rows need round them: box (a rectangle in um), tap (a contacted
+The module's other functions draw what the rows need round them: box (a rectangle in um), tap (a contacted
 tap strip), poly_contact, via1, via2.  Rules used (sky130 periphery, MV where stricter): licon 0.17/0.17,
 diffusion enclosure of licon 0.04 (0.06 one way), licon to gate 0.055, li 0.17 enclosing licon 0.08,
 mcon 0.17/0.19 with met1 enclosure 0.06, via 0.15/0.17 with met1/met2 enclosure 0.085, via2 0.2/0.2,

@@ -1,0 +1,26 @@
+amroc capacitance on VG: AC admittance of VG with the loop opened at AC by a large inductor
+* amroc_core as signoff gives it (the extraction once drawn); PD low, VREF loaded as in the benches
+VDD VDDA 0 {vdd}
+VPD PDSRC 0 0
+RPD PDSRC PD 1k
+XCORE VDDA 0 PD VREF OUT VG amroc_core
+CL VREF 0 5p
+XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+* DC: OTA_OUT drives VG through 1 MH; AC: VG is driven through 1 F, the OTA sees none of it
+LB OUT VG 1e6
+VAC VX 0 dc 0 ac 1
+CB VX VG 1
+
+.control
+op
+let vref = v(VREF)
+echo "vref = $&vref"
+ac lin 2 100k 1meg
+let cvg = imag(-i(vac)) / (2 * pi * frequency)
+let c_vg_100k_pf = cvg[0] * 1e12
+let c_vg_1meg_pf = cvg[1] * 1e12
+echo "c_vg_100k_pf = $&c_vg_100k_pf"
+echo "c_vg_1meg_pf = $&c_vg_1meg_pf"
+.endc
+.end
