@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, working cases by hand from the kit's model cards. Their findings R1 to R8 are below, each with the case that fails, its severity, the fix, and the test or run that covers it now. A second reading of the plan and the specification later raised cases C1 to C3, and the review after the first circuit raised C4 to C8. No requirement was eased for any of them. C5 to C8 concern the trim and the Verilog-A model, which are not built yet; they stand in signoff/pending under trim_4bit and model_verilog_a and are not in this table until that work lands.
 
-The design runs quoted here come from `make review-runs` (review/review_runs.py, output in review/results.txt), `make crossings` (review/crossings.toml, output in review/crossings_table.md and review/crossings_mismatch.txt) and `make test` (`signoff run signoff/amroc.toml`). All of them simulate the schematic.
+The design runs quoted here come from `make review-runs` (review/review_runs.py, output in review/results.txt), `make margins` (review/margins.txt), `make crossings` (review/crossings.toml, output in review/crossings_table.md and review/crossings_mismatch.txt), `make cvg` (review/cvg.txt) and `make test` (`signoff run` on each configuration in signoff/). The review runs and the margins simulate the schematic, and so do the figures of R1 to R8 and C2, taken before the core was drawn; since then `make test`, `make crossings` and `make cvg` simulate amroc_core's extracted layout, and figures from them are marked extracted.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +57,8 @@ The design runs quoted here come from `make review-runs` (review/review_runs.py,
    * - C1
      - The macro would ship with its OTA loop open: only amroc_core is drawn, and OTA_OUT and VG are joined only in cells/amroc.spice.
      - major
-     - Not built yet. The layout of the top cell amroc, which joins OTA_OUT to VG in metal and has only the four user pins, with DRC and LVS against cells/amroc.spice, stands in signoff/pending.
-     - signoff/pending (layout_amroc_top).
+     - The top cell amroc is drawn (layout/amroc.py): amroc_core brings OTA_OUT and VG out side by side at its right edge, and the top runs both onto one met3 strap; only VDDA, VSSA, PD and VREF are labelled in it.
+     - signoff/amroc_top.toml: DRC clean and LVS matched against cells/amroc.spice (where LOOP joins OTA_OUT and VG), and the row wake_pd_top simulates the extracted top through its drawn loop at tt, ss_cold, ff_hot and fs_hot.
    * - C2
      - A release at 10% of the core current leaves the OTA about 80 us to finish the wake, and a short PD pulse that leaves VG partly parked may not re-arm the start-up.
      - major

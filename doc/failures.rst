@@ -132,3 +132,7 @@ A via2 placed on the pnp array's E1 pin landed on the array's own via2 there (vi
 Coarse time step in the pulse and ramp benches
 ----------------------------------------------
 On the extracted core, peak_short_pd read 0.906 V at ss_cold after a 0.2 us PD pulse, against 0.751 V on the schematic (`signoff run signoff/amroc.toml`). The wake_pulse and ramp_1us decks allowed ngspice a 1 us largest step, against wake features of about 0.1 us. The same extracted run at ss_cold with the largest step at 1 us, 200 ns, 50 ns and 20 ns peaked at 0.906, 0.787, 0.777 and 0.777 V: the 1 us figure was the integration's, not the circuit's. Both decks now take 50 ns, as wake_pd already did (20 ns); ramp_1ms keeps 1 us over its 1 ms ramp, since its figures come after the ramp, once the core has settled.
+
+Replica left in its zero-current state (extracted core, sf, -40 C, 3.6 V)
+-------------------------------------------------------------------------
+On the first full run on the extracted core every row held, but the supply-current bench at sf_cold, which wakes the core at 3.6 V, drew 2 nA with VREF at 7 uV: its ratio (0.68) passed the 1.15 row with the core dead (`signoff run signoff/amroc.toml`, idd). PD parks B at VDDA and A at VSSA; at wake the native follower MN11 lifts A to 2.7 V within 10 ns, and MN12 empties B (0.45 pF) in 20 ns, but A, with 60 fF of extracted wiring and gate, can fall only through R_rep (3.2 Mohm), so MN12 stayed on until B was at 0 V. With B at 0 no current flows in R_rep, X stays at VDDA, MP12 stays off, and nothing lifts B again. The schematic, with less capacitance on A, had woken at the same corner. A 0.2 pF MIM (XCA) from A to B makes A follow B at wake; with 0.1 or 0.3 pF added to the extracted netlist B settled at 1.19 V, and the drawn 0.2 pF gives VREF 0.7439 V in that run. The bench's VREF at both supplies, and the PD bench's VREF before PD rises, are now rows (idd_vref_3v6, idd_vref_2v0, pd_vref_awake), and review/crossings.toml has the corner sf at -40 C and 3.6 V.

@@ -18,7 +18,7 @@ startup, bottom to top:
                  gates in a poly bar below the diffusion
   channel P      met2 tracks of the PMOS drains
   VDDA rail      met1 over the n-tap strip along the top edge
-  XCK, XCB       the two 10 x 10 MIMs at the right, over the N-well, beside the PMOS band
+  XCA, XCK, XCB  the three 10 x 10 MIMs at the right, over the N-well, beside the PMOS band
 Nets that meet in two channels rise on a met3 strap in a gap between NMOS rows.  Pins on met2 at the right
 edge, each at the end of its own track: S, LG, VCAS, VG (channel N), VREF, PD, PDB, NB (channel G); VDDA and
 VSSA on the met1 rails.  The switching nodes stay short: X at the natives, N2 on a track of its own between
@@ -338,6 +338,16 @@ def build_startup(layout):
     assert cy - 0.2 > chg.y[PINS_G[-1]] + 0.6
     mim(cell, xck, cy)
     mim(cell, xcb, cy)
+    # XCA (A over B) left of XCK: its bottom plate joins XCK's (B) by a met3 bridge; its top plate (A) is
+    # reached on met4 from A's strap between the NMOS rows
+    xca = xck - 0.2 - 3.0 - 10.2
+    assert xca - 0.2 > p_x1 + 1.0, (xca, p_x1)
+    mim(cell, xca, cy)
+    box(cell, MET3, xca + 10.2, cy + 2.0, xck - 0.2, cy + 8.0)
+    ax, sx, ay = xca + 5.0, gaps[STRAPS["A"]], chg.y["A"]
+    via3(cell, sx, ay)
+    box(cell, MET4, sx - 0.2, ay - 0.2, ax + 0.2, ay + 0.2)
+    box(cell, MET4, ax - 0.2, ay - 0.2, ax + 0.2, cy + 1.0)
     # B: XCK's bottom plate has a tab to the right; a via2 onto the B track of channel P under it, and a via3
     # that XCB's top plate reaches on met4
     tab_x = xck + 10.2
