@@ -16,11 +16,9 @@ CB VX VG 1
 op
 let vref = v(VREF)
 echo "vref = $&vref"
-ac lin 2 100k 1meg
-let cvg = imag(-i(vac)) / (2 * pi * frequency)
-let c_vg_100k_pf = cvg[0] * 1e12
-let c_vg_1meg_pf = cvg[1] * 1e12
-echo "c_vg_100k_pf = $&c_vg_100k_pf"
-echo "c_vg_1meg_pf = $&c_vg_1meg_pf"
+ac lin 10 100k 1meg
+let cvg_pf = imag(-vac#branch) / (2 * pi * real(frequency)) * 1e12
+meas ac c_vg_100k_pf find cvg_pf at=100k
+meas ac c_vg_1meg_pf find cvg_pf at=1meg
 .endc
 .end
