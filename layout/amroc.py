@@ -11,9 +11,10 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import amroc_core  # noqa: E402
-from amroc_core import M2W, hwire, pin, vwire  # noqa: E402
+import mos  # noqa: E402
+from amroc_core import M2W, hwire, vwire  # noqa: E402
 from mos import via2  # noqa: E402
-from tech import DBU, GDS_DIR, MET1, MET2, MET4  # noqa: E402
+from tech import MET1, MET2, MET4  # noqa: E402
 
 NAME = "amroc"
 JOIN = 3.0      # the loop strap's distance outside the core's right edge
@@ -38,23 +39,16 @@ def build(layout):
         via2(top, x, y)
     vwire(top, x, y_vg, y_out)
     # the user's ports, on the core's pins
-    pin(top, MET4, "VDDA", amroc_core.TRUNK[0], 20.0, amroc_core.TRUNK[1], 22.0)
-    pin(top, MET1, "VSSA", w - amroc_core.RING, 20.0, w, 22.0)
+    mos.pin(top, MET4, "VDDA", amroc_core.TRUNK[0], 20.0, amroc_core.TRUNK[1], 22.0)
+    mos.pin(top, MET1, "VSSA", w - amroc_core.RING, 20.0, w, 22.0)
     for net in ("PD", "VREF"):
         y = amroc_core.TRACK[net]
-        pin(top, MET2, net, w - 0.6, y - M2W / 2, w, y + M2W / 2)
+        mos.pin(top, MET2, net, w - 0.6, y - M2W / 2, w, y + M2W / 2)
     return top
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = DBU
-    cell = build(layout)
-    os.makedirs(GDS_DIR, exist_ok=True)
-    path = os.path.join(GDS_DIR, f"{NAME}.gds")
-    layout.write(path)
-    b = cell.dbbox()
-    print(f"{path}: {cell.name} {b.width():.2f} x {b.height():.2f} um")
+    mos.write_gds(build, NAME)
 
 
 if __name__ == "__main__":

@@ -40,11 +40,12 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import mirror  # noqa: E402
 import ota  # noqa: E402
+import mos  # noqa: E402
 import pnp_array  # noqa: E402
 import res_array  # noqa: E402
 import startup  # noqa: E402
 from mos import box, tap, via1, via2  # noqa: E402
-from tech import (DBU, GDS_DIR, HVI, LABEL, MET1, MET2, MET3, MET4, NWELL, PIN, VIA3)  # noqa: E402
+from tech import DBU, HVI, LABEL, MET1, MET2, MET3, MET4, NWELL, PIN, VIA3  # noqa: E402
 
 NAME = "amroc_core"
 W, H = 358.0, 370.0          # core outline
@@ -92,14 +93,6 @@ def stack(cell, xc, yc):
     via2(cell, xc, yc)
     box(cell, MET2, xc - 0.2, yc - 0.2, xc + 0.2, yc + 0.2)
     via3(cell, xc, yc)
-
-
-def pin(cell, layer, text, x0, y0, x1, y1):
-    box(cell, layer, x0, y0, x1, y1)
-    box(cell, PIN[layer], x0, y0, x1, y1)
-    index = cell.layout().layer(*PIN[layer])
-    centre = db.DPoint((x0 + x1) / 2, (y0 + y1) / 2)
-    cell.shapes(index).insert(db.DText(text, db.DTrans(centre.x, centre.y)))
 
 
 class Placed:
@@ -281,24 +274,17 @@ def build(layout):
         box(top, MET4, TRUNK[0], y - 0.5, x + 0.5, y + 0.5)
 
     # ports
-    pin(top, MET1, "VSSA", W - RING, 20.0, W, 22.0)
-    pin(top, MET4, "VDDA", TRUNK[0], 20.0, TRUNK[1], 22.0)
+    mos.pin(top, MET1, "VSSA", W - RING, 20.0, W, 22.0)
+    mos.pin(top, MET4, "VDDA", TRUNK[0], 20.0, TRUNK[1], 22.0)
     for net in ("PD", "VREF", "VG"):
-        pin(top, MET2, net, W - 0.6, TRACK[net] - M2W / 2, W, TRACK[net] + M2W / 2)
+        mos.pin(top, MET2, net, W - 0.6, TRACK[net] - M2W / 2, W, TRACK[net] + M2W / 2)
     y = ota_.at("OUT")[1]
-    pin(top, MET2, "OTA_OUT", W - 0.6, y - M2W / 2, W, y + M2W / 2)
+    mos.pin(top, MET2, "OTA_OUT", W - 0.6, y - M2W / 2, W, y + M2W / 2)
     return top
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = DBU
-    cell = build(layout)
-    os.makedirs(GDS_DIR, exist_ok=True)
-    path = os.path.join(GDS_DIR, f"{NAME}.gds")
-    layout.write(path)
-    b = cell.dbbox()
-    print(f"{path}: {cell.name} {b.width():.2f} x {b.height():.2f} um")
+    mos.write_gds(build, NAME)
 
 
 if __name__ == "__main__":

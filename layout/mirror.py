@@ -17,12 +17,10 @@ VA, VB, VREF (met3, bottom), NB and S (met3, left), VCAS and PDB (met2, right).
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import mos  # noqa: E402
 from mos import box, poly_contact, tap, via1, via2  # noqa: E402
-from tech import DBU, GDS_DIR, HVI, LABEL, LI, MET1, MET2, MET3, NWELL, PIN, POLY, PSDM  # noqa: E402
+from tech import HVI, LI, MET1, MET2, MET3, NWELL, POLY, PSDM  # noqa: E402
 
 NAME = "mirror"
 TAPW = mos.TAP_W
@@ -85,13 +83,6 @@ def comb(cell, r, gates, bar_y, x_from=None, x_to=None, contacts=None):
     return a, b
 
 
-def label(cell, layer, text, x0, y0, x1, y1):
-    """A pin: drawing and pin shapes over the box, and the port's text on the pin layer."""
-    box(cell, layer, x0, y0, x1, y1)
-    box(cell, PIN[layer], x0, y0, x1, y1)
-    index = cell.layout().layer(*PIN[layer])
-    cell.shapes(index).insert(db.Text(text, db.Trans(db.Vector(mos.um((x0 + x1) / 2), mos.um((y0 + y1) / 2)))))
-
 
 def build(layout):
     """Draw the mirror into layout and return its top cell."""
@@ -134,9 +125,9 @@ def build(layout):
         # li of the sides down onto the bottom side's li
         box(cell, LI, x0 + 0.04, ptap_bottom[0] + 0.04, x1 - 0.04, ptap_top[1] - 0.04)
     box(cell, LI, PTAP[0] + 0.04, ptap_top[0] + 0.04, ptap_r[1] - 0.04, ptap_top[1] - 0.04)
-    label(cell, MET1, "VSSA", 0.1, 0.1, width - 0.1, 1.2)
+    mos.pin(cell, MET1, "VSSA", 0.1, 0.1, width - 0.1, 1.2)
     # VDDA rail: the n-tap ring's top side, widened to the block's top edge (over the p-tap ring's li)
-    label(cell, MET1, "VDDA", 0.1, ntap_top - 0.35, width - 0.1, height - 0.1)
+    mos.pin(cell, MET1, "VDDA", 0.1, ntap_top - 0.35, width - 0.1, height - 0.1)
     for x0, x1 in (NTAP, ntap_r):             # the ring's sides carry met1 to the rail
         box(cell, MET1, x0 + 0.06, tap_y[0] + 0.06, x1 - 0.06, ntap_top - 0.06)
 
@@ -229,7 +220,7 @@ def build(layout):
     # VA, VB, VREF down to the bottom edge
     for net, x in out_x.items():
         vbus(cell, x, 0.0, top_out[net] + 0.3)
-        label(cell, MET3, net, x - 0.3, 0.0, x + 0.3, 0.6)
+        mos.pin(cell, MET3, net, x - 0.3, 0.0, x + 0.3, 0.6)
 
     # band X
     yb, yt, below_top, above_bottom = tops("X")
@@ -263,7 +254,7 @@ def build(layout):
     box(cell, MET1, mid(sw.gates[0]) - 0.145, bar_y - 0.145, mid(sw.gates[1]) + 0.145, bar_y + 0.145)
     via1(cell, mid(sw.gates[1]), bar_y)
     hbus(cell, mid(sw.gates[1]) - 0.16, width, bar_y, width=0.4)
-    label(cell, MET2, "PDB", width - 0.6, bar_y - 0.2, width, bar_y + 0.2)
+    mos.pin(cell, MET2, "PDB", width - 0.6, bar_y - 0.2, width, bar_y + 0.2)
     # band X buses
     xb = {"VCAS": yb + 0.6, "VG": yb + 1.4, "dT": yb + 4.0, "NB": yb + 7.0, "S": yb + 10.0, "dS": yb + 13.0}
     for j in (2, 4):
@@ -284,20 +275,20 @@ def build(layout):
     hbus(cell, s_x - 0.3, mid(cs.strips[1]) + 0.16, xb["S"])
     via2(cell, s_x, xb["S"])
     box(cell, MET3, 0.0, xb["S"] - 0.3, s_x + 0.25, xb["S"] + 0.3)
-    label(cell, MET3, "S", 0.0, xb["S"] - 0.3, 0.6, xb["S"] + 0.3)
+    mos.pin(cell, MET3, "S", 0.0, xb["S"] - 0.3, 0.6, xb["S"] + 0.3)
     # VCAS bus: MCB's drain, MPC's drain, NCB's drain, the cascode bars, out on the right
     via1(cell, vcas_drain, xb["VCAS"])
     via1(cell, mid(sw.strips[0]), xb["VCAS"])
     via1(cell, mid(sw.strips[2]), xb["VG"])
     hbus(cell, 45.0, width, xb["VCAS"], width=0.4)
-    label(cell, MET2, "VCAS", width - 0.6, xb["VCAS"] - 0.2, width, xb["VCAS"] + 0.2)
+    mos.pin(cell, MET2, "VCAS", width - 0.6, xb["VCAS"] - 0.2, width, xb["VCAS"] + 0.2)
     via2(cell, vcas_x + 0.5, xb["VCAS"])
     vbus(cell, vcas_x + 0.5, xb["VCAS"] - 0.3, top_c2_bar + 0.3)
     # VG bus from the trunk to MPG's drain
     hbus(cell, vg_x - 0.5, mid(sw.strips[2]) + 0.16, xb["VG"], width=0.4)
     # VG trunk, out at the top edge
     box(cell, MET2, vg_x - 0.5, xb["VG"] - 0.2, vg_x + 0.5, height)
-    label(cell, MET2, "VG", vg_x - 0.5, height - 1.0, vg_x + 0.5, height)
+    mos.pin(cell, MET2, "VG", vg_x - 0.5, height - 1.0, vg_x + 0.5, height)
 
     # NCB under the N-well: 1.25/2, source on the p-tap, drain up to the VCAS bus, gate (NB) up in met3
     n = mos.row(cell, "nfet", 43.0, ncb_y, 1.25, [2], ext=(0.13, 0.465))
@@ -318,19 +309,12 @@ def build(layout):
     hbus(cell, nb_x - 0.3, gx + 0.3, xb["NB"])
     via2(cell, nb_x, xb["NB"])
     box(cell, MET3, 0.0, xb["NB"] - 0.3, nb_x + 0.25, xb["NB"] + 0.3)
-    label(cell, MET3, "NB", 0.0, xb["NB"] - 0.3, 0.6, xb["NB"] + 0.3)
+    mos.pin(cell, MET3, "NB", 0.0, xb["NB"] - 0.3, 0.6, xb["NB"] + 0.3)
     return cell
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = DBU
-    cell = build(layout)
-    os.makedirs(GDS_DIR, exist_ok=True)
-    path = os.path.join(GDS_DIR, f"{NAME}.gds")
-    layout.write(path)
-    b = cell.dbbox()
-    print(f"{path}: {cell.name} {b.width():.2f} x {b.height():.2f} um")
+    mos.write_gds(build, NAME)
 
 
 if __name__ == "__main__":

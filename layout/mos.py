@@ -25,11 +25,12 @@ mcon 0.17/0.19 with met1 enclosure 0.06, via 0.15/0.17 with met1/met2 enclosure 
 MV diffusion width 0.29 and spacing 0.30, poly past diffusion 0.13, implants 0.125 round diffusion.
 """
 import math
+import os
 
 import klayout.db as db
 
-from tech import (DBU, DIFF, HVNTM, LI, LICON, LVTN, MCON, MET1, MET2, MET3, NPC, NSDM, POLY, PSDM, TAP,
-                  VIA, VIA2)
+from tech import (DBU, DIFF, GDS_DIR, HVNTM, LI, LICON, LVTN, MCON, MET1, MET2, MET3, NPC, NSDM, PIN, POLY,
+                  PSDM, TAP, VIA, VIA2)
 
 MODEL = {"pfet": "sky130_fd_pr__pfet_g5v0d10v5", "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
          "nvt": "sky130_fd_pr__nfet_05v0_nvt"}
@@ -186,3 +187,23 @@ def via2(cell, xc, yc):
     box(cell, VIA2, xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
     box(cell, MET2, xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
     box(cell, MET3, xc - 0.25, yc - 0.25, xc + 0.25, yc + 0.25)
+
+
+def pin(cell, layer, text, x0, y0, x1, y1):
+    """A port: drawing and pin shapes over the box, and the port's text on the pin layer."""
+    box(cell, layer, x0, y0, x1, y1)
+    box(cell, PIN[layer], x0, y0, x1, y1)
+    index = cell.layout().layer(*PIN[layer])
+    cell.shapes(index).insert(db.Text(text, db.Trans(db.Vector(um((x0 + x1) / 2), um((y0 + y1) / 2)))))
+
+
+def write_gds(build, name):
+    """Build one cell with build(layout) in a new layout, write GDS_DIR/name.gds and say its size."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = build(layout)
+    os.makedirs(GDS_DIR, exist_ok=True)
+    path = os.path.join(GDS_DIR, f"{name}.gds")
+    layout.write(path)
+    b = cell.dbbox()
+    print(f"{path}: {cell.name} {b.width():.2f} x {b.height():.2f} um")

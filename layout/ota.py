@@ -21,12 +21,10 @@ Pins: VSSA (met1, bottom), VDDA (met1, top), INP and INN (met2, left), PD, NB, O
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import mos  # noqa: E402
 from mos import box, poly_contact, tap, via1, via2  # noqa: E402
-from tech import DBU, GDS_DIR, HVI, LABEL, LI, MET1, MET2, MET3, NWELL, PIN, POLY  # noqa: E402
+from tech import HVI, LI, MET1, MET2, MET3, NWELL, POLY  # noqa: E402
 
 NAME = "ota"
 TAPW = mos.TAP_W
@@ -53,13 +51,6 @@ EXIT_Y = {"OUT": 15.0, "D1": 21.0}    # met2 pins of D1 and OUT on the right edg
 def mid(span):
     return (span[0] + span[1]) / 2
 
-
-def label(cell, layer, text, x0, y0, x1, y1):
-    """A pin: drawing and pin shapes over the box, and the port's text on the pin layer."""
-    box(cell, layer, x0, y0, x1, y1)
-    box(cell, PIN[layer], x0, y0, x1, y1)
-    index = cell.layout().layer(*PIN[layer])
-    cell.shapes(index).insert(db.Text(text, db.Trans(db.Vector(mos.um((x0 + x1) / 2), mos.um((y0 + y1) / 2)))))
 
 
 def hbus(cell, x0, x1, y, width=0.5, layer=MET2):
@@ -129,7 +120,7 @@ def build(layout):
     # ---- VSSA: bottom p-tap strip and rail; the natives' guard ring on it
     tap(cell, "p", RING_IN, vss_tap[0], width - RING_IN, vss_tap[1])
     box(cell, LI, RING_IN + 0.04, vss_tap[0] + 0.04, width - RING_IN - 0.04, vss_tap[1] - 0.04)
-    label(cell, MET1, "VSSA", 0.1, 0.1, width - 0.1, 1.2)
+    mos.pin(cell, MET1, "VSSA", 0.1, 0.1, width - 0.1, 1.2)
     ring_l = (RING_IN, RING_IN + TAPW)
     for x0, x1 in (ring_l, ring_r):
         tap(cell, "p", x0, vss_tap[0], x1, ring_top[1], reach=(vss_tap[1] + 0.2, ring_top[0] - 0.2), metal=False)
@@ -151,7 +142,7 @@ def build(layout):
         xs = [mid(p.gates[i]) for i, d in enumerate(PAIR) if d == dev]
         box(cell, MET1, PIN_X - 0.16, y - 0.145, max(xs) + 0.145, y + 0.145)
         via1(cell, PIN_X, y)
-        label(cell, MET2, net, 0.0, y - 0.2, PIN_X + 0.16, y + 0.2)
+        mos.pin(cell, MET2, net, 0.0, y - 0.2, PIN_X + 0.16, y + 0.2)
     # strips: sources T between A and B, drains OUT between the Bs, D1 outside the As; the dummies stand
     # on islands of their own, strips and gate on VSSA (in li, under the INP bar), so each is shorted
     pair_strip = {}
@@ -191,12 +182,12 @@ def build(layout):
     via1(cell, sw_x, mid((s.y0, s.y1)))
     box(cell, MET2, sw_x - 0.16, mid((s.y0, s.y1)) - 0.16, sw_x + 0.16, nb_y + 0.25)
     hbus(cell, nb_x - 0.16, width, nb_y)
-    label(cell, MET2, "NB", width - 0.6, nb_y - 0.25, width, nb_y + 0.25)
+    mos.pin(cell, MET2, "NB", width - 0.6, nb_y - 0.25, width, nb_y + 0.25)
     pd_x, pd_y = mid(s.gates[0]), s.y1 + BAR_C
     poly_contact(cell, pd_x, pd_y)
     via1(cell, pd_x, pd_y)
     hbus(cell, pd_x - 0.16, width, pd_y, width=0.4)
-    label(cell, MET2, "PD", width - 0.6, pd_y - 0.2, width, pd_y + 0.2)
+    mos.pin(cell, MET2, "PD", width - 0.6, pd_y - 0.2, width, pd_y + 0.2)
 
     # ---- N-well, n-tap ring, VDDA rail
     box(cell, NWELL, NTAP[0] - 0.33, nwell_y0, ntap_r[1] + 0.33, nwell_y1)
@@ -209,7 +200,7 @@ def build(layout):
         tap(cell, "n", x0, ntap_b[0], x1, ntap_t[1], reach=(ntap_b[1] + 0.2, ntap_t[0] - 0.2))
         box(cell, LI, x0 + 0.04, ntap_b[0] + 0.04, x1 - 0.04, ntap_t[1] - 0.04)
         box(cell, MET1, x0 + 0.06, ntap_b[0] + 0.06, x1 - 0.06, ntap_t[1] - 0.06)
-    label(cell, MET1, "VDDA", 0.1, ntap_t[0] + 0.06, width - 0.1, height - 0.1)
+    mos.pin(cell, MET1, "VDDA", 0.1, ntap_t[0] + 0.06, width - 0.1, height - 0.1)
 
     # ---- the loads: in each row the sources and the dummies go up to the n-tap strip above, the gates
     # join in a poly bar below; D1 comes to each bar from its trunk
@@ -249,19 +240,12 @@ def build(layout):
         vbus(cell, x, p.y0 + PAIR_BUS[net] - 0.3, q.y0 + LOAD_BUS[net] + 0.3)
         via2(cell, x, EXIT_Y[net])
         hbus(cell, x - 0.16, width, EXIT_Y[net])
-        label(cell, MET2, net, width - 0.6, EXIT_Y[net] - 0.25, width, EXIT_Y[net] + 0.25)
+        mos.pin(cell, MET2, net, width - 0.6, EXIT_Y[net] - 0.25, width, EXIT_Y[net] + 0.25)
     return cell
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = DBU
-    cell = build(layout)
-    os.makedirs(GDS_DIR, exist_ok=True)
-    path = os.path.join(GDS_DIR, f"{NAME}.gds")
-    layout.write(path)
-    b = cell.dbbox()
-    print(f"{path}: {cell.name} {b.width():.2f} x {b.height():.2f} um")
+    mos.write_gds(build, NAME)
 
 
 if __name__ == "__main__":

@@ -93,13 +93,6 @@ def mid(span):
     return (span[0] + span[1]) / 2
 
 
-def label(cell, layer, text, x0, y0, x1, y1):
-    """A pin: drawing and pin shapes over the box, and the port's text on the label layer."""
-    box(cell, layer, x0, y0, x1, y1)
-    box(cell, PIN[layer], x0, y0, x1, y1)
-    index = cell.layout().layer(*PIN[layer])
-    cell.shapes(index).insert(db.Text(text, db.Trans(db.Vector(mos.um((x0 + x1) / 2), mos.um((y0 + y1) / 2)))))
-
 
 class Channel:
     """Horizontal met2 tracks, one a net; via1 and via2 points collected, buses drawn at the end."""
@@ -121,7 +114,7 @@ class Channel:
             x1 = right if net in pins else max(xs) + 0.185
             box(cell, MET2, min(xs) - 0.185, y - TW / 2, x1, y + TW / 2)
             if net in pins:
-                label(cell, MET2, net, right - 0.6, y - TW / 2, right, y + TW / 2)
+                mos.pin(cell, MET2, net, right - 0.6, y - TW / 2, right, y + TW / 2)
 
 
 def gate_bar(cell, r, yb):
@@ -222,7 +215,7 @@ def build_startup(layout):
     # p-tap ring: bottom rail, strip above R, li side over the NMOS band, columns
     tap(cell, "p", col_l[0], 0.55, col_r[1], 0.55 + TAPW, reach=(col_l[1] + 0.2, col_r[0] - 0.2))
     box(cell, MET1, 0, rail_lo[0], width, rail_lo[1])
-    label(cell, MET1, "VSSA", width / 2 - 2, 0.1, width / 2 + 2, rail_lo[1] - 0.1)
+    mos.pin(cell, MET1, "VSSA", width / 2 - 2, 0.1, width / 2 + 2, rail_lo[1] - 0.1)
     tap(cell, "p", col_l[0], ptap_mid[0], col_r[1], ptap_mid[1], reach=(col_l[1] + 0.2, col_r[0] - 0.2), metal=False)
     box(cell, LI, col_l[0] + 0.04, ptap_mid[0] + 0.04, col_r[1] - 0.04, ptap_mid[1] - 0.04)
     m1_from = rx0 + HEAD + 0.4                # leave room for the A and Y stubs
@@ -248,7 +241,7 @@ def build_startup(layout):
     box(cell, MET1, 0, ring_p_bot[0] + 0.3, 1.2, height)
     box(cell, MET1, width - 1.2, ring_p_bot[0] + 0.3, width, height)
     box(cell, MET1, 0, rail_hi[0], width, rail_hi[1])
-    label(cell, MET1, "VDDA", width / 2 - 2, rail_hi[0] + 0.1, width / 2 + 2, height - 0.1)
+    mos.pin(cell, MET1, "VDDA", width / 2 - 2, rail_hi[0] + 0.1, width / 2 + 2, height - 0.1)
 
     # ---- resistor terminals up to channel N
     for net, (sx, sy) in ends.items():
@@ -384,13 +377,13 @@ def build_inverter(layout):
     box(cell, HVI, 0, 0, width, height)
     tap(cell, "p", 0.3, 0.45, width - 0.3, 0.45 + TAPW)
     box(cell, MET1, 0, 0, width, 1.3)
-    label(cell, MET1, "VSSA", 0.5, 0.1, width - 0.5, 1.2)
+    mos.pin(cell, MET1, "VSSA", 0.5, 0.1, width - 0.5, 1.2)
     n = mos.row(cell, "nfet", 1.0, 2.2, 1, [1], ext=(0.13, 2.2))
     p = mos.row(cell, "pfet", 1.0, 5.2, 2, [1], ext=(0.5, 0.13))
     box(cell, NWELL, 0, 4.5, width, height)
     tap(cell, "n", 0.4, 8.1, width - 0.4, 8.1 + TAPW)
     box(cell, MET1, 0, 7.8, width, height)
-    label(cell, MET1, "VDDA", 0.5, 7.9, width - 0.5, height - 0.1)
+    mos.pin(cell, MET1, "VDDA", 0.5, 7.9, width - 0.5, height - 0.1)
     # sources to the rails, drains joined
     box(cell, MET1, n.m1[0][0], 1.0, n.m1[0][2], n.m1[0][1] + 0.01)
     box(cell, MET1, p.m1[0][0], p.m1[0][3] - 0.01, p.m1[0][2], 8.0)
@@ -400,11 +393,11 @@ def build_inverter(layout):
     poly_contact(cell, gx, gy)
     via1(cell, gx, gy)
     box(cell, MET2, 0, gy - 0.16, gx + 0.16, gy + 0.16)
-    label(cell, MET2, "PD", 0, gy - 0.16, 0.5, gy + 0.16)
+    mos.pin(cell, MET2, "PD", 0, gy - 0.16, 0.5, gy + 0.16)
     dx = mid(n.strips[1])
     via1(cell, dx, gy)
     box(cell, MET2, dx - 0.16, gy - 0.16, width, gy + 0.16)
-    label(cell, MET2, "PDB", width - 0.5, gy - 0.16, width, gy + 0.16)
+    mos.pin(cell, MET2, "PDB", width - 0.5, gy - 0.16, width, gy + 0.16)
     return cell
 
 
