@@ -42,7 +42,8 @@ XCB  B     VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCK  VDDA  B    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * A follows B at wake: MN11 lifts A fast, but only R_rep brings it down, so MN12 emptied B below its
 * level before A could follow, and the replica stayed in its zero-current state (extracted layout,
-* sf, -40 C, 3.6 V: 60 fF on A against B's 0.45 pF). 0.2 pF from A to B keeps A one VGS below B
+* sf, -40 C, 3.6 V: A has about 40 fF of wiring besides MN12's gate, B its two MIMs). 0.2 pF from A
+* to B keeps A one VGS below B
 XCA  A     B    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * keep-alive: half of MP11 into NB, so NB sits near its threshold before the core conducts
