@@ -64,8 +64,10 @@ XMN8 N2    PD   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.58 as=0.58 p
 * N2 clamp: diode to S, so the discharge devices mirror the charger current and pull the same
 * current at any VDDA; 1/2 rather than narrower, whose width effect moved the ratio 32 to 138
 XMN17 N2   N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=3.2 ps=3.2
-* discharge of VG, source on S: 40 times the clamp, 13 to 22 uA while the core is off
-XMN6 VG    N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=46 ps=46
+* discharge of VG, source on S: 32 times the clamp, 10 to 18 uA while the core is off. At 40 times,
+* a 0.2 us PD pulse at ff, 105 C, 2.0 V took VG 40 mV past its level before the release and VREF
+* peaked at 0.800 V (extracted); at 32 times it peaks at 0.747 V there
+XMN6 VG    N2   S    VSSA sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 ad=9.3 as=9.3 pd=37 ps=37
 * discharge of VCAS, 24 times the clamp (10 to 12 uA): VCAS comes down ahead of VG, so the
 * cascodes pass the legs' current to VA, VB and NB while VG falls and the release sees the core
 * current at once. At 8 times, a 0.2 us PD pulse left VCAS parked high and VG nearly at its level:

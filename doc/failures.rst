@@ -136,3 +136,7 @@ On the extracted core, peak_short_pd read 0.906 V at ss_cold after a 0.2 us PD p
 Replica left in its zero-current state (extracted core, sf, -40 C, 3.6 V)
 -------------------------------------------------------------------------
 On the first full run on the extracted core every row held, but the supply-current bench at sf_cold, which wakes the core at 3.6 V, drew 2 nA with VREF at 7 uV: its ratio (0.68) passed the 1.15 row with the core dead (`signoff run signoff/amroc.toml`, idd). PD parks B at VDDA and A at VSSA; at wake the native follower MN11 lifts A to 2.7 V within 10 ns, and MN12 empties B (two 0.2 pF MIMs and their wiring) in 20 ns, but A, with about 40 fF of extracted wiring besides MN12's gate, can fall only through R_rep (3.2 Mohm), so MN12 stayed on until B was at 0 V. With B at 0 no current flows in R_rep, X stays at VDDA, MP12 stays off, and nothing lifts B again. The schematic, with less capacitance on A, had woken at the same corner. A 0.2 pF MIM (XCA) from A to B makes A follow B at wake; with 0.1 or 0.3 pF added to the extracted netlist B settled at 1.19 V, and the drawn 0.2 pF gives VREF 0.7439 V in that run. The bench's VREF at both supplies, and the PD bench's VREF before PD rises, are now rows (idd_vref_3v6, idd_vref_2v0, pd_vref_awake), and review/crossings.toml has the corner sf at -40 C and 3.6 V.
+
+Short PD pulse at the crossing ff, 105 C, 2.0 V
+-----------------------------------------------
+`make crossings` on the extracted core found VREF at 0.8003 V after a 0.2 us PD pulse at ff, 105 C, 2.0 V (peak_short_pd), the only row missed there. The pulse left VG 0.23 V above its level, and the 40:1 discharge took it 40 mV past its level before the release. MN6 is now 32 times the clamp (8 fingers of 4/2): on the extraction the peak there is 0.747 V, the worst over the five locked corners and three pulse lengths went from 0.779 V (ss_cold) to 0.752 V, and the wakes stay within 14.6 us.

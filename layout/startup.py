@@ -7,7 +7,7 @@ startup, bottom to top:
   p-tap strip    VSSA met1; with the side columns it closes the p-tap ring round R and round the NMOS
   channel N      met2 tracks of the NMOS sources and drains (one track a net), met1 stubs down to them
   NMOS band      the natives MN11, MN14/MN15, MN10 first (under LVTN), then MN10S, MN9/MN18, MN16, MN12,
-                 the discharge row (MN6 10 x 4/2, MN7 6 x 4/2, MN20 2 x 4/2 on shared S sources), then
+                 the discharge row (MN6 8 x 4/2, MN7 6 x 4/2, MN20 2 x 4/2 on shared S sources), then
                  N2's devices MN17, MN5, MN8, MN19 together at the right; diffusions aligned at the top,
                  gates in a poly bar above
   p-tap side     li only (the gate stubs cross it); with a p-tap column (li) right of MN10 it closes the
@@ -72,7 +72,7 @@ NROWS = [
     ("MN16", "nfet", 4, 1, ["C", "VSSA"], "PDB", ()),
     ("MN12", "nfet", 2, 4, ["B", "C"], "A", ()),
     ("MN6/MN7/MN20", "nfet", 4, 2,
-     ["S"] + ["VG", "S"] * 5 + ["VCAS", "S"] * 3 + ["LG", "S"], "N2", ()),
+     ["S"] + ["VG", "S"] * 4 + ["VCAS", "S"] * 3 + ["LG", "S"], "N2", ()),
     ("MN17", "nfet", 1, 2, ["N2", "S"], "N2", (0,)),
     ("MN5", "nfet", 2.4, 2, ["N2", "VSSA"], "NB", ()),
     ("MN8", "nfet", 1, 1, ["N2", "VSSA"], "PD", ()),
