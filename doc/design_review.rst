@@ -73,6 +73,6 @@ The design runs quoted here come from `make review-runs` (review/review_runs.py,
      - The wake overshoots: at 2089e28 VREF peaked at 1.02 to 1.21 V after PD fell, 1.31 V (tt) and 1.41 V (sf_cold) after a 1 us ramp, and 1.76 V after a 0.2 us PD pulse at tt, with the core current at 1.8 to 2 times its final value; no row looked at the peak.
      - major
      - The waveforms showed the discharge already stopped at 43 to 82% of the working current; the OTA's load gate, parked at VDDA, kept its source side off for 2 to 3 us after the release, so it only sank VG. The discharge now takes the load gate LG down with VG (MN20), the pull-down MN5 is 2.4/2 so the release leaves the OTA little to do, and the VCAS discharge MN7 is 24/2 so a short PD pulse cannot leave the cascodes off while VG falls (doc/failures.rst: the overshoot and the short pulse).
-     - Rows peak_wake_pd (five corners and 30 seeds), peak_short_pd, peak_ramp_1us, peak_ramp_1ms. Schematic, after the repair: worst 0.751 V over the five corners, 0.757 V over the 30 seeds at tt. Extracted (`signoff run signoff/amroc.toml`): 0.752 V after PD, 0.763 V over the 30 seeds, 0.779 V after a 0.2 us PD pulse at ss_cold, 0.751 V after a 1 us ramp. CROSSING_C4 The planted fault tests/faults/discharge_source.patch (discharge sources on VSSA, in the schematic and the layout) fails peak_wake_pd: 1.41 V at ss_cold, extracted.
+     - Rows peak_wake_pd (five corners and 30 seeds), peak_short_pd, peak_ramp_1us, peak_ramp_1ms. Schematic, after the repair: worst 0.751 V over the five corners, 0.757 V over the 30 seeds at tt. Extracted (`signoff run signoff/amroc.toml`, after the VG discharge went to 32:1 for the crossing ff, 105 C, 2.0 V): 0.752 V after PD, 0.764 V over the 30 seeds, 0.752 V after a PD pulse, 0.752 V after a 1 us ramp; `make crossings`: 0.752 V at the five crossing corners, 0.763 V over 30 seeds at sf_cold and fs_hot. The planted fault tests/faults/discharge_source.patch (discharge sources on VSSA, in the schematic and the layout) fails peak_wake_pd: 1.18 V at ss_cold on the extraction (the faults check of `make crossings`; 1.41 V before the 32:1 change).
 
 The reviewers also checked and found sound the current budget and its growth, the mirror's PD leakage at 105 C, the VREF time constant, the natives' enhancement devices in PD, the supply currents taken from transients, and the sign-off CPU time. The current budget holds: 15.4 uA at 3.6 V and tt, and 1.012 for 3.6 V over 2.0 V at worst.

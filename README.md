@@ -47,27 +47,31 @@ Worst figure of each row over the five locked corners (and the 30 fixed seeds wh
 
 | row | limit | worst | where | status | source | run |
 |---|---|---|---|---|---|---|
-| wake from PD | <= 20 us | 14.1 us | fs_hot | met | extracted | signoff run signoff/amroc.toml |
-| wake after a 1 us ramp | <= 20 us | 13.6 us | ss_cold | met | extracted | signoff run signoff/amroc.toml |
+| wake from PD | <= 20 us | 14.5 us | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| wake after a 1 us ramp | <= 20 us | 14.6 us | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | wake after a 1 ms ramp | <= 20 us | 0 us | every corner | met (the core settles during the ramp) | extracted | signoff run signoff/amroc.toml |
 | VREF, tt | 0.7425 to 0.7575 V | 0.7485 V | tt | met | extracted | signoff run signoff/amroc.toml |
 | VREF, every corner | 0.735 to 0.765 V | 0.7438 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
 | VREF after either ramp | 0.735 to 0.765 V | 0.7438 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7384 V | tt, seed 4 | met | extracted | signoff run signoff/amroc.toml |
-| VREF mismatch sigma, 30 seeds | <= 6 mV | 5.1 mV | tt | met | extracted | signoff run signoff/amroc.toml |
-| tempco, box method | <= 60 ppm/C | 28.8 ppm/C | sf_cold | met | extracted | signoff run signoff/amroc.toml |
+| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7410 V | tt, seed 13 | met | extracted | signoff run signoff/amroc.toml |
+| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.4 mV | tt | met | extracted | signoff run signoff/amroc.toml |
+| tempco, box method | <= 60 ppm/C | 28.7 ppm/C | sf_cold | met | extracted | signoff run signoff/amroc.toml |
 | tempco at tt (stretch) | <= 30 ppm/C | 25.8 ppm/C | tt | met | extracted | signoff run signoff/amroc.toml |
-| line, 2.0 to 3.6 V | <= 2 mV/V | 0.044 mV/V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
+| line, 2.0 to 3.6 V | <= 2 mV/V | 0.043 mV/V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
 | supply current at 3.6 V | <= 30 uA | 15.3 uA | tt | met | extracted | signoff run signoff/amroc.toml |
-| supply current, 3.6 V over 2.0 V | <= 1.15 | 1.011 | ss_cold | met | extracted | signoff run signoff/amroc.toml |
+| supply current, 3.6 V over 2.0 V | <= 1.15 | 1.012 | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | PD current at 105 C | <= 0.5 uA | 0.062 uA | sf_cold, 3.6 V | met | extracted | signoff run signoff/amroc.toml |
 | phase margin | >= 45 deg | 55.2 deg | ss_cold | met | extracted | signoff run signoff/amroc.toml |
-| PSRR at 10 kHz (stretch) | >= 45 dB | 54.5 dB | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| PSRR at 10 kHz (stretch) | >= 45 dB | 55.2 dB | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | model against transistors | <= 1.5 mV | not built | | pending | | |
 
-The project adds its own rows to the same run, all met on the extracted layout: the highest VREF after every wake, at most 0.80 V (0.752 V after PD, 0.763 V over the 30 seeds at tt, 0.779 V after a 0.2 us PD pulse at ss_cold, 0.751 V after a 1 us ramp, 0.749 V after a 1 ms ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (14.5 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7438 V worst), so that a core left in its zero-current state cannot pass a current row; and the tempco with VDDA at 3.6 V at every corner (28.4 ppm/C worst). The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml).
+The project adds its own rows to the same run, all met on the extracted layout: the highest VREF after every wake, at most 0.80 V (0.752 V after PD, 0.764 V over the 30 seeds at tt, 0.752 V after a 0.2 us PD pulse, 0.752 V after a 1 us ramp, 0.749 V after a 1 ms ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (14.6 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7438 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner. The tempco with VDDA at 3.6 V is 28.3 ppm/C at worst. The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml).
 
-CROSSINGS_PLACEHOLDER
+On the schematic, without wire loads, the same design wakes within 11.6 us from PD, 13.5 us after a 1 us ramp and 11.8 us after a PD pulse, with VREF peaks of 0.751 V at worst (`signoff sim signoff/amroc.toml BENCH --schematic`, five corners); VREF at tt is 0.7486 V there and 0.7485 V extracted.
+
+Outside CI, `make crossings` runs the same rows on the extraction at five more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors) and 30 seeds at sf_cold and fs_hot. Every row holds there (review/crossings_table.md, review/crossings_mismatch.txt): the worst wake at a crossing corner is 14.1 us (sf, -40 C, high resistors, after a 1 us ramp and after a 4 us PD pulse), the worst over the seeds 17.4 us (one seed at fs_hot, from PD), and the highest VREF 0.764 V (a seed at tt). `make review-runs` gives the figures of the design review on the schematic (review/results.txt), `make margins` the VDS - VDSAT margins (review/margins.txt: 95 mV at least on the mirror, at ss_cold).
+
+signoff/pending lists what is not built yet: the Verilog-A model and its row, the datasheet, the planted fault that moves the model (Q2 as 4 units) and the 4-bit trim.
 
 ## Layout
 
