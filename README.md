@@ -12,8 +12,9 @@ VDDA ─┬──────────────┬────────
   PD -> PDB     gates VG, cascode gates VCAS        |A         |B           |OUT
                  ▲           ▲                      VA         VB           VREF ── R3 ── VSSA
   [startup]      │ discharge │                      |  |       |  |         |
-  replica -> X -> MPCHG -> N2 -> MN6, MN7 (sources  Q1 R1a    R2 R1b       5 pF + 1 pF (load)
-  on S, the native diode MN10 fed by the mirror)    |         Q2 (8 units)
+  replica -> X -> MPCHG -> N2 -> MN6, MN7, MN20     Q1 R1a    R2 R1b       5 pF + 1 pF (load)
+  (VG, VCAS, LG; sources on S, the native diode     |         Q2 (8 units)
+  MN10 fed by the mirror)
   [ota: native pair] + VB, - VA -> OTA_OUT ══ joined in amroc ══ VG
 ```
 
