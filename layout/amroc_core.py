@@ -267,7 +267,7 @@ def build(layout):
     # VDDA: met4 trunk on the left edge, a via stack on each block's VDDA rail, met4 across to the trunk
     box(top, MET4, TRUNK[0], RING, TRUNK[1], H - RING)
     for blk in (su, mir, ota_, inv):
-        x0, y = blk.at("VDDA")
+        _, y = blk.at("VDDA")
         xs = [blk.box.left + 1.5 + 0.5 * k for k in range(int((blk.box.width() - 3.0) / 0.5))]
         x = blk.clear_spot(y, xs)
         stack(top, x, y)

@@ -55,7 +55,7 @@ Worst figure of each row over the five locked corners (and the 30 fixed seeds wh
 | VREF, every corner | 0.735 to 0.765 V | 0.7438 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
 | VREF after either ramp | 0.735 to 0.765 V | 0.7438 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
 | start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7410 V | tt, seed 13 | met | extracted | signoff run signoff/amroc.toml |
-| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.4 mV | tt | met | extracted | signoff run signoff/amroc.toml |
+| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.4 mV (schematic: 4.8 mV) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml wake_pd --corner tt --samples 30 --schematic` | signoff run signoff/amroc.toml |
 | tempco, box method | <= 60 ppm/C | 28.7 ppm/C | sf_cold | met | extracted | signoff run signoff/amroc.toml |
 | tempco at tt (stretch) | <= 30 ppm/C | 25.8 ppm/C | tt | met | extracted | signoff run signoff/amroc.toml |
 | line, 2.0 to 3.6 V | <= 2 mV/V | 0.043 mV/V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
