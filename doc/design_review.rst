@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, working cases by hand from the kit's model cards. Their findings R1 to R8 are below, each with the case that fails, its severity, the fix, and the test or run that covers it now. A second reading of the plan and the specification later raised cases C1 to C3, and the review after the first circuit raised C4 to C8. No requirement was eased for any of them. C5 to C8 concern the trim and the Verilog-A model, which are not built yet; they stand in signoff/pending under trim_4bit and model_verilog_a and are not in this table until that work lands.
 
-The design runs quoted here come from `make review-runs` (review/review_runs.py, output in review/results.txt), `make margins` (review/margins.txt), `make crossings` (review/crossings.toml, output in review/crossings_table.md and review/crossings_mismatch.txt), `make cvg` (review/cvg.txt) and `make test` (`signoff run` on each configuration in signoff/). The review runs and the margins simulate the schematic, and so do the figures of R1 to R8 and C2, taken before the core was drawn; since then `make test`, `make crossings` and `make cvg` simulate amroc_core's extracted layout, and figures from them are marked extracted.
+The design runs quoted here come from `make review-runs` (review/r1.toml, r2.toml, r5.toml and r6.toml, run by `signoff sim` with review/review_post.py; output in review/results.txt with the command of each run), `make margins` (review/margins.txt), `make crossings` (review/crossings.toml, output in review/crossings_table.md and review/crossings_mismatch.txt), `make cvg` (review/cvg.txt) and `make test` (`signoff run` on each configuration in signoff/). The review runs and the margins simulate the schematic, and so do the figures of R1 to R8 and C2, taken before the core was drawn; since then `make test`, `make crossings` and `make cvg` simulate amroc_core's extracted layout, and figures from them are marked extracted.
 
 .. list-table::
    :header-rows: 1
@@ -18,12 +18,12 @@ The design runs quoted here come from `make review-runs` (review/review_runs.py,
      - Wake at ss_cold and sf_cold. With an enhancement diode at S, S sits 0.8 to 0.9 V up when cold, so the discharge cannot pull VG far enough to turn the 1.2 V PMOS mirror on, and the core hangs near 0.1 V.
      - blocker
      - MN10 is a native diode with a PD-gated enhancement device in series. The discharge current is mirrored from the charger (clamp MN17), so S stays at 0.16 to 0.30 V during the discharge at every corner.
-     - wake_pd, ramp_1us, ramp_1ms and wake_pulse at every corner print s_v, and the vref rows hold there. R1 run (sf, -40 C, VDDA 1.6 to 2.4 V): N2 falls at every supply of the sweep, and the core is within 1% of its 2.4 V value from 1.9 V up (VREF 0.7356 V at 1.8 V, 0.7438 V at 2.0 V), with S at most 0.21 V.
+     - wake_pd, ramp_1us, ramp_1ms and wake_pulse at every corner print s_v, and the vref rows hold there. R1 run (sf, -40 C, VDDA 1.6 to 2.4 V, schematic): N2 falls at every supply from 1.7 V up (not at 1.6 V, where the core stays at 0.40 V), and the core is within 1% of its 2.4 V value from 1.9 V up (VREF 0.7356 V at 1.8 V, 0.7438 V at 2.0 V), with S at most 0.227 V.
    * - R2
      - Release inside the dead zone. Below about 55% of the core current the pnps carry under 1 nA, both branches look like R1, and the sign of VA - VB is set by mismatch; a release there can leave the start-up half on.
      - blocker
      - R1b is R1a less 4 units (e = 2.9%), so VA > VB below the working point and the OTA raises the current there by construction. R2 and R3 re-centre VREF.
-     - R2 run, VG forced at every corner: Q1 passes 1 nA at 23 to 52% of the working current, and N2 falls at 27 to 41%. start_mismatch (30 seeds at tt) and the 30 seeds at sf_cold and fs_hot (crossings) all wake to 0.729 to 0.755 V. The release window is a separate open case (C2).
+     - R2 run, VG forced at every corner (schematic): Q1 passes 1 nA at 23 to 52% of the working current, the discharge XMN6 is at half its core-off current at 23 to 40%, and N2 falls through half its core-off value at 56 to 71%. start_mismatch (30 seeds at tt) and the 30 seeds at sf_cold and fs_hot (crossings) all wake to 0.729 to 0.755 V. The release window is a separate open case (C2).
    * - R3
      - PD at 105 C, 3.6 V. With the replica cut at its VDDA side, X drifts down and the charger drives the parked N2: 0.3 uA at once and up to 12 uA later.
      - major
@@ -43,7 +43,7 @@ The design runs quoted here come from `make review-runs` (review/review_runs.py,
      - The plan's VEB and resistor ratio gave 0.767 V and about 47 ppm/C at tt.
      - major
      - One 3.66 kohm unit throughout: R1a 138, R1b 134, R2 13, R3 40 units.
-     - vref_tt 0.7486 V; tempco 24.6 to 28.7 ppm/C over the five corners. R6 run at tt: R1 at -2%, 0 and +2% gives 28.8, 25.8 and 42.9 ppm/C and 0.7564, 0.7486 and 0.7410 V.
+     - vref_tt 0.7486 V; tempco 24.6 to 28.7 ppm/C over the five corners. R6 run at tt (schematic): R1a and R1b at -2%, 0 and +2% of their resistance give 30.7, 25.8 and 44.8 ppm/C and 0.7570, 0.7486 and 0.7404 V.
    * - R7
      - The skewed corners were read backwards, so the worst headroom and release cases never ran.
      - major

@@ -1,22 +1,21 @@
-amroc wake from PD, supply settled
-.include header.spice
-.include cells.spice
+amroc wake from PD over VDDA: N2, S, VREF and the core current, supply settled
+* The core current is leg A's, through XMA: a device probe, so run with signoff sim --schematic.
+.include cells/amroc.spice
 
-* settle the supply; drop PD at 10 us through 1 kohm with a 10 ns edge
+* supply settled, PD falls at 10 us through 1 kohm with a 10 ns edge
 VDD VDDA 0 {vdd}
 VPD PDSRC 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
 RPD PDSRC PD 1k
 XDUT VDDA 0 PD VREF amroc
-* load VREF as the benches do: 5 pF and the ADC buffer's gate pair
+
+* load: 5 pF and the ADC buffer's 1 pF gate pair
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 
 .save v(VREF) v(XDUT.XCORE.XSU.N2) v(XDUT.XCORE.S) @m.xdut.xcore.xmir.xma.msky130_fd_pr__pfet_g5v0d10v5[id]
 .control
-set num_threads=1
 tran 20n 70u
-* take the core current from leg A
 let vref = v(VREF)
 let n2 = v(XDUT.XCORE.XSU.N2)
 let s = v(XDUT.XCORE.S)
