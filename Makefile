@@ -9,7 +9,7 @@ CONFIGS := signoff/amroc.toml signoff/amroc_core.toml signoff/amroc_top.toml
 BENCHES := wake_pd wake_pulse ramp_1us ramp_1ms tempco line idd pd loop psrr
 RESULTS := build/results_tt.md
 
-.PHONY: all gds layout-png results test unit signoff review-runs crossings margins cvg clean
+.PHONY: all gds model model-table layout-png results test unit signoff review-runs crossings margins cvg clean
 
 all: results
 
@@ -22,6 +22,21 @@ gds:
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/amroc_core.py
 	$(KLAYOUT_PYTHON) layout/amroc.py
+
+# the Verilog-A model, compiled with OpenVAF (the .osdi is never committed)
+OPENVAF ?= openvaf
+model: build/model/amroc.osdi
+
+build/model/amroc.osdi: model/amroc.va
+	@mkdir -p build/model
+	$(OPENVAF) model/amroc.va -o $@
+
+# the model's fitted parameters at each corner, for the integrator (model/parameters.md, committed
+# with its generator named in it); the model bench on the extracted core at the five corners
+model-table: gds model
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) model --samples 0 > build/model_table.log 2>&1 || { cat build/model_table.log; exit 1; }
+	$(PYTHON) scripts/model_table.py build/signoff/amroc.sim.model/spec/model signoff/amroc.limits.toml model/parameters.md
 
 # the layout picture in doc/ (committed, with its generator)
 layout-png: gds
@@ -44,7 +59,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; a FAIL stops here
-signoff: gds
+signoff: gds model
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: unit signoff

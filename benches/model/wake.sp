@@ -1,0 +1,25 @@
+amroc model bench: wake-up from PD, and from VDDA ramps of 1 us and 1 ms
+* Written out by benches/model.py, which fills the @...@ fields: the kit header, the circuit
+* (the transistors of the macro, or the Verilog-A model) and the mode. The sources, load and
+* event times are those of the sign-off benches wake_pd, ramp_1us and ramp_1ms.
+.include @HEADER@
+@CIRCUIT@
+* @MODE_TEXT@
+@SOURCES@
+RPD PDSRC PD 1k
+CL VREF 0 5p
+XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+
+.save v(VREF) v(VDDA)
+.control
+@PRE@
+set num_threads=1
+@TRAN@
+set wr_singlescale
+set wr_vecnames
+let vref = v(VREF)
+let vdda = v(VDDA)
+wrdata @OUT@ vref vdda
+.endc
+.end

@@ -1,0 +1,266 @@
+"""Tests of the model bench's fits and figures (benches/model.py) and of the Verilog-A model
+itself (model/amroc.va, compiled with OpenVAF and run in ngspice)."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+
+
+# dead time and settle
+
+def settle_curve(t_dead, tau, final=0.75, t_event=10e-6, stop=90e-6, step=10e-9):
+    t = np.arange(0.0, stop, step)
+    v = np.where(t > t_event + t_dead, final * (1 - np.exp(-(t - t_event - t_dead) / tau)), 0.0)
+    return t, v
+
+
+def test_dead_time_of_a_known_settle():
+    t, v = settle_curve(3e-6, 1e-6)
+    # 10% of final is reached tau ln(1/0.9) after the dead time
+    assert model.dead_time(t, v, 10e-6, 0.75) == pytest.approx(3e-6 + 1e-6 * math.log(1 / 0.9),
+                                                               abs=20e-9)
+
+
+def test_dead_time_takes_the_last_rise_through_ten_percent():
+    t, v = settle_curve(5e-6, 1e-6)
+    blip = (t > 11e-6) & (t < 11.5e-6)          # an early blip above 10% that falls back
+    v = np.where(blip, 0.2, v)
+    assert model.dead_time(t, v, 10e-6, 0.75) > 5e-6
+
+
+def test_dead_time_fails_when_vref_never_rises():
+    t = np.arange(0.0, 90e-6, 10e-9)
+    with pytest.raises(model.BenchError):
+        model.dead_time(t, np.zeros_like(t), 10e-6, 0.75)
+
+
+def test_settle_tau_enters_the_band_at_the_wake_time():
+    tau = model.settle_tau(14e-6, 3e-6)
+    assert math.exp(-(14e-6 - 3e-6) / tau) == pytest.approx(0.005)
+    with pytest.raises(model.BenchError):
+        model.settle_tau(3e-6, 14e-6)            # swapped: the wake before the dead time
+
+
+# fits
+
+def test_fit_vref_recovers_known_coefficients():
+    truth = {"v0": 0.7485, "a1": 1.2e-5, "a2": -4.1e-7, "b1": 1.5e-5}
+    points = [(t, v, truth["v0"] + truth["a1"] * (t - 27) + truth["a2"] * (t - 27) ** 2
+               + truth["b1"] * (v - 3.3)) for t in range(-40, 106, 15) for v in (2.0, 2.8, 3.6)]
+    fitted = model.fit_vref(points)
+    for name, value in truth.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6)
+
+
+def test_fit_vref_needs_points():
+    with pytest.raises(model.BenchError):
+        model.fit_vref([(27, 3.3, 0.75)] * 3)
+
+
+def test_fit_supply_recovers_its_terms():
+    points = [(t, v, 15e-6 * (1 + 0.004 * (v - 2.0)) * (1 - 3e-4 * (t - 27)))
+              for t in range(-40, 106, 15) for v in (2.0, 2.8, 3.6)]
+    fitted = model.fit_supply(points)
+    assert fitted["i0"] == pytest.approx(15e-6, rel=2e-3)
+    assert fitted["g"] == pytest.approx(0.004, rel=0.05)
+    assert fitted["kt"] == pytest.approx(-3e-4, rel=0.05)
+
+
+def test_fit_supply_refuses_a_zero_current():
+    with pytest.raises(model.BenchError):
+        model.fit_supply([(27, 2.0, 15e-6), (60, 2.0, 0.0), (105, 3.6, 16e-6)])
+
+
+def test_fit_pd_recovers_its_terms():
+    temp = np.array([27.0, 40.0, 53.0, 66.0, 79.0, 92.0, 105.0])
+    low = 30e-9 * np.exp(0.03 * (temp - 105))
+    high = low * (1 + 0.01 * 1.6)
+    fitted = model.fit_pd(temp, low, high, 2.0, 3.6)
+    assert fitted["ipd0"] == pytest.approx(30e-9, rel=1e-6)
+    assert fitted["kpd"] == pytest.approx(0.03, rel=1e-6)
+    assert fitted["gpd"] == pytest.approx(0.01, rel=1e-6)
+
+
+def test_fit_pd_refuses_a_negative_current():
+    temp = np.array([27.0, 66.0, 105.0])
+    with pytest.raises(model.BenchError):
+        model.fit_pd(temp, np.array([1e-9, -1e-9, 3e-8]), np.array([1e-9, 1e-9, 3e-8]), 2.0, 3.6)
+
+
+def test_start_supply_of_a_slow_ramp():
+    t = np.linspace(0, 1.07e-3, 10701)
+    vdda = np.minimum(t / 1e-3, 1.0) * 3.3
+    vref = np.clip((vdda - 1.0) / 0.6, 0, 1) * 0.75      # reaches its final value at 1.6 V
+    assert model.start_supply(t, vref, vdda, 0.75) == pytest.approx(1.6 - 0.005 * 0.6, abs=2e-3)
+
+
+def test_start_supply_fails_on_a_flat_trace():
+    t = np.linspace(0, 1e-3, 100)
+    with pytest.raises(model.BenchError):
+        model.start_supply(t, np.full_like(t, 0.75), t * 3.3e3, 0.75)
+
+
+def test_start_time_of_each_mode():
+    t = np.linspace(0, 71e-6, 7101)
+    vdda = np.minimum(t / 1e-6, 1.0) * 3.3
+    assert model.start_time("pd", t, vdda, 1.65) == 10e-6
+    assert model.start_time("ramp_1us", t, vdda, 1.65) == pytest.approx(0.5e-6, abs=1e-8)
+    with pytest.raises(model.BenchError):
+        model.start_time("ramp_1us", t, vdda, 3.5)
+
+
+def wake_runs(pd_dead, ramp_dead, tau=1e-6):
+    """A wake from PD (event 10 us) and a 1 us ramp whose settle starts ramp_dead after VDDA
+    passes 1.65 V (0.5 us)."""
+    t = np.arange(0.0, 90e-6, 10e-9)
+    pd_v = np.where(t > 10e-6 + pd_dead, 0.75 * (1 - np.exp(-(t - 10e-6 - pd_dead) / tau)), 0.0)
+    ramp_v = np.where(t > 0.5e-6 + ramp_dead,
+                      0.75 * (1 - np.exp(-(t - 0.5e-6 - ramp_dead) / tau)), 0.0)
+    return {"pd": (t, pd_v, np.full_like(t, 3.3)),
+            "ramp_1us": (t, ramp_v, np.minimum(t / 1e-6, 1.0) * 3.3)}
+
+
+@pytest.mark.parametrize("pd_dead, ramp_dead", [(3e-6, 6e-6), (6e-6, 3e-6)])
+def test_fit_wake_takes_the_slower_mode_in_either_order(pd_dead, ramp_dead):
+    fitted = model.fit_wake(wake_runs(pd_dead, ramp_dead), 1.65)
+    slow = max(pd_dead, ramp_dead)
+    assert fitted["t_dead"] == pytest.approx(slow + 1e-6 * math.log(1 / 0.9), abs=30e-9)
+    # the settle from t_dead reaches the 0.5% band when the slower mode does
+    assert fitted["t_dead"] + fitted["tau"] * math.log(200) == pytest.approx(
+        slow + 1e-6 * math.log(200), abs=30e-9)
+
+
+# comparison
+
+def test_largest_difference_picks_the_worst_in_either_order():
+    temp = np.array([-35.0, 0.0, 50.0])
+    reference = {2.4: (temp, np.array([0.748, 0.749, 0.750])),
+                 3.3: (temp, np.array([0.748, 0.749, 0.750]))}
+    near = (temp, np.array([0.748, 0.7491, 0.750]))
+    far = (temp, np.array([0.748, 0.749, 0.7503]))
+    for other in ({2.4: near, 3.3: far}, {2.4: far, 3.3: near}):
+        difference, vdd, t0 = model.largest_difference(reference, other)
+        assert difference == pytest.approx(0.3e-3)
+        assert vdd == (3.3 if other[3.3] is far else 2.4) and t0 == 50.0
+
+
+def test_largest_difference_needs_every_supply():
+    temp = np.array([0.0, 50.0])
+    with pytest.raises(model.BenchError):
+        model.largest_difference({2.4: (temp, temp)}, {3.3: (temp, temp)})
+
+
+def test_check_points_leave_out_the_fit_temperatures():
+    temp = np.arange(-40.0, 106.0, 5.0)
+    kept, _ = model.check_points(temp, temp, model.fit_temps())
+    assert -40.0 not in kept and 105.0 not in kept and -25.0 not in kept
+    assert -35.0 in kept and 100.0 in kept
+    assert len(kept) == len(temp) - len(model.fit_temps())
+
+
+# decks and the environment
+
+def test_a_field_left_unfilled_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(model.BenchError):
+        model.write_deck("wake.sp", "x.sp", {"HEADER": "h.spice"})
+
+
+def test_the_bench_refuses_to_run_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(model.BenchError):
+        model.environment()
+
+
+def test_a_failed_ngspice_run_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad deck\nV1 a 0 1\nR1 a 0 nosuchvalue\n.control\nop\n.endc\n.end\n")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    with pytest.raises(model.BenchError):
+        model.run(deck)
+
+
+# the Verilog-A model itself
+
+MODEL_DECK = """amroc model test
+.model amx amroc v0=0.75 a1=1e-5 a2=-4e-7 b1=1e-5 v_start=1.6 t_dead=3u tau=1u
++ i0=15u g=0.004 kt=0 ipd0=30n kpd=0.03 gpd=0
+VDD VDDA 0 dc 0 pwl(0 0 1u 3.3)
+VPD PDSRC 0 pwl(0 0 40u 0 40.01u 3.3 60u 3.3 60.01u 0)
+RPD PDSRC PD 1k
+NX VDDA 0 PD VREF amx
+CL VREF 0 5p
+.control
+pre_osdi {osdi}
+set num_threads=1
+op
+print v(vref) i(vdd)
+alter VDD dc=3.3
+op
+print v(vref) i(vdd)
+tran 20n 100u 0 50n
+meas tran t10 when v(vref)=0.075 rise=1
+meas tran t10b when v(vref)=0.075 rise=2
+meas tran v30 find v(vref) at=30u
+meas tran i30 find i(vdd) at=30u
+meas tran i55 find i(vdd) at=55u
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def model_run(tmp_path_factory):
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    folder = tmp_path_factory.mktemp("va")
+    osdi = folder / "amroc.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "amroc.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    (folder / "t.sp").write_text(MODEL_DECK.format(osdi=osdi))
+    done = subprocess.run(["ngspice", "-b", "t.sp"], cwd=folder, capture_output=True, text=True,
+                          check=True)
+    values = {}
+    for line in done.stdout.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[1] == "=":
+            values.setdefault(words[0], []).append(float(words[2]))
+    return values
+
+
+def test_model_gives_no_reference_and_no_current_without_supply(model_run):
+    # the first operating point is at VDDA = 0 (finding C3)
+    assert model_run["v(vref)"][0] == pytest.approx(0.0, abs=1e-9)
+    assert model_run["i(vdd)"][0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_model_is_settled_at_a_powered_operating_point(model_run):
+    assert model_run["v(vref)"][1] == pytest.approx(0.75, abs=1e-6)
+    assert -model_run["i(vdd)"][1] == pytest.approx(15e-6 * (1 + 0.004 * 1.3), rel=1e-4)
+
+
+def test_model_wakes_after_its_dead_time(model_run):
+    # VDDA passes v_start at 1.6/3.3 us; 10% comes tau ln(1/0.9) after the dead time
+    expected = 1.6 / 3.3 * 1e-6 + 3e-6 + 1e-6 * math.log(1 / 0.9)
+    assert model_run["t10"][0] == pytest.approx(expected, abs=0.1e-6)
+    # and again after the PD pulse, counted afresh from PD's fall at 60 us
+    assert model_run["t10b"][0] == pytest.approx(60.01e-6 + 3e-6 + 1e-6 * math.log(1 / 0.9),
+                                                 abs=0.1e-6)
+    assert model_run["v30"][0] == pytest.approx(0.75, abs=1e-4)
+
+
+def test_model_draws_the_power_down_current_in_pd(model_run):
+    assert -model_run["i30"][0] == pytest.approx(15e-6 * (1 + 0.004 * 1.3), rel=1e-3)
+    assert -model_run["i55"][0] == pytest.approx(30e-9 * math.exp(0.03 * (27 - 105)), rel=1e-3)
