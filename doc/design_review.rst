@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working cases by hand from the kit's model cards. Their findings R1 to R8 are below, each with the case that fails, its severity, the fix, and the test or run that covers it now. A second reading of the plan and the specification later raised cases C1 to C3, and the review after the first circuit raised C4 to C8. No requirement was eased for any of them. C5 to C8 concern the trim and the Verilog-A model, which are not built yet; they stand in signoff/pending under trim_4bit and model_verilog_a and are not in this table until that work lands.
+The plan was reviewed before any design work by reviewers who had no part in it, working cases by hand from the kit's model cards. Their findings R1 to R8 are below, each with the case that fails, its severity, the fix, and the test or run that covers it now. A second reading of the plan and the specification later raised cases C1 to C3, and the review after the first circuit raised C4 to C8. No requirement was eased for any of them. C8 concerns the Verilog-A model and is in the table. C5 to C7 concern the 4-bit trim and its register, which are not built yet; they stand in signoff/pending under trim_4bit and fault_trim_reset and are not in this table until that work lands. The model leaves room for the trim (its parameter k_trim) but does not touch C5 to C7.
 
 The design runs quoted here come from `make review-runs` (review/r1.toml, r2.toml, r5.toml and r6.toml, run by `signoff sim` with review/review_post.py; output in review/results.txt with the command of each run), `make margins` (review/margins.txt), `make crossings` (review/crossings.toml, output in review/crossings_table.md and review/crossings_mismatch.txt), `make cvg` (review/cvg.txt) and `make test` (`signoff run` on each configuration in signoff/). The review runs and the margins simulate the schematic, and so do the figures of R1 to R8 and C2, taken before the core was drawn; since then `make test`, `make crossings` and `make cvg` simulate amroc_core's extracted layout, and figures from them are marked extracted.
 
@@ -67,12 +67,17 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
    * - C3
      - A model whose target is V0 + b1 (VDDA - 3.3) gives a settled VREF with VDDA at zero, so a ramp shows no wake-up.
      - major
-     - Not built yet. The model must give zero VREF target and zero supply current below a fitted start-up supply, fit its time constant to the transistors' 0.5% wake time, and be compared with the transistors for PD and both ramps.
-     - signoff/pending (model_verilog_a).
+     - model/amroc.va gives zero target and zero supply current below v_start, the supply at which the transistors' VREF enters its 0.5% band in a 1 ms ramp (1.23 to 1.82 V over the five corners, extracted), and its wake counts only while VDDA is above v_start and PD is low.
+     - tests/test_model.py: the compiled model's operating point at VDDA = 0 gives 0 V and 0 A, and at 3.3 V the settled VREF; after a 1 us ramp VREF reaches 10% one dead time after VDDA passes v_start. The model bench (`signoff sim signoff/amroc.toml model`, extracted) compares the model's wake after 1 us and 1 ms ramps from zero with the transistors' at every corner: 0 us after the 1 ms ramp for both, and 8.8 to 14.6 us (model) against 8.3 to 14.6 us after the 1 us ramp.
    * - C4
      - The wake overshoots: at 2089e28 VREF peaked at 1.02 to 1.21 V after PD fell, 1.31 V (tt) and 1.41 V (sf_cold) after a 1 us ramp, and 1.76 V after a 0.2 us PD pulse at tt, with the core current at 1.8 to 2 times its final value; no row looked at the peak.
      - major
      - The waveforms showed the discharge already stopped at 43 to 82% of the working current; the OTA's load gate, parked at VDDA, kept its source side off for 2 to 3 us after the release, so it only sank VG. The discharge now takes the load gate LG down with VG (MN20), the pull-down MN5 is 2.4/2 so the release leaves the OTA little to do, and the VCAS discharge MN7 is 24/2 so a short PD pulse cannot leave the cascodes off while VG falls (doc/failures.rst: the overshoot and the short pulse).
      - Rows peak_wake_pd (five corners and 30 seeds), peak_short_pd, peak_ramp_1us, peak_ramp_1ms. Schematic, after the repair: worst 0.751 V over the five corners, 0.757 V over the 30 seeds at tt. Extracted (`signoff run signoff/amroc.toml`, after the VG discharge went to 32:1 for the crossing ff, 105 C, 2.0 V): 0.752 V after PD, 0.764 V over the 30 seeds, 0.752 V after a PD pulse, 0.752 V after a 1 us ramp; `make crossings`: 0.752 V at the five crossing corners, 0.763 V over 30 seeds at sf_cold and fs_hot. The planted fault tests/faults/discharge_source.patch (discharge sources on VSSA, in the schematic and the layout) fails peak_wake_pd: 1.18 V at ss_cold on the extraction (the faults check of `make crossings`; 1.41 V before the 32:1 change).
+   * - C8
+     - One first-order settle fitted to the transistors' 0.5% wake reaches half of VREF while the transistors are still near zero (replica, then discharge), so a chip-level run would see VREF valid about 3 us early.
+     - major
+     - A dead time, counted by a second ddt state while the macro is powered and awake, precedes the settle. The model bench takes t_dead as the longer of the transistors' times to 10% of final from PD and after a 1 us ramp (each timed from where the model starts counting), and tau so that the settle from t_dead enters the 0.5% band when the slower of the two does. With t_dead from the wake from PD alone, the model's wake after a 1 us ramp at ss_cold came 2.3 us before the transistors' (doc/failures.rst).
+     - The model bench at every corner (`signoff sim signoff/amroc.toml model`, extracted; README, Model): the model's wake is never shorter than the transistors' from PD or after either ramp, and at most 2.6 us longer (fs_hot after a 1 us ramp). Its VREF error one time constant after the dead time is printed (up to 0.25 V, at ss_cold from PD): the settle marks when VREF is valid, not its waveform. The overshoot is not in the model; the peak rows carry it as a transistor figure.
 
 The reviewers also checked and found sound the current budget and its growth, the mirror's PD leakage at 105 C, the VREF time constant, the natives' enhancement devices in PD, the supply currents taken from transients, and the sign-off CPU time. The current budget holds: 15.4 uA at 3.6 V and tt, and 1.012 for 3.6 V over 2.0 V at worst.

@@ -140,3 +140,15 @@ On the first full run on the extracted core every row held, but the supply-curre
 Short PD pulse at the crossing ff, 105 C, 2.0 V
 -----------------------------------------------
 `make crossings` on the extracted core found VREF at 0.8003 V after a 0.2 us PD pulse at ff, 105 C, 2.0 V (peak_short_pd), the only row missed there. The pulse left VG 0.23 V above its level, and the 40:1 discharge took it 40 mV past its level before the release. MN6 is now 32 times the clamp (8 fingers of 4/2): on the extraction the peak there is 0.747 V, the worst over the five locked corners and three pulse lengths went from 0.779 V (ss_cold) to 0.752 V, and the wakes stay within 14.6 us.
+
+Model: no operating point with the supply on
+--------------------------------------------
+The first model counted its dead time with ddt alone, so its state had no DC solution while powered and awake: an operating point at 3.3 V had nothing to balance the counting current. The count now leaks towards 10 ms, its DC value awake, so an operating point finds the macro settled (0.750 V in the model's own test), while a transient from zero counts the first microseconds to within 0.1%.
+
+Model: dead time counted late in a slow ramp
+--------------------------------------------
+In the 1 ms ramp at tt the model's VREF rose 22 us after VDDA passed v_start, where it should have taken its dead time of about 5 us (model bench, tt). The count was cleared in proportion to (1 - awake), and with a 20 mV wide supply threshold that term kept clearing it until VDDA was about 0.1 V above v_start. The clear now switches sharply once awake is below a quarter, and the threshold is 5 mV wide.
+
+Model: VREF valid early after a 1 us ramp
+-----------------------------------------
+With t_dead and tau fitted to the wake from PD alone, the model woke 2.3 us before the transistors after a 1 us ramp at ss_cold (12.3 against 14.6 us) and 0.3 us before them at sf_cold (model bench, extracted, five corners): after a ramp the replica and the start-up begin from zero charge, and the dead time counted from v_start is longer than from PD. The bench now takes the longer dead time of the two modes, each timed from where the model starts counting, and sets tau from the slower wake, so the model's wake is never shorter than the transistors' (README, Model).

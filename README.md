@@ -64,15 +64,43 @@ Worst figure of each row over the five locked corners (and the 30 fixed seeds wh
 | PD current at 105 C | <= 0.5 uA | 0.062 uA | sf_cold, 3.6 V | met | extracted | signoff run signoff/amroc.toml |
 | phase margin | >= 45 deg | 55.2 deg | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | PSRR at 10 kHz (stretch) | >= 45 dB | 55.2 dB | fs_hot | met | extracted | signoff run signoff/amroc.toml |
-| model against transistors | <= 1.5 mV | not built | | pending | | |
+| model against transistors, VREF(T, VDDA) | <= 1.5 mV | 0.067 mV | sf_cold | met | model against the extracted layout, each fitted at the same corner | signoff run signoff/amroc.toml (bench model) |
 
-The project adds its own rows to the same run, all met on the extracted layout: the highest VREF after every wake, at most 0.80 V (0.752 V after PD, 0.764 V over the 30 seeds at tt, 0.752 V after a 0.2 us PD pulse, 0.752 V after a 1 us ramp, 0.749 V after a 1 ms ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (14.6 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7438 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner. The tempco with VDDA at 3.6 V is 28.3 ppm/C at worst. The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml).
+The project adds its own rows to the same run, all met on the extracted layout: the model's own VREF at 27 C (0.7467 to 0.7495 V) and tempco (24.3 to 28.1 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and as [[goal]] entries on their worst; the highest VREF after every wake, at most 0.80 V (0.752 V after PD, 0.764 V over the 30 seeds at tt, 0.752 V after a 0.2 us PD pulse, 0.752 V after a 1 us ramp, 0.749 V after a 1 ms ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (14.6 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7438 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner. The tempco with VDDA at 3.6 V is 28.3 ppm/C at worst. The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml).
 
 On the schematic, without wire loads, the same design wakes within 11.6 us from PD, 13.5 us after a 1 us ramp and 11.8 us after a PD pulse, with VREF peaks of 0.751 V at worst (`signoff sim signoff/amroc.toml BENCH --schematic`, five corners); VREF at tt is 0.7486 V there and 0.7485 V extracted.
 
 Outside CI, `make crossings` runs the same rows on the extraction at five more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors) and 30 seeds at sf_cold and fs_hot. Every row holds there (review/crossings_table.md, review/crossings_mismatch.txt): the worst wake at a crossing corner is 14.1 us (sf, -40 C, high resistors, after a 1 us ramp and after a 4 us PD pulse), the worst over the seeds 17.4 us (one seed at fs_hot, from PD), and the highest VREF 0.764 V (a seed at tt). `make review-runs` gives the figures of the design review on the schematic (review/results.txt), `make margins` the VDS - VDSAT margins (review/margins.txt: 95 mV at least on the mirror, at ss_cold).
 
-signoff/pending lists what is not built yet: the Verilog-A model and its row, the datasheet, the planted fault that moves the model (Q2 as 4 units) and the 4-bit trim.
+signoff/pending lists what is not built yet: the datasheet, the 4-bit trim and the trim register's planted fault.
+
+## Model
+
+model/amroc.va is a Verilog-A model of the macro for chip-level budgets, compiled with OpenVAF (`make model`) and loaded in ngspice with `pre_osdi build/model/amroc.osdi` in .control (or `osdi` in .spiceinit). Its ports are the macro's: VDDA, VSSA, PD, VREF. It covers:
+
+- VREF = V0 + a1 dT + a2 dT^2 + b1 (VDDA - 3.3), dT = T - 27 C, driven through 100 ohm (the transistors' VREF has R3's 146 kohm source resistance: put no DC load on it in either);
+- the supply current I0 (1 + g (VDDA - 2.0)) (1 + kt dT) awake and ipd0 exp(kpd (T - 105)) (1 + gpd (VDDA - 2.0)) with PD high (PD is high above VDDA/2);
+- below the start-up supply v_start, zero target and zero supply current, so a model powered at VDDA = 0 reports no reference (finding C3);
+- the wake: a dead time t_dead, counted by a second ddt state that grows while the macro is powered and awake and is cleared within about 20 ns otherwise, then a first-order settle of time constant tau (finding C8). OpenVAF is continuous-time, so there is no event function in it.
+- k_trim, the ratio R3(code)/R3(1000), left at 1 for the trim to come.
+
+It does not represent the wake's overshoot: the highest VREF after a wake is a transistor figure (the peak rows above, at most 0.764 V extracted).
+
+**How it is fitted.** The model bench (benches/model.py, the bench `model` of signoff/amroc.toml, cell amroc_core) runs at each corner on the extracted transistors through signoff's header and netlist: temperature sweeps of VREF and supply current from -40 to 105 C in 5 C steps at 2.0, 2.4, 2.8, 3.3 and 3.6 V, the power-down current from 27 to 105 C at 2.0 and 3.6 V, and the wakes from PD and after VDDA ramps of 1 us and 1 ms with the sign-off benches' sources and load. With numpy it fits V0, a1, a2 and b1 by least squares at 2.0, 2.8 and 3.6 V and -40, -25, ... 95 and 105 C; the current terms; v_start as the supply at which VREF enters its 0.5% band in the 1 ms ramp; t_dead as the longer time to 10% of final VREF from PD and after the 1 us ramp (each timed from where the model starts counting, PD's fall or v_start), and tau so that the settle from t_dead enters the 0.5% band when the slower of those two wakes does, so the model never reports VREF valid before the transistors in those modes. It then simulates the compiled model on the same benches and compares VREF at 2.4 and 3.3 V and at the 19 temperatures that the fit did not use.
+
+**Agreement** (`signoff sim signoff/amroc.toml model`, extracted layout; model/parameters.md, made by `make model-table`, has every parameter and a .model card per corner):
+
+| corner | err_mv (limit 1.5) | wake from PD, model / transistors | after a 1 us ramp | after a 1 ms ramp | model VREF error at t_dead + tau, from PD / after the 1 us ramp |
+|---|---|---|---|---|---|
+| tt | 0.045 | 11.0 / 11.0 us | 10.5 / 9.7 us | 0 / 0 us | +133 / +26 mV |
+| ss_cold | 0.042 | 14.7 / 12.4 us | 14.6 / 14.6 us | 0 / 0 us | -246 / +28 mV |
+| ff_hot | 0.049 | 9.5 / 9.5 us | 8.8 / 8.3 us | 0 / 0 us | +153 / +26 mV |
+| sf_cold | 0.067 | 10.5 / 10.2 us | 10.4 / 10.4 us | 0 / 0 us | +41 / +111 mV |
+| fs_hot | 0.036 | 14.5 / 14.5 us | 13.8 / 11.3 us | 0 / 0 us | +43 / -10 mV |
+
+The static agreement is 0.07 mV at worst, twenty times inside the limit; the model's VREF at 27 C is within 0.01 mV of the transistors' and its tempco within 0.7 ppm/C. The model's wake time is never shorter than the transistors' in these runs, and up to 2.6 us longer where the two modes differ (fs_hot after a ramp, ss_cold from PD). Between the dead time and the band, one exponential does not follow the transistors' nearly straight slew: one time constant after the dead time the model is up to 0.25 V off, so read the model's wake as the time at which VREF is valid, not as its waveform.
+
+**The planted fault that moves the model.** tests/faults/q2_four_units.patch wires Q2 as four units in place of eight, in the schematic and in the pnp array's layout alike (LVS still matches). Fitted to those transistors, the model follows them: at tt its VREF at 27 C is 0.6335 V and its tempco 621 ppm/C, while it still agrees with them within 0.08 mV (`signoff sim signoff/amroc.toml model --corner tt` in a patched copy, extracted). The faults check of `signoff run signoff/amroc.toml` plants it and requires the row model_vref27 to fail.
 
 ## Layout
 
@@ -86,7 +114,9 @@ The macro top is 361 x 370 um (133,700 um2), amroc_core 358 x 370 um (132,460 um
 |---|---|
 | `make` | draws the core (`make gds`), runs every bench at tt on its extraction and writes build/results_tt.md |
 | `make gds` | runs the layout scripts and writes build/gds/amroc_core.gds and build/gds/amroc.gds (never committed) |
-| `make test` | the unit tests of the measurement code, then `make gds` and `signoff run` on signoff/amroc.toml (every row, every corner, the 30 seeds, the discharge-source fault), signoff/amroc_core.toml (DRC, LVS, extraction, the core's phase margin, the R3 layout fault) and signoff/amroc_top.toml (DRC, LVS and a wake of the drawn top); this is what CI runs (.ci/run) |
+| `make model` | compiles model/amroc.va with OpenVAF into build/model/amroc.osdi (never committed) |
+| `make model-table` | runs the model bench at the five corners on the extraction and writes the fitted parameters, the wake times and one .model card per corner to model/parameters.md |
+| `make test` | the unit tests of the measurement code and the model, then `make gds`, `make model` and `signoff run` on signoff/amroc.toml (every row, every corner, the 30 seeds, the model bench, the discharge-source and Q2 faults), signoff/amroc_core.toml (DRC, LVS, extraction, the core's phase margin, the R3 layout fault) and signoff/amroc_top.toml (DRC, LVS and a wake of the drawn top); this is what CI runs (.ci/run) |
 | `make crossings` | the rows at five crossing corners and 30 seeds at sf_cold and fs_hot, on the extraction, outside CI |
 | `make margins` | VDS - VDSAT of the OTA devices and the mirror at the five corners, on the schematic (review/margins.txt) |
 | `make cvg` | the capacitance on VG at the five corners, on the extraction (review/cvg.txt) |
@@ -99,6 +129,7 @@ A whole `make test` takes about 15 minutes on 8 cores, nearly all of it the sign
 
 - ngspice 45, with the SKY130 kit (sky130A) under $PDK_ROOT; the benches load libs.tech/combined.
 - Python 3 with numpy, and pytest for the tests; a Python with KLayout's klayout module for the layout scripts ($PYTHON_EXE).
+- OpenVAF, which compiles the Verilog-A model for ngspice.
 - Magic and netgen, which `signoff` runs for DRC, extraction and LVS.
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the locked corners, holds each figure to the locked limits in signoff/amroc.limits.toml, checks the drawn cells, and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
