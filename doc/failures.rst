@@ -143,7 +143,7 @@ Short PD pulse at the crossing ff, 105 C, 2.0 V
 
 Model: no operating point with the supply on
 --------------------------------------------
-The first model counted its dead time with ddt alone, so its state had no DC solution while powered and awake: an operating point at 3.3 V had nothing to balance the counting current. The count now leaks towards 10 ms, its DC value awake, so an operating point finds the macro settled (0.750 V in the model's own test), while a transient from zero counts the first microseconds to within 0.1%.
+The first model counted its dead time with ddt alone, so its state had no DC solution while powered and awake: an operating point at 3.3 V would have had nothing to balance the counting current. This was seen in the equation before any such operating point was run. The count now leaks towards 10 ms, its DC value awake, so an operating point finds the macro settled (0.750 V in the model's own test), while a transient from zero counts the first microseconds to within 0.1%.
 
 Model: dead time counted late in a slow ramp
 --------------------------------------------
