@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/amroc.toml
 CONFIGS := signoff/amroc.toml signoff/amroc_core.toml signoff/amroc_top.toml
-BENCHES := wake_pd wake_pulse ramp_1us ramp_1ms tempco line idd pd loop psrr
+BENCHES := wake_pd wake_pulse ramp_1us ramp_1ms tempco line idd pd loop psrr model
 RESULTS := build/results_tt.md
 
 .PHONY: all gds model model-table layout-png results test unit signoff review-runs crossings margins cvg clean
@@ -43,7 +43,7 @@ layout-png: gds
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/amroc.gds doc/layout_amroc.png
 
 # every bench at tt on the extracted core, one table
-results: cells/res_array.spice gds
+results: cells/res_array.spice gds model
 	@mkdir -p build
 	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |" > $(RESULTS)
 	@echo "|---|---|---|---|---|---|---|---|" >> $(RESULTS)
@@ -88,7 +88,7 @@ review-runs:
 	@cat review/results.txt
 
 # the sign-off benches at four more corners where the ranges cross, outside CI
-crossings: gds
+crossings: gds model
 	@mkdir -p build
 	$(SIGNOFF) run review/crossings.toml > build/crossings.log 2>&1; status=$$?; \
 	  cat build/crossings.log; \
