@@ -135,7 +135,7 @@ A whole `make test` takes about 15 minutes on 8 cores, nearly all of it the sign
 
 ## Benches
 
-The benches in benches/ are plain ngspice decks, one per bench name of signoff/amroc.toml. Each instantiates the macro (the loop bench, amroc_core with Tian's probe between OTA_OUT and VG), loads VREF with 5 pF and a 1 pF gate pair, and drives PD through 1 kohm with 10 ns edges. They probe nets only, never devices, since the extracted netlist renames its devices; the wake benches save N2 under its schematic and its extracted names and write an ngspice raw file, and benches/measure.py takes whichever name is there. Settling, peak, release, tempco, line and loop figures are computed by benches/measure.py, whose own tests are in tests/test_measure.py. The VDS - VDSAT margins, which need the schematic's device names, are printed by review/margins.sp (`make margins`).
+The benches in benches/ are plain ngspice decks, one per bench name of signoff/amroc.toml. Each instantiates the macro (the loop bench, amroc_core with Tian's probe between OTA_OUT and VG), loads VREF with 5 pF and a 1 pF gate pair, and drives PD through 1 kohm with 10 ns edges. They probe nets only, never devices, since the extracted netlist renames its devices; the wake benches save N2 under its schematic and its extracted names and write an ngspice raw file, and benches/measure.py takes whichever name is there. Settling, peak, release, tempco, line and loop figures are computed by benches/measure.py, whose own tests are in tests/test_measure.py. The VDS - VDSAT margins, which need the schematic's device names, are printed by review/margins.sp (`make margins`). The model bench, benches/model.py, is a command bench: it writes its decks from benches/model/dc.sp and benches/model/wake.sp (the transistors or the compiled model, at the corner), fits with numpy and prints its figures; its fits and the model itself are tested in tests/test_model.py.
 
 ## Documents
 
