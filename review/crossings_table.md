@@ -16,7 +16,7 @@
 | start-up: VREF settled after a 1 us ramp from zero, every corner | at least 0.735, at most 0.765 | 0.74377 | V | sf_cold | 0.74377 | 0.74853 | met |
 | start-up: VREF settled after a 1 ms ramp from zero, every corner | at least 0.735, at most 0.765 | 0.74377 | V | sf_cold | 0.74377 | 0.74853 | met |
 | start-up under mismatch: every fixed-seed sample wakes from PD to a working reference | at least 0.7, at most 0.8 | 0.74101 | V | tt sample 13 | 0.74101 | 0.75858 | met |
-| Verilog-A model against the transistors on VREF(T, VDDA), fitted at the same corner | at most 1.5 |  | mV |  |  |  | not measured |
+| Verilog-A model against the transistors on VREF(T, VDDA), fitted at the same corner | at most 1.5 | 0.070172 | mV | sf_cold_reshigh | 0.036087 | 0.070172 | met |
 | PSRR at 10 kHz | at least 45 | 55.182 | dB | fs_hot | 55.182 | 64.326 | met (stretch) |
 | box-method tempco at the typical corner | at most 30 | 25.784 | ppm/C | tt | 25.784 | 25.784 | met (stretch) |
 | VREF at the tempco bench's starting operating point | at least 0.735, at most 0.765 | 0.74377 | V | sf_cold | 0.74377 | 0.74853 | met |
@@ -34,3 +34,5 @@
 | VREF in the supply-current run at 3.6 V (woken at 3.6 V) | at least 0.735, at most 0.765 | 0.74384 | V | sf_cold | 0.74384 | 0.74853 | met |
 | VREF in the supply-current run after VDDA steps down to 2.0 V | at least 0.735, at most 0.765 | 0.74377 | V | sf_cold | 0.74377 | 0.74851 | met |
 | VREF before PD rises in the PD-current run, at 105 C and both supply ends | at least 0.735, at most 0.765 | 0.74566 | V | sf_cold temp=105 vdd=3.6 | 0.74566 | 0.74784 | met |
+| the model's VREF at 27 C and the corner's supply, fitted at that corner | at least 0.735, at most 0.765 | 0.74674 | V | sf_cold | 0.74674 | 0.74949 | met |
+| the model's box-method tempco over -40 to 105 C at the corner's supply | at most 60 | 28.104 | ppm/C | sf_cold | 24.317 | 28.104 | met |
