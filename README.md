@@ -44,7 +44,7 @@ amroc_core also brings out OTA_OUT and VG side by side at its right edge, and am
 
 ## Results
 
-Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`), whose verdict is SIGNOFF OPEN because the items in signoff/pending are not built yet.
+Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`), whose verdict is SIGNOFF PASS: every locked row is met. The parts of the specification not built yet (the 4-bit trim, its register's planted fault and the datasheet) stand in signoff/pending under keys of their own, outside this run.
 
 | row | limit | worst | where | status | source | run |
 |---|---|---|---|---|---|---|
@@ -123,7 +123,7 @@ The macro top is 361 x 370 um (133,700 um2), amroc_core 358 x 370 um (132,460 um
 | `make review-runs` | the design runs of the review table (doc/design_review.rst), on the schematic, outside CI |
 | `make layout-png` | redraws doc/layout_amroc.png from the drawn top |
 
-A whole `make test` takes about 15 minutes on 8 cores, nearly all of it the sign-off's simulations of the extracted core.
+A whole `make test` takes about 25 minutes on 8 cores (1,457 s in .ci/run on a clean clone), nearly all of it the sign-off's simulations of the extracted core; the model bench takes about 3.5 minutes a corner and the Q2 fault reruns it at the five corners.
 
 ## Tools
 
