@@ -21,6 +21,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402  (the sign-off benches' averaging, crossing and tempco arithmetic)
+
 VREF_WORKING = 0.6       # V: below this an operating point is the zero-current state
 
 # R1: PD falls at 10 us, the transient ends at 70 us, final values over its last 2 us
@@ -37,7 +40,7 @@ SHARE_FROM = 1.0         # %: below this core current Q1's share is leakage over
 TABLE_PCT = [5, 10, 20, 30, 40, 50, 60, 80, 100, 120, 150, 200]
 
 # R6: .dc temp -40 to 105 C
-TEMP_LOW, TEMP_HIGH, TEMP_NOMINAL = -40.0, 105.0, 27.0
+TEMP_LOW, TEMP_HIGH = -40.0, 105.0
 OP_AGREE = 1e-3          # V: the sweep at the corner's temperature against the operating point
 
 # a line of signoff sim: "BENCH CORNER [NAME=VALUE ...]: name=value, name=value, ..."
@@ -131,16 +134,6 @@ def read_sim_lines(path):
 
 # measures
 
-def window_mean(t, y, t1, t2):
-    """Trapezoid mean of y over [t1, t2]."""
-    inside = (t > t1) & (t < t2)
-    if t[0] > t1 or t[-1] < t2 - 1e-12 or np.count_nonzero(inside) < 3:
-        raise PostError(f"too few points between {t1:g} and {t2:g} s")
-    times = np.concatenate(([t1], t[inside], [t2]))
-    values = np.concatenate(([np.interp(t1, t, y)], y[inside], [np.interp(t2, t, y)]))
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (t2 - t1))
-
-
 def first_crossing(x, y, level, falling):
     """x where y first passes level (falling or rising) after being on the other side; or None."""
     above = y >= level
@@ -152,15 +145,6 @@ def first_crossing(x, y, level, falling):
         return None
     i = passed[0]
     return float(x[i - 1] + (level - y[i - 1]) * (x[i] - x[i - 1]) / (y[i] - y[i - 1]))
-
-
-def last_fall(t, y, level):
-    """Time of the last fall of y through level; None if there is none."""
-    falls = np.nonzero((y[:-1] >= level) & (y[1:] < level))[0]
-    if len(falls) == 0:
-        return None
-    i = falls[-1]
-    return float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
 
 
 def check_working(where, vref):
@@ -183,10 +167,11 @@ def wake(data_path):
         raise PostError(f"{data_path}: the transient does not run from 0 to {WAKE_STOP * 1e6:g} us")
     after = t >= WAKE_EVENT
     n2_peak = float(np.max(data["n2"][after]))
-    n2_end = window_mean(t, data["n2"], WAKE_STOP - WAKE_WINDOW, WAKE_STOP)
-    fall = last_fall(t[after], data["n2"][after], n2_peak / 2)
+    n2_end = measure.time_average(t, data["n2"], WAKE_STOP - WAKE_WINDOW, WAKE_STOP)
+    falls_at = measure.falling_crossings(t[after], data["n2"][after], n2_peak / 2)
+    fall = falls_at[-1] if falls_at else None
     falls = n2_peak > N2_RISE and n2_end < n2_peak / 2 and fall is not None
-    vref_final = window_mean(t, data["vref"], WAKE_STOP - WAKE_WINDOW, WAKE_STOP)
+    vref_final = measure.time_average(t, data["vref"], WAKE_STOP - WAKE_WINDOW, WAKE_STOP)
     unsettled = np.abs(data["vref"] - vref_final) > SETTLE_BAND * abs(vref_final)
     outside = np.nonzero(after & unsettled)[0]
     figure("vref_v", vref_final)
@@ -197,7 +182,8 @@ def wake(data_path):
     print(f"n2_falls = {int(falls)}")
     if falls:
         figure("n2_fall_us", (fall - WAKE_EVENT) * 1e6)
-    figure("icore_ua", window_mean(t, data["icore"], WAKE_STOP - WAKE_WINDOW, WAKE_STOP) * 1e6)
+    figure("icore_ua",
+           measure.time_average(t, data["icore"], WAKE_STOP - WAKE_WINDOW, WAKE_STOP) * 1e6)
 
 
 def headroom(log_path):
@@ -400,9 +386,9 @@ def tempco(data_path, op_path):
     if abs(vref_at - vref_op) > OP_AGREE:
         raise PostError(f"{data_path}: the sweep at {at:g} C gives {vref_at:.4f} V against the "
                         f"operating point's {vref_op:.4f} V")
-    vref_27 = float(np.interp(TEMP_NOMINAL, temp, vref))
+    tc_ppm, vref_27 = measure.box_tempco(temp, vref)
     figure("vref_27c_v", vref_27)
-    figure("tc_ppm", (vref.max() - vref.min()) / (vref_27 * (TEMP_HIGH - TEMP_LOW)) * 1e6)
+    figure("tc_ppm", tc_ppm)
     figure("span_mv", float(vref[-1] - vref[0]) * 1e3)
     figure("peak_c", float(temp[np.argmax(vref)]))
 
@@ -430,7 +416,7 @@ def main(argv=None):
         args = [in_run(arg) for arg in args]
     try:
         function(*args)
-    except PostError as error:
+    except (PostError, measure.MeasureError) as error:
         print(f"review_post.py {argv[0]}: {error}", file=sys.stderr)
         return 1
     return 0
