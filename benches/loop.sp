@@ -5,7 +5,12 @@ VPD PDSRC 0 0
 RPD PDSRC PD 1k
 * the core sits at xdut.xcore, as in every other bench
 .subckt loop_dut VDDA VSSA PD VREF OUT VG
-XCORE VDDA VSSA PD VREF OUT VG amroc_core
+XCORE VDDA VSSA PD VREF OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
+* trim code 1000 through 1 kohm
+RT3 TRIM3 VDDA 1k
+RT2 TRIM2 VSSA 1k
+RT1 TRIM1 VSSA 1k
+RT0 TRIM0 VSSA 1k
 .ends loop_dut
 XDUT VDDA 0 PD VREF OUT VG loop_dut
 CL VREF 0 5p

@@ -8,14 +8,16 @@ $SIGNOFF_DIR, with the corner's kit header $SIGNOFF_HEADER and netlist $SIGNOFF_
   transistors  VREF and supply current over -40..105 C at the fit and check supplies; the
                power-down current over temperature at 2.0 and 3.6 V; the wakes from PD and
                after VDDA ramps of 1 us and 1 ms (the sign-off benches' sources and load)
+  trim         VREF at 27 C and the corner's supply at the codes 0000, 0111, 1000 and 1111
   fit          V0, a1, a2, b1 by least squares on the fit grid; I0, g, kt; I_PD; the start-up
                supply from the 1 ms ramp; the dead time and tau from the wakes from PD
-               and after the 1 us ramp
+               and after the 1 us ramp; trim_step from the codes 0000 and 1111
   model        the same runs on the compiled model (build/model/amroc.osdi, `make model`)
 
 It prints err_mv (the largest VREF difference on the check grid), the model's own vref27_v and
 tc_ppm at the corner's supply, the wake times of both for the three modes, the model's VREF
-error at the dead time plus one time constant (from PD and after the 1 us ramp), and the
+error at the dead time plus one time constant (from PD and after the 1 us ramp), the trim
+codes' largest VREF difference (err_trim_mv; code 0111 is not in the fit), and the
 fitted parameters (fit_*), as `name = value`. It exits non-zero when a simulation or a figure fails.
 """
 
@@ -64,6 +66,9 @@ FATAL = re.compile(r"error|abort|fail|timestep too small|not available|could not
 RECOVERED = re.compile(r"gmin stepping failed|source stepping failed|"
                        r"warning: can't find the initialization file", re.IGNORECASE)
 OP_LINE = re.compile(r"^op vdd (\S+) vref (\S+)\s*$", re.MULTILINE)
+CODE_LINE = re.compile(r"^code (\d+) vref (\S+)\s*$", re.MULTILINE)
+TRIM_CODES = [0, 7, 8, 15]               # the fit takes 0 and 15 against 8; 7 is checked
+TRIM_TEMP = 27.0                         # C, the test procedure's temperature
 
 
 class BenchError(Exception):
@@ -88,16 +93,16 @@ def transistors():
     """The macro's transistors: the corner's netlist and the top level above amroc_core."""
     return "\n".join([f".include {os.environ['SIGNOFF_NETLIST']}",
                       f".include {ROOT / 'cells' / 'amroc.spice'}",
-                      "XDUT VDDA 0 PD VREF amroc"])
+                      "XDUT VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amroc"])
 
 
 def model(params):
     card = " ".join(f"{name}={value:.9g}" for name, value in params.items())
-    return "\n".join([f".model amroc_fit amroc {card}", "NDUT VDDA 0 PD VREF amroc_fit"])
+    return "\n".join([f".model amroc_fit amroc {card}", "NDUT VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amroc_fit"])
 
 
-def write_deck(template, name, fields):
-    text = (DECKS / template).read_text()
+def write_deck(template, name, fields, folder=DECKS):
+    text = (folder / template).read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", value)
     if "@" in re.sub(r"^\*.*$", "", text, flags=re.MULTILINE):
@@ -107,7 +112,7 @@ def write_deck(template, name, fields):
     return path
 
 
-def run(deck):
+def run(deck, fatal_lines=FATAL, recovered_lines=RECOVERED):
     """One ngspice run in the bench's folder; its log. Fails on any error line."""
     folder = deck.parent
     try:
@@ -119,7 +124,8 @@ def run(deck):
     (folder / (deck.stem + ".log")).write_text(log)
     if done.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exit {done.returncode} (see {deck.stem}.log)")
-    fatal = [line for line in log.splitlines() if FATAL.search(line) and not RECOVERED.search(line)]
+    fatal = [line for line in log.splitlines()
+             if fatal_lines.search(line) and not recovered_lines.search(line)]
     if fatal:
         raise BenchError(f"{deck.name}: {fatal[0].strip()}")
     return log
@@ -155,6 +161,47 @@ def dc_sweeps(circuit, is_model, vdds, pd, tag, temps):
             raise BenchError(f"{tag} at {vdd:g} V: the sweep does not cover {low:g} to {high:g} C")
         sweeps[vdd] = (temp, vref, idd)
     return sweeps
+
+
+def trim_run(circuit, is_model, vdd, tag, codes=TRIM_CODES):
+    """{code: VREF} at TRIM_TEMP, each code's bits driven through 1 kohm."""
+    lines = []
+    for code in codes:
+        for bit in range(4):
+            level = f"{vdd:g}" if code >> bit & 1 else "0"
+            lines.append(f"alter VT{bit} dc = {level}")
+        lines += [f"dc temp {TRIM_TEMP:g} {TRIM_TEMP:g} 1", "let vref = v(VREF)",
+                  f'echo "code {code} vref $&vref"']
+    deck = write_deck("trim.sp", f"{tag}.sp", {
+        "HEADER": os.environ["SIGNOFF_HEADER"], "CIRCUIT": circuit, "PRE": pre(is_model),
+        "VDD": f"{vdd:g}", "CODES": "\n".join(lines)})
+    return trim_codes(run(deck), codes, tag)
+
+
+def trim_codes(log, codes, tag):
+    """{code: VREF} from a trim run's log; every code once, each in the working range."""
+    found = {}
+    for code, vref in CODE_LINE.findall(log):
+        if int(code) in found:
+            raise BenchError(f"{tag}: code {code} printed twice")
+        found[int(code)] = float(vref)
+    if sorted(found) != sorted(codes):
+        raise BenchError(f"{tag}: codes printed {sorted(found)}, expected {sorted(codes)}")
+    for code, vref in found.items():
+        if not VREF_WORKING[0] <= vref <= VREF_WORKING[1]:
+            raise BenchError(f"{tag}: code {code} gives VREF {vref:g} V, not the working state")
+    return found
+
+
+def fit_trim(vrefs):
+    """trim_step of VREF(code) = VREF(1000) (1 + (8 - code) trim_step), from codes 0 and 15."""
+    for code in (0, 8, 15):
+        if code not in vrefs:
+            raise BenchError(f"no VREF at code {code} to fit the trim step")
+    step = (vrefs[0] - vrefs[15]) / (15.0 * vrefs[8])
+    if step <= 0:
+        raise BenchError(f"VREF at code 0 ({vrefs[0]:g} V) is not above code 15 ({vrefs[15]:g} V)")
+    return {"trim_step": float(step)}
 
 
 def wake_run(circuit, is_model, mode, vdd, tag):
@@ -315,6 +362,7 @@ def main():
     awake = dc_sweeps(dut, False, vdds, False, "tr_dc", AWAKE_TEMPS)
     asleep = dc_sweeps(dut, False, PD_VDDS, True, "tr_pd", PD_TEMPS)
     wakes = {mode: wake_run(dut, False, mode, vdd_corner, f"tr_{mode}") for mode in MODES}
+    codes = trim_run(dut, False, vdd_corner, "tr_trim")
 
     # fit
     temps = fit_temps()
@@ -332,12 +380,14 @@ def main():
     t, vref, vdda = wakes["ramp_1ms"]
     params["v_start"] = start_supply(t, vref, vdda, final_value(t, vref))
     params.update(fit_wake({mode: wakes[mode] for mode in WAKE_FIT}, params["v_start"]))
+    params.update(fit_trim(codes))
 
     # the model on the same runs
     va = model(params)
     m_awake = dc_sweeps(va, True, vdds, False, "va_dc", AWAKE_TEMPS)
     m_asleep = dc_sweeps(va, True, PD_VDDS, True, "va_pd", PD_TEMPS)
     m_wakes = {mode: wake_run(va, True, mode, vdd_corner, f"va_{mode}") for mode in MODES}
+    m_codes = trim_run(va, True, vdd_corner, "va_trim")
 
     # agreement on the check grid
     checked = {vdd: check_points(awake[vdd][0], awake[vdd][1], temps) for vdd in CHECK_VDDS}
@@ -379,6 +429,10 @@ def main():
                 + params["tau"]
             figures[f"err_dead_tau_{mode}_mv"] = (measure.interpolate(mt, mvref, at)
                                                   - measure.interpolate(t, vref, at)) * 1e3
+
+    # trim codes: the model against the transistors (0111 is not in the fit)
+    figures["err_trim_mv"] = max(abs(m_codes[code] - codes[code]) for code in TRIM_CODES) * 1e3
+    figures["tr_step_mv"] = (codes[0] - codes[15]) / 15.0 * 1e3
 
     for name, value in params.items():
         figures[f"fit_{name}"] = value

@@ -5,7 +5,12 @@ amroc supply current in power-down
 VDD VDDA 0 {vdd}
 VPD PDSRC 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 45u 0 45.01u {vdd})
 RPD PDSRC PD 1k
-XDUT VDDA 0 PD VREF amroc
+XDUT VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amroc
+* trim code 1000 through 1 kohm
+RT3 TRIM3 VDDA 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10

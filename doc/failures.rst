@@ -152,3 +152,7 @@ In the 1 ms ramp at tt the model's VREF rose 22 us after VDDA passed v_start, wh
 Model: VREF valid early after a 1 us ramp
 -----------------------------------------
 With t_dead and tau fitted to the wake from PD alone, the model woke 2.3 us before the transistors after a 1 us ramp at ss_cold (12.3 against 14.6 us) and 0.3 us before them at sf_cold (model bench, extracted, five corners): after a ramp the replica and the start-up begin from zero charge, and the dead time counted from v_start is longer than from PD. The bench now takes the longer dead time of the two modes, each timed from where the model starts counting, and sets tau from the slower wake, so the model's wake is never shorter than the transistors' (README, Model).
+
+Trim switches: leakage at 105 C on the fast NMOS
+------------------------------------------------
+The first trim switches were W = 100 um for the 8-step segment and 200 um for the others (L = 0.5 um), sized for the on-resistance's drift from the trim point. The trim bench on the schematic (`signoff sim signoff/amroc.toml trim --schematic`, five corners) found an off switch leaking 1.79 nA at 105 C on the sf process (W = 200 with 9.3 mV across), against the 1 nA budget; the NMOS of sf leaks 2.6 times as much as that of ff there. Longer channels did not help: from L = 0.5 to 1.0 um the leakage fell by half and the on-resistance doubled. The widths now follow each segment's voltage (50, 90, 170 and 330 um for 8, 4, 2 and 1 steps), so each switch leaks about 0.82 nA there, and the on-resistance's drift at code 1111 moved from 0.26 to 0.41 mV against 0.5 mV.

@@ -1,8 +1,9 @@
 """amroc (cells/amroc.spice), the macro top: amroc_core with its loop closed in metal.
 
 amroc_core brings OTA_OUT and VG out side by side on met2 at its right edge; here both run on to a
-met3 strap beside the core, so the drawn macro cannot ship with its loop open. The user's four ports
-are labelled on the core's own pins: VDDA (met4), VSSA (met1), PD and VREF (met2).
+met3 strap beside the core, so the drawn macro cannot ship with its loop open. The user's ports are
+labelled on the core's own pins: VDDA (met4), VSSA (met1), PD, VREF and TRIM3..TRIM0 (met2, right
+edge; the trim pins where the core puts them).
 """
 import os
 import sys
@@ -26,12 +27,14 @@ def build(layout):
     top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(0, 0)))
     w = amroc_core.W
     y_vg = amroc_core.TRACK["VG"]
-    y_out = None
+    pin_y = {}
     for shape in core.shapes(layout.layer(*amroc_core.PIN[MET2])).each():
-        if shape.is_text() and shape.text_string == "OTA_OUT":
-            y_out = shape.dtext.position().y
-    if y_out is None:
-        raise RuntimeError("amroc_core has no OTA_OUT pin")
+        if shape.is_text():
+            pin_y[shape.text_string] = shape.dtext.position().y
+    missing = [net for net in ("OTA_OUT",) + amroc_core.TRIM if net not in pin_y]
+    if missing:
+        raise RuntimeError(f"amroc_core has no pin {', '.join(missing)}")
+    y_out = pin_y["OTA_OUT"]
     # the loop: OTA_OUT and VG on to a met3 strap beside the core
     x = w + JOIN
     for y in (y_vg, y_out):
@@ -44,6 +47,10 @@ def build(layout):
     for net in ("PD", "VREF"):
         y = amroc_core.TRACK[net]
         mos.pin(top, MET2, net, w - 0.6, y - M2W / 2, w, y + M2W / 2)
+    for net in amroc_core.TRIM:
+        y = pin_y[net]
+        half = amroc_core.TRIM_W / 2
+        mos.pin(top, MET2, net, w - 0.6, y - half, w, y + half)
     return top
 
 

@@ -3,8 +3,8 @@
 Floorplan (um, origin at the lower left):
 
     +--------------------------------------------------------------+  y = 370
-    | VG ->+---------------+  VC  +---------------------------+  RC |
-    | LC   |               |      |        res_array          |     |
+    | VG ->+---------------+  VC  +---------------------------+ TRIM|
+    | LC   |               |      |   res_array (trim band)   |  RC |
     |  NB  |    mirror     | VB   |   (VA, VREF, VB at left)  | E2  |
     |  S   |  (legs, OTA   | VREF +---------------------------+     |
     |  VG  |   bias, MS)   | VA        +-----+ pnp_array  (E2 up,   |
@@ -26,11 +26,14 @@ over an N-well strip tied to VDDA along its whole route to the core's pin, so it
 to VDDA (the PSRR note in the design failures). VA, VB and VREF stay in VC and the upper tracks, away
 from S and N2 (inside the start-up) and from the start-up's pin field.
 
+TRIM3..TRIM0 leave the resistor array's right edge on met2, from its trim band under its top rail,
+and run straight on to the core's right edge above the end of E2's riser, far from VA, VB and VREF.
+
 Supplies: VSSA is a met1 ring round the core, joined by met1 to each block's VSSA rail or ring; VDDA is
 a met4 trunk along the left edge, joined to each block's VDDA rail by a via stack (met1 to met4) at a
 place that the block leaves free of met2 and met3. Ports, labelled on metal: VDDA (met4), VSSA (met1),
 PD, VREF, VG and OTA_OUT (met2) at the right edge, VG and OTA_OUT side by side so that the top cell
-joins them.
+joins them; TRIM3..TRIM0 (met2) at the right edge near the top, at a 0.5 um pitch.
 """
 import os
 import sys
@@ -68,6 +71,8 @@ FIELD = {"S": 224.0, "LG": 226.0, "VCAS": 228.0, "VG": 230.0, "VREF": 232.0, "PD
 RC = {"LG": 346.0, "NB": 348.0, "PD": 350.0, "E2": 352.0}
 Y_E1, Y_E2 = 146.0, 196.0    # pnp emitter runs between the OTA, the pnp and the resistor array
 Y_VG_TOP = 366.0             # VG over the mirror's top edge
+TRIM = ("TRIM3", "TRIM2", "TRIM1", "TRIM0")
+TRIM_W = 0.26                # the trim lines' width (the array's tracks, at a 0.5 um pitch)
 
 
 def hwire(cell, y, x0, x1, layer=MET2, width=M2W):
@@ -280,6 +285,11 @@ def build(layout):
         mos.pin(top, MET2, net, W - 0.6, TRACK[net] - M2W / 2, W, TRACK[net] + M2W / 2)
     y = ota_.at("OUT")[1]
     mos.pin(top, MET2, "OTA_OUT", W - 0.6, y - M2W / 2, W, y + M2W / 2)
+    # the trim bits, straight on from the resistor array's right edge (TRIM_W wide, as its tracks)
+    for net in TRIM:
+        x, y = res.at(net)
+        hwire(top, y, x - 0.25, W - TRIM_W / 2, width=TRIM_W)
+        mos.pin(top, MET2, net, W - 0.6, y - TRIM_W / 2, W, y + TRIM_W / 2)
     return top
 
 

@@ -1,28 +1,45 @@
 #!/usr/bin/env python3
-"""res_array: the core's resistors as one array of res_high_po units (w 1.41, l 14.67).
+"""res_array: the core's resistors and R3's 4-bit trim, as one array of res_high_po units (w 1.41, l 14.67).
 
 Five rows of 67 unit bodies at one pitch (1.89 um), long side vertical. Each row holds 65 active
-units and one dummy at each end. R1a and R1b alternate unit by unit (A B A B ...); R3 (8 a row)
-and R2 (3 or 2 a row) sit at places mirrored about the row's centre, so every string's centroid
-lies at the centre of the array. Rows run as a serpentine (row 0 left to right, row 1 right to
-left, ...); each string is joined in series head to head, alternately at the top and bottom heads.
+units and one dummy at each end. R1a and R1b alternate unit by unit (A B A B ...); R3's fixed part
+(8 a row, 39 in all: its fortieth place, the last of row 4, is a dummy) and R2 (3 or 2 a row) sit
+at places mirrored about the row's centre, so every string's centroid lies at the centre of the
+array. Rows run as a serpentine (row 0 left to right, row 1 right to left, ...); each string is
+joined in series head to head, alternately at the top and bottom heads.
+
+Trim band (a sixth row, under the top rail): 25 units at the same pitch and orientation from the
+array's first column, a dummy at each end and R3's 23 trim units between, VSSA end first: R3t0
+(8 in parallel), R3t1 (4), R3t2 (2), R3t3 (1), R3s (8). In this order each segment node is one
+run of neighbouring heads on one side (bottom: r3_b0, r3_b2, r3_fixed; top: VSSA, r3_b1, r3_b3),
+joined by met1 across the heads. Right of them the four switches XSW0, XSW1, XSW2, XSW3, one
+island each of 10 um fingers (33, 17, 9 and 5; L 0.5), in a p+ tap ring (VSSA) under HVI; each
+finger's gate goes up to a poly bar with contacts and a met1 line, the gate line of that switch.
 
 Wiring: a head is licon slots, li and mcon up to met1 (as the kit's generator draws it); a via
 takes it up to a short vertical met2 stub, which crosses the channel between rows to the string's
 met1 track. Links run on met1 tracks in the channels, crossings on met2 (stubs, and the jumpers
-in the side gutters where a string leaves a row at its bottom head). A p+ tap ring with met1 on
-it (VSSA) surrounds the array; the dummies' heads join the ring.
+in the side gutters where a string leaves a row at its bottom head). A switch's strips join two
+met2 buses over its fingers; the bus of a node whose heads face up (r3_b3, r3_b1) rises on a stub
+to the top channel, that of r3_b2 and r3_b0 falls to channel 5 below the band, and XSW0's VSSA
+strips go down to the ring. R3's fixed string ends (r3_fixed) in channel 5, which carries it to
+R3s (up the right gutter if the string leaves row 4 at its bottom head). A p+ tap ring with met1
+on it (VSSA) surrounds the array; the dummies' heads join the ring, the spare place's through
+channels 4 and 5, and the trim row's right dummy the switches' ring.
 
 Pins: VA, VB, VREF on met2 at the left edge (channel 0), E2 on met2 at the right edge, VSSA on
-the bottom met1 rail. The band under the top rail (one row pitch high, full width) is left empty
-for the later 4-bit trim (about 30 units and four switches).
+the bottom met1 rail; TRIM3..TRIM0 on met2 at the right edge, from the top channel, where each
+runs on its own track from its switch's gate line. VA, VB and VREF stay at the bottom left, away
+from the trim.
 """
+import math
 import os
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import mos  # noqa: E402
 import tech  # noqa: E402
 
 NAME = "res_array"
@@ -36,8 +53,9 @@ POLY_LEN = L + 2 * HEAD
 
 # array
 ROWS = 5
-ACTIVE = 65         # active units a row: 5 x 65 = 138 + 134 + 13 + 40
+ACTIVE = 65         # active units a row: 5 x 65 = 138 + 134 + 13 + 39 + R3's spare place
 COLS = ACTIVE + 2   # a dummy at each end
+SPARE = (ROWS - 1, 61)   # R3's fortieth place (row, column): a dummy, the trim replaces it
 
 # wiring (um)
 TW = 0.26           # met1 track / met2 stub width
@@ -51,8 +69,24 @@ SLOT0 = RINGW + 0.55
 SLOTP = 0.60
 
 STRINGS = ["R1a", "R1b", "R2", "R3"]
-PORTS = {"R1a": ("VA", "VSSA"), "R1b": ("VB", "VSSA"), "R2": ("VB", "E2"), "R3": ("VREF", "VSSA")}
-COUNTS = {"R1a": 138, "R1b": 134, "R2": 13, "R3": 40}
+PORTS = {"R1a": ("VA", "VSSA"), "R1b": ("VB", "VSSA"), "R2": ("VB", "E2"), "R3": ("VREF", "r3_fixed")}
+COUNTS = {"R1a": 138, "R1b": 134, "R2": 13, "R3": 39}
+
+# trim band: units left to right with their (bottom, top) nets; None is a dummy
+TRIM_ROW = ROWS
+SEGMENTS = [("R3t0", 8, "r3_b0", "VSSA"), ("R3t1", 4, "r3_b0", "r3_b1"), ("R3t2", 2, "r3_b2", "r3_b1"),
+            ("R3t3", 1, "r3_b2", "r3_b3"), ("R3s", 8, "r3_fixed", "r3_b3")]
+TRIM_UNITS = [None] + [(b, t) for _, n, b, t in SEGMENTS for _ in range(n)] + [None]
+# switches left to right: name, gate, the two nets of its strips (outer first), width (cells/res_array.spice)
+# XSW0 nearest the units: its 457 ohm segment feels the wires to it most
+SWITCHES = [("XSW0", "TRIM0", "VSSA", "r3_b0", 330), ("XSW1", "TRIM1", "r3_b1", "r3_b0", 170),
+            ("XSW2", "TRIM2", "r3_b1", "r3_b2", 90), ("XSW3", "TRIM3", "r3_b3", "r3_b2", 50)]
+UP_NETS = ("r3_b3", "r3_b1")        # heads on top: the switch bus rises to the top channel
+FINGER_W, FINGER_L = 10.0, 0.5      # the widest finger; every switch's fingers are equal
+RES_TO_TAP = 0.80   # trim row's last poly to the switch ring (poly.9 asks 0.48)
+TAP_TO_DIFF = 0.50
+BAR = (0.30, 0.63)  # gate bar, off the diffusion's top edge
+BUS_IN = 1.50       # switch buses, in from the diffusion's edges
 
 
 def row_pattern(row):
@@ -77,7 +111,9 @@ def row_pattern(row):
     names = []
     k = 0
     for p in range(ACTIVE):
-        if p in r3:
+        if (row, p + 1) == SPARE:
+            names.append("D")
+        elif p in r3:
             names.append("R3")
         elif p in r2:
             names.append("R2")
@@ -85,6 +121,17 @@ def row_pattern(row):
             names.append(ab[k])
             k += 1
     return ["D"] + names + ["D"]
+
+
+def runs(items):
+    """(first, last, value) of each run of equal neighbours in items."""
+    out = []
+    for i, item in enumerate(items):
+        if out and out[-1][2] == item:
+            out[-1] = (out[-1][0], i, item)
+        else:
+            out.append((i, i, item))
+    return out
 
 
 def um(v):
@@ -130,9 +177,11 @@ def build(layout):
         return x_poly0 + col * DX + W / 2
 
     # series links: per channel, net -> via points (x, kind); kind: "up" (stub to the head of the
-    # row below), "down" (stub to the head of the row above), "gutter" (jumper or pin), "ring"
-    chan = [dict() for _ in range(ROWS + 1)]
+    # row below), "down" (stub to the head of the row above), "gutter" (jumper or pin), "ring",
+    # "bus" (stub to a switch's bus or gate line, whose end is in bus_end)
+    chan = [dict() for _ in range(ROWS + 2)]
     jumpers = []                                        # (x, net, lower channel)
+    bus_end = {}                                        # (channel, net, x) -> (y, via1 there)
     slot = {s: k for k, s in enumerate(STRINGS)}
     width = x_poly0 + (COLS - 1) * DX + W + GUTTER + RINGW
     left_gutter = [SLOT0 + k * SLOTP for k in range(4)]
@@ -176,23 +225,69 @@ def build(layout):
             prev_ch = head(r, c, "top" if entry == "bot" else "bot", nxt)
         if last == "VSSA":
             add(prev_ch, "VSSA", width - RINGW / 2, "ring")   # run into the right ring
+        elif last == "r3_fixed":
+            if prev_ch == ROWS - 1:                       # left row 4 at its bottom: up the gutter
+                gx = right_gutter[slot[s]]
+                add(prev_ch, last, gx, "gutter")
+                jumpers.append((gx, last, prev_ch))
+                add(ROWS, last, gx, "gutter")
         else:
             add(prev_ch, last, right_gutter[0], "gutter")
             pin_nets[last] = (prev_ch, "right")
 
-    # track assignment in each channel (greedy on intervals)
+    # R3's spare place: both heads to VSSA
+    r, c = SPARE
+    for end in ("bot", "top"):
+        add(head(r, c, end, "VSSA"), "VSSA", width - RINGW / 2, "ring")
+
+    # trim heads: one stub a run, at its switch end (the top VSSA run meets the rail)
+    trim_cols = len(TRIM_UNITS)
+    for side, end in ((0, "bot"), (1, "top")):
+        for i0, i1, net in runs([u[side] if u else None for u in TRIM_UNITS]):
+            if net is None or net == "VSSA":
+                continue
+            head(TRIM_ROW, i1, end, net)
+
+    # switch islands and their stub columns
+    ring_x0 = xc(trim_cols - 1) + W / 2 + RES_TO_TAP           # the switch ring's left tap strip
+    x = ring_x0 + mos.TAP_W + TAP_TO_DIFF
+    plan = []
+    for name, gate, outer, inner, width_um in SWITCHES:
+        fingers = math.ceil(width_um / FINGER_W - 1e-9)
+        span = (fingers + 1) * mos.STRIP + fingers * FINGER_L
+        cols = [c for c in range(COLS) if x + 0.6 < xc(c) + STUB_DX < x + span - 0.6]
+        plan.append((name, gate, outer, inner, fingers, width_um / fingers, x, cols))
+        x += span + mos.GAP
+    ring_x1 = x - mos.GAP + TAP_TO_DIFF + mos.TAP_W
+    # keep the HVI 0.3 off the array's right ring tap
+    assert ring_x1 + 0.2 + 0.3 < width - 1.05, "switches overrun the right ring"
+    stub = {}                                           # (switch, net) -> (channel, x)
+    for name, gate, outer, inner, fingers, finger_w, x0, cols in plan:
+        assert len(cols) >= 2, name
+        middle = cols[(len(cols) - 1) // 2]           # the up bus's stub and the down bus's share it
+        for net, col in ((gate, cols[-1]), (outer, middle), (inner, middle)):
+            if net == "VSSA":
+                continue
+            ch = TRIM_ROW + 1 if net in UP_NETS or net == gate else TRIM_ROW
+            stub[(name, net)] = (ch, xc(col) + STUB_DX)
+            add(ch, net, xc(col) + STUB_DX, "bus")
+        add(TRIM_ROW + 1, gate, right_gutter[0], "gutter")
+        pin_nets[gate] = (TRIM_ROW + 1, "right")
+
+    # track assignment in each channel (greedy on intervals; the trim bits last, in order)
+    gates = sorted(sw[1] for sw in SWITCHES)
     tracks = []
-    for ch in range(ROWS + 1):
+    for ch in range(ROWS + 2):
         segs = sorted((min(x for x, _ in pts) - 0.35, max(x for x, _ in pts) + 0.35, net)
                       for net, pts in chan[ch].items())
+        segs.sort(key=lambda seg: gates.index(seg[2]) if seg[2] in gates else -1)
         ends_at = []
         assign = {}
         for lo, hi, net in segs:
-            for t, e in enumerate(ends_at):
-                if lo - e >= 0.4:
-                    ends_at[t] = hi
-                    assign[net] = t
-                    break
+            free = [] if net in gates else [t for t, e in enumerate(ends_at) if lo - e >= 0.4]
+            if free:
+                assign[net] = free[0]
+                ends_at[free[0]] = hi
             else:
                 assign[net] = len(ends_at)
                 ends_at.append(hi)
@@ -211,23 +306,35 @@ def build(layout):
         base = y_row(ch) + 0.03 - chan_h                        # top of the head met1 (or rail) below
         return base + MARGIN + TW / 2 + t * TP
 
-    y_top_chan = y_row(ROWS - 1) + POLY_LEN                     # poly end of the last row
-    reserve = row_pitch                                        # the trim band
-    height = y_top_chan - 0.03 + chan_h + reserve + RAILH
+    height = y_row(TRIM_ROW + 1) + 0.03 + RAILH                 # the top rail stands for a head
 
     # ---- units and implants
-    for r in range(ROWS):
-        for c in range(COLS):
+    for r in range(TRIM_ROW + 1):
+        ncols = COLS if r < TRIM_ROW else trim_cols
+        for c in range(ncols):
             top.insert(db.CellInstArray(unit.cell_index(), db.Trans(um(x_poly0 + c * DX), um(y_row(r)))))
-        x1, x2 = x_poly0, x_poly0 + (COLS - 1) * DX + W
+        x1, x2 = x_poly0, x_poly0 + (ncols - 1) * DX + W
         y1, y2 = y_row(r), y_row(r) + POLY_LEN
         box(top, li["rpm"], x1 - 0.20, y1 - 0.20, x2 + 0.20, y2 + 0.20)
         box(top, li["psdm"], x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
         box(top, li["npc"], x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
-        # dummies: both heads to the side rings on met1
-        for c, xr in ((0, 0.0), (COLS - 1, width)):
+        # dummies: both heads to the side rings on met1 (the trim row's right one to the switch ring)
+        right = width if r < TRIM_ROW else ring_x0 + mos.TAP_W / 2
+        for c, xr in ((0, 0.0), (ncols - 1, right)):
             for yh in (y1 + 0.03, y2 - 2.135):
                 box(top, li["met1"], xr, yh, xc(c), yh + 2.105)
+
+    # ---- trim heads: met1 across each run of one net; the top VSSA run up to the rail
+    y_trim = y_row(TRIM_ROW)
+    for side, (ylo, yhi) in ((0, (y_trim + 0.03, y_trim + 2.135)),
+                             (1, (y_trim + POLY_LEN - 2.135, y_trim + POLY_LEN - 0.03))):
+        for i0, i1, net in runs([u[side] if u else None for u in TRIM_UNITS]):
+            if net is None:
+                continue
+            if net == "VSSA":
+                box(top, li["met1"], 0, ylo, xc(i1) + 0.655, height)
+            else:
+                box(top, li["met1"], xc(i0) - 0.655, ylo, xc(i1) + 0.655, yhi)
 
     def via(x, y):
         box(top, li["via"], x - 0.075, y - 0.075, x + 0.075, y + 0.075)
@@ -243,8 +350,57 @@ def build(layout):
             via(x, y - d)
             via(x, y + d)
 
+    # ---- switches: HVI, the p+ tap ring, fingers, buses and gate lines
+    sy0 = y_trim + 0.10                                         # bottom tap strip
+    dy0 = sy0 + mos.TAP_W + TAP_TO_DIFF                         # diffusion
+    dy1 = dy0 + FINGER_W                                        # the top of the widest fingers
+    sy1 = y_trim + POLY_LEN - 0.20                              # top of the top tap strip
+    mos.box(top, tech.HVI, ring_x0 - 0.2, sy0 - 0.2, ring_x1 + 0.2, sy1 + 0.2)
+    inner_y = (sy0 + mos.TAP_W + 0.2, sy1 - mos.TAP_W - 0.2)
+    for x0, x1 in ((ring_x0, ring_x0 + mos.TAP_W), (ring_x1 - mos.TAP_W, ring_x1)):
+        mos.tap(top, "p", x0, sy0, x1, sy1, reach=inner_y)
+    for y0, y1 in ((sy0, sy0 + mos.TAP_W), (sy1 - mos.TAP_W, sy1)):
+        mos.tap(top, "p", ring_x0, y0, ring_x1, y1)
+        ym = (y0 + y1) / 2
+        mos.box(top, tech.LI, ring_x0 + 0.04, y0 + 0.04, ring_x1 - 0.04, y1 - 0.04)
+        mos.box(top, tech.MET1, ring_x0 + 0.06, ym - 0.145, width - RINGW / 2, ym + 0.145)   # to the ring
+    for x0 in (ring_x0, ring_x1 - mos.TAP_W):
+        mos.box(top, tech.LI, x0 + 0.04, sy0 + 0.04, x0 + mos.TAP_W - 0.04, sy1 - 0.04)
+        xm = x0 + mos.TAP_W / 2
+        mos.box(top, tech.MET1, xm - 0.145, sy0 + 0.06, xm + 0.145, sy1 - 0.06)
+    y_bus = {"up": dy1 - BUS_IN, "down": dy0 + BUS_IN}
+    y_gate = dy1 + (BAR[0] + BAR[1]) / 2
+    for name, gate, outer, inner, fingers, finger_w, x0, cols in plan:
+        r = mos.row(top, "nfet", x0, dy1 - finger_w, finger_w, [FINGER_L] * fingers, ext=(0.13, BAR[1]))
+        for net, strips in ((outer, range(0, fingers + 1, 2)), (inner, range(1, fingers + 1, 2))):
+            xs = [(r.strips[j][0] + r.strips[j][1]) / 2 for j in strips]
+            if net == "VSSA":                                   # down to the ring in li and met1
+                ym = sy0 + mos.TAP_W / 2
+                for j, xm in zip(strips, xs):
+                    mos.box(top, tech.LI, xm - 0.165, ym, xm + 0.165, r.li[j][1] + 0.01)
+                    mos.box(top, tech.MET1, xm - 0.145, ym, xm + 0.145, r.m1[j][1] + 0.01)
+                continue
+            yb = y_bus["up" if net in UP_NETS else "down"]
+            for xm in xs:
+                mos.via1(top, xm, yb)
+            mos.box(top, tech.MET2, xs[0] - 0.16, yb - 0.25, xs[-1] + 0.16, yb + 0.25)
+            ch, xs_ = stub[(name, net)]
+            bus_end[(ch, net, xs_)] = (yb, False)
+        # gate bar, contacts and the gate line; its stub to the top channel
+        box(top, li["poly"], r.gates[0][0], dy1 + BAR[0], r.gates[-1][1], dy1 + BAR[1])
+        gx = [(g0 + g1) / 2 for g0, g1 in r.gates]
+        for xm in gx:
+            mos.poly_contact(top, xm, y_gate)
+        ch, xs_ = stub[(name, gate)]
+        mos.box(top, tech.MET1, gx[0] - 0.145, y_gate - 0.175, max(gx[-1], xs_) + 0.16, y_gate + 0.175)
+        bus_end[(ch, gate, xs_)] = (y_gate, True)
+
+    # one n+ implant over the four islands (nsdm.1)
+    mos.box(top, tech.NSDM, plan[0][6] - mos.IMPLANT, dy0 - mos.IMPLANT, ring_x1 - mos.TAP_W - TAP_TO_DIFF
+            + mos.IMPLANT, dy1 + mos.IMPLANT)
+
     # ---- tracks (met1) and stubs (met2)
-    for ch in range(ROWS + 1):
+    for ch in range(ROWS + 2):
         segs, assign, _ = tracks[ch]
         for lo, hi, net in segs:
             yt = y_track(ch, assign[net])
@@ -256,13 +412,20 @@ def build(layout):
                     via(x, yt)
                     continue
                 via_pair(x, yt, True)
+                if kind == "bus":
+                    yh, at_via = bus_end[(ch, net, x)]
+                    if at_via:
+                        mos.via1(top, x, yh)
+                    lo_, hi_ = (yt - 0.16, yh) if yh > yt else (yh, yt + 0.16)
+                    box(top, li["met2"], x - TW / 2, lo_, x + TW / 2, hi_)
+                    continue
                 if kind == "down":
                     yh = y_row(ch) + 0.46                          # vias on the bottom head of row ch
                 else:
                     yh = y_row(ch - 1) + POLY_LEN - 0.46           # vias on the top head of row ch - 1
                 via_pair(x, yh, False)
-                lo, hi = (yh - 0.32, yt + 0.16) if yh < yt else (yt - 0.16, yh + 0.32)
-                box(top, li["met2"], x - TW / 2, lo, x + TW / 2, hi)
+                lo_, hi_ = (yh - 0.32, yt + 0.16) if yh < yt else (yt - 0.16, yh + 0.32)
+                box(top, li["met2"], x - TW / 2, lo_, x + TW / 2, hi_)
 
     # ---- jumpers (met2) in the side gutters
     for gx, net, ch in jumpers:

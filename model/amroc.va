@@ -2,7 +2,8 @@
 // budgets. Parameters are fitted from the transistors at one corner by the model bench
 // (benches/model.py); `make model-table` lists them for each corner.
 //
-//   VREF target  = k_trim (V0 + a1 dT + a2 dT^2 + b1 (VDDA - 3.3)),  dT = T - 27 C
+//   VREF target  = k (V0 + a1 dT + a2 dT^2 + b1 (VDDA - 3.3)),  dT = T - 27 C
+//   trim         = k = R3(code) / R3(1000) = 1 + (8 - code) trim_step,  code = TRIM[3:0]
 //   supply       = I0 (1 + g (VDDA - 2.0)) (1 + kt dT)  awake;  I_PD(T, VDDA) in power-down
 //   wake         = a dead time t_dead, counted while powered and awake, then a first-order
 //                  settle of time constant tau towards the target
@@ -13,14 +14,15 @@
 // OpenVAF is continuous-time: the dead time is a second state, t_on, that grows at 1 us per us
 // while powered and awake and is cleared within about t_clear otherwise; no event functions.
 // At DC t_on rests at t_hold (10 ms) awake, so an operating point with the supply on is settled.
-// k_trim leaves room for the trim code: R3(code) / R3(1000), 1 untrimmed.
+// A TRIM bit counts as high above VDDA/2, as PD does; a set bit shorts its segment of R3, so a
+// higher code gives a lower VREF.
 
 `include "disciplines.vams"
 `include "constants.vams"
 
-module amroc(VDDA, VSSA, PD, VREF);
-    inout VDDA, VSSA, PD, VREF;
-    electrical VDDA, VSSA, PD, VREF;
+module amroc(VDDA, VSSA, PD, VREF, TRIM3, TRIM2, TRIM1, TRIM0);
+    inout VDDA, VSSA, PD, VREF, TRIM3, TRIM2, TRIM1, TRIM0;
+    electrical VDDA, VSSA, PD, VREF, TRIM3, TRIM2, TRIM1, TRIM0;
     electrical t_on, vs;            // internal states: awake time (V = us) and the settle
 
     // VREF over temperature and supply
@@ -28,7 +30,8 @@ module amroc(VDDA, VSSA, PD, VREF);
     parameter real a1 = 0.0;                   // V/C
     parameter real a2 = 0.0;                   // V/C^2
     parameter real b1 = 0.0;                   // V/V
-    parameter real k_trim = 1.0 from (0:inf);  // R3(code) / R3(1000)
+    // trim
+    parameter real trim_step = 0.003125 from [0:0.05); // one code's step of R3, / R3(1000)
     // supply current
     parameter real i0 = 10e-6 from [0:inf);    // A, awake at 2.0 V and 27 C
     parameter real g = 0.0;                    // 1/V
@@ -48,6 +51,7 @@ module amroc(VDDA, VSSA, PD, VREF);
     parameter real t_hold = 10e-3 from (0:inf); // s, t_on leaks towards t_hold, its DC value awake
 
     real vdda, tc, dt, powered, pd, awake, asleep, running, target, i_awake, i_pd, t_on_us;
+    real code, k;
 
     analog function real smooth_step;          // 0 below zero, 1 above, over about +-2 w
         input x, w;
@@ -64,6 +68,13 @@ module amroc(VDDA, VSSA, PD, VREF);
         pd = smooth_step(V(PD, VSSA) - 0.5 * vdda, w_v);
         awake = powered * (1.0 - pd);
 
+        // trim code
+        code = 8.0 * smooth_step(V(TRIM3, VSSA) - 0.5 * vdda, w_v)
+             + 4.0 * smooth_step(V(TRIM2, VSSA) - 0.5 * vdda, w_v)
+             + 2.0 * smooth_step(V(TRIM1, VSSA) - 0.5 * vdda, w_v)
+             + smooth_step(V(TRIM0, VSSA) - 0.5 * vdda, w_v);
+        k = 1.0 + (8.0 - code) * trim_step;
+
         // dead time: t_on (in us) counts while awake, and is cleared otherwise; its slow leak
         // gives it a DC value (t_hold) so that an operating point finds the macro settled
         t_on_us = V(t_on);
@@ -73,7 +84,7 @@ module amroc(VDDA, VSSA, PD, VREF);
         running = smooth_step(1e-6 * t_on_us - t_dead, w_t);
 
         // the settle: tau dvs/dt + vs = target
-        target = running * awake * k_trim * (v0 + a1 * dt + a2 * dt * dt + b1 * (vdda - 3.3));
+        target = running * awake * k * (v0 + a1 * dt + a2 * dt * dt + b1 * (vdda - 3.3));
         I(vs) <+ ddt(tau * V(vs)) + V(vs) - target;
         I(VREF, VSSA) <+ (V(VREF, VSSA) - V(vs)) / r_out;
 

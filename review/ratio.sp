@@ -7,7 +7,12 @@ amroc VREF over temperature with R1a and R1b scaled, from a working operating po
 
 VDD VDDA 0 {vdd}
 VPD PD 0 0
-XDUT VDDA 0 PD VREF amroc
+XDUT VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amroc
+* trim code 1000 through 1 kohm
+RT3 TRIM3 VDDA 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
 
 * load: 5 pF and the ADC buffer's 1 pF gate pair
 CL VREF 0 5p

@@ -12,11 +12,12 @@ import tomllib
 from pathlib import Path
 
 PARAMETERS = ["v0", "a1", "a2", "b1", "i0", "g", "kt", "ipd0", "kpd", "gpd", "v_start", "t_dead",
-              "tau"]
+              "tau", "trim_step"]
 UNITS = {"v0": "V", "a1": "V/C", "a2": "V/C2", "b1": "V/V", "i0": "A", "g": "1/V", "kt": "1/C",
-         "ipd0": "A", "kpd": "1/C", "gpd": "1/V", "v_start": "V", "t_dead": "s", "tau": "s"}
+         "ipd0": "A", "kpd": "1/C", "gpd": "1/V", "v_start": "V", "t_dead": "s", "tau": "s",
+         "trim_step": "1"}
 AGREEMENT = ["err_mv", "t_wake_pd_us", "tr_t_wake_pd_us", "t_wake_ramp_1us_us",
-             "tr_t_wake_ramp_1us_us", "t_wake_ramp_1ms_us", "tr_t_wake_ramp_1ms_us"]
+             "tr_t_wake_ramp_1us_us", "t_wake_ramp_1ms_us", "tr_t_wake_ramp_1ms_us", "err_trim_mv"]
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 

@@ -199,7 +199,11 @@ MODEL_DECK = """amroc model test
 VDD VDDA 0 dc 0 pwl(0 0 1u 3.3)
 VPD PDSRC 0 pwl(0 0 40u 0 40.01u 3.3 60u 3.3 60.01u 0)
 RPD PDSRC PD 1k
-NX VDDA 0 PD VREF amx
+NX VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amx
+RT3 TRIM3 VDDA 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
 CL VREF 0 5p
 .control
 pre_osdi {osdi}
@@ -264,3 +268,78 @@ def test_model_wakes_after_its_dead_time(model_run):
 def test_model_draws_the_power_down_current_in_pd(model_run):
     assert -model_run["i30"][0] == pytest.approx(15e-6 * (1 + 0.004 * 1.3), rel=1e-3)
     assert -model_run["i55"][0] == pytest.approx(30e-9 * math.exp(0.03 * (27 - 105)), rel=1e-3)
+
+
+TRIM_DECK = """amroc model trim test
+.model amx amroc v0=0.75 a1=0 a2=0 b1=0 v_start=1.6 t_dead=3u tau=1u trim_step=0.01
+VDD VDDA 0 3.3
+VPD PD 0 0
+VT3 TRIM3 0 0
+VT2 TRIM2 0 0
+VT1 TRIM1 0 0
+VT0 TRIM0 0 0
+NX VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amx
+.control
+pre_osdi {osdi}
+set num_threads=1
+op
+print v(vref)
+alter VT3 dc=3.3
+op
+print v(vref)
+alter VT2 dc=3.3
+alter VT1 dc=3.3
+alter VT0 dc=3.3
+op
+print v(vref)
+alter VT3 dc=1.55
+op
+print v(vref)
+alter VT3 dc=1.75
+op
+print v(vref)
+.endc
+.end
+"""
+
+
+def test_model_trim_code_moves_vref_by_its_step(tmp_path):
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    osdi = tmp_path / "amroc.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "amroc.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    (tmp_path / "t.sp").write_text(TRIM_DECK.format(osdi=osdi))
+    done = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          check=True)
+    vref = [float(line.split("=")[1]) for line in done.stdout.splitlines()
+            if line.startswith("v(vref)")]
+    # codes 0000, 1000, 1111, then TRIM3 just under and just over VDDA/2 (codes 0111 and 1111)
+    assert vref == pytest.approx([0.81, 0.75, 0.6975, 0.7575, 0.6975], abs=1e-5)
+
+
+# trim codes in the model bench
+
+def test_fit_trim_gives_the_step_of_a_known_table():
+    vrefs = {code: 0.75 * (1 + (8 - code) * 0.003) for code in (0, 7, 8, 15)}
+    assert model.fit_trim(vrefs)["trim_step"] == pytest.approx(0.003, rel=1e-9)
+
+
+def test_fit_trim_refuses_a_reversed_table_and_a_missing_code():
+    vrefs = {code: 0.75 * (1 - (8 - code) * 0.003) for code in (0, 8, 15)}
+    with pytest.raises(model.BenchError):
+        model.fit_trim(vrefs)
+    with pytest.raises(model.BenchError):
+        model.fit_trim({0: 0.77, 8: 0.75})
+
+
+def test_trim_codes_reads_every_code_once():
+    log = "junk\ncode 0 vref 0.768\ncode 8 vref 0.750\ncode 15 vref 0.7336\n"
+    assert model.trim_codes(log, [0, 8, 15], "t") == {0: 0.768, 8: 0.75, 15: 0.7336}
+    with pytest.raises(model.BenchError):
+        model.trim_codes(log, [0, 7, 8, 15], "t")
+    with pytest.raises(model.BenchError):
+        model.trim_codes(log + "code 8 vref 0.750\n", [0, 8, 15], "t")
+    with pytest.raises(model.BenchError):
+        model.trim_codes(log.replace("0.750", "0.01"), [0, 8, 15], "t")

@@ -6,6 +6,11 @@ amroc model bench: VREF and supply current over temperature at each supply
 
 VDD VDDA 0 2.0
 VPD PD 0 0
+* trim code 1000 through 1 kohm
+RT3 TRIM3 VDDA 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
 * load: 5 pF and the ADC buffer's 1 pF gate pair, as on the sign-off benches
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10

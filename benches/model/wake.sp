@@ -7,6 +7,11 @@ amroc model bench: wake-up from PD, and from VDDA ramps of 1 us and 1 ms
 * @MODE_TEXT@
 @SOURCES@
 RPD PDSRC PD 1k
+* trim code 1000 through 1 kohm
+RT3 TRIM3 VDDA 1k
+RT2 TRIM2 0 1k
+RT1 TRIM1 0 1k
+RT0 TRIM0 0 1k
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
