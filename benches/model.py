@@ -360,7 +360,7 @@ def main():
     dut = transistors()
     vdds = sorted(set(FIT_VDDS + CHECK_VDDS + [vdd_corner]))
     awake = dc_sweeps(dut, False, vdds, False, "tr_dc", AWAKE_TEMPS)
-    asleep = dc_sweeps(dut, False, PD_VDDS, True, "tr_pd", PD_TEMPS)
+    asleep = dc_sweeps(dut, False, PD_VDDS, True, "tr_asleep", PD_TEMPS)
     wakes = {mode: wake_run(dut, False, mode, vdd_corner, f"tr_{mode}") for mode in MODES}
     codes = trim_run(dut, False, vdd_corner, "tr_trim")
 
@@ -385,7 +385,7 @@ def main():
     # the model on the same runs
     va = model(params)
     m_awake = dc_sweeps(va, True, vdds, False, "va_dc", AWAKE_TEMPS)
-    m_asleep = dc_sweeps(va, True, PD_VDDS, True, "va_pd", PD_TEMPS)
+    m_asleep = dc_sweeps(va, True, PD_VDDS, True, "va_asleep", PD_TEMPS)
     m_wakes = {mode: wake_run(va, True, mode, vdd_corner, f"va_{mode}") for mode in MODES}
     m_codes = trim_run(va, True, vdd_corner, "va_trim")
 
