@@ -270,7 +270,7 @@ UNROUTED = re.compile(r"^unrouted nets (\d+) of (\d+)\s*$")
 
 
 def parse_unrouted(text):
-    """Unrouted signal nets from the timing session's routing report."""
+    """Unrouted signal nets from the timing run's routing report."""
     matches = [UNROUTED.match(line) for line in text.splitlines() if line.strip()]
     if len(matches) != 1 or matches[0] is None:
         raise BenchError(f"routing report: cannot read {text.strip()!r}")
@@ -347,7 +347,7 @@ def run_flow(work, log_path):
 
 
 def run_timing(corner, openroad, threads, libraries, results, folder):
-    """One OpenROAD session at one corner; its timing and routing reports."""
+    """One OpenROAD run at one corner; its timing and routing reports."""
     report = folder / f"timing_{corner}.rpt"
     routing = folder / f"routing_{corner}.rpt"
     for path in (report, routing):

@@ -156,3 +156,7 @@ With t_dead and tau fitted to the wake from PD alone, the model woke 2.3 us befo
 Trim switches: leakage at 105 C on the fast NMOS
 ------------------------------------------------
 The first trim switches were W = 100 um for the 8-step segment and 200 um for the others (L = 0.5 um), sized for the on-resistance's drift from the trim point. The trim bench on the schematic (`signoff sim signoff/amroc.toml trim --schematic`, five corners) found an off switch leaking 1.79 nA at 105 C on the sf process (W = 200 with 9.3 mV across), against the 1 nA budget; the NMOS of sf leaks 2.6 times as much as that of ff there. Longer channels did not help: from L = 0.5 to 1.0 um the leakage fell by half and the on-resistance doubled. The widths now follow each segment's voltage (50, 90, 170 and 330 um for 8, 4, 2 and 1 steps), so each switch leaks about 0.82 nA there, and the on-resistance's drift at code 1111 moved from 0.26 to 0.41 mV against 0.5 mV.
+
+Trim switches: on-resistance drift at fs with low resistors
+-----------------------------------------------------------
+With the switches at 50, 90, 170 and 330 um, `make crossings` (extracted, ten corners) found the on-resistance's drift at code 1111 at 0.504 mV at fs, 105 C, 3.6 V with low resistors, against the 0.5 mV budget (trim_switch_drift, the only row missed there): the slow NMOS raises the on-resistance and the low resistors make it a larger share of R3. Each switch is now 12% wider (56, 100, 187.5 and 375 um), which trades the leakage margin for the drift margin: on the extraction the drift there is 0.452 mV and the leakage at 105 C on sf 0.917 nA (`signoff sim review/crossings.toml trim --corner fs_hot_reslow`, `signoff sim signoff/amroc.toml trim --corner sf_cold`). The fingers are now up to 12.5 um wide so that the switches still fit in the trim row; with 13 um fingers the widths of 370 and 190 um gave off-grid finger widths, which the kit's DRC deck flagged and LVS could not join.

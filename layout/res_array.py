@@ -13,7 +13,7 @@ array's first column, a dummy at each end and R3's 23 trim units between, VSSA e
 (8 in parallel), R3t1 (4), R3t2 (2), R3t3 (1), R3s (8). In this order each segment node is one
 run of neighbouring heads on one side (bottom: r3_b0, r3_b2, r3_fixed; top: VSSA, r3_b1, r3_b3),
 joined by met1 across the heads. Right of them the four switches XSW0, XSW1, XSW2, XSW3, one
-island each of 10 um fingers (33, 17, 9 and 5; L 0.5), in a p+ tap ring (VSSA) under HVI; each
+island each of fingers up to 12.5 um wide (30, 15, 8 and 5; L 0.5), in a p+ tap ring (VSSA) under HVI; each
 finger's gate goes up to a poly bar with contacts and a met1 line, the gate line of that switch.
 
 Wiring: a head is licon slots, li and mcon up to met1 (as the kit's generator draws it); a via
@@ -79,10 +79,10 @@ SEGMENTS = [("R3t0", 8, "r3_b0", "VSSA"), ("R3t1", 4, "r3_b0", "r3_b1"), ("R3t2"
 TRIM_UNITS = [None] + [(b, t) for _, n, b, t in SEGMENTS for _ in range(n)] + [None]
 # switches left to right: name, gate, the two nets of its strips (outer first), width (cells/res_array.spice)
 # XSW0 nearest the units: its 457 ohm segment feels the wires to it most
-SWITCHES = [("XSW0", "TRIM0", "VSSA", "r3_b0", 330), ("XSW1", "TRIM1", "r3_b1", "r3_b0", 170),
-            ("XSW2", "TRIM2", "r3_b1", "r3_b2", 90), ("XSW3", "TRIM3", "r3_b3", "r3_b2", 50)]
+SWITCHES = [("XSW0", "TRIM0", "VSSA", "r3_b0", 375), ("XSW1", "TRIM1", "r3_b1", "r3_b0", 187.5),
+            ("XSW2", "TRIM2", "r3_b1", "r3_b2", 100), ("XSW3", "TRIM3", "r3_b3", "r3_b2", 56)]
 UP_NETS = ("r3_b3", "r3_b1")        # heads on top: the switch bus rises to the top channel
-FINGER_W, FINGER_L = 10.0, 0.5      # the widest finger; every switch's fingers are equal
+FINGER_W, FINGER_L = 12.5, 0.5      # the widest finger; every switch's fingers are equal
 RES_TO_TAP = 0.80   # trim row's last poly to the switch ring (poly.9 asks 0.48)
 TAP_TO_DIFF = 0.50
 BAR = (0.30, 0.63)  # gate bar, off the diffusion's top edge

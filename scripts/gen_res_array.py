@@ -26,15 +26,15 @@ STEPS = [
 
 # switches: name, drain (segment top), gate, source (segment bottom), width, reason.
 # Gate at VDDA and source near VSSA, so VGS is VDDA; L at its minimum, where leakage times
-# on-resistance is lowest. Each width is the widest that leaks under about 0.85 nA when off at
-# 105 C on the leakiest NMOS (sf: 1.6 nA for W = 100 at 18.6 mV), with its segment's voltage
-# across it. The on-resistance drifts 24 ohm x 100 / W from the trim point (27 C, 3.3 V) to
-# 105 C, 2.0 V; at code 1111 the four move VREF by about 0.4 mV.
+# on-resistance is lowest. Each width leaks about 0.92 nA when off at 105 C on the leakiest NMOS
+# (sf: 1.6 nA for W = 100 at 18.6 mV), with its segment's voltage across it. The on-resistance
+# drifts 24 ohm x 100 / W from the trim point (27 C, 3.3 V) to 105 C, 2.0 V; at code 1111 the
+# four move VREF by about 0.45 mV at fs with low resistors, the worst case.
 SWITCHES = [
-    ("XSW3", "r3_b3", "TRIM3", "r3_b2", 50, "18.6 mV across when off"),
-    ("XSW2", "r3_b2", "TRIM2", "r3_b1", 90, "9.3 mV across when off"),
-    ("XSW1", "r3_b1", "TRIM1", "r3_b0", 170, "4.7 mV across when off"),
-    ("XSW0", "r3_b0", "TRIM0", "VSSA", 330, "2.3 mV across when off"),
+    ("XSW3", "r3_b3", "TRIM3", "r3_b2", 56, "18.6 mV across when off"),
+    ("XSW2", "r3_b2", "TRIM2", "r3_b1", 100, "9.3 mV across when off"),
+    ("XSW1", "r3_b1", "TRIM1", "r3_b0", 187.5, "4.7 mV across when off"),
+    ("XSW0", "r3_b0", "TRIM0", "VSSA", 375, "2.3 mV across when off"),
 ]
 SWITCH_L = 0.5
 DIFF_EXT = 0.29          # um of diffusion beyond the gate on each side, as the mirror's devices

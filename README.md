@@ -46,49 +46,66 @@ amroc_core also brings out OTA_OUT and VG side by side at its right edge, and am
 
 ## Results
 
-Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`), whose verdict is SIGNOFF PASS: every locked row is met. The parts of the specification not built yet (the 4-bit trim, its register's planted fault and the datasheet) stand in signoff/pending under keys of their own, outside this run.
+Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`) at commit b767bf6 in a clean clone, whose verdict is SIGNOFF PASS. Every row is stated at the trim code 1000, tied through 1 kohm. doc/datasheet_figures.rst has every row of that run, generated from it by `make datasheet`.
 
 | row | limit | worst | where | status | source | run |
 |---|---|---|---|---|---|---|
 | wake from PD | <= 20 us | 14.5 us | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | wake after a 1 us ramp | <= 20 us | 14.6 us | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | wake after a 1 ms ramp | <= 20 us | 0 us | every corner | met (the core settles during the ramp) | extracted | signoff run signoff/amroc.toml |
-| VREF, tt | 0.7425 to 0.7575 V | 0.7485 V | tt | met | extracted | signoff run signoff/amroc.toml |
-| VREF, every corner | 0.735 to 0.765 V | 0.7438 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| VREF after either ramp | 0.735 to 0.765 V | 0.7438 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7410 V | tt, seed 13 | met | extracted | signoff run signoff/amroc.toml |
-| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.4 mV (schematic: 4.8 mV) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml wake_pd --corner tt --samples 30 --schematic` | signoff run signoff/amroc.toml |
-| tempco, box method | <= 60 ppm/C | 28.7 ppm/C | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| tempco at tt (stretch) | <= 30 ppm/C | 25.8 ppm/C | tt | met | extracted | signoff run signoff/amroc.toml |
-| line, 2.0 to 3.6 V | <= 2 mV/V | 0.043 mV/V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
+| VREF, tt | 0.7425 to 0.7575 V | 0.7488 V | tt | met | extracted | signoff run signoff/amroc.toml |
+| VREF, every corner | 0.735 to 0.765 V | 0.7441 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
+| VREF after either ramp | 0.735 to 0.765 V | 0.7441 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
+| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7383 V | tt, seed 6 | met | extracted | signoff run signoff/amroc.toml |
+| VREF mismatch sigma, 30 seeds | <= 6 mV | 5.0 mV (schematic: 4.8 mV) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml wake_pd --corner tt --samples 30 --schematic` | signoff run signoff/amroc.toml |
+| tempco, box method | <= 60 ppm/C | 29.5 ppm/C | sf_cold | met | extracted | signoff run signoff/amroc.toml |
+| tempco at tt (stretch) | <= 30 ppm/C | 26.2 ppm/C | tt | met | extracted | signoff run signoff/amroc.toml |
+| line, 2.0 to 3.6 V | <= 2 mV/V | 0.100 mV/V | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | supply current at 3.6 V | <= 30 uA | 15.3 uA | tt | met | extracted | signoff run signoff/amroc.toml |
 | supply current, 3.6 V over 2.0 V | <= 1.15 | 1.012 | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | PD current at 105 C | <= 0.5 uA | 0.062 uA | sf_cold, 3.6 V | met | extracted | signoff run signoff/amroc.toml |
 | phase margin | >= 45 deg | 55.2 deg | ss_cold | met | extracted | signoff run signoff/amroc.toml |
-| PSRR at 10 kHz (stretch) | >= 45 dB | 55.2 dB | fs_hot | met | extracted | signoff run signoff/amroc.toml |
-| model against transistors, VREF(T, VDDA) | <= 1.5 mV | 0.067 mV | sf_cold | met | model against the extracted layout, each fitted at the same corner | signoff run signoff/amroc.toml (bench model) |
+| PSRR at 10 kHz (stretch) | >= 45 dB | 55.0 dB | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| model against transistors, VREF(T, VDDA) | <= 1.5 mV | 0.069 mV | sf_cold | met | model against the extracted layout, each fitted at the same corner | signoff run signoff/amroc.toml (bench model) |
 
-The project adds its own rows to the same run, all met on the extracted layout: the model's own VREF at 27 C (0.7467 to 0.7495 V) and tempco (24.3 to 28.1 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and as [[goal]] entries on their worst; the highest VREF after every wake, at most 0.80 V (0.752 V after PD, 0.764 V over the 30 seeds at tt, 0.752 V after a 0.2 us PD pulse, 0.752 V after a 1 us ramp, 0.749 V after a 1 ms ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (14.6 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7438 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner. The tempco with VDDA at 3.6 V is 28.3 ppm/C at worst. The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml).
+The trim's switch at code 1000 (XSW3, on) is part of R3 in every row. Against the last run before the trim (the same benches with R3 as 40 series units), VREF at tt moved from 0.7485 to 0.7488 V, the tempco at sf_cold from 28.7 to 29.5 ppm/C and the line figure from 0.043 to 0.100 mV/V: the switch's on-resistance (about 43 ohm at tt) rises with temperature and falls with VDDA, its gate voltage.
 
-On the schematic, without wire loads, the same design wakes within 11.6 us from PD, 13.5 us after a 1 us ramp and 11.8 us after a PD pulse, with VREF peaks of 0.751 V at worst (`signoff sim signoff/amroc.toml BENCH --schematic`, five corners); VREF at tt is 0.7486 V there and 0.7485 V extracted.
+The trim and the logic add their own rows to the same run, all met:
 
-Outside CI, `make crossings` runs the same rows on the extraction at five more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors) and 30 seeds at sf_cold and fs_hot. Every row holds there (review/crossings_table.md, review/crossings_mismatch.txt): the worst wake at a crossing corner is 14.1 us (sf, -40 C, high resistors, after a 1 us ramp and after a 4 us PD pulse), the worst over the seeds 17.4 us (one seed at fs_hot, from PD), and the highest VREF 0.764 V (a seed at tt). `make review-runs` gives the figures of the design review on the schematic (review/results.txt), `make margins` the VDS - VDSAT margins (review/margins.txt: 95 mV at least on the mirror, at ss_cold).
+| row | bound | worst | where | source |
+|---|---|---|---|---|
+| trimmed error, test procedure, 30 seeds | -2 to +2 mV | -0.82 to +1.14 mV (untrimmed 0.7383 to 0.7556 V, codes 0011 to 1010) | tt | extracted |
+| codes monotonic | 1 | 1, steps 2.28 to 2.34 mV | every corner | extracted |
+| switches' on-resistance drift at code 1111 | <= 0.5 mV | 0.40 mV | ff_hot | extracted |
+| off switch leakage at 105 C | <= 1 nA | 0.82 nA | sf process | the switches alone, schematic sizes, the corner's models |
+| VREF at 1000 after a ramp and the reset, before the loader's write | 0.735 to 0.765 V | 0.7441 V | sf_cold | extracted, register through d_cosim |
+| VREF's fall when 1111 replaces 1000 | 14 to 19 mV | 15.98 to 16.16 mV | every corner | extracted, register through d_cosim |
+| settle after the write of 1111 | <= 20 us | 1.70 us | fs_hot | extracted, register through d_cosim |
+| reset test failures (104 checks) | 0 | 0 | | Icarus |
+| register through d_cosim driving the model, failures (64 checks) | 0 | 0 | | model, tt card |
+| setup / hold slack, slow corner (ss 100 C 1.60 V), 5% derate | >= 0 ns | 6.11 / 0.98 ns | | stock OpenROAD flow, routed |
+| setup / hold slack, fast corner (ff -40 C 1.95 V), 5% derate | >= 0 ns | 7.41 / 0.31 ns | | stock OpenROAD flow, routed |
+| route DRC violations, antenna violations, unrouted nets | 0 | 0, 0, 0 | | stock OpenROAD flow |
 
-signoff/pending lists what is not built yet: the datasheet, the 4-bit trim and the trim register's planted fault.
+The project's other rows in the same run are all met on the extracted layout: the model's own VREF at 27 C (0.7471 to 0.7497 V) and tempco (24.8 to 28.7 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and at tt to vref_tt's (0.7487 V), with [[goal]] entries on their worst; the highest VREF after every wake, at most 0.80 V (0.752 V after PD, 0.762 V over the 30 seeds at tt, 0.752 V after a 0.2 us PD pulse, 0.752 V after a 1 us ramp, 0.749 V after a 1 ms ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (14.6 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7440 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner (28.8 ppm/C at worst). The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml, 55.2 deg) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml, 14.5 us). The faults check plants four faults and each is caught: the discharge sources on VSSA (peak_wake_pd), Q2 as four units (model_vref_tt), one R3 unit left out of its string in the layout (LVS of amroc_core) and the trim register reset to 0000 (trim_reset_failures).
+
+Outside CI, `make crossings` runs the same rows on the extraction at five more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors) and 30 seeds at sf_cold and fs_hot (review/crossings_table.md, review/crossings_mismatch.txt). `make review-runs` gives the figures of the design review on the schematic (review/results.txt), `make margins` the VDS - VDSAT margins (review/margins.txt). Those three were last run before the trim, except the crossings, which were run again with it (see below).
+
+signoff/pending is empty: every row, cell and fault of the specification is built and met.
 
 ## Model
 
-model/amroc.va is a Verilog-A model of the macro for chip-level budgets, compiled with OpenVAF (`make model`) and loaded in ngspice with `pre_osdi build/model/amroc.osdi` in .control (or `osdi` in .spiceinit). Its ports are the macro's: VDDA, VSSA, PD, VREF. It covers:
+model/amroc.va is a Verilog-A model of the macro for chip-level budgets, compiled with OpenVAF (`make model`) and loaded in ngspice with `pre_osdi build/model/amroc.osdi` in .control (or `osdi` in .spiceinit). Its ports are the macro's: VDDA, VSSA, PD, VREF, TRIM3..TRIM0. It covers:
 
 - VREF = V0 + a1 dT + a2 dT^2 + b1 (VDDA - 3.3), dT = T - 27 C, driven through 100 ohm (the transistors' VREF has R3's 146 kohm source resistance: put no DC load on it in either);
 - the supply current I0 (1 + g (VDDA - 2.0)) (1 + kt dT) awake and ipd0 exp(kpd (T - 105)) (1 + gpd (VDDA - 2.0)) with PD high (PD is high above VDDA/2);
 - below the start-up supply v_start, zero target and zero supply current, so a model powered at VDDA = 0 reports no reference (finding C3);
 - the wake: a dead time t_dead, counted by a second ddt state that grows while the macro is powered and awake and is cleared within about 20 ns otherwise, then a first-order settle of time constant tau (finding C8). OpenVAF is continuous-time, so there is no event function in it.
-- k_trim, the ratio R3(code)/R3(1000), left at 1 for the trim to come.
+- the trim: VREF scales by R3(code)/R3(1000) = 1 + (8 - code) trim_step, a TRIM bit counting as high above VDDA/2.
 
 It does not represent the wake's overshoot: the highest VREF after a wake is a transistor figure (the peak rows above, at most 0.764 V extracted).
 
-**How it is fitted.** The model bench (benches/model.py, the bench `model` of signoff/amroc.toml, cell amroc_core) runs at each corner on the extracted transistors through signoff's header and netlist: temperature sweeps of VREF and supply current from -40 to 105 C in 5 C steps at 2.0, 2.4, 2.8, 3.3 and 3.6 V, the power-down current from 27 to 105 C at 2.0 and 3.6 V, and the wakes from PD and after VDDA ramps of 1 us and 1 ms with the sign-off benches' sources and load. With numpy it fits V0, a1, a2 and b1 by least squares at 2.0, 2.8 and 3.6 V and -40, -25, ... 95 and 105 C; the current terms; v_start as the supply at which VREF enters its 0.5% band in the 1 ms ramp; t_dead as the longer time to 10% of final VREF from PD and after the 1 us ramp (each timed from where the model starts counting, PD's fall or v_start), and tau so that the settle from t_dead enters the 0.5% band when the slower of those two wakes does, so the model never reports VREF valid before the transistors in those modes. It then simulates the compiled model on the same benches and compares VREF at 2.4 and 3.3 V and at the 19 temperatures that the fit did not use.
+**How it is fitted.** The model bench (benches/model.py, the bench `model` of signoff/amroc.toml, cell amroc_core) runs at each corner on the extracted transistors through signoff's header and netlist: temperature sweeps of VREF and supply current from -40 to 105 C in 5 C steps at 2.0, 2.4, 2.8, 3.3 and 3.6 V, the power-down current from 27 to 105 C at 2.0 and 3.6 V, and the wakes from PD and after VDDA ramps of 1 us and 1 ms with the sign-off benches' sources and load. With numpy it fits V0, a1, a2 and b1 by least squares at 2.0, 2.8 and 3.6 V and -40, -25, ... 95 and 105 C; the current terms; v_start as the supply at which VREF enters its 0.5% band in the 1 ms ramp; t_dead as the longer time to 10% of final VREF from PD and after the 1 us ramp (each timed from where the model starts counting, PD's fall or v_start), and tau so that the settle from t_dead enters the 0.5% band when the slower of those two wakes does, so the model never reports VREF valid before the transistors in those modes. trim_step comes from the transistors' VREF at codes 0000 and 1111 against 1000, at 27 C and the corner's supply. It then simulates the compiled model on the same benches and compares VREF at 2.4 and 3.3 V and at the 19 temperatures that the fit did not use, and at the codes 0000, 0111, 1000 and 1111 (err_trim_mv; 0111 is not in the fit).
 
 **Agreement** (`signoff sim signoff/amroc.toml model`, extracted layout; model/parameters.md, made by `make model-table`, has every parameter and a .model card per corner):
 
@@ -102,7 +119,24 @@ It does not represent the wake's overshoot: the highest VREF after a wake is a t
 
 The static agreement is 0.07 mV at worst, twenty times inside the limit; the model's VREF at 27 C is within 0.01 mV of the transistors' and its tempco within 0.7 ppm/C. The model's wake time is never shorter than the transistors' in these runs, and up to 2.6 us longer where the two modes differ (fs_hot after a ramp, ss_cold from PD). Between the dead time and the band, one exponential does not follow the transistors' nearly straight slew: one time constant after the dead time the model is up to 0.25 V off, so read the model's wake as the time at which VREF is valid, not as its waveform.
 
-**The planted fault that moves the model.** tests/faults/q2_four_units.patch wires Q2 as four units in place of eight, in the schematic and in the pnp array's layout alike (LVS still matches). Fitted to those transistors, the model follows them: at tt its VREF at 27 C is 0.6335 V and its tempco 621 ppm/C, while it still agrees with them within 0.08 mV (`signoff sim signoff/amroc.toml model --corner tt` in a patched copy, extracted). The faults check of `signoff run signoff/amroc.toml` plants it and requires the row model_vref27 to fail.
+**The planted fault that moves the model.** tests/faults/q2_four_units.patch wires Q2 as four units in place of eight, in the schematic and in the pnp array's layout alike (LVS still matches). Fitted to those transistors, the model follows them: at tt its VREF at 27 C is 0.6335 V and its tempco 621 ppm/C, while it still agrees with them within 0.08 mV (`signoff sim signoff/amroc.toml model --corner tt` in a patched copy, extracted). The faults check of `signoff run signoff/amroc.toml` plants it and requires the row model_vref_tt (the model's VREF at 27 C at tt, within vref_tt's 0.7425 to 0.7575 V) to fail; the faults check reruns a row's bench at each of the row's corners, so a row at one corner keeps that rerun to one refit of the model.
+
+## Trim
+
+R3 is a fixed string of 39 units and one step (8 units in parallel), then four segments at its VSSA end of 1, 2, 4 and 8 steps (8, 4 and 2 units in parallel, and one unit), each shorted by a g5v0d10v5 NMOS switch whose gate is a TRIM bit at VDDA level. One step is R3(1000)/320, about 2.3 mV. A set bit shorts its segment, so a higher code gives a lower VREF; code 1000 is the untrimmed one, with R3(1000) = 40 units as before. The segments are cut from the array's own unit and drawn in a row of the resistor array (layout/res_array.py), so the step tracks R3. The switches are 56, 100, 187.5 and 375 um wide (L 0.5 um): each leaks about 0.92 nA when off at 105 C with its segment's voltage across it, on the leakiest NMOS (sf), against a 1 nA budget, and at code 1111 their on-resistance moves VREF by at most 0.45 mV (fs with low resistors, a crossing corner) between the trim point and the ends of temperature and supply, against 0.5 mV. The trim scales R3, and R3 scales both terms of the core current, so it sets VREF's value and leaves its tempco in ppm/C as it was (tc_trimmed_ppm in the trim bench: 25.0 to 28.9 ppm/C at the chosen code over the five corners).
+
+**Test procedure.** At 27 C and VDDA = 3.3 V, with PD low: write code 1000 and measure VREF; code = 1000 + round((VREF - 0.750 V) / 2.34375 mV), clamped to 0000..1111; write the code and measure VREF again; store it in the option bytes. The trim bench (benches/trim.py, the bench `trim`, cell amroc_core) runs this procedure on the extracted transistors in one ngspice run, so one mismatch draw, with the tester's code source driving the TRIM pins through 1 kohm. At the five corners it then sweeps every code at the corner's supply and temperature (monotonic, smallest and largest step), sweeps the chosen code over temperature (the trimmed tempco), takes codes 0000 and 1111 at -40 and 105 C, 2.0 and 3.6 V against the trim point (the switches' drift), and takes the off switches' leakage at 105 C in a second run of the switches alone at their schematic sizes. Over the 30 seeds it runs the procedure and the code sweep only.
+
+**The register.** rtl/amroc_trim.sv is a 4-bit register for the always-on domain (clk, rst_n, load, data[3:0] -> trim[3:0]): rst_n low clears it asynchronously to 1000, and a rising clk edge with load high takes data. Its outputs reach TRIM3..TRIM0 through the always-on controller's level shifters, as PD does. It is checked by:
+
+| bench | what it does | figures |
+|---|---|---|
+| trim_reset (benches/trim_reset.py, benches/logic/amroc_trim_reset_tb.sv) | Icarus testbench: power-on in reset, release with no load over 8 edges, all 16 codes, load low holding, data moving without an edge, an asynchronous reset in mid-run with the clock stopped; every check fails on an X or Z and on a wrong value | failures, checks |
+| trim_model (benches/trim_model.py) | ngspice with the register through d_cosim (benches/logic/amroc_trim_cosim.sv, one input and one output vector) driving the Verilog-A model's TRIM pins through 1 kohm, tt card of model/parameters.md: the code after reset, then each code's VREF and step against the card's trim_step | failures, checks, step_min_mv, step_max_mv |
+| trim_load (benches/trim_load.py) | the extracted transistors with the register through d_cosim: VDDA from zero in 1 us, reset to 1000 until 2 us, the loader writes 1111 at 31 us | vref_before_v, vref_after_v, move_mv, t_settle_load_us |
+| flow (benches/flow.py, flow/amroc_trim/) | the kit's stock OpenROAD flow on sky130hd (CORNERS = slow fast, 10 ns clock), then OpenROAD's timing on the routed database, one corner at a time with a 5% derate | setup and hold slack at both corners, route DRC and antenna violations, unrouted nets, cells |
+
+The wake rows are stated at a held code. After a ramp the register holds 1000 until the option-byte loader writes the stored code, so VREF settles untrimmed first (the flash read that fetches the code runs on it) and then moves by up to 7 steps; trim_load gives that move and the settle after the write (1.2 to 1.7 us over the five corners). tests/faults/trim_reset.patch (the register resets to 0000) is caught by the reset test: 21 of its 104 checks fail.
 
 ## Layout
 
@@ -118,14 +152,17 @@ The macro top is 361 x 370 um (133,700 um2), amroc_core 358 x 370 um (132,460 um
 | `make gds` | runs the layout scripts and writes build/gds/amroc_core.gds and build/gds/amroc.gds (never committed) |
 | `make model` | compiles model/amroc.va with OpenVAF into build/model/amroc.osdi (never committed) |
 | `make model-table` | runs the model bench at the five corners on the extraction and writes the fitted parameters, the wake times and one .model card per corner to model/parameters.md |
-| `make test` | the unit tests of the measurement code and the model, then `make gds`, `make model` and `signoff run` on signoff/amroc.toml (every row, every corner, the 30 seeds, the model bench, the discharge-source and Q2 faults), signoff/amroc_core.toml (DRC, LVS, extraction, the core's phase margin, the R3 layout fault) and signoff/amroc_top.toml (DRC, LVS and a wake of the drawn top); this is what CI runs (.ci/run) |
+| `make test` | the unit tests (measurement code, model, trim and load benches, register benches, flow parsers, datasheet generators), then `make gds`, `make model`, `make logic` and `signoff run` on signoff/amroc.toml (every row, every corner, the 30 seeds, the model bench, the trim benches, the register's benches and flow, the discharge-source, Q2 and trim-reset faults), signoff/amroc_core.toml (DRC, LVS, extraction, the core's phase margin, the R3 layout fault) and signoff/amroc_top.toml (DRC, LVS and a wake of the drawn top); this is what CI runs (.ci/run) |
 | `make crossings` | the rows at five crossing corners and 30 seeds at sf_cold and fs_hot, on the extraction, outside CI |
 | `make margins` | VDS - VDSAT of the OTA devices and the mirror at the five corners, on the schematic (review/margins.txt) |
 | `make cvg` | the capacitance on VG at the five corners, on the extraction (review/cvg.txt) |
 | `make review-runs` | the design runs of the review table (doc/design_review.rst), on the schematic, outside CI |
 | `make layout-png` | redraws doc/layout_amroc.png from the drawn top |
+| `make logic` | compiles the trim register and its d_cosim wrapper with Icarus into build/logic/amroc_trim_cosim.vvp, for the trim_model and trim_load benches |
+| `make flow` | runs the register through the stock OpenROAD flow by hand into build/flow and prints its figures (the bench `flow` does the same in `signoff run`) |
+| `make datasheet` | after `make test`, writes the datasheet's plots (doc/datasheet/) and its table of figures (doc/datasheet_figures.rst) from build/signoff and review/crossings_table.md, with matplotlib in build/plotenv |
 
-A whole `make test` takes about 25 minutes on 8 cores (1,457 s in .ci/run on a clean clone), nearly all of it the sign-off's simulations of the extracted core; the model bench takes about 3.5 minutes a corner and the Q2 fault reruns it at the five corners.
+A whole `make test` takes about 26 minutes on 8 cores (1,546 s in .ci/run on a clean clone of b767bf6), nearly all of it the sign-off's simulations of the extracted core. The model bench takes about 4 minutes a corner, most of it DC temperature sweeps that the kit's HSPICE compatibility mode (ngbehavior=hsa, which signoff sets) makes about three times slower; the Q2 fault refits it at tt alone. The stock flow takes about 2.5 minutes on one thread.
 
 ## Tools
 
@@ -133,13 +170,17 @@ A whole `make test` takes about 25 minutes on 8 cores (1,457 s in .ci/run on a c
 - Python 3 with numpy, and pytest for the tests; a Python with KLayout's klayout module for the layout scripts ($PYTHON_EXE).
 - OpenVAF, which compiles the Verilog-A model for ngspice.
 - Magic and netgen, which `signoff` runs for DRC, extraction and LVS.
+- Icarus Verilog 13 (iverilog, vvp) for the register's reset test, and ngspice's d_cosim with Icarus (ivlng) for the benches that simulate the register with the model or the transistors.
+- OpenROAD-flow-scripts in $FLOW_HOME (OpenROAD, Yosys) with the sky130hd platform, for the register's stock flow.
+- matplotlib, only for `make datasheet` (installed from PyPI into build/plotenv by that target).
 - `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at the locked corners, holds each figure to the locked limits in signoff/amroc.limits.toml, checks the drawn cells, and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Benches
 
-The benches in benches/ are plain ngspice decks, one per bench name of signoff/amroc.toml. Each instantiates the macro (the loop bench, amroc_core with Tian's probe between OTA_OUT and VG), loads VREF with 5 pF and a 1 pF gate pair, and drives PD through 1 kohm with 10 ns edges. They probe nets only, never devices, since the extracted netlist renames its devices; the wake benches save N2 under its schematic and its extracted names and write an ngspice raw file, and benches/measure.py takes whichever name is there. Settling, peak, release, tempco, line and loop figures are computed by benches/measure.py, whose own tests are in tests/test_measure.py. The VDS - VDSAT margins, which need the schematic's device names, are printed by review/margins.sp (`make margins`). The model bench, benches/model.py, is a command bench: it writes its decks from benches/model/dc.sp and benches/model/wake.sp (the transistors or the compiled model, at the corner), fits with numpy and prints its figures; its fits and the model itself are tested in tests/test_model.py.
+The benches in benches/ are plain ngspice decks, one per bench name of signoff/amroc.toml. Each instantiates the macro (the loop bench, amroc_core with Tian's probe between OTA_OUT and VG), loads VREF with 5 pF and a 1 pF gate pair, drives PD through 1 kohm with 10 ns edges, and ties TRIM3..TRIM0 to code 1000 through 1 kohm (TRIM3 to VDDA, so it follows a ramp). They probe nets only, never devices, since the extracted netlist renames its devices; the wake benches save N2 under its schematic and its extracted names and write an ngspice raw file, and benches/measure.py takes whichever name is there. Settling, peak, release, tempco, line and loop figures are computed by benches/measure.py, whose own tests are in tests/test_measure.py. The VDS - VDSAT margins, which need the schematic's device names, are printed by review/margins.sp (`make margins`). The model bench, benches/model.py, is a command bench: it writes its decks from benches/model/dc.sp and benches/model/wake.sp (the transistors or the compiled model, at the corner), fits with numpy and prints its figures; its fits and the model itself are tested in tests/test_model.py. The trim and register benches (trim, trim_load, trim_model, trim_reset, flow) are command benches too, described under Trim, with their tests in tests/test_trim.py, tests/test_trim_model.py, tests/test_trim_reset.py and tests/test_flow.py.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, written as a user guide, with its generated table of figures (doc/datasheet_figures.rst) and plots (doc/datasheet/), both from `make datasheet`.
 - doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them.
 - doc/failures.rst: the design failures met while building the circuit and drawing it, with cause and fix.
