@@ -38,12 +38,12 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
      - Mirror mismatch under-counted about five times: leg A against leg B acts through VREF/2 + S, about 0.77 V per unit of current error.
      - blocker
      - Mirror units of 800/8 (6,400 um2), each its own instance; gate area on VG about 34 pF by an AC run.
-     - vref_sigma: 5.0 mV over 30 seeds at tt on the extraction, 4.8 mV on the schematic (limit 6). R5 run: leg B 1% wider moves VREF by -11.2 mV at tt, 1.4 times the plan's -8 mV, through a 1.5% drop of the core current.
+     - vref_sigma: 4.8 mV over 30 seeds at tt on the extraction and on the schematic (limit 6). R5 run: leg B 1% wider moves VREF by -11.2 mV at tt, 1.4 times the plan's -8 mV, through a 1.5% drop of the core current.
    * - R6
      - The plan's VEB and resistor ratio gave 0.767 V and about 47 ppm/C at tt.
      - major
      - One 3.66 kohm unit throughout: R1a 138, R1b 134, R2 13, R3 40 units.
-     - vref_tt 0.7488 V; tempco 24.9 to 29.5 ppm/C over the five corners (extracted, with the trim at 1000). R6 run at tt (schematic): R1a and R1b at -2%, 0 and +2% of their resistance give 30.7, 25.8 and 44.8 ppm/C and 0.7570, 0.7486 and 0.7404 V.
+     - vref_tt 0.7487 V; tempco 24.9 to 29.5 ppm/C over the five corners (extracted, with the trim at 1000). R6 run at tt (schematic): R1a and R1b at -2%, 0 and +2% of their resistance give 30.7, 25.8 and 44.8 ppm/C and 0.7570, 0.7486 and 0.7404 V.
    * - R7
      - The skewed corners were read backwards, so the worst headroom and release cases never ran.
      - major
@@ -73,12 +73,12 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
      - The wake overshoots: at 2089e28 VREF peaked at 1.02 to 1.21 V after PD fell, 1.31 V (tt) and 1.41 V (sf_cold) after a 1 us ramp, and 1.76 V after a 0.2 us PD pulse at tt, with the core current at 1.8 to 2 times its final value; no row looked at the peak.
      - major
      - The waveforms showed the discharge already stopped at 43 to 82% of the working current; the OTA's load gate, parked at VDDA, kept its source side off for 2 to 3 us after the release, so it only sank VG. The discharge now takes the load gate LG down with VG (MN20), the pull-down MN5 is 2.4/2 so the release leaves the OTA little to do, and the VCAS discharge MN7 is 24/2 so a short PD pulse cannot leave the cascodes off while VG falls (doc/failures.rst: the overshoot and the short pulse).
-     - Rows peak_wake_pd (five corners and 30 seeds), peak_short_pd, peak_ramp_1us, peak_ramp_1ms. Schematic, after the repair: worst 0.751 V over the five corners, 0.757 V over the 30 seeds at tt. Extracted (`signoff run signoff/amroc.toml`, after the VG discharge went to 32:1 for the crossing ff, 105 C, 2.0 V): 0.752 V after PD, 0.764 V over the 30 seeds, 0.752 V after a PD pulse, 0.752 V after a 1 us ramp; `make crossings`: 0.752 V at the five crossing corners, 0.763 V over 30 seeds at sf_cold and fs_hot. The planted fault tests/faults/discharge_source.patch (discharge sources on VSSA, in the schematic and the layout) fails peak_wake_pd: 1.18 V at ss_cold on the extraction (the faults check of `make crossings`; 1.41 V before the 32:1 change).
+     - Rows peak_wake_pd (five corners and 30 seeds), peak_short_pd, peak_ramp_1us, peak_ramp_1ms. Schematic, after the repair: worst 0.751 V over the five corners, 0.757 V over the 30 seeds at tt. Extracted (`signoff run signoff/amroc.toml`, after the VG discharge went to 32:1 for the crossing ff, 105 C, 2.0 V): 0.752 V after PD, 0.764 V over the 30 seeds, 0.752 V after a PD pulse, 0.752 V after a 1 us ramp; `make crossings`: 0.752 V at the five crossing corners, 0.763 V over 30 seeds at sf_cold and fs_hot. With the trim (15d594d): 0.752 V after PD, 0.757 V over the 30 seeds at tt, and 0.758 V over the crossings' seeds. The planted fault tests/faults/discharge_source.patch (discharge sources on VSSA, in the schematic and the layout) fails peak_wake_pd: 1.18 V at ss_cold on the extraction (the faults check of `make crossings`; 1.41 V before the 32:1 change).
    * - C5
      - The trim pins could not reach the switches: the plan gave TRIM[3:0] to the top only, while the switches sit in the resistor array inside amroc_core, so their gates would float there and LVS would not object.
      - major
      - TRIM3..TRIM0 are ports of res_array, amroc_core and amroc, drawn as met2 pins at the core's right edge and labelled on the top. Every bench ties them to code 1000 through 1 kohm (TRIM3 to VDDA, so it follows a ramp) unless it sets the code itself.
-     - LVS of amroc_core (10 ports, 456 devices) and of amroc (8 ports) in signoff/amroc_core.toml and signoff/amroc_top.toml. The trim bench drives every code through the pins on the extracted core at each corner: monotonic everywhere, steps 2.28 to 2.34 mV (signoff run signoff/amroc.toml at b767bf6). A missing pin or a floating gate would leave a step at zero.
+     - LVS of amroc_core (10 ports, 456 devices) and of amroc (8 ports) in signoff/amroc_core.toml and signoff/amroc_top.toml. The trim bench drives every code through the pins on the extracted core at each corner: monotonic everywhere, steps 2.29 to 2.34 mV, and over the 30 seeds at tt (signoff run signoff/amroc.toml at 15d594d). A missing pin or a floating gate would leave a step at zero.
    * - C6
      - A register that resets to 0000 gives known outputs, so a reset test that fails only on unknown values passes it, and an unloaded part would sit 2.6% high.
      - major
@@ -88,7 +88,7 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
      - After a ramp the register resets to 1000 and the loader writes the stored code later, from a flash read on the untrimmed VREF; a part two or more steps from 1000 then moves by more than the 0.5% band at a time that no bench bounds.
      - major
      - The wake rows are stated at a held code (1000). A whole-circuit bench on the extracted transistors with the register through d_cosim (benches/trim_load.py) ramps VDDA from zero in 1 us, holds the reset to 2 us and writes 1111 at 31 us. The datasheet gives the settle after the write and tells the integrator to write the code at least that long before VREF is needed trimmed.
-     - Rows trim_load_before (0.7441 V at worst, sf_cold), trim_load_move (15.98 to 16.16 mV for 7 steps) and trim_load_settle (1.21 to 1.70 us, limit 20) at every corner (signoff run signoff/amroc.toml at b767bf6).
+     - Rows trim_load_before (0.7440 V at worst, sf_cold), trim_load_move (16.01 to 16.18 mV for 7 steps) and trim_load_settle (1.22 to 1.70 us, limit 20) at every corner (signoff run signoff/amroc.toml at 15d594d).
    * - C8
      - One first-order settle fitted to the transistors' 0.5% wake reaches half of VREF while the transistors are still near zero (replica, then discharge), so a chip-level run would see VREF valid about 3 us early.
      - major

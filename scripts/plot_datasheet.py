@@ -24,7 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402  (the benches' readers, settling and loop margins)
-import model as bench  # noqa: E402  (the trim run's code lines)
+import model as bench  # noqa: E402  (its errors)
+import trim  # noqa: E402  (the trim run's codes line)
 import trim  # noqa: E402  (the test procedure's target)
 import trim_load  # noqa: E402  (the code on the TRIM pins)
 
@@ -136,15 +137,15 @@ def read_loop(folder):
 
 
 def read_trim_codes(folder):
-    """Codes 0..15 and VREF (V) at each, from the `code N vref X` lines of the trim run's
-    ngspice log (trim.log)."""
+    """Codes 0..15 and VREF (V) at each, from the `codes` line of the trim run's ngspice log
+    (trim.log), read as the trim bench reads it."""
     path = Path(folder) / "trim.log"
     try:
         text = path.read_text(errors="replace")
     except OSError as error:
         raise PlotError(f"cannot read {path}: {error.strerror}") from None
     try:
-        vrefs = bench.trim_codes(text, list(range(16)), str(path))
+        vrefs = trim.parse_codes(text)
     except ValueError as error:
         raise PlotError(f"{path}: {error}") from None
     codes = np.arange(16)

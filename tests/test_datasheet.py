@@ -190,12 +190,13 @@ def test_a_trim_log_without_every_code_once_fails(tmp_path, change):
     folder = tmp_path / "tt"
     folder.mkdir()
     lines = (PLOT / "amroc" / "spec" / "trim" / "tt" / "trim.log").read_text().splitlines()
+    codes = next(line for line in lines if line.startswith('"codes '))
     if change == "drop":
-        lines = [line for line in lines if line != "code 7 vref 0.75"]
+        lines = [line if line != codes else codes.replace(" 0.75 ", " ") for line in lines]
     elif change == "twice":
-        lines.append("code 7 vref 0.75")
+        lines.append(codes)
     else:
-        lines = [line.replace("code 7 vref 0.75", "code 7 vref x0.75") for line in lines]
+        lines = [line if line != codes else codes.replace(" 0.75 ", " x0.75 ") for line in lines]
     (folder / "trim.log").write_text("\n".join(lines) + "\n")
     with pytest.raises((plot_datasheet.PlotError, plot_datasheet.bench.BenchError)):
         plot_datasheet.read_trim_codes(folder)

@@ -46,40 +46,40 @@ amroc_core also brings out OTA_OUT and VG side by side at its right edge, and am
 
 ## Results
 
-Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`) at commit b767bf6 in a clean clone, whose verdict is SIGNOFF PASS. Every row is stated at the trim code 1000, tied through 1 kohm. doc/datasheet_figures.rst has every row of that run, generated from it by `make datasheet`.
+Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`) at commit 15d594d in a clean clone, whose verdict is SIGNOFF PASS. Every row is stated at the trim code 1000, tied through 1 kohm. doc/datasheet_figures.rst has every row of that run, generated from it by `make datasheet`.
 
 | row | limit | worst | where | status | source | run |
 |---|---|---|---|---|---|---|
 | wake from PD | <= 20 us | 14.5 us | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | wake after a 1 us ramp | <= 20 us | 14.6 us | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | wake after a 1 ms ramp | <= 20 us | 0 us | every corner | met (the core settles during the ramp) | extracted | signoff run signoff/amroc.toml |
-| VREF, tt | 0.7425 to 0.7575 V | 0.7488 V | tt | met | extracted | signoff run signoff/amroc.toml |
-| VREF, every corner | 0.735 to 0.765 V | 0.7441 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| VREF after either ramp | 0.735 to 0.765 V | 0.7441 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7383 V | tt, seed 6 | met | extracted | signoff run signoff/amroc.toml |
-| VREF mismatch sigma, 30 seeds | <= 6 mV | 5.0 mV (schematic: 4.8 mV) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml wake_pd --corner tt --samples 30 --schematic` | signoff run signoff/amroc.toml |
+| VREF, tt | 0.7425 to 0.7575 V | 0.7487 V | tt | met | extracted | signoff run signoff/amroc.toml |
+| VREF, every corner | 0.735 to 0.765 V | 0.7440 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
+| VREF after either ramp | 0.735 to 0.765 V | 0.7440 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
+| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7379 V | tt, seed 5 | met | extracted | signoff run signoff/amroc.toml |
+| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.8 mV (schematic: 4.8 mV) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml wake_pd --corner tt --samples 30 --schematic` | signoff run signoff/amroc.toml |
 | tempco, box method | <= 60 ppm/C | 29.5 ppm/C | sf_cold | met | extracted | signoff run signoff/amroc.toml |
 | tempco at tt (stretch) | <= 30 ppm/C | 26.2 ppm/C | tt | met | extracted | signoff run signoff/amroc.toml |
-| line, 2.0 to 3.6 V | <= 2 mV/V | 0.100 mV/V | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| line, 2.0 to 3.6 V | <= 2 mV/V | 0.089 mV/V | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | supply current at 3.6 V | <= 30 uA | 15.3 uA | tt | met | extracted | signoff run signoff/amroc.toml |
 | supply current, 3.6 V over 2.0 V | <= 1.15 | 1.012 | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | PD current at 105 C | <= 0.5 uA | 0.062 uA | sf_cold, 3.6 V | met | extracted | signoff run signoff/amroc.toml |
 | phase margin | >= 45 deg | 55.2 deg | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | PSRR at 10 kHz (stretch) | >= 45 dB | 55.0 dB | fs_hot | met | extracted | signoff run signoff/amroc.toml |
-| model against transistors, VREF(T, VDDA) | <= 1.5 mV | 0.069 mV | sf_cold | met | model against the extracted layout, each fitted at the same corner | signoff run signoff/amroc.toml (bench model) |
+| model against transistors, VREF(T, VDDA) | <= 1.5 mV | 0.068 mV | sf_cold | met | model against the extracted layout, each fitted at the same corner | signoff run signoff/amroc.toml (bench model) |
 
-The trim's switch at code 1000 (XSW3, on) is part of R3 in every row. Against the last run before the trim (the same benches with R3 as 40 series units), VREF at tt moved from 0.7485 to 0.7488 V, the tempco at sf_cold from 28.7 to 29.5 ppm/C and the line figure from 0.043 to 0.100 mV/V: the switch's on-resistance (about 43 ohm at tt) rises with temperature and falls with VDDA, its gate voltage.
+The trim's switch at code 1000 (XSW3, on) is part of R3 in every row. Against the last run before the trim (the same benches with R3 as 40 series units), VREF at tt moved from 0.7485 to 0.7487 V, the tempco at sf_cold from 28.7 to 29.5 ppm/C and the line figure from 0.043 to 0.089 mV/V: the switch's on-resistance (about 38 ohm at tt) rises with temperature and falls with VDDA, its gate voltage.
 
 The trim and the logic add their own rows to the same run, all met:
 
 | row | bound | worst | where | source |
 |---|---|---|---|---|
-| trimmed error, test procedure, 30 seeds | -2 to +2 mV | -0.82 to +1.14 mV (untrimmed 0.7383 to 0.7556 V, codes 0011 to 1010) | tt | extracted |
-| codes monotonic | 1 | 1, steps 2.28 to 2.34 mV | every corner | extracted |
-| switches' on-resistance drift at code 1111 | <= 0.5 mV | 0.40 mV | ff_hot | extracted |
-| off switch leakage at 105 C | <= 1 nA | 0.82 nA | sf process | the switches alone, schematic sizes, the corner's models |
-| VREF at 1000 after a ramp and the reset, before the loader's write | 0.735 to 0.765 V | 0.7441 V | sf_cold | extracted, register through d_cosim |
-| VREF's fall when 1111 replaces 1000 | 14 to 19 mV | 15.98 to 16.16 mV | every corner | extracted, register through d_cosim |
+| trimmed error, test procedure, 30 seeds | -2 to +2 mV | -1.12 to +1.11 mV (untrimmed 0.7379 to 0.7561 V, codes 0011 to 1011) | tt | extracted |
+| codes monotonic | 1 | 1; steps 2.29 to 2.34 mV at the corners, 1.97 to 2.57 mV over the seeds | every corner and seed | extracted |
+| switches' on-resistance drift at code 1111 | <= 0.5 mV | 0.36 mV | ff_hot | extracted |
+| off switch leakage at 105 C | <= 1 nA | 0.92 nA | sf process | the switches alone, schematic sizes, the corner's models |
+| VREF at 1000 after a ramp and the reset, before the loader's write | 0.735 to 0.765 V | 0.7440 V | sf_cold | extracted, register through d_cosim |
+| VREF's fall when 1111 replaces 1000 | 14 to 19 mV | 16.01 to 16.18 mV | every corner | extracted, register through d_cosim |
 | settle after the write of 1111 | <= 20 us | 1.70 us | fs_hot | extracted, register through d_cosim |
 | reset test failures (104 checks) | 0 | 0 | | Icarus |
 | register through d_cosim driving the model, failures (64 checks) | 0 | 0 | | model, tt card |
@@ -87,9 +87,9 @@ The trim and the logic add their own rows to the same run, all met:
 | setup / hold slack, fast corner (ff -40 C 1.95 V), 5% derate | >= 0 ns | 7.41 / 0.31 ns | | stock OpenROAD flow, routed |
 | route DRC violations, antenna violations, unrouted nets | 0 | 0, 0, 0 | | stock OpenROAD flow |
 
-The project's other rows in the same run are all met on the extracted layout: the model's own VREF at 27 C (0.7471 to 0.7497 V) and tempco (24.8 to 28.7 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and at tt to vref_tt's (0.7487 V), with [[goal]] entries on their worst; the highest VREF after every wake, at most 0.80 V (0.752 V after PD, 0.762 V over the 30 seeds at tt, 0.752 V after a 0.2 us PD pulse, 0.752 V after a 1 us ramp, 0.749 V after a 1 ms ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (14.6 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7440 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner (28.8 ppm/C at worst). The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml, 55.2 deg) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml, 14.5 us). The faults check plants four faults and each is caught: the discharge sources on VSSA (peak_wake_pd), Q2 as four units (model_vref_tt), one R3 unit left out of its string in the layout (LVS of amroc_core) and the trim register reset to 0000 (trim_reset_failures).
+The project's other rows in the same run are all met on the extracted layout: the model's own VREF at 27 C (0.7471 to 0.7496 V) and tempco (24.8 to 28.7 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and at tt to vref_tt's (0.7487 V), with [[goal]] entries on their worst; the highest VREF after every wake, at most 0.80 V (0.752 V after PD, 0.757 V over the 30 seeds at tt, 0.752 V after a 0.2 us PD pulse, 0.752 V after a 1 us ramp, 0.749 V after a 1 ms ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (14.6 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7440 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner (28.7 ppm/C at worst). The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml, 55.2 deg) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml, 14.5 us). The faults check plants four faults and each is caught: the discharge sources on VSSA (peak_wake_pd), Q2 as four units (model_vref_tt), one R3 unit left out of its string in the layout (LVS of amroc_core) and the trim register reset to 0000 (trim_reset_failures).
 
-Outside CI, `make crossings` runs the same rows on the extraction at five more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors) and 30 seeds at sf_cold and fs_hot (review/crossings_table.md, review/crossings_mismatch.txt). `make review-runs` gives the figures of the design review on the schematic (review/results.txt), `make margins` the VDS - VDSAT margins (review/margins.txt). Those three were last run before the trim, except the crossings, which were run again with it (see below).
+Outside CI, `make crossings` runs the same rows on the extraction at five more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors) and 30 seeds at sf_cold and fs_hot (review/crossings_table.md, review/crossings_mismatch.txt). With the trim at its final widths every row holds there (SIGNOFF PASS amroc-crossings, 41 min): the worst wake is 14.5 us (fs_hot), the switches' drift at code 1111 is 0.452 mV at fs with low resistors, the worst over the locked and crossing corners, the off switches' leakage 0.918 nA (sf with high resistors), and over the 30 seeds at sf_cold and fs_hot the slowest wake is 17.1 us (fs_hot, from PD) and the highest VREF 0.758 V. `make review-runs` gives the figures of the design review on the schematic (review/results.txt) and `make margins` the VDS - VDSAT margins (review/margins.txt); both were last run before the trim, which does not touch the devices they read.
 
 signoff/pending is empty: every row, cell and fault of the specification is built and met.
 
@@ -103,7 +103,7 @@ model/amroc.va is a Verilog-A model of the macro for chip-level budgets, compile
 - the wake: a dead time t_dead, counted by a second ddt state that grows while the macro is powered and awake and is cleared within about 20 ns otherwise, then a first-order settle of time constant tau (finding C8). OpenVAF is continuous-time, so there is no event function in it.
 - the trim: VREF scales by R3(code)/R3(1000) = 1 + (8 - code) trim_step, a TRIM bit counting as high above VDDA/2.
 
-It does not represent the wake's overshoot: the highest VREF after a wake is a transistor figure (the peak rows above, at most 0.764 V extracted).
+It does not represent the wake's overshoot: the highest VREF after a wake is a transistor figure (the peak rows above, at most 0.758 V extracted, over the seeds at fs_hot in `make crossings`).
 
 **How it is fitted.** The model bench (benches/model.py, the bench `model` of signoff/amroc.toml, cell amroc_core) runs at each corner on the extracted transistors through signoff's header and netlist: temperature sweeps of VREF and supply current from -40 to 105 C in 5 C steps at 2.0, 2.4, 2.8, 3.3 and 3.6 V, the power-down current from 27 to 105 C at 2.0 and 3.6 V, and the wakes from PD and after VDDA ramps of 1 us and 1 ms with the sign-off benches' sources and load. With numpy it fits V0, a1, a2 and b1 by least squares at 2.0, 2.8 and 3.6 V and -40, -25, ... 95 and 105 C; the current terms; v_start as the supply at which VREF enters its 0.5% band in the 1 ms ramp; t_dead as the longer time to 10% of final VREF from PD and after the 1 us ramp (each timed from where the model starts counting, PD's fall or v_start), and tau so that the settle from t_dead enters the 0.5% band when the slower of those two wakes does, so the model never reports VREF valid before the transistors in those modes. trim_step comes from the transistors' VREF at codes 0000 and 1111 against 1000, at 27 C and the corner's supply. It then simulates the compiled model on the same benches and compares VREF at 2.4 and 3.3 V and at the 19 temperatures that the fit did not use, and at the codes 0000, 0111, 1000 and 1111 (err_trim_mv; 0111 is not in the fit).
 
@@ -111,19 +111,19 @@ It does not represent the wake's overshoot: the highest VREF after a wake is a t
 
 | corner | err_mv (limit 1.5) | wake from PD, model / transistors | after a 1 us ramp | after a 1 ms ramp | model VREF error at t_dead + tau, from PD / after the 1 us ramp |
 |---|---|---|---|---|---|
-| tt | 0.045 | 11.0 / 11.0 us | 10.5 / 9.7 us | 0 / 0 us | +133 / +26 mV |
-| ss_cold | 0.042 | 14.7 / 12.4 us | 14.6 / 14.6 us | 0 / 0 us | -246 / +28 mV |
-| ff_hot | 0.049 | 9.5 / 9.5 us | 8.8 / 8.3 us | 0 / 0 us | +153 / +26 mV |
-| sf_cold | 0.067 | 10.5 / 10.2 us | 10.4 / 10.4 us | 0 / 0 us | +41 / +111 mV |
-| fs_hot | 0.036 | 14.5 / 14.5 us | 13.8 / 11.3 us | 0 / 0 us | +43 / -10 mV |
+| tt | 0.054 | 11.0 / 11.0 us | 10.5 / 9.7 us | 0 / 0 us | +133 / +26 mV |
+| ss_cold | 0.049 | 14.7 / 12.4 us | 14.6 / 14.6 us | 0 / 0 us | -246 / +28 mV |
+| ff_hot | 0.060 | 9.5 / 9.5 us | 8.8 / 8.3 us | 0 / 0 us | +153 / +26 mV |
+| sf_cold | 0.068 | 10.5 / 10.2 us | 10.4 / 10.4 us | 0 / 0 us | +41 / +111 mV |
+| fs_hot | 0.046 | 14.5 / 14.5 us | 13.8 / 11.3 us | 0 / 0 us | +43 / -10 mV |
 
-The static agreement is 0.07 mV at worst, twenty times inside the limit; the model's VREF at 27 C is within 0.01 mV of the transistors' and its tempco within 0.7 ppm/C. The model's wake time is never shorter than the transistors' in these runs, and up to 2.6 us longer where the two modes differ (fs_hot after a ramp, ss_cold from PD). Between the dead time and the band, one exponential does not follow the transistors' nearly straight slew: one time constant after the dead time the model is up to 0.25 V off, so read the model's wake as the time at which VREF is valid, not as its waveform.
+The static agreement is 0.07 mV at worst, twenty times inside the limit, and at the trim codes 0000, 0111, 1000 and 1111 the model is within 0.064 mV of the transistors (err_trim_mv; trim_step 0.003066 to 0.003094 over the corners); the model's VREF at 27 C is within 0.01 mV of the transistors' and its tempco within 0.7 ppm/C. The model's wake time is never shorter than the transistors' in these runs, and up to 2.6 us longer where the two modes differ (fs_hot after a ramp, ss_cold from PD). Between the dead time and the band, one exponential does not follow the transistors' nearly straight slew: one time constant after the dead time the model is up to 0.25 V off, so read the model's wake as the time at which VREF is valid, not as its waveform.
 
 **The planted fault that moves the model.** tests/faults/q2_four_units.patch wires Q2 as four units in place of eight, in the schematic and in the pnp array's layout alike (LVS still matches). Fitted to those transistors, the model follows them: at tt its VREF at 27 C is 0.6335 V and its tempco 621 ppm/C, while it still agrees with them within 0.08 mV (`signoff sim signoff/amroc.toml model --corner tt` in a patched copy, extracted). The faults check of `signoff run signoff/amroc.toml` plants it and requires the row model_vref_tt (the model's VREF at 27 C at tt, within vref_tt's 0.7425 to 0.7575 V) to fail; the faults check reruns a row's bench at each of the row's corners, so a row at one corner keeps that rerun to one refit of the model.
 
 ## Trim
 
-R3 is a fixed string of 39 units and one step (8 units in parallel), then four segments at its VSSA end of 1, 2, 4 and 8 steps (8, 4 and 2 units in parallel, and one unit), each shorted by a g5v0d10v5 NMOS switch whose gate is a TRIM bit at VDDA level. One step is R3(1000)/320, about 2.3 mV. A set bit shorts its segment, so a higher code gives a lower VREF; code 1000 is the untrimmed one, with R3(1000) = 40 units as before. The segments are cut from the array's own unit and drawn in a row of the resistor array (layout/res_array.py), so the step tracks R3. The switches are 56, 100, 187.5 and 375 um wide (L 0.5 um): each leaks about 0.92 nA when off at 105 C with its segment's voltage across it, on the leakiest NMOS (sf), against a 1 nA budget, and at code 1111 their on-resistance moves VREF by at most 0.45 mV (fs with low resistors, a crossing corner) between the trim point and the ends of temperature and supply, against 0.5 mV. The trim scales R3, and R3 scales both terms of the core current, so it sets VREF's value and leaves its tempco in ppm/C as it was (tc_trimmed_ppm in the trim bench: 25.0 to 28.9 ppm/C at the chosen code over the five corners).
+R3 is a fixed string of 39 units and one step (8 units in parallel), then four segments at its VSSA end of 1, 2, 4 and 8 steps (8, 4 and 2 units in parallel, and one unit), each shorted by a g5v0d10v5 NMOS switch whose gate is a TRIM bit at VDDA level. One step is R3(1000)/320, about 2.3 mV. A set bit shorts its segment, so a higher code gives a lower VREF; code 1000 is the untrimmed one, with R3(1000) = 40 units as before. The segments are cut from the array's own unit and drawn in a row of the resistor array (layout/res_array.py), so the step tracks R3. The switches are 56, 100, 187.5 and 375 um wide (L 0.5 um): each leaks about 0.92 nA when off at 105 C with its segment's voltage across it, on the leakiest NMOS (sf), against a 1 nA budget, and at code 1111 their on-resistance moves VREF by at most 0.45 mV (fs with low resistors, a crossing corner) between the trim point and the ends of temperature and supply, against 0.5 mV. The trim scales R3, and R3 scales both terms of the core current, so it sets VREF's value and leaves its tempco in ppm/C as it was (tc_trimmed_ppm in the trim bench: 25.0 to 28.8 ppm/C at the chosen code over the five corners).
 
 **Test procedure.** At 27 C and VDDA = 3.3 V, with PD low: write code 1000 and measure VREF; code = 1000 + round((VREF - 0.750 V) / 2.34375 mV), clamped to 0000..1111; write the code and measure VREF again; store it in the option bytes. The trim bench (benches/trim.py, the bench `trim`, cell amroc_core) runs this procedure on the extracted transistors in one ngspice run, so one mismatch draw, with the tester's code source driving the TRIM pins through 1 kohm. At the five corners it then sweeps every code at the corner's supply and temperature (monotonic, smallest and largest step), sweeps the chosen code over temperature (the trimmed tempco), takes codes 0000 and 1111 at -40 and 105 C, 2.0 and 3.6 V against the trim point (the switches' drift), and takes the off switches' leakage at 105 C in a second run of the switches alone at their schematic sizes. Over the 30 seeds it runs the procedure and the code sweep only.
 
@@ -136,7 +136,7 @@ R3 is a fixed string of 39 units and one step (8 units in parallel), then four s
 | trim_load (benches/trim_load.py) | the extracted transistors with the register through d_cosim: VDDA from zero in 1 us, reset to 1000 until 2 us, the loader writes 1111 at 31 us | vref_before_v, vref_after_v, move_mv, t_settle_load_us |
 | flow (benches/flow.py, flow/amroc_trim/) | the kit's stock OpenROAD flow on sky130hd (CORNERS = slow fast, 10 ns clock), then OpenROAD's timing on the routed database, one corner at a time with a 5% derate | setup and hold slack at both corners, route DRC and antenna violations, unrouted nets, cells |
 
-The wake rows are stated at a held code. After a ramp the register holds 1000 until the option-byte loader writes the stored code, so VREF settles untrimmed first (the flash read that fetches the code runs on it) and then moves by up to 7 steps; trim_load gives that move and the settle after the write (1.2 to 1.7 us over the five corners). tests/faults/trim_reset.patch (the register resets to 0000) is caught by the reset test: 21 of its 104 checks fail.
+The wake rows are stated at a held code. After a ramp the register holds 1000 until the option-byte loader writes the stored code, so VREF settles untrimmed first (the flash read that fetches the code runs on it) and then moves by up to 7 steps; trim_load gives that move and the settle after the write (1.22 to 1.70 us over the five corners). tests/faults/trim_reset.patch (the register resets to 0000) is caught by the reset test: 21 of its 104 checks fail.
 
 ## Layout
 
@@ -162,7 +162,7 @@ The macro top is 361 x 370 um (133,700 um2), amroc_core 358 x 370 um (132,460 um
 | `make flow` | runs the register through the stock OpenROAD flow by hand into build/flow and prints its figures (the bench `flow` does the same in `signoff run`) |
 | `make datasheet` | after `make test`, writes the datasheet's plots (doc/datasheet/) and its table of figures (doc/datasheet_figures.rst) from build/signoff and review/crossings_table.md, with matplotlib in build/plotenv |
 
-A whole `make test` takes about 26 minutes on 8 cores (1,546 s in .ci/run on a clean clone of b767bf6), nearly all of it the sign-off's simulations of the extracted core. The model bench takes about 4 minutes a corner, most of it DC temperature sweeps that the kit's HSPICE compatibility mode (ngbehavior=hsa, which signoff sets) makes about three times slower; the Q2 fault refits it at tt alone. The stock flow takes about 2.5 minutes on one thread.
+A whole `make test` takes about 23 minutes on 8 cores (1,352 s in .ci/run on a clean clone of 15d594d), nearly all of it the sign-off's simulations of the extracted core. The model bench takes about 4 minutes a corner, most of it DC temperature sweeps that the kit's HSPICE compatibility mode (ngbehavior=hsa, which signoff sets) makes about three times slower; the Q2 fault refits it at tt alone. The stock flow takes about 2.5 minutes on one thread.
 
 ## Tools
 
