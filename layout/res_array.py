@@ -39,6 +39,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import gen_res_array  # noqa: E402  (the switches' widths, as the schematic has them)
 import mos  # noqa: E402
 import tech  # noqa: E402
 
@@ -77,10 +79,13 @@ TRIM_ROW = ROWS
 SEGMENTS = [("R3t0", 8, "r3_b0", "VSSA"), ("R3t1", 4, "r3_b0", "r3_b1"), ("R3t2", 2, "r3_b2", "r3_b1"),
             ("R3t3", 1, "r3_b2", "r3_b3"), ("R3s", 8, "r3_fixed", "r3_b3")]
 TRIM_UNITS = [None] + [(b, t) for _, n, b, t in SEGMENTS for _ in range(n)] + [None]
-# switches left to right: name, gate, the two nets of its strips (outer first), width (cells/res_array.spice)
-# XSW0 nearest the units: its 457 ohm segment feels the wires to it most
-SWITCHES = [("XSW0", "TRIM0", "VSSA", "r3_b0", 375), ("XSW1", "TRIM1", "r3_b1", "r3_b0", 187.5),
-            ("XSW2", "TRIM2", "r3_b1", "r3_b2", 100), ("XSW3", "TRIM3", "r3_b3", "r3_b2", 56)]
+# switches left to right: name, gate, the two nets of its strips (outer first), width (um, from
+# the schematic's generator). XSW0 nearest the units: its 457 ohm segment feels the wires most
+WIDTH = {name: width for name, _drain, _gate, _source, width, _why in gen_res_array.SWITCHES}
+SWITCHES = [("XSW0", "TRIM0", "VSSA", "r3_b0", WIDTH["XSW0"]),
+            ("XSW1", "TRIM1", "r3_b1", "r3_b0", WIDTH["XSW1"]),
+            ("XSW2", "TRIM2", "r3_b1", "r3_b2", WIDTH["XSW2"]),
+            ("XSW3", "TRIM3", "r3_b3", "r3_b2", WIDTH["XSW3"])]
 UP_NETS = ("r3_b3", "r3_b1")        # heads on top: the switch bus rises to the top channel
 FINGER_W, FINGER_L = 12.5, 0.5      # the widest finger; every switch's fingers are equal
 RES_TO_TAP = 0.80   # trim row's last poly to the switch ring (poly.9 asks 0.48)

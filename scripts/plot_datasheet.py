@@ -25,8 +25,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402  (the benches' readers, settling and loop margins)
 import model as bench  # noqa: E402  (its errors)
-import trim  # noqa: E402  (the trim run's codes line)
-import trim  # noqa: E402  (the test procedure's target)
+import trim  # noqa: E402  (the trim run's codes line, the test procedure's target)
 import trim_load  # noqa: E402  (the code on the TRIM pins)
 
 CONFIG = "amroc"                          # the run: build/signoff/amroc, signoff/amroc.toml
