@@ -5,7 +5,7 @@ amroc supply current at 3.6 V and 2.0 V
 VDD VDDA 0 pwl(0 3.6 70u 3.6 80u 2.0)
 VPD PDSRC 0 pwl(0 3.6 5u 3.6 5.01u 0)
 RPD PDSRC PD 1k
-XDUT VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amroc
+XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k
@@ -14,8 +14,10 @@ RT0 TRIM0 0 1k
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+* RDY drives a level shifter's input
+CRDY RDY 0 50f
 
-.save v(VREF) i(VDD)
+.save v(RDY) v(VDDA) v(VREF) i(VDD)
 .control
 tran 20n 150u 0 1u
 meas tran i3v6 avg i(VDD) from=60u to=70u

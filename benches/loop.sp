@@ -4,18 +4,20 @@ VDD VDDA 0 {vdd}
 VPD PDSRC 0 0
 RPD PDSRC PD 1k
 * the core sits at xdut.xcore, as in every other bench
-.subckt loop_dut VDDA VSSA PD VREF OUT VG
-XCORE VDDA VSSA PD VREF OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
+.subckt loop_dut VDDA VSSA PD VREF RDY OUT VG
+XCORE VDDA VSSA PD VREF RDY OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 VSSA 1k
 RT1 TRIM1 VSSA 1k
 RT0 TRIM0 VSSA 1k
 .ends loop_dut
-XDUT VDDA 0 PD VREF OUT VG loop_dut
+XDUT VDDA 0 PD VREF RDY OUT VG loop_dut
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+* RDY drives a level shifter's input
+CRDY RDY 0 50f
 
 * probe: 0 V in series, 0 A into OUT; the DC loop stays closed
 VI VG OUT dc 0 ac 1

@@ -12,15 +12,20 @@ BAND = 0.005             # settling band, fraction of final VREF
 FINAL_WINDOW = 2e-6      # final values: average over the last 2 us
 MIN_AFTER_EVENT = 60e-6  # data needed after the event
 RELEASE_RISE = 0.2       # n2 must rise above this for a discharge pulse
+RDY_VDDA_MIN = 1.0       # RDY counts as high only above VDDA/2 with VDDA at least this
 TEMP_LOW, TEMP_HIGH, TEMP_NOMINAL = -40.0, 105.0, 27.0
 VDD_LOW, VDD_HIGH = 2.0, 3.6
 COVER = 1e-6             # sweep end tolerance, fraction of the span
+SAG_FLOOR = 2.0          # vref_sag: VDDA at or above this, V
+SAG_TOLERANCE = 1e-3     # VDDA settled at the floor counts as at it
+EDGE_STEP = 0.1          # least VDDA change over a supply edge, V
+FLAT = 0.01              # most VDDA change between supply edges, V
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?$",
                     re.IGNORECASE)
-VALUE_OPTIONS = ("--event", "--from", "--to", "--scale")
+VALUE_OPTIONS = ("--event", "--from", "--to", "--scale", "--edge", "--rdy-from")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
@@ -262,7 +267,7 @@ def release_time(t, n2, t_event, rise=RELEASE_RISE):
     return falls[-1]
 
 
-def wake(columns, t_event, need_release=False):
+def wake(columns, t_event, need_release=False, rdy_from=None):
     """Wake-up figures and notes from time, vref, n2 and s (node voltages only, so that the
     same bench runs on the schematic and on the extracted netlist)."""
     t = increasing_time(column(columns, "time"))
@@ -286,7 +291,133 @@ def wake(columns, t_event, need_release=False):
     else:
         figures["release_us"] = (release - t_event) * 1e6
     figures["s_v"] = float(np.max(s[t >= t_event]))
+    figures["n2_v"] = time_average(t, n2, start, t[-1])
+    if rdy_from is not None:
+        if not t[0] <= rdy_from <= t_event:
+            raise MeasureError(f"RDY search start {rdy_from:g} s is not between the data's start "
+                               f"and the event")
+        figures.update(ready(t, vref, column(columns, "rdy"), column(columns, "vdda"), t_event,
+                             rdy_from, final))
     return figures, notes
+
+
+def rdy_rise(t, rdy, vdda, t_from):
+    """First time at or after t_from at which RDY is high (above VDDA/2, with VDDA at least
+    RDY_VDDA_MIN), interpolated from the sample before it; None if it never is."""
+    t = np.asarray(t, dtype=float)
+    high = (np.asarray(rdy) > np.asarray(vdda) / 2) & (np.asarray(vdda) >= RDY_VDDA_MIN)
+    index = np.flatnonzero(high & (t >= t_from))
+    if len(index) == 0:
+        return None
+    i = index[0]
+    if i == 0 or t[i - 1] < t_from or high[i - 1]:
+        return float(t[i])
+    # the crossing of RDY - VDDA/2 between the two samples
+    before = rdy[i - 1] - vdda[i - 1] / 2
+    after = rdy[i] - vdda[i] / 2
+    return float(t[i - 1] + before / (before - after) * (t[i] - t[i - 1]))
+
+
+def ready(t, vref, rdy, vdda, t_event, t_from, final):
+    """RDY's time from the event and VREF's largest error from RDY's first rise on, in % of final."""
+    rise = rdy_rise(t, rdy, vdda, t_from)
+    if rise is None:
+        raise MeasureError(f"RDY never rises after {t_from:g} s")
+    after = t >= rise
+    error = float(np.max(np.abs(np.asarray(vref)[after] - final))) / final * 100
+    start = interpolate(t, vref, rise)
+    error = max(error, abs(start - final) / final * 100)
+    return {"t_rdy_us": max(rise - t_event, 0.0) * 1e6, "rdy_early_pct": error}
+
+
+def parse_edge(text):
+    """A supply edge written START:END, in s (SPICE suffixes allowed)."""
+    start, sep, end = text.partition(":")
+    if not sep:
+        raise MeasureError(f"edge {text!r} is not START:END")
+    start, end = parse_value(start), parse_value(end)
+    if not end > start:
+        raise MeasureError(f"edge {text!r} ends before it starts")
+    return start, end
+
+
+def supply_edges(t, vdda, edges):
+    """Direction of each edge (+1 rising, -1 falling), checked against VDDA: each edge must move
+    it, and it must stay flat outside them, so that edges that do not match the deck fail."""
+    if not edges:
+        raise MeasureError("no supply edges given")
+    for (_, end), (start, _) in zip(edges, edges[1:]):
+        if start < end:
+            raise MeasureError("supply edges overlap or are out of order")
+    if edges[0][0] < t[0] or edges[-1][1] > t[-1]:
+        raise MeasureError(f"supply edges {edges[0][0]:g} to {edges[-1][1]:g} s are outside "
+                           f"the data ({t[0]:g} to {t[-1]:g})")
+    directions = []
+    for start, end in edges:
+        step = interpolate(t, vdda, end) - interpolate(t, vdda, start)
+        if abs(step) < EDGE_STEP:
+            raise MeasureError(f"VDDA moves {step * 1e3:.1f} mV over the edge {start:g} to "
+                               f"{end:g} s: not an edge of the supply")
+        directions.append(1 if step > 0 else -1)
+    # check VDDA between, before and after the edges
+    bounds = [t[0]] + [time for edge in edges for time in edge] + [t[-1]]
+    for low, high in zip(bounds[::2], bounds[1::2]):
+        inside = (t >= low) & (t <= high)
+        values = np.concatenate((vdda[inside], [interpolate(t, vdda, low),
+                                                interpolate(t, vdda, high)]))
+        if values.max() - values.min() > FLAT:
+            raise MeasureError(f"VDDA moves by {(values.max() - values.min()) * 1e3:.1f} mV "
+                               f"between {low:g} and {high:g} s, outside the given edges")
+    return directions
+
+
+def window_min(t, y, t1, t2):
+    """Lowest y over [t1, t2], the ends interpolated."""
+    inside = (t > t1) & (t < t2)
+    values = np.concatenate(([interpolate(t, y, t1), interpolate(t, y, t2)], y[inside]))
+    return float(values.min())
+
+
+def supply_sag(t, vref, vdda, edges, directions, floor=SAG_FLOOR - SAG_TOLERANCE):
+    """Lowest VREF on any falling edge while VDDA stays at or above floor: from the edge's start
+    to VDDA's first fall below floor, the next edge's start or the end of the data."""
+    lowest = None
+    for index, ((start, _), direction) in enumerate(zip(edges, directions)):
+        if direction > 0 or interpolate(t, vdda, start) < floor:
+            continue
+        stop = edges[index + 1][0] if index + 1 < len(edges) else t[-1]
+        below = np.flatnonzero((t > start) & (t <= stop) & (vdda < floor))
+        if len(below):
+            i = below[0]
+            fraction = (vdda[i - 1] - floor) / (vdda[i - 1] - vdda[i])
+            crossing = t[i - 1] + fraction * (t[i] - t[i - 1])
+            stop = max(float(crossing), start)
+        value = window_min(t, vref, start, stop) if stop > start else interpolate(t, vref, start)
+        lowest = value if lowest is None else min(lowest, value)
+    if lowest is None:
+        raise MeasureError(f"no falling edge starts with VDDA at or above {SAG_FLOOR:g} V")
+    return lowest
+
+
+def supply(columns, edges):
+    """Figures of VREF and N2 through supply edges on a running core (node voltages only)."""
+    t = increasing_time(column(columns, "time"))
+    vdda, vref, n2 = (column(columns, name) for name in ("vdda", "vref", "n2"))
+    edges = list(edges)
+    directions = supply_edges(t, vdda, edges)
+    first, last = edges[0][0], edges[-1][1]
+    if t[-1] < last + MIN_AFTER_EVENT - _tolerance(t):
+        raise MeasureError(f"data ends {(t[-1] - last) * 1e6:g} us after the last edge, "
+                           f"need {MIN_AFTER_EVENT * 1e6:g} us")
+    start = t[-1] - FINAL_WINDOW
+    final = time_average(t, vref, start, t[-1])
+    figures = {"vref": final,
+               "vref_peak": peak_after(t, vref, first),
+               "vref_sag": supply_sag(t, vref, vdda, edges, directions),
+               "t_settle_us": settle(t, vref, last, final) * 1e6,
+               "n2_v": time_average(t, n2, start, t[-1]),
+               "n2_max_v": peak_after(t, n2, first)}
+    return figures, []
 
 
 def box_tempco(temperature, vref):
@@ -366,11 +497,28 @@ def wake_probes(columns):
         return columns
     named = {"time": column(columns, "time")}
     named.update({short: one_of(columns, names) for short, names in WAKE_PROBES.items()})
+    for name in ("rdy", "vdda"):
+        if name in columns:
+            named[name] = columns[name]
     return named
 
 
 def figures_wake(columns, args):
-    return wake(wake_probes(columns), parse_value(args.event), args.need_release)
+    rdy_from = None if args.rdy_from is None else parse_value(args.rdy_from)
+    return wake(wake_probes(columns), parse_value(args.event), args.need_release, rdy_from)
+
+
+def supply_probes(columns):
+    """The supply columns by their short names, from a wrdata file or a raw file."""
+    if "n2" in columns:
+        return columns
+    named = {name: column(columns, name) for name in ("time", "vdda", "vref")}
+    named["n2"] = one_of(columns, WAKE_PROBES["n2"])
+    return named
+
+
+def figures_supply(columns, args):
+    return supply(supply_probes(columns), [parse_edge(edge) for edge in args.edge])
 
 
 def figures_tempco(columns, args):
@@ -404,8 +552,8 @@ def figures_window(columns, args):
     return {args.name: parse_value(args.scale) * average}, []
 
 
-KINDS = {"wake": figures_wake, "tempco": figures_tempco, "line": figures_line,
-         "loop": figures_loop, "window": figures_window}
+KINDS = {"wake": figures_wake, "supply": figures_supply, "tempco": figures_tempco,
+         "line": figures_line, "loop": figures_loop, "window": figures_window}
 
 
 # output
@@ -437,6 +585,12 @@ def parser():
     wake_kind.add_argument("--event", required=True, help="event time, s (SPICE suffixes allowed)")
     wake_kind.add_argument("--need-release", action="store_true",
                            help="fail when n2 shows no discharge pulse")
+    wake_kind.add_argument("--rdy-from", help="time from which RDY's first rise is sought, s; "
+                           "prints t_rdy_us and rdy_early_pct (needs rdy and vdda)")
+    supply_kind = kinds.add_parser("supply", help="VREF and N2 through supply edges")
+    supply_kind.add_argument("file")
+    supply_kind.add_argument("--edge", action="append", required=True,
+                             help="a VDDA edge START:END, s, in time order (repeat for each)")
     for kind, text in (("tempco", "box-method tempco"), ("line", "line sensitivity"),
                        ("loop", "loop gain margins")):
         kinds.add_parser(kind, help=text).add_argument("file")

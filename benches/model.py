@@ -15,7 +15,9 @@ $SIGNOFF_DIR, with the corner's kit header $SIGNOFF_HEADER and netlist $SIGNOFF_
   model        the same runs on the compiled model (build/model/amroc.osdi, `make model`)
 
 It prints err_mv (the largest VREF difference on the check grid), the model's own vref27_v and
-tc_ppm at the corner's supply, the wake times of both for the three modes, the model's VREF
+tc_ppm at the corner's supply, the wake times of both for the three modes and their RDY times
+(from the event to RDY's first rise through VDDA/2 with VDDA at 1 V or more; before the end of the
+1 ms ramp it is negative, since both settle during the ramp), the model's VREF
 error at the dead time plus one time constant (from PD and after the 1 us ramp), the trim
 codes' largest VREF difference (err_trim_mv; code 0111 is not in the fit), and the
 fitted parameters (fit_*), as `name = value`. It exits non-zero when a simulation or a figure fails.
@@ -46,6 +48,7 @@ PD_VDDS = [2.0, 3.6]
 PD_TEMPS = "27 105 13"                   # C: the power-down current is fitted from 27 C up
 VREF_WORKING = (0.6, 0.9)                # V: an operating point outside is not the working state
 DEAD_LEVEL = 0.10                        # the dead time ends at 10% of final VREF
+RDY_VDDA_MIN = 1.0                       # V: RDY's rise counts only from this supply up
 WAKE_FIT = ("pd", "ramp_1us")            # the modes whose wakes set t_dead and tau
 START_BAND = measure.BAND                # the start-up supply: VREF within 0.5% of final
 RUN_LIMIT = 1800                         # s, one ngspice run
@@ -93,12 +96,12 @@ def transistors():
     """The macro's transistors: the corner's netlist and the top level above amroc_core."""
     return "\n".join([f".include {os.environ['SIGNOFF_NETLIST']}",
                       f".include {ROOT / 'cells' / 'amroc.spice'}",
-                      "XDUT VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amroc"])
+                      "XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc"])
 
 
 def model(params):
     card = " ".join(f"{name}={value:.9g}" for name, value in params.items())
-    return "\n".join([f".model amroc_fit amroc {card}", "NDUT VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amroc_fit"])
+    return "\n".join([f".model amroc_fit amroc {card}", "NDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc_fit"])
 
 
 def write_deck(template, name, fields, folder=DECKS):
@@ -205,7 +208,7 @@ def fit_trim(vrefs):
 
 
 def wake_run(circuit, is_model, mode, vdd, tag):
-    """(time, vref, vdda) of one wake."""
+    """(time, vref, vdda, rdy) of one wake."""
     event, sources, tran, text = MODES[mode]
     deck = write_deck("wake.sp", f"{tag}.sp", {
         "HEADER": os.environ["SIGNOFF_HEADER"], "CIRCUIT": circuit, "PRE": pre(is_model),
@@ -214,7 +217,8 @@ def wake_run(circuit, is_model, mode, vdd, tag):
     run(deck)
     columns = measure.read_columns(Path(os.environ["SIGNOFF_DIR"]) / f"{tag}.dat")
     time = measure.increasing_time(measure.column(columns, next(iter(columns))))
-    return time, measure.column(columns, "vref"), measure.column(columns, "vdda")
+    return (time, measure.column(columns, "vref"), measure.column(columns, "vdda"),
+            measure.column(columns, "rdy"))
 
 
 # figures and fits (pure functions, tested in tests/test_model.py)
@@ -237,6 +241,22 @@ def dead_time(t, v, t_event, final, level=DEAD_LEVEL):
         return 0.0
     i = below[-1]
     return float(t[i] + (mark - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]) - t_event)
+
+
+def rdy_time(t, rdy, vdda, t_event, vdda_min=RDY_VDDA_MIN):
+    """RDY's first rise through VDDA/2 while VDDA >= vdda_min, from t_event (s; negative when
+    RDY rises before the event)."""
+    t, rdy, vdda = (np.asarray(x, dtype=float) for x in (t, rdy, vdda))
+    high = (rdy > vdda / 2) & (vdda >= vdda_min)
+    if high[0]:
+        raise BenchError("RDY is high at the start of the run")
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    if len(rises) == 0:
+        raise BenchError("RDY never rises")
+    i = rises[0]
+    a, b = rdy[i] - vdda[i] / 2, rdy[i + 1] - vdda[i + 1] / 2
+    crossing = t[i] + (t[i + 1] - t[i]) * (-a / (b - a) if b != a else 1.0)
+    return float(crossing) - t_event
 
 
 def start_time(mode, t, vdda, v_start):
@@ -361,7 +381,8 @@ def main():
     vdds = sorted(set(FIT_VDDS + CHECK_VDDS + [vdd_corner]))
     awake = dc_sweeps(dut, False, vdds, False, "tr_dc", AWAKE_TEMPS)
     asleep = dc_sweeps(dut, False, PD_VDDS, True, "tr_asleep", PD_TEMPS)
-    wakes = {mode: wake_run(dut, False, mode, vdd_corner, f"tr_{mode}") for mode in MODES}
+    runs = {mode: wake_run(dut, False, mode, vdd_corner, f"tr_{mode}") for mode in MODES}
+    wakes = {mode: run_[:3] for mode, run_ in runs.items()}
     codes = trim_run(dut, False, vdd_corner, "tr_trim")
 
     # fit
@@ -386,7 +407,8 @@ def main():
     va = model(params)
     m_awake = dc_sweeps(va, True, vdds, False, "va_dc", AWAKE_TEMPS)
     m_asleep = dc_sweeps(va, True, PD_VDDS, True, "va_asleep", PD_TEMPS)
-    m_wakes = {mode: wake_run(va, True, mode, vdd_corner, f"va_{mode}") for mode in MODES}
+    m_runs = {mode: wake_run(va, True, mode, vdd_corner, f"va_{mode}") for mode in MODES}
+    m_wakes = {mode: run_[:3] for mode, run_ in m_runs.items()}
     m_codes = trim_run(va, True, vdd_corner, "va_trim")
 
     # agreement on the check grid
@@ -421,6 +443,8 @@ def main():
         mt, mvref, _ = m_wakes[mode]
         figures[f"tr_t_wake_{mode}_us"] = measure.settle(t, vref, event, final_value(t, vref)) * 1e6
         figures[f"t_wake_{mode}_us"] = measure.settle(mt, mvref, event, final_value(mt, mvref)) * 1e6
+        figures[f"tr_t_rdy_{mode}_us"] = rdy_time(t, runs[mode][3], runs[mode][2], event) * 1e6
+        figures[f"t_rdy_{mode}_us"] = rdy_time(mt, m_runs[mode][3], m_runs[mode][2], event) * 1e6
         # the model's VREF error one time constant after its dead time, in the modes that
         # the wake fit uses (in the 1 ms ramp the dead time ends inside the ramp, on the edge
         # of the model's smooth supply threshold, where a difference says nothing)

@@ -4,7 +4,7 @@ VDD VDDA 0 {vdd} ac 1
 VPD PDSRC 0 0
 RPD PDSRC PD 1k
 .include cells/amroc.spice
-XDUT VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amroc
+XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k
@@ -13,6 +13,8 @@ RT0 TRIM0 0 1k
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+* RDY drives a level shifter's input
+CRDY RDY 0 50f
 
 .control
 save v(VREF) v(VDDA)

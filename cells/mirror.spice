@@ -3,11 +3,13 @@
 * unit 800/8 (6,400 um2): near weak inversion at 2.5 uA, VSG 1.20 V at sf -40 C,
 * sigma(dI/I) about 0.28% from A_VT 12 mV um at gm/I 19/V
 * junctions for 16 fingers of 50 um, drains shared in pairs
+* leg B carries 43% of VREF's mismatch variance: VREF moves 21 mV per mV of its VT, against about
+* 7 for each other unit
 XMA  dA   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
 XMB  dB   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
 XMO1 dO1  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
 XMO2 dO2  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
-* OTA tail reference, 1.8 uA into the NMOS diode NB (2 uA with the start-up keep-alive).
+* OTA tail reference, 1.5 uA at tt into the NMOS diode NB (1.6 uA with the start-up keep-alive).
 * NB also releases the start-up, so this leg is small: its drain node refills fast on wake,
 * and its cascode keeps NB from seeing current before the core legs can conduct
 XMT  dT   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23 as=26 pd=86 ps=90
@@ -24,10 +26,14 @@ XCO2 VREF VCAS dO2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=21
 XCT  NB   VCAS dT  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23 as=23 pd=86 ps=86
 XCS  S    VCAS dS  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=12 as=12 pd=46 ps=46
 
-* cascode bias: a 2/8 diode at 0.5 uA leaves the mirror devices 95 to 200 mV above VDSAT
-XMCB VCAS VCAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* its sink: a quarter of the NB diode (5/2)
-XNCB VCAS NB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=2 ad=0.73 as=0.73 pd=3.5 ps=3.5
+* cascode bias: an 8/16 diode at the NB current, 1.6 uA at tt. VCAS must follow VDDA within tens of millivolts through a
+* 1 us supply edge, and the cascodes' gate-drain and wiring capacitance to VA, VB and VREF needs
+* about 0.3 uA at 1.6 V/us: at 0.4 uA VCAS lagged 140 mV on a fall, the mirror left saturation and
+* VREF sagged to 0.59 V (supply_step, ss_cold, extracted). The diode's lower VCAS also leaves the
+* mirror devices about 0.27 V of VDS at tt (0.2 V before), so the lag that remains costs no current
+XMCB VCAS VCAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 ad=4.6 as=4.6 pd=17 ps=17
+* its sink: the NB diode's size (5/2), drawn as four 1.25/2 fingers under the N-well
+XNCB VCAS NB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=2.2 as=2.9 pd=9 ps=12
 
 * PD parks VG and VCAS at VDDA
 XMPG VG   PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16

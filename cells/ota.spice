@@ -9,7 +9,7 @@ XM2 OUT INN T VSSA sky130_fd_pr__nfet_05v0_nvt w=40 l=20 ad=11.6 as=11.6 pd=46 p
 * D1 is a port so that the start-up can take it down with VG in a wake
 XM3 D1  D1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=320 l=8 ad=93 as=104 pd=333 ps=354
 XM4 OUT D1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=320 l=8 ad=93 as=104 pd=333 ps=354
-* tail 1:1 from the NB diode, 2 uA; 5/2 keeps NB light, so the start-up's
+* tail 1:1 from the NB diode, 1.6 uA at tt; 5/2 keeps NB light, so the start-up's
 * pull-down (also on NB) follows the core current within a fraction of a microsecond
 XM5 T   NB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.5 as=1.5 pd=7 ps=7
 XM6 NB  NB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.5 as=1.5 pd=7 ps=7

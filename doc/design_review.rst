@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working cases by hand from the kit's model cards. Their findings R1 to R8 are below, each with the case that fails, its severity, the fix, and the test or run that covers it now. A second reading of the plan and the specification later raised cases C1 to C3, and the review after the first circuit raised C4 to C8. No requirement was eased for any of them. C5 to C7 concern the 4-bit trim and its register, and C8 the Verilog-A model.
+The plan was reviewed before any design work by reviewers who had no part in it, working cases by hand from the kit's model cards. Their findings R1 to R8 are below, each with the case that fails, its severity, the fix, and the test or run that covers it now. A second reading of the plan and the specification later raised cases C1 to C3, and the review after the first circuit raised C4 to C8. No requirement was eased for any of them. C5 to C7 concern the 4-bit trim and its register, and C8 the Verilog-A model. The plan's second release (supply transients, a ready flag, noise, curvature correction, a temperature-sensor output and the integrator's views) had the same review, whose findings are S1 to S5, and two repairs found in the measurements before it, T1 (the tempco's spread over mismatch) and T2 (the start-up's hold). Those marked open are not built yet.
 
 The design runs quoted here come from `make review-runs` (review/r1.toml, r2.toml, r5.toml and r6.toml, run by `signoff sim` with review/review_post.py; output in review/results.txt with the command of each run), `make margins` (review/margins.txt), `make crossings` (review/crossings.toml, output in review/crossings_table.md and review/crossings_mismatch.txt), `make cvg` (review/cvg.txt) and `make test` (`signoff run` on each configuration in signoff/). The review runs and the margins simulate the schematic, and so do the figures of R1 to R8 and C2, taken before the core was drawn; since then `make test`, `make crossings` and `make cvg` simulate amroc_core's extracted layout, and figures from them are marked extracted.
 
@@ -94,5 +94,40 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
      - major
      - A dead time, counted by a second ddt state while the macro is powered and awake, precedes the settle. The model bench takes t_dead as the longer of the transistors' times to 10% of final from PD and after a 1 us ramp (each timed from where the model starts counting), and tau so that the settle from t_dead enters the 0.5% band when the slower of the two does. With t_dead from the wake from PD alone, the model's wake after a 1 us ramp at ss_cold came 2.3 us before the transistors' (doc/failures.rst).
      - The model bench at every corner (`signoff sim signoff/amroc.toml model`, extracted; README, Model): the model's wake is never shorter than the transistors' from PD or after either ramp, and at most 2.6 us longer (fs_hot after a 1 us ramp). Its VREF error one time constant after the dead time is printed (up to 0.25 V, at ss_cold from PD): the settle marks when VREF is valid, not its waveform. The overshoot is not in the model; the peak rows carry it as a transistor figure.
+   * - S1
+     - The curvature correction (R4a and R4b from VA and VB to a flat-biased Q3) shunts the OTA's input: at the R4 that cancels the bow (41 to 55 kohm) sigma(VREF) reaches 7.1 to 7.5 mV against the locked 6 mV, and the loop gain falls to 0.36 to 0.41 of today's.
+     - blocker
+     - Open: the correction is not built yet. R4 is to be sized from 2 R3 / (R4 + 2 VT / I3), and the offset bought back with OTA area, the correction made partial, or the curvature current put into the OUT leg alone.
+     - Open. vref_sigma over the 30 seeds and the loop rows will judge it.
+   * - S2
+     - RDY's delay after the start-up's release must be at least 11 us at fs_hot and at most 12 us at ss_cold, while a core-current copy charging a capacitor to a device voltage grows 1.2 to 1.4 times from hot to cold.
+     - major
+     - RDY has a block of its own (cells/rdy.spice, layout/rdy.py). After N2's fall a copy of the core current (1/200 of a leg, cascoded) charges a 19.5 x 19.5 um MIM, and a PMOS pair of 8:1 in weak inversion flips at n VT ln 8, a threshold that rises with temperature, so the delay tracks the loop's own settle instead of shrinking towards the hot corners. N2 or PD high resets the timer. A second comparator holds RDY low while VG sits below VREF or VA, where the OTA's output device has left saturation (the early part of a slow ramp, a dip). RDY is a NOR of the two and PD.
+     - Rows t_rdy_* (<= 20 us) and rdy_early_* (<= 0.5% of final) on wake_pd, wake_pulse, ramp_1us and ramp_1ms at every corner and on wake_pd over the 30 seeds; rdy_off (<= 1 us) and rdy_low_pd in the pd bench. On the extraction (`signoff sim signoff/amroc.toml` per bench, five corners): the delay after N2's fall is 8.6 us at tt, 12.7 us at fs_hot and 8.9 us at ss_cold; RDY rises 11.5 to 17.8 us after PD falls, 10.5 to 18.4 us after a 1 us ramp and 9.3 to 18.8 us after a PD pulse, and VREF is then within 0.04% of final (0.094% in a 1 ms ramp at ff_hot); RDY falls 2 to 4 ns after PD rises and adds 0.19 uA at tt.
+   * - S3
+     - VTS misses 1.5 C after a two-point calibration at -40 C: QTS's current is one power of T below PTAT, so a line through 27 and 105 C misses VEB by 8.3 mV (4.1 C).
+     - major
+     - Open: VTS is not built yet. The datasheet's conversion is to carry a fixed curvature coefficient, or VTS is to be a PTAT output.
+     - Open. The VTS error row after the conversion, at every corner and over the 30 seeds.
+   * - S4
+     - With the core settled, VDDA from 3.6 to 2.0 V in 1 us takes VREF to 0.59 V for several microseconds while N2 stays low, so RDY, which watches the start-up, stays high while the brown-out comparator trips 21% low; a 1 us rise lifts VREF to 0.82 V.
+     - major
+     - The cause was located by probing VG, VCAS, NB, LG and N2 against VDDA on the extracted core (doc/failures.rst, "VREF through a 1 us supply step"): charge from VDDA, VCAS and the cascodes' well into the OUT leg, VCAS lagging a fall by 140 mV behind a 0.4 uA bias, and VG's lag with the loop's answer to the same charge in legs A and B. The cascode bias now carries the NB current (8/16 diode, sink of the NB diode's size), which holds VCAS and gives the mirror 70 mV more VDS. Three further attempts are recorded there; none meets the sag row, so the peak and sag rows stay in signoff/pending.
+     - Rows supply_step_peak, _sag, _settle and _vref, and supply_dip_peak, _sag, _settle and _vref at vlow = 1.8 and 1.2 V, at every corner (benches/supply_step.sp, benches/supply_dip.sp). On the extraction (`signoff sim signoff/amroc.toml supply_step` and `supply_dip`, five corners): the step peaks at 0.803 to 0.823 V and sags to 0.655 to 0.668 V (0.808 to 0.828 and 0.591 to 0.658 V before), VREF settles within 6.6 us of the last edge, and the dip to 1.2 V re-runs the start-up at tt and the -40 C corners. The peak and sag rows are not met.
+   * - S5
+     - VTS acquisition is slew-limited: from a discharged 5 pF, 0.5 uA takes about 8 us to reach 0.8 V at -40 C and about 10 us to settle to 0.1 C.
+     - minor
+     - Open: VTS is not built yet. The datasheet is to give C VTS / I plus 8 time constants at 65 kohm as the minimum sampling time.
+     - Open. A bench switching 5 pF onto VTS from 0 V and from VDDA.
+   * - T1
+     - The tempco over mismatch is set by the slope's spread, not the curvature: 20.2 to 49.0 ppm/C over the 30 seeds at tt on the schematic (median 29.4, 14 of 30 above 30), and no row looked at it.
+     - major
+     - Rows tempco_mismatch (30 seeds at tt, max 60, gating) and tempco_mismatch_stretch (max 30, printed). The README and the datasheet give the distribution. Reducing the spread is left to the curvature work (S1).
+     - tempco_mismatch in `signoff run signoff/amroc.toml`. review/tempco_seeds.txt (`signoff sim signoff/amroc.toml tempco --corner tt --samples 30`, at e471e02): 19.0 to 51.7 ppm/C on the extraction (median 29.4, 14 of 30 above 30) and 20.2 to 49.0 on the schematic.
+   * - T2
+     - The start-up's hold is thin: once the core runs, the charger stays on (0.43 to 0.80 uA), held off N2 by MN5 and MN19; at ss_cold MN5 sinks 0.419 uA against the charger's 0.428 uA, and MN19 (gate at VREF, threshold 0.93 V cold) passes 8.6 nA, so a seed or ss at 105 C could leave the discharge partly on.
+     - major
+     - Every wake bench prints the settled N2 (n2_v). MN19 is 24/1 in place of 4/1, which takes the settled N2 at tt and the hot corners from 11 to 48 mV down to 4 to 20 mV; at ss_cold, where MN19 stays below its threshold, N2 settles near 60 mV. The row's bound follows the discharge devices' leakage at the corner's temperature (review/n2_leak.sp): 50 mV at tt and 105 C, where the three leak up to 1.05 nA (sf) there, and 0.15 V at -40 C, where they leak 11 pA up to 0.2 V.
+     - Rows n2_settled (tt, ff_hot, fs_hot), n2_settled_cold (ss_cold, sf_cold) and n2_settled_mismatch (30 seeds at tt); `make crossings` adds ss at 105 C at 2.0 and 3.6 V. On the extraction (`signoff sim signoff/amroc.toml wake_pd`): N2 settles at 4 to 11 mV at tt and the hot corners, 17 mV at sf_cold and 52 mV at ss_cold (36, 22, 31, 43 and 64 mV before), and over the 30 seeds at tt at 30 to 46 mV before the change (schematic 9 to 14 mV after it).
 
 The reviewers also checked and found sound the current budget and its growth, the mirror's PD leakage at 105 C, the VREF time constant, the natives' enhancement devices in PD, the supply currents taken from transients, and the sign-off CPU time. The current budget holds: 15.4 uA at 3.6 V and tt, and 1.012 for 3.6 V over 2.0 V at worst.

@@ -160,3 +160,33 @@ The first trim switches were W = 100 um for the 8-step segment and 200 um for th
 Trim switches: on-resistance drift at fs with low resistors
 -----------------------------------------------------------
 With the switches at 50, 90, 170 and 330 um, `make crossings` (extracted, ten corners) found the on-resistance's drift at code 1111 at 0.504 mV at fs, 105 C, 3.6 V with low resistors, against the 0.5 mV budget (trim_switch_drift, the only row missed there): the slow NMOS raises the on-resistance and the low resistors make it a larger share of R3. Each switch is now 12% wider (56, 100, 187.5 and 375 um), which trades the leakage margin for the drift margin: on the extraction the drift there is 0.452 mV and the leakage at 105 C on sf 0.917 nA (`signoff sim review/crossings.toml trim --corner fs_hot_reslow`, `signoff sim signoff/amroc.toml trim --corner sf_cold`). The fingers are now up to 12.5 um wide so that the switches still fit in the trim row; with 13 um fingers the widths of 370 and 190 um gave off-grid finger widths, which the kit's DRC deck flagged and LVS could not join.
+
+VREF through a 1 us supply step
+-------------------------------
+With the core settled, VDDA from 2.0 to 3.6 V in 1 us lifted VREF to 0.808 to 0.828 V and the fall back took it to 0.591 to 0.658 V (supply_step, extracted, five corners), against the 0.80 V rule and the 0.735 V sag row. Three mechanisms were separated on the extracted netlist at tt by holding nodes with ideal sources in copies of the bench (diagnostic runs only). Charge coupled from VDDA, VCAS and the cascodes' N-well into the OUT leg (the cascodes' drain junctions and gate-drain capacitance, and 45 fF of wiring from VREF to VCAS and VDDA) gave +32 and -32 mV with VG and VCAS ideal. VCAS, a diode at 0.4 uA whose sink is fixed, lagged VDDA by 140 mV on the fall, so the mirror devices left saturation, and gave about +17 and -31 mV. VG's lag behind VDDA, a few millivolts that weak inversion turns into 5 to 17% of the core current, and the loop's answer to the same coupling into legs A and B gave the rest, with an undershoot of up to 35 mV after the rise, since the OTA lowers the mirror current during the edge and takes 3 us to restore it. The peak follows dV/dt (0.78 V at a 3 us edge), as charge injection does.
+
+The cascode bias is now an 8/16 diode with a sink of the NB diode's size (1.6 uA at tt, from 0.4 uA), which holds VCAS within tens of millivolts and leaves the mirror devices 0.27 V of VDS. On the extracted netlist with the new devices the step peaks at 0.796 to 0.817 V and sags to 0.666 to 0.675 V, and the wakes from PD are 1 to 4 us shorter (fs_hot 15.0 to 11.1 us). The peak and sag rows of supply_step and supply_dip stay in signoff/pending. The attempts that follow were run on copies of the extracted netlist at tt and the five corners, and none meets the sag row, whose margin is 9 mV at sf_cold (VREF 0.744 V) and 14 mV at tt.
+
+- Attempt 1, narrower cascodes: the four cascodes at 50/4 in place of 200/4 cut their junction and gate-drain coupling by four, with the new cascode bias. Peak 0.787 to 0.806 V, sag 0.674 to 0.684 V. Alone, the narrower cascodes took 25 mV of the mirror's VDS and the fall sagged to 0.557 V at tt. Not drawn: it gains 10 mV of peak and 8 mV of sag, against a redrawn cascode band.
+- Attempt 2, feed-forward into VG: a capacitor from the OTA's load gate LG to VSSA makes the OTA push C dV/dt into VG, against VG's lag. With the narrower cascodes of attempt 1, at 0.08 and 0.15 pF (tt, ss_cold, fs_hot) the peak fell to 0.784 to 0.801 V, but VG's lead outlasts the edge, the loop overshoots after the fall (0.781 to 0.805 V) and undershoots after the rise (0.67 V), and the sag stays at 0.68 V.
+- Attempt 3, cancelling the OUT leg's injection: an NMOS mirror sinking C dV/dt from VREF, its diode fed 0.8 uA with 0.2 to 0.45 pF from VDDA (the bias ideal in this trial), cut the peak at tt to +2 mV and the sag during the fall to -14 mV, but the loop's answer to legs A and B then gave -47 mV after the rise and +32 mV after the fall; sinks on VA and VB as well left +13 and -28 mV during the edges and -21 and +16 mV after them. Drawn with real bias, the sink's own mismatch would need about 400 um2 a device to keep VREF's sigma within 1 mV of today's. A balance capacitor from VDDA to VA, which keeps the loop from answering, made the fall worse (0.645 V at 0.4 pF), since VA then falls with VDDA.
+
+Ready flag: a timer alone rises early on a slow ramp
+----------------------------------------------------
+The first ready flag was the delay alone: a capacitor charged from N2's fall by a copy of the core current. In the 1 ms ramp the start-up releases while VDDA is still too low for the OTA's output device to stay saturated, and the core current then follows VDDA for another 45 to 80 us before VREF enters its band. RDY rose at VDDA = 1.04 to 1.63 V with VREF up to 96% below its final value (ramp_1ms, ss_cold, sf_cold and tt, schematic). A second comparator now holds RDY low while VG is below VREF less about 20 mV or VA less about 0.1 V. VREF alone failed at sf_cold, where VG follows a low VREF early in the ramp (RDY at 1.62 V, VREF 42% low); VA alone fails at 105 C, where VA sits 0.2 V below VREF. With both, RDY rises 58 to 88 us after VREF enters its band in the 1 ms ramp (extracted, five corners).
+
+Ready flag: the comparators read as done without current
+--------------------------------------------------------
+In the same ramp, at ss_cold, RDY rose at VDDA = 1.22 V while N2 was still high: the timer's PMOS pair had no headroom, its output sat low, and the second stage, pulled up from NB, took that as the end of the delay. After PD fell, RDY rose for 0.5 us before N2 did (wake_pd, ff_hot and fs_hot, schematic): WAIT had floated low through PD, and at the release the pair's NMOS mirror had not yet charged its gates, so the reference side lifted A2 for a few microseconds. The pair's output is now taken on its reference side, so it rises only with current in the pair; A2 is held low in PD and while N2 is high, so that the mirror settles during the discharge; and WAIT is held high in PD, forced high while N2 is high, and follows VDDA up from zero through a small MIM.
+
+Ready flag: a load off VG kicked VREF
+-------------------------------------
+With the second stage's pull-up a PMOS copy off VG, VREF fell 1.6 mV for 3 us as RDY rose (wake_pd, tt, schematic, rdy_early 0.21%): the copy left saturation when its drain rose to VDDA, and its gate charge moved VG, where 0.1 mV is 1.4 mV at VREF. The pull-up now comes from NB through a local mirror, and a diode clamps CT, so no device on VG changes its operating point when the timer ends (rdy_early 0.01 to 0.04%).
+
+Ready flag: delay on the extraction
+-----------------------------------
+The drawn ready flag delayed 27% longer than its schematic (10.5 against 8.2 us after N2's fall at tt, wake_pd), which put RDY at 20.5 us after a 1 us ramp at ss_cold and 20.7 us after PD at fs_hot. The timing capacitor went from 19.5 to 16.5 um a side, after which the delays are 5.6 to 12.7 us over the corners (ramp_1us and wake_pd, extracted).
+
+Ready flag: model bin and first layout
+--------------------------------------
+N2B's pull-up was first 1/40: the kit's 5 V PMOS has no model bin above L = 20 um ("could not find a valid modelname"), so it is 0.5/20. The first drawing of rdy failed DRC twice (`signoff run` of a configuration with rdy alone): a met3 strap's via2 placed 0.3 um from a via1 of its own net on the same track left a 0.01 um notch between the two pads (met2.2), and the MIMs' bottom plates reached their tracks through via2 under capm (capm.8). The straps now keep 0.6 um from their nets' via1, and each bottom plate reaches its track by a tab beside the capacitor.

@@ -2,8 +2,8 @@
 
 amroc_core brings OTA_OUT and VG out side by side on met2 at its right edge; here both run on to a
 met3 strap beside the core, so the drawn macro cannot ship with its loop open. The user's ports are
-labelled on the core's own pins: VDDA (met4), VSSA (met1), PD, VREF and TRIM3..TRIM0 (met2, right
-edge; the trim pins where the core puts them).
+labelled on the core's own pins: VDDA (met4), VSSA (met1), PD, VREF, RDY and TRIM3..TRIM0 (met2, right
+edge; RDY and the trim pins where the core puts them).
 """
 import os
 import sys
@@ -31,7 +31,7 @@ def build(layout):
     for shape in core.shapes(layout.layer(*amroc_core.PIN[MET2])).each():
         if shape.is_text():
             pin_y[shape.text_string] = shape.dtext.position().y
-    missing = [net for net in ("OTA_OUT",) + amroc_core.TRIM if net not in pin_y]
+    missing = [net for net in ("OTA_OUT", "RDY") + amroc_core.TRIM if net not in pin_y]
     if missing:
         raise RuntimeError(f"amroc_core has no pin {', '.join(missing)}")
     y_out = pin_y["OTA_OUT"]
@@ -47,6 +47,8 @@ def build(layout):
     for net in ("PD", "VREF"):
         y = amroc_core.TRACK[net]
         mos.pin(top, MET2, net, w - 0.6, y - M2W / 2, w, y + M2W / 2)
+    y = pin_y["RDY"]
+    mos.pin(top, MET2, "RDY", w - 0.6, y - M2W / 2, w, y + M2W / 2)
     for net in amroc_core.TRIM:
         y = pin_y[net]
         half = amroc_core.TRIM_W / 2

@@ -13,10 +13,11 @@ Floorplan (um, origin at the lower left):
     |      |               |      |            ota            | NB  |
     |      +---------------+      +---------------------------+ PD  |
     |  bottom channel: ten met2 tracks, VG in the middle over its shield |
-    | +----------------------------+  pin field   [pd_logic]          |
-    | |          startup           |  (met3 risers)                   |
-    | +----------------------------+                                  |
-    +--------------------------------------------------------------+  y = 0
+    | +----------------------------+  pin field   +-----------------+ |
+    | |          startup           |  (met3       |       rdy       | |
+    | +----------------------------+   risers)    |                 | |
+    |                                [pd_logic]   +-----------------+ |
+    +--------------------------------------------------------------+  y = -3.9
 
 Wiring: met2 runs horizontally, met3 vertically, with via2 at every turn, so two nets cross only on
 different layers. The left channel LC takes NB, S and VG down from the mirror's left and top pins; the
@@ -26,13 +27,20 @@ over an N-well strip tied to VDDA along its whole route to the core's pin, so it
 to VDDA (the PSRR note in the design failures). VA, VB and VREF stay in VC and the upper tracks, away
 from S and N2 (inside the start-up) and from the start-up's pin field.
 
+The ready flag rdy sits at the bottom right, its top level with the start-up's, and reaches 3.9 um below
+the other blocks, so the core's bottom edge lies there. VA, VREF, VG, NB, VCAS, PD and PDB come down to
+its top edge on met3 risers from the bottom channel (VA, VCAS and PDB run on along their tracks to them);
+N2 leaves the start-up's right edge on met2 and enters rdy's left edge after a met3 jog beside the PD
+inverter's PDB riser; VDDA crosses from the start-up's top rail to rdy's on met1; RDY runs on met2 to the
+core's right edge, below the other pins.
+
 TRIM3..TRIM0 leave the resistor array's right edge on met2, from its trim band under its top rail,
 and run straight on to the core's right edge above the end of E2's riser, far from VA, VB and VREF.
 
 Supplies: VSSA is a met1 ring round the core, joined by met1 to each block's VSSA rail or ring; VDDA is
 a met4 trunk along the left edge, joined to each block's VDDA rail by a via stack (met1 to met4) at a
 place that the block leaves free of met2 and met3. Ports, labelled on metal: VDDA (met4), VSSA (met1),
-PD, VREF, VG and OTA_OUT (met2) at the right edge, VG and OTA_OUT side by side so that the top cell
+PD, VREF, RDY, VG and OTA_OUT (met2) at the right edge, VG and OTA_OUT side by side so that the top cell
 joins them; TRIM3..TRIM0 (met2) at the right edge near the top, at a 0.5 um pitch.
 """
 import os
@@ -45,6 +53,7 @@ import mirror  # noqa: E402
 import ota  # noqa: E402
 import mos  # noqa: E402
 import pnp_array  # noqa: E402
+import rdy  # noqa: E402
 import res_array  # noqa: E402
 import startup  # noqa: E402
 from mos import box, tap, via1, via2  # noqa: E402
@@ -73,6 +82,8 @@ Y_E1, Y_E2 = 146.0, 196.0    # pnp emitter runs between the OTA, the pnp and the
 Y_VG_TOP = 366.0             # VG over the mirror's top edge
 TRIM = ("TRIM3", "TRIM2", "TRIM1", "TRIM0")
 TRIM_W = 0.26                # the trim lines' width (the array's tracks, at a 0.5 um pitch)
+RDY_X = 254.0                # rdy's left edge
+N2_JOG = 253.0               # N2's met3 jog, between the PDB riser and rdy
 
 
 def hwire(cell, y, x0, x1, layer=MET2, width=M2W):
@@ -160,6 +171,9 @@ def build(layout):
     b = {name: Placed(top, cells[name], *AT[name], rot.get(name, 0)) for name in AT}
     mir, ota_, pnp, res, su, inv = (b[n] for n in ("mirror", "ota", "pnp_array", "res_array", "startup",
                                                    "pd_logic"))
+    ready = rdy.build(layout)
+    rd = Placed(top, ready, RDY_X, su.box.top - ready.dbbox().height())
+    y0 = min(0.0, rd.box.bottom)             # the core's bottom edge
 
     # bottom channel tracks, each from its leftmost to its rightmost tap
     span = {"LG": (FIELD["LG"], RC["LG"]), "S": (LC["S"], FIELD["S"]), "NB": (LC["NB"], RC["NB"]),
@@ -256,12 +270,14 @@ def build(layout):
     box(top, MET1, tx - 1.0, rail_top, tx + 1.0, Y_VG_TOP + 0.2)
 
     # VSSA: ring, and met1 from it to each block's VSSA
-    box(top, MET1, 0, 0, W, RING)
+    # (under rdy its own VSSA rail is the ring's bottom side)
+    box(top, MET1, 0, y0, rd.box.left, y0 + RING)
+    box(top, MET1, rd.box.right, y0, W, y0 + RING)
     box(top, MET1, 0, H - RING, W, H)
-    box(top, MET1, 0, 0, RING, H)
-    box(top, MET1, W - RING, 0, W, H)
-    box(top, MET1, su.box.left, 0, su.box.right, su.box.bottom + 1.0)
-    box(top, MET1, inv.box.left, 0, inv.box.right, inv.box.bottom + 1.0)
+    box(top, MET1, 0, y0, RING, H)
+    box(top, MET1, W - RING, y0, W, H)
+    box(top, MET1, su.box.left, y0, su.box.right, su.box.bottom + 1.0)
+    box(top, MET1, inv.box.left, y0, inv.box.right, inv.box.bottom + 1.0)
     box(top, MET1, 0, mir.box.bottom + 0.2, mir.box.left + 2.0, mir.box.bottom + 1.1)
     box(top, MET1, ota_.box.right - 2.0, ota_.box.bottom + 0.2, W, ota_.box.bottom + 1.1)
     ry = (res.box.bottom + res.box.top) / 2
@@ -270,13 +286,33 @@ def build(layout):
     box(top, MET1, pnp.box.right - 1.0, py - 1.0, W, py + 1.0)
 
     # VDDA: met4 trunk on the left edge, a via stack on each block's VDDA rail, met4 across to the trunk
-    box(top, MET4, TRUNK[0], RING, TRUNK[1], H - RING)
+    box(top, MET4, TRUNK[0], y0 + RING, TRUNK[1], H - RING)
     for blk in (su, mir, ota_, inv):
         _, y = blk.at("VDDA")
         xs = [blk.box.left + 1.5 + 0.5 * k for k in range(int((blk.box.width() - 3.0) / 0.5))]
         x = blk.clear_spot(y, xs)
         stack(top, x, y)
         box(top, MET4, TRUNK[0], y - 0.5, x + 0.5, y + 0.5)
+
+    # rdy: its inputs down from the bottom channel on met3 (VA, VCAS and PDB run on to them)
+    for net in rdy.PORTS_TOP:
+        x, y = rd.at(net)
+        ends = {"VA": VC["VA"], "VCAS": FIELD["VCAS"], "PDB": inv.at("PDB")[0] + 2.0}
+        if net in ends:
+            hwire(top, TRACK[net], ends[net], x)
+        vwire(top, x, y, TRACK[net])
+        via2(top, x, TRACK[net])
+    # N2 from the start-up's right edge, with a jog beside the PDB riser
+    (xs, ys), (xr, yr) = su.at("N2"), rd.at("N2")
+    hwire(top, ys, xs - 0.3, N2_JOG)
+    riser(top, N2_JOG, ys, yr)
+    hwire(top, yr, N2_JOG, xr + 0.3)
+    # VDDA from the start-up's top rail to rdy's, level with it
+    _, yv = su.at("VDDA")
+    box(top, MET1, su.box.right - 1.0, yv - 0.75, rd.box.left + 1.0, yv + 0.75)
+    # RDY out to the core's right edge
+    x, y = rd.at("RDY")
+    hwire(top, y, x - 0.3, W - M2W / 2)
 
     # ports
     mos.pin(top, MET1, "VSSA", W - RING, 20.0, W, 22.0)
@@ -285,6 +321,8 @@ def build(layout):
         mos.pin(top, MET2, net, W - 0.6, TRACK[net] - M2W / 2, W, TRACK[net] + M2W / 2)
     y = ota_.at("OUT")[1]
     mos.pin(top, MET2, "OTA_OUT", W - 0.6, y - M2W / 2, W, y + M2W / 2)
+    y = rd.at("RDY")[1]
+    mos.pin(top, MET2, "RDY", W - 0.6, y - M2W / 2, W, y + M2W / 2)
     # the trim bits, straight on from the resistor array's right edge (TRIM_W wide, as its tracks)
     for net in TRIM:
         x, y = res.at(net)

@@ -2,7 +2,7 @@
 
 Floor plan, bottom to top, all PMOS in one N-well inside an n-tap ring (VDDA), all inside a p-tap ring (VSSA):
   bottom strip  NCB (the cascode-bias sink, the block's one NMOS) under the N-well
-  band X        MT (4 x 20/2) and its dummies, CT (4 x 20/4), CS (2 x 20/2), MCB (2/8), MPC and MPG (2/1)
+  band X        MT (4 x 20/2) and its dummies, CT (4 x 20/4), CS (2 x 20/2), MCB (8/16), MPC and MPG (2/1)
   bands C1, C2  MS (2 x 4 x 20/8 with dummies) on the left; the cascodes CA, CB, CO1, CO2 (8 x 25/4 each)
                 as islands of two fingers sharing a drain, C1 "C D A B B A D C", C2 "A B C D D C B A",
                 a dummy island at each end
@@ -234,7 +234,7 @@ def build(layout):
     via1(cell, vg_x, bar_y)
     ct = mos.row(cell, "pfet", 20.0, yb, 20, [4] * 4, ext=(0.13, BAR[1]))
     cs = mos.row(cell, "pfet", ct.x1 + mos.GAP, yb, 20, [2, 2], ext=(0.13, BAR[1]))
-    mcb = mos.row(cell, "pfet", cs.x1 + mos.GAP, yb, 2, [8], ext=(0.13, 18 + BAR[1]))
+    mcb = mos.row(cell, "pfet", cs.x1 + mos.GAP, yb, 8, [16], ext=(0.13, 12 + BAR[1]))
     sw = mos.row(cell, "pfet", mcb.x1 + 1.2, yb, 2, [1, 1], ext=(0.13, 18 + BAR[1]))
     to_tap_below(cell, mcb, 0, below_top)
     box(cell, PSDM, ct.x0 - mos.IMPLANT, yb - mos.IMPLANT, mcb.x1 + mos.IMPLANT, yt + mos.IMPLANT)  # one implant
@@ -290,20 +290,25 @@ def build(layout):
     box(cell, MET2, vg_x - 0.5, xb["VG"] - 0.2, vg_x + 0.5, height)
     mos.pin(cell, MET2, "VG", vg_x - 0.5, height - 1.0, vg_x + 0.5, height)
 
-    # NCB under the N-well: 1.25/2, source on the p-tap, drain up to the VCAS bus, gate (NB) up in met3
-    n = mos.row(cell, "nfet", 43.0, ncb_y, 1.25, [2], ext=(0.13, 0.465))
-    box(cell, LI, n.li[0][0], ptap_bottom[1] - 0.2, n.li[0][2], n.li[0][1] + 0.01)
-    box(cell, MET1, n.m1[0][0], 1.0, n.m1[0][2], n.m1[0][1] + 0.01)
+    # NCB under the N-well: 4 x 1.25/2, sources on the p-tap, drains up to the VCAS bus, gates (NB) up in met3
+    n = mos.row(cell, "nfet", 43.0, ncb_y, 1.25, [2] * 4, ext=(0.13, 0.465))
+    for j in (0, 2, 4):
+        box(cell, LI, n.li[j][0], ptap_bottom[1] - 0.2, n.li[j][2], n.li[j][1] + 0.01)
+        box(cell, MET1, n.m1[j][0], 1.0, n.m1[j][2], n.m1[j][1] + 0.01)
     gx, gy = mid(n.gates[0]), n.y1 + 0.3
+    box(cell, POLY, n.gates[0][0], gy - 0.165, n.gates[-1][1], gy + 0.165)
     poly_contact(cell, gx, gy)
     via1(cell, gx, gy)
     box(cell, MET2, gx - 0.16, gy - 0.16, gx + 0.185, gy + 0.7)
     via2(cell, gx, gy + 0.55)
     vbus(cell, gx, gy + 0.3, xb["NB"] + 0.3)
     via2(cell, gx, xb["NB"])
+    ym = (n.y0 + n.y1) / 2
+    for j in (1, 3):
+        via1(cell, mid(n.strips[j]), ym)
+    hbus(cell, mid(n.strips[1]) - 0.16, mid(n.strips[3]) + 0.16, ym, width=0.32)
     dx = mid(n.strips[1])
-    via1(cell, dx, (n.y0 + n.y1) / 2)
-    box(cell, MET2, dx - 0.2, (n.y0 + n.y1) / 2 - 0.16, dx + 0.2, xb["VCAS"] + 0.2)  # meets the VCAS bus
+    box(cell, MET2, dx - 0.2, ym - 0.16, dx + 0.2, xb["VCAS"] + 0.2)  # meets the VCAS bus
     # NB bus: CT's drains to NCB's gate, out on the left in met3
     nb_x = 20.2
     hbus(cell, nb_x - 0.3, gx + 0.3, xb["NB"])

@@ -8,7 +8,7 @@ startup, bottom to top:
   channel N      met2 tracks of the NMOS sources and drains (one track a net), met1 stubs down to them
   NMOS band      the natives MN11, MN14/MN15, MN10 first (under LVTN), then MN10S, MN9/MN18, MN16, MN12,
                  the discharge row (MN6 8 x 4/2, MN7 6 x 4/2, MN20 2 x 4/2 on shared S sources), then
-                 N2's devices MN17, MN5, MN8, MN19 together at the right; diffusions aligned at the top,
+                 N2's devices MN17, MN5, MN8, MN19 (6 x 4/1) together at the right; diffusions aligned at the top,
                  gates in a poly bar above
   p-tap side     li only (the gate stubs cross it); with a p-tap column (li) right of MN10 it closes the
                  natives' own ring
@@ -20,8 +20,8 @@ startup, bottom to top:
   VDDA rail      met1 over the n-tap strip along the top edge
   XCA, XCK, XCB  the three 10 x 10 MIMs at the right, over the N-well, beside the PMOS band
 Nets that meet in two channels rise on a met3 strap in a gap between NMOS rows.  Pins on met2 at the right
-edge, each at the end of its own track: S, LG, VCAS, VG (channel N), VREF, PD, PDB, NB (channel G); VDDA and
-VSSA on the met1 rails.  The switching nodes stay short: X at the natives, N2 on a track of its own between
+edge, each at the end of its own track: S, LG, VCAS, VG and N2 (channel N; N2 for the ready flag's timer),
+VREF, PD, PDB, NB (channel G); VDDA and VSSA on the met1 rails.  The switching nodes stay short: X at the natives, N2 on a track of its own between
 the discharge row and MN19 (no neighbour track along it), S along its sources and out; VREF is the bottom track
 of channel G, seven tracks below N2, and runs from MN19 to the edge over no switching track.
 
@@ -59,7 +59,7 @@ RUNITS = 16
 CH_N = ["A", "Y", "C", "DN11", "N2", "B", "X", "S10", "S", "LG", "VCAS", "VG"]
 CH_G = ["VREF", "PD", "PDB", "NB", "A", "B", "X", "N2"]
 CH_P = ["N2", "X", "DN11", "B", "NB"]
-PINS_N = ["S", "LG", "VCAS", "VG"]
+PINS_N = ["S", "LG", "VCAS", "VG", "N2"]
 PINS_G = ["VREF", "PD", "PDB", "NB"]
 
 # NMOS rows, left to right: (device(s), kind, w, L, strip nets, gate net, diode strips)
@@ -76,7 +76,7 @@ NROWS = [
     ("MN17", "nfet", 1, 2, ["N2", "S"], "N2", (0,)),
     ("MN5", "nfet", 2.4, 2, ["N2", "VSSA"], "NB", ()),
     ("MN8", "nfet", 1, 1, ["N2", "VSSA"], "PD", ()),
-    ("MN19", "nfet", 4, 1, ["N2", "VSSA"], "VREF", ()),
+    ("MN19", "nfet", 4, 1, ["N2", "VSSA"] * 3 + ["N2"], "VREF", ()),
 ]
 # PMOS rows
 PROWS = [

@@ -7,6 +7,7 @@
 //   supply       = I0 (1 + g (VDDA - 2.0)) (1 + kt dT)  awake;  I_PD(T, VDDA) in power-down
 //   wake         = a dead time t_dead, counted while powered and awake, then a first-order
 //                  settle of time constant tau towards the target
+//   RDY          = VDDA once the settle is within 0.5% of its target, 0 otherwise
 //
 // Below the start-up supply v_start the target and the supply current are zero: a model powered
 // at VDDA = 0 reports no reference. The model does not represent the wake's overshoot; the
@@ -20,9 +21,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module amroc(VDDA, VSSA, PD, VREF, TRIM3, TRIM2, TRIM1, TRIM0);
-    inout VDDA, VSSA, PD, VREF, TRIM3, TRIM2, TRIM1, TRIM0;
-    electrical VDDA, VSSA, PD, VREF, TRIM3, TRIM2, TRIM1, TRIM0;
+module amroc(VDDA, VSSA, PD, VREF, RDY, TRIM3, TRIM2, TRIM1, TRIM0);
+    inout VDDA, VSSA, PD, VREF, RDY, TRIM3, TRIM2, TRIM1, TRIM0;
+    electrical VDDA, VSSA, PD, VREF, RDY, TRIM3, TRIM2, TRIM1, TRIM0;
     electrical t_on, vs;            // internal states: awake time (V = us) and the settle
 
     // VREF over temperature and supply
@@ -49,9 +50,11 @@ module amroc(VDDA, VSSA, PD, VREF, TRIM3, TRIM2, TRIM1, TRIM0);
     parameter real t_clear = 20e-9 from (0:inf); // s, t_on cleared in PD or without supply
     parameter real r_out = 100 from (0:inf);   // ohm, VREF drive
     parameter real t_hold = 10e-3 from (0:inf); // s, t_on leaks towards t_hold, its DC value awake
+    parameter real band = 0.005 from (0:1);    // RDY: the settle's band, a fraction of the target
+    parameter real w_band = 0.1e-3 from (0:inf); // V, RDY's switching width at the band's edge
 
     real vdda, tc, dt, powered, pd, awake, asleep, running, target, i_awake, i_pd, t_on_us;
-    real code, k;
+    real code, k, ready;
 
     analog function real smooth_step;          // 0 below zero, 1 above, over about +-2 w
         input x, w;
@@ -87,6 +90,10 @@ module amroc(VDDA, VSSA, PD, VREF, TRIM3, TRIM2, TRIM1, TRIM0);
         target = running * awake * k * (v0 + a1 * dt + a2 * dt * dt + b1 * (vdda - 3.3));
         I(vs) <+ ddt(tau * V(vs)) + V(vs) - target;
         I(VREF, VSSA) <+ (V(VREF, VSSA) - V(vs)) / r_out;
+
+        // ready: the settle inside its band, from the model's own wake state
+        ready = running * awake * smooth_step(band * target - abs(V(vs) - target), w_band);
+        I(RDY, VSSA) <+ (V(RDY, VSSA) - ready * vdda) / r_out;
 
         // supply current
         i_awake = i0 * (1.0 + g * (vdda - 2.0)) * (1.0 + kt * dt);

@@ -3,7 +3,7 @@ amroc capacitance on VG: AC admittance of VG with the loop opened at AC by a lar
 VDD VDDA 0 {vdd}
 VPD PDSRC 0 0
 RPD PDSRC PD 1k
-XCORE VDDA 0 PD VREF OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
+XCORE VDDA 0 PD VREF RDY OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k
@@ -12,6 +12,8 @@ RT0 TRIM0 0 1k
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+* RDY drives a level shifter's input
+CRDY RDY 0 50f
 * DC: OTA_OUT drives VG through 1 MH; AC: VG is driven through 1 F, the OTA sees none of it
 LB OUT VG 1e6
 VAC VX 0 dc 0 ac 1

@@ -7,7 +7,7 @@ amroc leg B's mirror device 1% wider: VREF and core current at the closed-loop o
 
 VDD VDDA 0 {vdd}
 VPD PD 0 0
-XDUT VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amroc
+XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k
@@ -18,6 +18,8 @@ RT0 TRIM0 0 1k
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+* RDY drives a level shifter's input
+CRDY RDY 0 50f
 
 .control
 * the core current is leg A's, through XMA

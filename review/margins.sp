@@ -5,7 +5,7 @@ amroc headroom: VDS - VDSAT of the OTA devices and the mirror, settled after a w
 VDD VDDA 0 {vdd}
 VPD PDSRC 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
 RPD PDSRC PD 1k
-XDUT VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amroc
+XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k
@@ -16,8 +16,10 @@ RT0 TRIM0 0 1k
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+* RDY drives a level shifter's input
+CRDY RDY 0 50f
 
-.save v(VREF)
+.save v(RDY) v(VDDA) v(VREF)
 .control
 source $ROOT/benches/margins_save.ctl
 tran 20n 70u

@@ -4,7 +4,7 @@ amroc start-up release: the mirror gate forced through the core's VG port, PD lo
 * Device probes need the schematic's instance names: run with signoff sim --schematic.
 VDD VDDA 0 {vdd}
 VPD PD 0 0
-XCORE VDDA 0 PD VREF OTA_OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
+XCORE VDDA 0 PD VREF RDY OTA_OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k
@@ -19,8 +19,10 @@ COUT OTA_OUT 0 1p
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+* RDY drives a level shifter's input
+CRDY RDY 0 50f
 
-.save v(VG) v(VREF) v(XCORE.XSU.N2)
+.save v(RDY) v(VDDA) v(VG) v(VREF) v(XCORE.XSU_N2)
 .save @m.xcore.xmir.xma.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xcore.xsu.xmn6.msky130_fd_pr__nfet_g5v0d10v5[id]
 .save @q.xcore.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
@@ -43,7 +45,7 @@ alter RF = 1m
 dc VSG 0 1.6 1m
 let vg = v(VG)
 let icore = @m.xcore.xmir.xma.msky130_fd_pr__pfet_g5v0d10v5[id]
-let n2 = v(XCORE.XSU.N2)
+let n2 = v(XCORE.XSU_N2)
 let idis = @m.xcore.xsu.xmn6.msky130_fd_pr__nfet_g5v0d10v5[id]
 let ic_q1 = -@q.xcore.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 let ie_q1 = @q.xcore.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]

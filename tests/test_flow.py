@@ -262,7 +262,24 @@ def test_bench_fails_without_the_flow(tmp_path):
 
 # the configuration as the flow reads it
 
+def require_flow_home():
+    """Fail, naming FLOW_HOME, where the stock flow cannot be found."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        pytest.fail("FLOW_HOME is not set: the flow's make files need it (the OpenROAD flow's "
+                    "flow/ folder, holding platforms/sky130hd)", pytrace=False)
+    if not (Path(home) / "platforms" / "sky130hd").is_dir():
+        pytest.fail(f"FLOW_HOME={home} has no platforms/sky130hd", pytrace=False)
+
+
+def test_flow_home_fails_clearly_when_unset(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(pytest.fail.Exception, match="FLOW_HOME is not set"):
+        require_flow_home()
+
+
 def test_configuration_names_both_corners(tmp_path):
+    require_flow_home()
     values = flow.flow_variables(tmp_path, ["CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES",
                                             "VERILOG_FILES", "SDC_FILE", "NUM_CORES",
                                             "DETAILED_ROUTE_END_ITERATION"])

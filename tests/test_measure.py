@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -339,6 +340,350 @@ def test_wake_missing_s():
         measure.wake(columns, 10e-6)
 
 
+def test_wake_settled_n2_over_the_last_2_us():
+    # discharge pulse, then 20 mV, then 60 mV from 89 us: the last 2 us average 40 mV
+    t = np.union1d(time_grid(90e-6), [89e-6])
+    n2 = pulse(t, 11e-6, 15e-6, 1.0) + 0.02 + 0.04 * (t >= 89e-6)
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6)
+    result, _ = measure.wake(wake_columns(t, vref, n2=n2), 10e-6)
+    assert result["n2_v"] == pytest.approx(0.04, abs=2e-4)
+
+
+# ready flag
+
+def ready_columns(t, vref, rdy, vdda=3.3):
+    columns = wake_columns(t, vref, n2=pulse(t, 11e-6, 15e-6, 1.0))
+    columns["rdy"] = rdy
+    columns["vdda"] = np.full_like(t, vdda) if np.isscalar(vdda) else vdda
+    return columns
+
+
+def test_ready_known_answer():
+    # VREF settles with tau 1 us from 10 us; RDY steps up at 25 us: t_rdy 15 us and the
+    # error from there on is 0.75 exp(-15) of 0.75, in %
+    t = np.union1d(time_grid(90e-6), [25e-6])
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6)
+    rdy = np.where(t >= 25e-6, 3.3, 0.0)
+    result, _ = measure.wake(ready_columns(t, vref, rdy), 10e-6, rdy_from=0.0)
+    assert result["t_rdy_us"] == pytest.approx(15.0, abs=0.03)
+    assert result["rdy_early_pct"] == pytest.approx(100 * math.exp(-15), rel=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(14e-6, 25e-6), (25e-6, 14e-6)])
+def test_ready_earlier_rise_is_worse(first, second):
+    # a rise 4 us after the event leaves VREF 1.8% low: the earlier rise gives the larger error
+    t = np.union1d(time_grid(90e-6), [first, second])
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6)
+    early = measure.wake(ready_columns(t, vref, np.where(t >= min(first, second), 3.3, 0.0)),
+                         10e-6, rdy_from=0.0)[0]
+    late = measure.wake(ready_columns(t, vref, np.where(t >= max(first, second), 3.3, 0.0)),
+                        10e-6, rdy_from=0.0)[0]
+    assert early["rdy_early_pct"] == pytest.approx(100 * math.exp(-4), rel=0.05)
+    assert late["rdy_early_pct"] < early["rdy_early_pct"] / 100
+    assert early["t_rdy_us"] == pytest.approx(4.0, abs=0.03)
+
+
+def test_ready_glitch_counts_from_first_rise():
+    # RDY high for 1 us at 12 us, low again, then high from 30 us: the glitch is its first rise
+    t = np.union1d(time_grid(90e-6), [12e-6, 13e-6, 30e-6])
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6)
+    rdy = np.where(((t >= 12e-6) & (t < 13e-6)) | (t >= 30e-6), 3.3, 0.0)
+    result, _ = measure.wake(ready_columns(t, vref, rdy), 10e-6, rdy_from=0.0)
+    assert result["t_rdy_us"] == pytest.approx(2.0, abs=0.03)
+    assert result["rdy_early_pct"] == pytest.approx(100 * math.exp(-2), rel=0.05)
+
+
+def test_ready_low_supply_does_not_count():
+    # in a ramp RDY sits above VDDA/2 while VDDA is under 1 V: not a rise; then VDDA is up at
+    # 1 us and RDY rises at 20 us, after the ramp's end (the event): t_rdy 19 us
+    t = np.union1d(time_grid(80e-6), [0.5e-6, 1e-6, 20e-6])
+    vdda = np.clip(t / 1e-6, 0, 1) * 3.3
+    rdy = np.where(t < 0.2e-6, vdda, np.where(t >= 20e-6, vdda, 0.0))
+    vref = exponential_settle(t, 1e-6, 0.75, 0.75, 1e-6)
+    result, _ = measure.wake(ready_columns(t, vref, rdy, vdda), 1e-6, rdy_from=0.0)
+    assert result["t_rdy_us"] == pytest.approx(19.0, abs=0.03)
+
+
+def test_ready_before_event_gives_zero_time():
+    # in a slow ramp RDY may rise before the ramp ends: its time counts as 0
+    t = time_grid(90e-6)
+    vref = np.full_like(t, 0.75)
+    rdy = np.where(t >= 5e-6, 3.3, 0.0)
+    result, _ = measure.wake(ready_columns(t, vref, rdy), 10e-6, rdy_from=0.0)
+    assert result["t_rdy_us"] == 0.0
+    assert result["rdy_early_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ready_never_rises():
+    t = time_grid(90e-6)
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6)
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.wake(ready_columns(t, vref, np.zeros_like(t)), 10e-6, rdy_from=0.0)
+
+
+def test_ready_missing_column():
+    t = time_grid(90e-6)
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6)
+    columns = ready_columns(t, vref, np.full_like(t, 3.3))
+    del columns["rdy"]
+    with pytest.raises(MeasureError, match="rdy"):
+        measure.wake(columns, 10e-6, rdy_from=0.0)
+
+
+def test_ready_search_after_event_refused():
+    t = time_grid(90e-6)
+    vref = np.full_like(t, 0.75)
+    with pytest.raises(MeasureError, match="search start"):
+        measure.wake(ready_columns(t, vref, np.full_like(t, 3.3)), 10e-6, rdy_from=20e-6)
+
+
+def test_cli_wake_ready(tmp_path):
+    t = np.union1d(time_grid(90e-6), [25e-6])
+    vref = exponential_settle(t, 10e-6, 0.75, 0.75, 1e-6)
+    path = write_data(tmp_path / "w.dat", ready_columns(t, vref, np.where(t >= 25e-6, 3.3, 0.0)))
+    result = run("wake", path, "--event", "10u", "--rdy-from", "0")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["t_rdy_us"] == pytest.approx(15.0, abs=0.03)
+    result = run("wake", path, "--event", "10u", "--rdy-from", "garbage")
+    assert result.returncode != 0 and result.stdout == ""
+
+
+# supply transients
+
+STEP_EDGES = [(40e-6, 41e-6), (80e-6, 81e-6)]
+
+
+def supply_grid(t_end, edges, step=20e-9):
+    """A transient's grid with a sample at each edge's ends."""
+    return np.union1d(time_grid(t_end, step=step), [time for edge in edges for time in edge])
+
+
+def supply_step_vdda(t):
+    return np.interp(t, [0, 40e-6, 41e-6, 80e-6, 81e-6], [2.0, 2.0, 3.6, 3.6, 2.0])
+
+
+def supply_columns(t, vdda, vref, n2=None):
+    return {"time": t, "vdda": vdda, "vref": vref,
+            "n2": np.full_like(t, 0.03) if n2 is None else n2}
+
+
+def recovery(t, t_start, t_end, low, final, tau):
+    """Linear from final to low over [t_start, t_end], then back to final with time constant tau."""
+    ramp = final - (final - low) * np.clip((t - t_start) / (t_end - t_start), 0, 1)
+    tail = final - (final - low) * np.exp(-np.clip(t - t_end, 0, None) / tau)
+    return np.where(t < t_end, ramp, tail)
+
+
+def test_supply_known_figures():
+    # rise: VREF up by 70 mV at 42 us; fall: down to 0.64 V at 81 us, back with tau = 2 us
+    t = supply_grid(141e-6, STEP_EDGES)
+    final, tau = 0.75, 2e-6
+    vref = recovery(t, 80e-6, 81e-6, 0.64, final, tau) + pulse(t, 41.5e-6, 42.5e-6, 0.07, 0.5e-6)
+    n2 = 0.03 + pulse(t, 60e-6, 61e-6, 0.02)
+    result, notes = measure.supply(supply_columns(t, supply_step_vdda(t), vref, n2), STEP_EDGES)
+    assert list(result) == ["vref", "vref_peak", "vref_sag", "t_settle_us", "n2_v", "n2_max_v"]
+    assert result["vref"] == pytest.approx(final, rel=1e-9)
+    assert result["vref_peak"] == pytest.approx(0.82, abs=1e-3)
+    assert result["vref_sag"] == pytest.approx(0.64, abs=1e-6)
+    expected = tau * math.log(0.11 / (0.005 * final))
+    assert result["t_settle_us"] == pytest.approx(expected * 1e6, rel=0.01)
+    assert result["n2_v"] == pytest.approx(0.03, rel=1e-9)
+    assert result["n2_max_v"] == pytest.approx(0.05, abs=1e-4)
+    assert notes == []
+
+
+def test_supply_before_the_first_edge_does_not_count():
+    # the wake at 5 us overshoots to 1 V and fires N2 to 0.9 V: neither is a supply event
+    t = supply_grid(141e-6, STEP_EDGES)
+    vref = 0.75 + pulse(t, 6e-6, 8e-6, 0.25) + pulse(t, 45e-6, 47e-6, 0.03)
+    n2 = 0.03 + pulse(t, 5.5e-6, 9e-6, 0.87) + pulse(t, 85e-6, 86e-6, 0.01)
+    result, _ = measure.supply(supply_columns(t, supply_step_vdda(t), vref, n2), STEP_EDGES)
+    assert result["vref_peak"] == pytest.approx(0.78, abs=1e-3)
+    assert result["n2_max_v"] == pytest.approx(0.04, abs=1e-3)
+    # a start-up that fires again after the last edge shows in n2_max_v
+    n2 = n2 + pulse(t, 90e-6, 95e-6, 0.8)
+    result, _ = measure.supply(supply_columns(t, supply_step_vdda(t), vref, n2), STEP_EDGES)
+    assert result["n2_max_v"] == pytest.approx(0.83, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.62, 0.70), (0.70, 0.62)])
+def test_supply_sag_deepest_of_two_falls(first, second):
+    # 3.6 -> 2.4 V at 20 us, back at 40 us, 3.6 -> 2.4 V again at 60 us
+    edges = [(20e-6, 21e-6), (40e-6, 41e-6), (60e-6, 61e-6)]
+    t = supply_grid(130e-6, edges)
+    vdda = np.interp(t, [0, 20e-6, 21e-6, 40e-6, 41e-6, 60e-6, 61e-6],
+                     [3.6, 3.6, 2.4, 2.4, 3.6, 3.6, 2.4])
+    vref = (recovery(t, 20e-6, 21e-6, first, 0.75, 1e-6)
+            + recovery(t, 60e-6, 61e-6, second, 0.75, 1e-6) - 0.75)
+    result, _ = measure.supply(supply_columns(t, vdda, vref), edges)
+    assert result["vref_sag"] == pytest.approx(0.62, abs=1e-6)
+
+
+def test_supply_sag_window_ends_where_vdda_passes_2_volts():
+    # 3.2 -> 1.2 V in 1 us from 40 us; VREF falls 0.2 V/us with it and on to 0.3 V below 2.0 V
+    edges = [(40e-6, 41e-6), (51e-6, 52e-6)]
+    t = supply_grid(112e-6, edges, step=5e-9)
+    vdda = np.interp(t, [0, 40e-6, 41e-6, 51e-6, 52e-6], [3.2, 3.2, 1.2, 1.2, 3.2])
+    vref = np.where(t < 40e-6, 0.75, np.maximum(0.75 - 0.2 * (t - 40e-6) / 1e-6, 0.3))
+    vref = np.where(t > 52e-6, 0.75, vref)
+    result, _ = measure.supply(supply_columns(t, vdda, vref), edges)
+    # VDDA passes 1.999 V at 40 us + 1.201 / 2.0 us
+    assert result["vref_sag"] == pytest.approx(0.75 - 0.2 * 1.201 / 2.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("settled, sag", [(2.0, 0.62), (1.9995, 0.62), (1.998, 0.70)])
+def test_supply_sag_runs_on_while_vdda_holds_at_2_volts(settled, sag):
+    # after the fall ends VDDA holds at `settled`, and VREF reaches its lowest, 0.62 V, at 84 us
+    t = supply_grid(141e-6, STEP_EDGES)
+    vdda = np.interp(t, [0, 40e-6, 41e-6, 80e-6, 81e-6], [2.0, 2.0, 3.6, 3.6, settled])
+    vref = np.interp(t, [0, 80e-6, 81e-6, 84e-6, 90e-6], [0.75, 0.75, 0.70, 0.62, 0.75])
+    result, _ = measure.supply(supply_columns(t, vdda, vref), STEP_EDGES)
+    # at 1.998 V the window ends just before the fall's end, where VREF is near 0.70 V
+    assert result["vref_sag"] == pytest.approx(sag, abs=2e-4)
+
+
+def test_supply_sag_window_ends_at_the_next_edge():
+    # 3.6 -> 2.4 V at 20 us, then up again at 30 us: VREF's dip after the rise is not a sag
+    edges = [(20e-6, 21e-6), (30e-6, 31e-6)]
+    t = supply_grid(100e-6, edges)
+    vdda = np.interp(t, [0, 20e-6, 21e-6, 30e-6, 31e-6], [3.6, 3.6, 2.4, 2.4, 3.6])
+    vref = 0.75 - pulse(t, 20e-6, 22e-6, 0.02) - pulse(t, 32e-6, 34e-6, 0.15)
+    result, _ = measure.supply(supply_columns(t, vdda, vref), edges)
+    assert result["vref_sag"] == pytest.approx(0.73, abs=1e-6)
+
+
+def test_supply_sag_needs_a_falling_edge():
+    edges = [(40e-6, 41e-6)]
+    t = supply_grid(110e-6, edges)
+    vdda = np.interp(t, [0, 40e-6, 41e-6], [2.0, 2.0, 3.6])
+    with pytest.raises(MeasureError, match="falling edge"):
+        measure.supply(supply_columns(t, vdda, np.full_like(t, 0.75)), edges)
+
+
+def test_supply_settle_after_the_last_edge():
+    # a late excursion of twice the band at 95 us, back in the band at 96 us: 15 us after the
+    # fall's end
+    t = supply_grid(141e-6, STEP_EDGES)
+    vref = 0.75 + np.interp(t, [0, 94e-6, 95e-6, 97e-6], [0, 0, 0.0075, 0])
+    result, _ = measure.supply(supply_columns(t, supply_step_vdda(t), vref), STEP_EDGES)
+    assert result["t_settle_us"] == pytest.approx(96 - 81, rel=1e-3)
+    # settled throughout: never below 0
+    flat = np.full_like(t, 0.75)
+    result, _ = measure.supply(supply_columns(t, supply_step_vdda(t), flat), STEP_EDGES)
+    assert result["t_settle_us"] == 0.0
+
+
+def test_supply_run_too_short_after_the_last_edge():
+    t = supply_grid(140e-6, STEP_EDGES)
+    columns = supply_columns(t, supply_step_vdda(t), np.full_like(t, 0.75))
+    with pytest.raises(MeasureError, match="60"):
+        measure.supply(columns, STEP_EDGES)
+
+
+@pytest.mark.parametrize("name", ["time", "vdda", "vref", "n2"])
+def test_supply_missing_column(name):
+    t = supply_grid(141e-6, STEP_EDGES)
+    columns = supply_columns(t, supply_step_vdda(t), np.full_like(t, 0.75))
+    del columns[name]
+    with pytest.raises(MeasureError, match=name):
+        measure.supply(columns, STEP_EDGES)
+
+
+@pytest.mark.parametrize("edges, match", [
+    ([(40e-6, 41e-6), (60e-6, 61e-6)], "not an edge"),       # the fall is at 80 us
+    ([(40e-6, 41e-6)], "outside the given edges"),            # the fall is left out
+    ([(80e-6, 81e-6), (40e-6, 41e-6)], "order"),
+    ([(40e-6, 41e-6), (80e-6, 150e-6)], "outside the data"),
+    ([], "no supply edges"),
+])
+def test_supply_edges_that_do_not_match_vdda(edges, match):
+    t = supply_grid(141e-6, STEP_EDGES)
+    columns = supply_columns(t, supply_step_vdda(t), np.full_like(t, 0.75))
+    with pytest.raises(MeasureError, match=match):
+        measure.supply(columns, edges)
+
+
+@pytest.mark.parametrize("text, edge", [("40u:41u", (40e-6, 41e-6)),
+                                        ("8e-5:8.1e-5", (80e-6, 81e-6))])
+def test_parse_edge(text, edge):
+    assert measure.parse_edge(text) == pytest.approx(edge)
+
+
+@pytest.mark.parametrize("text", ["40u", "40u-41u", "41u:40u", "40u:40u", "40u:x", ":41u"])
+def test_parse_edge_refuses(text):
+    with pytest.raises(MeasureError):
+        measure.parse_edge(text)
+
+
+# the supply decks and their post lines
+
+def deck_parameters(text):
+    parameters = {"vdd": 3.3}
+    for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", text, re.M | re.I):
+        parameters[name.lower()] = measure.parse_value(value)
+    return parameters
+
+
+def deck_value(token, parameters):
+    if token.startswith("{"):
+        return eval(token.strip("{}"), {"__builtins__": {}}, parameters)  # noqa: S307
+    return measure.parse_value(token)
+
+
+def deck_edges(text):
+    """The VDDA edges (start, end) of a deck's pwl source, from its .param values."""
+    parameters = deck_parameters(text)
+    source = re.search(r"^VDD VDDA 0 pwl\((.*)\)\s*$", text, re.M)
+    assert source, "no VDDA pwl source"
+    values = [deck_value(token, parameters) for token in re.findall(r"\{[^}]*\}|\S+", source[1])]
+    times, levels = values[::2], values[1::2]
+    return [(t0, t1) for t0, t1, v0, v1 in zip(times, times[1:], levels, levels[1:]) if v0 != v1]
+
+
+@pytest.mark.parametrize("bench", ["supply_step", "supply_dip"])
+def test_post_line_edges_match_the_deck(bench):
+    config = tomllib.loads((ROOT / "signoff" / "amroc.toml").read_text())
+    entry = next(b for b in config["bench"] if b["name"] == bench)
+    text = (ROOT / entry["deck"]).read_text()
+    edges = deck_edges(text)
+    posted = [measure.parse_edge(word) for word in re.findall(r"--edge (\S+)", entry["post"])]
+    assert len(edges) == 2
+    assert np.array(posted) == pytest.approx(np.array(edges), rel=1e-9)
+    # the run ends at least 60 us after the last edge, within 150 us
+    stop = measure.parse_value(re.search(r"^tran \S+ (\S+)", text, re.M)[1])
+    assert edges[-1][1] + 60e-6 <= stop * (1 + 1e-9) and stop <= 150e-6
+
+
+def test_supply_cli_raw_either_probe_name(tmp_path):
+    t = supply_grid(141e-6, STEP_EDGES)
+    vref = recovery(t, 80e-6, 81e-6, 0.64, 0.75, 2e-6)
+    for name in WAKE_N2_NAMES:
+        path = write_raw(tmp_path / "s.raw", {"time": t, "vdda": supply_step_vdda(t), "vref": vref,
+                                              name: np.full_like(t, 0.03)})
+        result = run("supply", path, "--edge", "40u:41u", "--edge", "80u:81u")
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert values["vref_sag"] == pytest.approx(0.64, abs=1e-5)
+        assert values["n2_v"] == pytest.approx(0.03, rel=1e-5)
+
+
+@pytest.mark.parametrize("args", [
+    ["supply", "s.raw"],
+    ["supply", "s.raw", "--edge", "40u:41u"],
+    ["supply", "s.raw", "--edge", "40u-41u", "--edge", "80u:81u"],
+    ["supply", "none.raw", "--edge", "40u:41u", "--edge", "80u:81u"],
+])
+def test_supply_cli_failures(tmp_path, args):
+    t = supply_grid(141e-6, STEP_EDGES)
+    write_raw(tmp_path / "s.raw", {"time": t, "vdda": supply_step_vdda(t),
+                                   "vref": np.full_like(t, 0.75),
+                                   "xdut.xcore.xsu_n2": np.full_like(t, 0.03)})
+    result = run(*args, signoff_dir=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 # tempco
 
 def parabola(temperature, vertex, curvature, v0=0.75):
@@ -530,7 +875,7 @@ def test_cli_wake(tmp_path):
     result = run("wake", "wake_pd.dat", "--event", "10u", signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["vref", "t_wake_us", "vref_peak", "release_us", "s_v"]
+    assert list(values) == ["vref", "t_wake_us", "vref_peak", "release_us", "s_v", "n2_v"]
     assert values["t_wake_us"] == pytest.approx(math.log(200), rel=0.01)
     assert values["vref"] == pytest.approx(0.75, rel=1e-5)
     # n2 falls through half its height at 14.95 us
@@ -543,7 +888,7 @@ def test_cli_wake_no_pulse(tmp_path):
     path = write_data(tmp_path / "w.dat", wake_columns(t, np.full_like(t, 0.75)))
     result = run("wake", path, "--event", "10e-6")
     assert result.returncode == 0, result.stderr
-    assert list(figures(result.stdout)) == ["vref", "t_wake_us", "vref_peak", "s_v"]
+    assert list(figures(result.stdout)) == ["vref", "t_wake_us", "vref_peak", "s_v", "n2_v"]
     assert "note: no discharge pulse" in result.stderr
     result = run("wake", path, "--event", "10e-6", "--need-release")
     assert result.returncode != 0 and result.stdout == ""
@@ -616,6 +961,9 @@ def write_raw(path, columns, flags="real"):
         text += f" {point}" + "".join(f"\t{columns[name][point]:.15e}\n" for name in names) + "\n"
     path.write_text(text)
     return path
+
+
+WAKE_N2_NAMES = ["xdut.xcore.xsu.n2", "xdut.xcore.xsu_n2", "xdut.xcore_xsu_n2"]
 
 
 def raw_wake(t, n2_name):

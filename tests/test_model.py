@@ -199,23 +199,28 @@ MODEL_DECK = """amroc model test
 VDD VDDA 0 dc 0 pwl(0 0 1u 3.3)
 VPD PDSRC 0 pwl(0 0 40u 0 40.01u 3.3 60u 3.3 60.01u 0)
 RPD PDSRC PD 1k
-NX VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amx
+NX VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amx
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k
 RT1 TRIM1 0 1k
 RT0 TRIM0 0 1k
 CL VREF 0 5p
+CRDY RDY 0 50f
 .control
 pre_osdi {osdi}
 set num_threads=1
 op
-print v(vref) i(vdd)
+print v(vref) i(vdd) v(rdy)
 alter VDD dc=3.3
 op
-print v(vref) i(vdd)
+print v(vref) i(vdd) v(rdy)
 tran 20n 100u 0 50n
 meas tran t10 when v(vref)=0.075 rise=1
 meas tran t10b when v(vref)=0.075 rise=2
+meas tran trdy when v(rdy)=1.65 rise=1
+meas tran trdyb when v(rdy)=1.65 rise=2
+meas tran tpdrdy when v(rdy)=1.65 fall=1
+meas tran rdypd max v(rdy) from=41u to=60u
 meas tran v30 find v(vref) at=30u
 meas tran i30 find i(vdd) at=30u
 meas tran i55 find i(vdd) at=55u
@@ -265,6 +270,19 @@ def test_model_wakes_after_its_dead_time(model_run):
     assert model_run["v30"][0] == pytest.approx(0.75, abs=1e-4)
 
 
+def test_model_rdy_follows_its_own_settle(model_run):
+    # low at VDDA = 0, VDDA at a powered operating point
+    assert model_run["v(rdy)"][0] == pytest.approx(0.0, abs=1e-9)
+    assert model_run["v(rdy)"][1] == pytest.approx(3.3, abs=1e-3)
+    # high once VREF is within 0.5% of its target, tau ln(200) after the dead time, not at 10%
+    settle = 3e-6 + 1e-6 * math.log(1 / 0.005)
+    assert model_run["trdy"][0] == pytest.approx(1.6 / 3.3 * 1e-6 + settle, abs=0.1e-6)
+    # down at once when PD rises at 40 us, low through PD, up again after the next wake
+    assert model_run["tpdrdy"][0] == pytest.approx(40.0e-6, abs=0.05e-6)
+    assert model_run["rdypd"][0] < 0.01
+    assert model_run["trdyb"][0] == pytest.approx(60.01e-6 + settle, abs=0.1e-6)
+
+
 def test_model_draws_the_power_down_current_in_pd(model_run):
     assert -model_run["i30"][0] == pytest.approx(15e-6 * (1 + 0.004 * 1.3), rel=1e-3)
     assert -model_run["i55"][0] == pytest.approx(30e-9 * math.exp(0.03 * (27 - 105)), rel=1e-3)
@@ -278,7 +296,7 @@ VT3 TRIM3 0 0
 VT2 TRIM2 0 0
 VT1 TRIM1 0 0
 VT0 TRIM0 0 0
-NX VDDA 0 PD VREF TRIM3 TRIM2 TRIM1 TRIM0 amx
+NX VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amx
 .control
 pre_osdi {osdi}
 set num_threads=1
@@ -317,6 +335,43 @@ def test_model_trim_code_moves_vref_by_its_step(tmp_path):
             if line.startswith("v(vref)")]
     # codes 0000, 1000, 1111, then TRIM3 just under and just over VDDA/2 (codes 0111 and 1111)
     assert vref == pytest.approx([0.81, 0.75, 0.6975, 0.7575, 0.6975], abs=1e-5)
+
+
+# RDY's time in the model bench
+
+def rdy_wave(rise_at, t_end=20e-6, vdd=3.3):
+    t = np.linspace(0, t_end, 2001)
+    return t, np.where(t >= rise_at, vdd, 0.0), np.full_like(t, vdd)
+
+
+def test_rdy_time_of_a_known_edge():
+    t, rdy, vdda = rdy_wave(12e-6)
+    assert model.rdy_time(t, rdy, vdda, 10e-6) == pytest.approx(2e-6, abs=0.02e-6)
+    t, rdy, vdda = rdy_wave(6e-6)
+    assert model.rdy_time(t, rdy, vdda, 10e-6) == pytest.approx(-4e-6, abs=0.02e-6)
+
+
+def test_rdy_time_takes_the_first_rise_not_a_fall():
+    t, rdy, vdda = rdy_wave(5e-6)
+    rdy[(t > 8e-6) & (t < 9e-6)] = 0.0                 # a drop, and a second rise at 9 us
+    assert model.rdy_time(t, rdy, vdda, 0.0) == pytest.approx(5e-6, abs=0.02e-6)
+    falling = 3.3 - rdy_wave(5e-6)[1]
+    with pytest.raises(model.BenchError):
+        model.rdy_time(t, falling, vdda, 0.0)          # high from the start, then falls
+
+
+def test_rdy_time_ignores_rdy_below_one_volt_of_supply():
+    t = np.linspace(0, 20e-6, 2001)
+    vdda = np.minimum(t / 10e-6, 1.0) * 2.0            # ramp to 2.0 V in 10 us
+    rdy = vdda.copy()                                  # RDY follows VDDA from zero
+    rdy[t < 15e-6] = np.minimum(rdy[t < 15e-6], 0.4)   # up to 0.4 V until its rise at 15 us
+    assert model.rdy_time(t, rdy, vdda, 10e-6) == pytest.approx(5e-6, abs=0.02e-6)
+
+
+def test_rdy_time_fails_when_rdy_never_rises():
+    t, rdy, vdda = rdy_wave(30e-6)
+    with pytest.raises(model.BenchError):
+        model.rdy_time(t, rdy, vdda, 0.0)
 
 
 # trim codes in the model bench

@@ -15,8 +15,10 @@ RT0 TRIM0 0 1k
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+* RDY drives a level shifter's input
+CRDY RDY 0 50f
 
-.save v(VREF) v(VDDA)
+.save v(VREF) v(VDDA) v(RDY)
 .control
 @PRE@
 set num_threads=1
@@ -25,6 +27,7 @@ set wr_singlescale
 set wr_vecnames
 let vref = v(VREF)
 let vdda = v(VDDA)
-wrdata @OUT@ vref vdda
+let rdy = v(RDY)
+wrdata @OUT@ vref vdda rdy
 .endc
 .end

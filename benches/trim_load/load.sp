@@ -12,6 +12,8 @@ RPD PDSRC PD 1k
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
+* RDY drives a level shifter's input
+CRDY RDY 0 50f
 
 * option-byte loader, 1.8 V logic with 5 ns edges: power-on reset, then one write
 VCLK CLK 0 pwl(@CLK@)
@@ -41,7 +43,7 @@ RT2 S2 TRIM2 1k
 RT1 S1 TRIM1 1k
 RT0 S0 TRIM0 1k
 
-.save v(VREF) v(VDDA) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)
+.save v(RDY) v(VREF) v(VDDA) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0)
 .control
 set num_threads=1
 tran 20n @STOP@ 0 50n
