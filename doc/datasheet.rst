@@ -50,12 +50,16 @@ Pins
      - inputs
      - 0 or VDDA
      - The trim code, TRIM3 the most significant bit. Levels referred to VDDA like PD, each a gate only. Drive them from the trim register through the always-on controller's level shifters. 1000 is the untrimmed code.
+   * - RDY
+     - output
+     - 0 or VDDA
+     - High once VREF is within 0.5% of its final value after a wake. Low while PD is high and from a supply ramp until the core has woken. Drive a level shifter's input into the always-on domain with it (50 fF in every bench).
    * - VREF
      - output
      - 0.75 V
      - The reference. Its source resistance is R3, about 146 kohm: load it with capacitance and gates only (up to 5 pF plus the 1 pF gate pair of the ADC's reference buffer, as every bench does), never with a DC current.
 
-The macro's pins are on metal at its edges: VDDA on met4, VSSA on met1, PD, VREF and TRIM3..TRIM0 on met2. The loop between the OTA and the mirror is closed in metal inside the macro.
+The macro's pins are on metal at its edges: VDDA on met4, VSSA on met1, PD, VREF, RDY and TRIM3..TRIM0 on met2. The loop between the OTA and the mirror is closed in metal inside the macro.
 
 Operating conditions
 --------------------
@@ -101,6 +105,8 @@ Wake and power-down
 -------------------
 
 After PD falls, or after VDDA has ramped from zero, VREF rises after a dead time while the start-up charges and releases the mirror, then settles. The wake rows give the time to within 0.5% of the final value, counted from PD's fall or from the end of the ramp, at a held trim code. During a slow ramp the core follows the supply and is settled when the ramp ends. VREF does not overshoot: the vref_peak rows give the highest VREF after every kind of wake, bounded at 0.80 V, so the brown-out comparator and the flash read can use VREF as it rises. A PD pulse as short as 0.2 us on a running core re-arms the start-up (the short-pulse rows).
+
+Wait for RDY before you use VREF at its full accuracy. RDY rises after a delay that the macro times from the start-up's release, and the rows check at every corner, and over the 30 seeds after PD, that VREF is then within 0.5% of its final value (it was within 0.1% in the sign-off run) and that RDY rises within 20 us of PD's fall or of the end of a ramp (18.8 us at worst, after a PD pulse at fs_hot). RDY falls within 5 ns of PD rising and stays low in power-down. It also falls in a supply dip to 1.2 V, but after such a dip it rises again too early at tt and the 105 C corners (1 us after VDDA's return, with VREF still 8 to 45% off; only the -40 C corners wait until VREF has settled), and it does not watch VREF itself, so it stays high through the supply steps described below. Until that is mended, do not take RDY as valid within 20 us of a supply dip below 2.0 V.
 
 With PD high the macro draws the PD current of the table (at 105 C, where it is largest). VREF is pulled to VSSA in power-down.
 
@@ -176,7 +182,7 @@ What this means for you:
 Temperature coefficient over mismatch
 -------------------------------------
 
-The box tempco of a single part is set mostly by its mismatch, not by its corner. Over the 30 fixed-seed samples at tt the spread was 19.0 to 51.7 ppm/C on the extracted layout (median 29.4 ppm/C, 14 of 30 above 30 ppm/C) and 20.2 to 49.0 ppm/C on the schematic, while the five corners give 25.0 to 29.5 ppm/C (review/tempco_seeds.txt, made by `signoff sim signoff/amroc.toml tempco --corner tt --samples 30` at e471e02; the table of figures gives the sign-off run's spread). Every sample meets the specification's 60 ppm/C; the 30 ppm/C of the typical part is a stretch figure that about half of the parts miss. The trim does not change a part's tempco, since it scales VREF's whole curve.
+The box tempco of a single part is set mostly by its mismatch, not by its corner. Over the 30 fixed-seed samples at tt the sign-off run at 7f8a655 gives 18.9 to 48.9 ppm/C on the extracted layout, 10 of 30 above 30 ppm/C, while the five corners give 25.0 to 29.5 ppm/C. An earlier run (review/tempco_seeds.txt, `signoff sim signoff/amroc.toml tempco --corner tt --samples 30` at e471e02) gave 19.0 to 51.7 ppm/C extracted (median 29.4) and 20.2 to 49.0 ppm/C on the schematic. Every sample meets the specification's 60 ppm/C; the 30 ppm/C of the typical part is a stretch figure that a third to a half of the parts miss. The trim does not change a part's tempco, since it scales VREF's whole curve.
 
 Integration notes
 -----------------

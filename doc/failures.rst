@@ -190,3 +190,7 @@ The drawn ready flag delayed 27% longer than its schematic (10.5 against 8.2 us 
 Ready flag: model bin and first layout
 --------------------------------------
 N2B's pull-up was first 1/40: the kit's 5 V PMOS has no model bin above L = 20 um ("could not find a valid modelname"), so it is 0.5/20. The first drawing of rdy failed DRC twice (`signoff run` of a configuration with rdy alone): a met3 strap's via2 placed 0.3 um from a via1 of its own net on the same track left a 0.01 um notch between the two pads (met2.2), and the MIMs' bottom plates reached their tracks through via2 under capm (capm.8). The straps now keep 0.6 um from their nets' via1, and each bottom plate reaches its track by a tab beside the capacitor.
+
+RDY early after a supply dip
+----------------------------
+RDY falls in a dip of VDDA to 1.2 V at every corner, but at tt, ff_hot and fs_hot it rises again 0 to 1.1 us after VDDA's return ends, while VREF is still 8 to 45% from its final value (supply_dip at vlow = 1.2 V, extracted, read from the bench's raw files after `signoff sim signoff/amroc.toml supply_dip`). At ss_cold and sf_cold it rises 7 to 11 us later, with VREF within 0.03%. The headroom comparator, which releases as soon as VG is above VREF and VA again, is the likely path, since the timer is reset only while N2 is high and N2 rises after the return, when the start-up sees the core stopped. No row measures RDY in the supply benches yet; the case stands in signoff/pending. Not mended.
