@@ -26,11 +26,12 @@ XCO2 VREF VCAS dO2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=21
 XCT  NB   VCAS dT  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23 as=23 pd=86 ps=86
 XCS  S    VCAS dS  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=12 as=12 pd=46 ps=46
 
-* cascode bias: an 8/16 diode at the NB current, 1.6 uA at tt. VCAS must follow VDDA within tens of millivolts through a
-* 1 us supply edge, and the cascodes' gate-drain and wiring capacitance to VA, VB and VREF needs
-* about 0.3 uA at 1.6 V/us: at 0.4 uA VCAS lagged 140 mV on a fall, the mirror left saturation and
-* VREF sagged to 0.59 V (supply_step, ss_cold, extracted). The diode's lower VCAS also leaves the
-* mirror devices about 0.27 V of VDS at tt (0.2 V before), so the lag that remains costs no current
+* cascode bias: an 8/16 diode at the NB current, 1.6 uA at tt. VCAS must follow VDDA within tens
+* of millivolts through a 1 us supply edge, and the cascodes' gate-drain and wiring capacitance to
+* VA, VB and VREF needs about 0.3 uA at 1.6 V/us: at 0.4 uA VCAS lagged 140 mV on a fall, the
+* mirror left saturation and VREF sagged to 0.59 V (supply_step, ss_cold, extracted). The diode's
+* lower VCAS also leaves the mirror devices about 0.27 V of VDS at tt (0.2 V before), so the lag
+* that remains costs no current
 XMCB VCAS VCAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 ad=4.6 as=4.6 pd=17 ps=17
 * its sink: the NB diode's size (5/2), drawn as four 1.25/2 fingers under the N-well
 XNCB VCAS NB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=2.2 as=2.9 pd=9 ps=12

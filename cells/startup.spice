@@ -57,8 +57,9 @@ XMPCHG N2  X    VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=9.3 as=9.3 pd
 XMN5 N2    NB   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=1.4 as=1.4 pd=6 ps=6
 * hold: once VREF is up, N2 goes to VSSA, so the discharge pair does not leak into VG at 105 C,
 * where the native diode leaves S near 0 V; with the core dead VREF is low and N2 is free again.
-* 24/1 rather than 4/1: N2 settles at 4 to 20 mV at tt and the hot corners (11 to 48 mV at 4/1),
-* where MN5 alone held it against the charger with little to spare
+* 24/1 rather than 4/1: N2 settles at 4 to 17 mV at every corner but ss_cold (22 to 48 mV at 4/1),
+* where MN5 alone held it against the charger with little to spare. At ss_cold VREF stays below
+* MN19's threshold and N2 settles near 50 mV on MN5
 XMN19 N2   VREF VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=13.9 as=13.9 pd=49 ps=49
 * PD parks N2 at VSSA
 XMN8 N2    PD   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.58 as=0.58 pd=3.16 ps=3.16

@@ -8,8 +8,8 @@ startup, bottom to top:
   channel N      met2 tracks of the NMOS sources and drains (one track a net), met1 stubs down to them
   NMOS band      the natives MN11, MN14/MN15, MN10 first (under LVTN), then MN10S, MN9/MN18, MN16, MN12,
                  the discharge row (MN6 8 x 4/2, MN7 6 x 4/2, MN20 2 x 4/2 on shared S sources), then
-                 N2's devices MN17, MN5, MN8, MN19 (6 x 4/1) together at the right; diffusions aligned at the top,
-                 gates in a poly bar above
+                 N2's devices MN17, MN5, MN8, MN19 (6 x 4/1) together at the right; diffusions aligned
+                 at the top, gates in a poly bar above
   p-tap side     li only (the gate stubs cross it); with a p-tap column (li) right of MN10 it closes the
                  natives' own ring
   channel G      met2 tracks of the gate nets; VREF at the bottom, N2 and X at the top, away from it
@@ -20,10 +20,11 @@ startup, bottom to top:
   VDDA rail      met1 over the n-tap strip along the top edge
   XCA, XCK, XCB  the three 10 x 10 MIMs at the right, over the N-well, beside the PMOS band
 Nets that meet in two channels rise on a met3 strap in a gap between NMOS rows.  Pins on met2 at the right
-edge, each at the end of its own track: S, LG, VCAS, VG and N2 (channel N; N2 for the ready flag's timer),
-VREF, PD, PDB, NB (channel G); VDDA and VSSA on the met1 rails.  The switching nodes stay short: X at the natives, N2 on a track of its own between
-the discharge row and MN19 (no neighbour track along it), S along its sources and out; VREF is the bottom track
-of channel G, seven tracks below N2, and runs from MN19 to the edge over no switching track.
+edge, each at the end of its own track: S, LG, VCAS, VG and N2 (channel N; N2 for the ready flag's
+timer), VREF, PD, PDB, NB (channel G); VDDA and VSSA on the met1 rails.  The switching nodes stay short:
+X at the natives, N2 on a track of its own between the discharge row and MN19 (no neighbour track along
+it), S along its sources and out; VREF is the bottom track of channel G, seven tracks below N2, and runs
+from MN19 to the edge over no switching track.
 
 pd_logic: one 5 V inverter, NMOS over the VSSA rail, PMOS under the VDDA rail, a shared vertical gate; PD on
 met2 at the left edge, PDB on met2 at the right edge.
