@@ -305,7 +305,7 @@ def rdy_rise(t, rdy, vdda, t_from):
     """First time at or after t_from at which RDY is high (above VDDA/2, with VDDA at least
     RDY_VDDA_MIN), interpolated from the sample before it; None if it never is."""
     t = np.asarray(t, dtype=float)
-    high = (np.asarray(rdy) > np.asarray(vdda) / 2) & (np.asarray(vdda) >= RDY_VDDA_MIN)
+    high = rdy_high(rdy, vdda)
     index = np.flatnonzero(high & (t >= t_from))
     if len(index) == 0:
         return None
@@ -399,8 +399,44 @@ def supply_sag(t, vref, vdda, edges, directions, floor=SAG_FLOOR - SAG_TOLERANCE
     return lowest
 
 
-def supply(columns, edges):
-    """Figures of VREF and N2 through supply edges on a running core (node voltages only)."""
+def rdy_high(rdy, vdda):
+    """RDY high: above VDDA/2, with VDDA at least RDY_VDDA_MIN."""
+    return (np.asarray(rdy) > np.asarray(vdda) / 2) & (np.asarray(vdda) >= RDY_VDDA_MIN)
+
+
+def supply_ready(t, vref, rdy, vdda, first, last, final):
+    """RDY through supply edges. RDY watches the start-up, so it may stay high through an
+    event that leaves the core running; once it has fallen, its rise again must wait for VREF.
+    rdy_low_us: time low from the first edge's start on. t_rdy_us: from the last edge's end to
+    RDY's last rise (0 when it is high from there on). rdy_rerise_pct: VREF's largest distance
+    from final, in %, from RDY's first rise after the first edge's start on; 0 when RDY does not
+    fall, as then it does not rise again. RDY low at the end of the data is an error."""
+    t = np.asarray(t, dtype=float)
+    high = rdy_high(rdy, vdda)
+    if not high[-1]:
+        raise MeasureError("RDY is low at the end of the data")
+    after = t >= first
+    # time low: each interval counts by its starting sample
+    low_time = float(np.sum(np.diff(t)[(~high[:-1]) & after[:-1]]))
+    rises = np.flatnonzero(~high[:-1] & high[1:] & after[1:])
+    figures = {"rdy_low_us": low_time * 1e6}
+    if len(rises) == 0:
+        if not np.all(high[after]):
+            raise MeasureError("RDY falls after the first edge and never rises again")
+        figures.update({"t_rdy_us": 0.0, "rdy_rerise_pct": 0.0})
+        return figures, ["RDY stays high through the supply edges"]
+    first_rise = rdy_rise(t, rdy, vdda, float(t[rises[0]]))
+    last_rise = rdy_rise(t, rdy, vdda, float(t[rises[-1]]))
+    error = float(np.max(np.abs(np.asarray(vref)[t >= first_rise] - final)))
+    error = max(error, abs(interpolate(t, vref, first_rise) - final))
+    figures.update({"t_rdy_us": max(last_rise - last, 0.0) * 1e6,
+                    "rdy_rerise_pct": error / final * 100})
+    return figures, []
+
+
+def supply(columns, edges, with_rdy=False):
+    """Figures of VREF and N2 through supply edges on a running core (node voltages only);
+    with_rdy adds RDY's (needs rdy and vdda)."""
     t = increasing_time(column(columns, "time"))
     vdda, vref, n2 = (column(columns, name) for name in ("vdda", "vref", "n2"))
     edges = list(edges)
@@ -417,7 +453,11 @@ def supply(columns, edges):
                "t_settle_us": settle(t, vref, last, final) * 1e6,
                "n2_v": time_average(t, n2, start, t[-1]),
                "n2_max_v": peak_after(t, n2, first)}
-    return figures, []
+    notes = []
+    if with_rdy:
+        extra, notes = supply_ready(t, vref, column(columns, "rdy"), vdda, first, last, final)
+        figures.update(extra)
+    return figures, notes
 
 
 def box_tempco(temperature, vref):
@@ -514,11 +554,13 @@ def supply_probes(columns):
         return columns
     named = {name: column(columns, name) for name in ("time", "vdda", "vref")}
     named["n2"] = one_of(columns, WAKE_PROBES["n2"])
+    if "rdy" in columns:
+        named["rdy"] = columns["rdy"]
     return named
 
 
 def figures_supply(columns, args):
-    return supply(supply_probes(columns), [parse_edge(edge) for edge in args.edge])
+    return supply(supply_probes(columns), [parse_edge(edge) for edge in args.edge], args.rdy)
 
 
 def figures_tempco(columns, args):
@@ -591,6 +633,8 @@ def parser():
     supply_kind.add_argument("file")
     supply_kind.add_argument("--edge", action="append", required=True,
                              help="a VDDA edge START:END, s, in time order (repeat for each)")
+    supply_kind.add_argument("--rdy", action="store_true",
+                             help="prints rdy_low_us, t_rdy_us and rdy_rerise_pct (needs rdy)")
     for kind, text in (("tempco", "box-method tempco"), ("line", "line sensitivity"),
                        ("loop", "loop gain margins")):
         kinds.add_parser(kind, help=text).add_argument("file")

@@ -106,7 +106,9 @@ Wake and power-down
 
 After PD falls, or after VDDA has ramped from zero, VREF rises after a dead time while the start-up charges and releases the mirror, then settles. The wake rows give the time to within 0.5% of the final value, counted from PD's fall or from the end of the ramp, at a held trim code. During a slow ramp the core follows the supply and is settled when the ramp ends. VREF does not overshoot: the vref_peak rows give the highest VREF after every kind of wake, bounded at 0.80 V, so the brown-out comparator and the flash read can use VREF as it rises. A PD pulse as short as 0.2 us on a running core re-arms the start-up (the short-pulse rows).
 
-Wait for RDY before you use VREF at its full accuracy. RDY rises after a delay that the macro times from the start-up's release, and the rows check at every corner, and over the 30 seeds after PD, that VREF is then within 0.5% of its final value (it was within 0.1% in the sign-off run) and that RDY rises within 20 us of PD's fall or of the end of a ramp (18.8 us at worst, after a PD pulse at fs_hot). RDY falls within 5 ns of PD rising and stays low in power-down. It also falls in a supply dip to 1.2 V, but after such a dip it rises again too early at tt and the 105 C corners (1 us after VDDA's return, with VREF still 8 to 45% off; only the -40 C corners wait until VREF has settled), and it does not watch VREF itself, so it stays high through the supply steps described below. Until that is mended, do not take RDY as valid within 20 us of a supply dip below 2.0 V.
+Wait for RDY before you use VREF at its full accuracy. RDY rises after a delay that the macro times from the start-up's release, and the rows check at every corner, and over the 30 seeds after PD, that VREF is then within 0.5% of its final value (within 0.09% in the runs of each bench on the extracted core at the five corners) and that RDY rises within 20 us of PD's fall or of the end of a ramp (19.0 us at worst, after a 1 us ramp at ss_cold and after a 1 us PD pulse at fs_hot). RDY falls within 5 ns of PD rising and stays low in power-down.
+
+RDY watches the start-up and the core's headroom, not VREF itself. It falls in a supply dip that stops the core or takes its headroom (a dip to 1.2 V at every corner, and to 1.8 V at the -40 C corners) and rises again only once VREF is back within 0.5%: 6.3 to 14.4 us after VDDA's return, with VREF then within 0.04% (supply_dip, extracted, five corners). Through a dip to 1.8 V at tt and at 105 C, and through the supply steps described below, it stays high while VREF moves by up to 12%; the brown-out comparator must allow for that excursion, which the supply-step section gives.
 
 With PD high the macro draws the PD current of the table (at 105 C, where it is largest). VREF is pulled to VSSA in power-down.
 
@@ -178,6 +180,7 @@ What this means for you:
 - Give VDDA edges of 10 us or slower where the brown-out comparator or the ADC uses VREF during the edge. The error scales with the edge's rate (about a third of the 1 us figure at 3 us).
 - The brown-out comparator should not trust VREF during the first 10 us after a fast supply edge, or should filter its decision over that time.
 - A dip to 1.2 V at tt and at the -40 C corners stops the core; it then wakes again by itself as after a supply ramp. At 105 C the core keeps running through such a dip.
+- RDY falls in a dip to 1.2 V at every corner and rises again once VREF has settled: wait for it again after such a dip. It stays high through the steps and through a dip to 1.8 V at tt and 105 C (see Wake and power-down).
 
 Temperature coefficient over mismatch
 -------------------------------------

@@ -193,4 +193,4 @@ N2B's pull-up was first 1/40: the kit's 5 V PMOS has no model bin above L = 20 u
 
 RDY early after a supply dip
 ----------------------------
-RDY falls in a dip of VDDA to 1.2 V at every corner, but at tt, ff_hot and fs_hot it rises again 0 to 1.1 us after VDDA's return ends, while VREF is still 8 to 45% from its final value (supply_dip at vlow = 1.2 V, extracted, read from the bench's raw files after `signoff sim signoff/amroc.toml supply_dip`). At ss_cold and sf_cold it rises 7 to 11 us later, with VREF within 0.03%. The headroom comparator, which releases as soon as VG is above VREF and VA again, is the likely path, since the timer is reset only while N2 is high and N2 rises after the return, when the start-up sees the core stopped. No row measures RDY in the supply benches yet; the case stands in signoff/pending. Not mended.
+RDY fell in a dip of VDDA to 1.2 V at every corner, but at tt, ff_hot and fs_hot it rose again 0 to 1.1 us after VDDA's return ended, while VREF was still 8 to 45% from its final value (supply_dip at vlow = 1.2 V, extracted, at 7f8a655). At ss_cold and sf_cold it rose 7 to 11 us later, with VREF within 0.03%. Cause: the timer was reset only while N2 was high. At 105 C the core runs on at 1.2 V and N2 never fires, and at tt it fires only after the return, so RDY fell through the headroom comparator (SHORT) alone and rose with it, on a timer that had long run out. Fix, in three parts: SHORT now resets the timing capacitor CT and holds A2 low (XRS, XKS), and a low B1 holds WAIT high (XPWB), so that a dip that takes the core's headroom starts the whole delay again; B1 starts low on a supply ramp (XCB) and PD parks SHORT low (XKSP), so that the new resets do not hold the wake. That was not enough at ff_hot on the schematic: the 1 us return itself put 0.12 V on CT, past the comparator's threshold, through the charge copy's current (VG lags the rising VDDA) and the comparator's gate capacitance, and RDY rose 2.8 us after the return with VREF 2.1% low. A reset from the rising edge now holds CT: a 50 fF capacitor from VDDA into a diode (XCD, XND) drives XRD, 32 times the diode's W/L, for the length of the edge, and XNK empties the diode's node within a microsecond after it. Now (supply_dip, extracted, five corners, both levels): where RDY falls it rises again 6.3 to 14.4 us after the return ends, with VREF within 0.031% of its final value; at 1.8 V it stays high at tt, ff_hot and fs_hot, where the core keeps its headroom. The rows supply_dip_rdy_rerise, supply_dip_t_rdy and supply_step_rdy_rerise gate it. The wake rows hold, with less room on t_rdy: 19.0 us after a 1 us ramp at ss_cold and after a 1 us PD pulse at fs_hot (wake benches, extracted).

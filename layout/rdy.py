@@ -16,7 +16,8 @@ Bottom to top:
                 pull-up; gates below, facing channel P1
   channel P2    met2 tracks of band 2's drains
   VDDA rail     met1 over the n-tap strip along the top edge
-  XCT, XCW      the timing MIM and WAIT's MIM to VDDA at the right, over PMOS band 1 and channel P1; their
+  XCT .. XCD    the timing MIM, WAIT's MIM to VDDA, B1's to VSSA and K's to VDDA at the right, over PMOS band 1 and
+                channel P1; their
                 bottom plates land on the VSSA and VDDA tracks of channel P1, their top plates reach CT and
                 WAIT in channel G on met4
 A net in several channels rises on a met3 strap left of the MIMs.  The timing capacitor's w and l are read
@@ -43,11 +44,11 @@ STRAP_PITCH = 1.0
 M1_SPACE = 0.14
 
 # channels, bottom to top
-CH_N = ["TB", "B1", "DB", "CT", "A1", "A2", "DL", "WAIT", "N2B", "SHORT", "RDY"]
+CH_N = ["TB", "B1", "DB", "CT", "K", "A1", "A2", "DL", "WAIT", "N2B", "SHORT", "RDY"]
 # NMOS gates come up from below and PMOS gates down from above: their nets fill channel G from the bottom
 # and from the top, the nets of both lie in the middle; the same in channel P1
-CH_G = ["VA", "VREF", "NB", "A1", "A2", "WAIT", "SHORT", "PD", "N2", "VG", "CT", "VSSA", "VCAS", "DL", "PDB",
-        "N2B"]
+CH_G = ["VA", "VREF", "NB", "K", "A1", "A2", "WAIT", "SHORT", "PD", "N2", "VG", "CT", "VSSA", "VCAS", "DL", "PDB",
+        "N2B", "B1"]
 CH_P1 = ["VDDA", "CT", "SA", "A1", "A2", "DL", "WAIT", "DB", "B1", "SHORT", "PD", "VSSA"]
 CH_P2 = ["DB", "B1", "SHORT", "N2B", "RDY"]
 PORTS_TOP = ["VA", "VREF", "VG", "NB", "VCAS", "PDB", "PD"]
@@ -56,12 +57,14 @@ PORTS_TOP = ["VA", "VREF", "VG", "NB", "VCAS", "PDB", "PD"]
 NROWS = [
     ("XNB2/XNB1/XNB3", "nvt", 5, [(2, "VREF"), (2, "VG"), (2, "VG")], ["B1", "TB", "DB", "TB"]),
     ("XNB4", "nvt", 0.5, [(6.4, "VA")], ["B1", "TB"]),
-    ("XDC/XRN/XRP", "nfet", 2, [(8, "CT"), (1, "N2"), (1, "PD")], ["VSSA", "CT", "VSSA", "CT"]),
-    ("XNA1/XNA2/XKP/XKN", "nfet", 1, [(4, "A1"), (4, "A1"), (1, "PD"), (1, "N2")],
-     ["A1", "VSSA", "A2", "VSSA", "A2"]),
-    ("XNS/XNN", "nfet", 4, [(1, "A2"), (1, "N2")], ["WAIT", "VSSA", "N2B"]),
-    ("XNL/XTB", "nfet", 0.5, [(8, "NB"), (8, "NB")], ["DL", "VSSA", "TB"]),
-    ("XNSB", "nfet", 0.5, [(8, "NB")], ["SHORT", "VSSA"]),
+    ("XDC/XRN/XRP/XRS/XRD", "nfet", 2, [(4, "CT"), (1, "N2"), (1, "PD"), (1, "SHORT"), (0.5, "K"), (0.5, "K")],
+     ["VSSA", "CT", "VSSA", "CT", "VSSA", "CT", "VSSA"]),
+    ("XNA1/XNA2/XKP/XKN/XKS/XND", "nfet", 1, [(4, "A1"), (4, "A1"), (1, "PD"), (1, "N2"), (1, "SHORT"), (4, "K")],
+     ["A1", "VSSA", "A2", "VSSA", "A2", "VSSA", "K"]),
+    ("XNS", "nfet", 1, [(2, "A2")], ["WAIT", "VSSA"]),
+    ("XNN", "nfet", 4, [(1, "N2")], ["VSSA", "N2B"]),
+    ("XNL/XTB", "nfet", 0.5, [(8, "NB"), (2, "NB")], ["DL", "VSSA", "TB"]),
+    ("XNK/XNSB/XKSP", "nfet", 0.5, [(8, "NB"), (2, "NB"), (1, "PD")], ["K", "VSSA", "SHORT", "VSSA"]),
     ("XGN1/XGN2/XGN3", "nfet", 1, [(1, "WAIT"), (1, "SHORT"), (1, "PD")], ["VSSA", "RDY", "VSSA", "RDY"]),
 ]
 PROWS1 = [
@@ -69,11 +72,13 @@ PROWS1 = [
      ["CT", None, "VDDA", None, "SA"]),
     ("XMA1..XMA8/XMA0", 8, [(4, "CT")] * 8 + [(4, "VSSA")],
      ["SA", "A1", "SA", "A1", "SA", "A1", "SA", "A1", "SA", "A2"]),
-    ("XPL1/XPL2/XPP/XPW", 2, [(4, "DL"), (4, "DL"), (1, "PDB"), (1, "N2B")], ["DL", "VDDA", "WAIT", "VDDA", "WAIT"]),
+    ("XPL1/XPL2/XPP/XPW/XPWB", 2, [(4, "DL"), (4, "DL"), (1, "PDB"), (1, "N2B"), (1, "B1")],
+     ["DL", "VDDA", "WAIT", "VDDA", "WAIT", "VDDA"]),
 ]
 PROWS2 = [
     ("XPB1/XPB2", 2, [(4, "DB"), (4, "DB")], ["DB", "VDDA", "B1"]),
-    ("XPS/XGP1/XGP2/XGP3", 4, [(1, "B1"), (1, "WAIT"), (1, "SHORT"), (1, "PD")], ["SHORT", "VDDA", None, None, "RDY"]),
+    ("XPS", 2, [(1, "B1")], ["SHORT", "VDDA"]),
+    ("XGP1/XGP2/XGP3", 4, [(1, "WAIT"), (1, "SHORT"), (1, "PD")], ["VDDA", None, None, "RDY"]),
     ("XPN", 0.5, [(20, "VSSA")], ["N2B", "VDDA"]),
 ]
 
@@ -262,15 +267,18 @@ def build(layout):
     via1(cell, width - 0.6, chp1.y["VDDA"])
     chp1.xs["VDDA"].append(width - 0.6)
 
-    # ---- MIMs at the right: XCT (CT over VSSA), XCW (WAIT over VDDA) to its left
-    ct_w, ct_l = mim_size("XCT")
-    cw_w, cw_l = mim_size("XCW")
-    ct_x = width - 1.8 - ct_w
-    cw_x = ct_x - 0.4 - 1.4 - cw_w
+    # ---- MIMs at the right, right to left: XCT (CT over VSSA), XCW (WAIT over VDDA), XCB (B1 over VSSA)
     cy = chp1.y["VDDA"] - 1.0                 # bottom plates over channel P1's VSSA and VDDA tracks
-    assert cy + max(ct_l, cw_l) + 0.2 < height - 0.2, (cy, height)
-    mim_x0 = cw_x - 1.2
-    for (mx, mw, ml, top_net, bottom_net) in ((ct_x, ct_w, ct_l, "CT", "VSSA"), (cw_x, cw_w, cw_l, "WAIT", "VDDA")):
+    mims, mx = [], width - 1.8
+    for name, top_net, bottom_net in (("XCT", "CT", "VSSA"), ("XCW", "WAIT", "VDDA"), ("XCB", "B1", "VSSA"),
+                                      ("XCD", "K", "VDDA")):
+        mw, ml = mim_size(name)
+        mx -= mw
+        mims.append((mx, mw, ml, top_net, bottom_net))
+        assert cy + ml + 0.2 < height - 0.2, (name, cy, height)
+        mx -= 2.6                          # the next bottom-plate tab stays 1.34 um from this capm
+    mim_x0 = mims[-1][0] - 1.2
+    for (mx, mw, ml, top_net, bottom_net) in mims:
         box(cell, CAPM, mx, cy, mx + mw, cy + ml)
         box(cell, MET3, mx - 0.2, cy - 0.2, mx + mw + 0.2, cy + ml + 0.2)
         box(cell, MET4, mx + 0.2, cy + 0.2, mx + mw - 0.2, cy + ml - 0.2)
@@ -282,7 +290,7 @@ def build(layout):
                 box(cell, VIA3, vx, vy, vx + 0.2, vy + 0.2)
         # bottom plate onto its track in channel P1, by a tab left of the capacitor (no via2 under capm)
         bx, by = mx - 0.6, chp1.y[bottom_net]
-        box(cell, MET3, bx, by - 0.25, mx, by + 0.25)
+        box(cell, MET3, bx - 0.25, min(by - 0.25, cy), mx, max(by + 0.25, cy + 0.5))
         via2(cell, bx, by)
         chp1.xs[bottom_net].append(bx)
         # top plate: met4 down to the net's track in channel G, below the bottom plate

@@ -604,6 +604,103 @@ def test_supply_edges_that_do_not_match_vdda(edges, match):
         measure.supply(columns, edges)
 
 
+# RDY through supply edges: a dip to 1.2 V from 40 to 52 us, VREF back with tau 1 us from 52 us
+
+DIP_EDGES = [(40e-6, 41e-6), (51e-6, 52e-6)]
+
+
+def dip_columns(rdy_rises, rdy_fall=41e-6, vref_low=0.6, end=112e-6):
+    """VDDA 3.3 V dipping to 1.2 V; RDY falls at rdy_fall and is high again over each
+    (rise, fall) pair of rdy_rises (fall None: high to the end)."""
+    t = np.union1d(supply_grid(end, DIP_EDGES),
+                   [time for pair in rdy_rises for time in pair if time is not None])
+    vdda = np.interp(t, [0, 40e-6, 41e-6, 51e-6, 52e-6], [3.3, 3.3, 1.2, 1.2, 3.3])
+    vref = recovery(t, 40e-6, 52e-6, vref_low, 0.75, 1e-6)
+    high = t < rdy_fall
+    for rise, fall in rdy_rises:
+        high |= (t >= rise) & (t < (fall if fall is not None else np.inf))
+    columns = supply_columns(t, vdda, vref)
+    columns["rdy"] = np.where(high, vdda, 0.0)
+    return columns
+
+
+def test_supply_ready_known_answer():
+    # RDY low from 41 to 60 us: low 19 us, high 8 us after the return; VREF 0.15 V exp(-8) off
+    result, notes = measure.supply(dip_columns([(60e-6, None)]), DIP_EDGES, with_rdy=True)
+    assert result["rdy_low_us"] == pytest.approx(19.0, abs=0.05)
+    assert result["t_rdy_us"] == pytest.approx(8.0, abs=0.03)
+    assert result["rdy_rerise_pct"] == pytest.approx(20 * math.exp(-8), rel=0.02)
+    assert notes == []
+
+
+def test_supply_ready_early_rise_is_caught():
+    # RDY back 1 us after the return: VREF is still 0.15 V exp(-1) low, 7.4% of final
+    result, _ = measure.supply(dip_columns([(53e-6, None)]), DIP_EDGES, with_rdy=True)
+    assert result["rdy_rerise_pct"] == pytest.approx(20 * math.exp(-1), rel=0.02)
+    assert result["t_rdy_us"] == pytest.approx(1.0, abs=0.03)
+
+
+@pytest.mark.parametrize("pairs", [[(53e-6, 54e-6), (60e-6, None)],
+                                   [(60e-6, 61e-6), (62e-6, None)]])
+def test_supply_ready_first_rise_sets_the_error_last_the_time(pairs):
+    # a glitch and a later rise: the error counts from the first, the time to the last
+    result, _ = measure.supply(dip_columns(pairs), DIP_EDGES, with_rdy=True)
+    first, last = pairs[0][0], pairs[-1][0]
+    assert result["rdy_rerise_pct"] == pytest.approx(20 * math.exp(-(first - 52e-6) / 1e-6),
+                                                     rel=0.02)
+    assert result["t_rdy_us"] == pytest.approx((last - 52e-6) * 1e6, abs=0.03)
+
+
+def test_supply_ready_rise_before_the_return_counts():
+    # RDY back at 45 us, in the dip (VDDA 1.2 V, VREF 0.6 V on its way down): 20% off at least
+    result, _ = measure.supply(dip_columns([(45e-6, None)]), DIP_EDGES, with_rdy=True)
+    assert result["rdy_rerise_pct"] >= 20 * (1 - 1e-6)
+    assert result["t_rdy_us"] == 0.0
+
+
+def test_supply_ready_stays_high():
+    result, notes = measure.supply(dip_columns([], rdy_fall=1.0), DIP_EDGES, with_rdy=True)
+    assert (result["rdy_low_us"], result["t_rdy_us"], result["rdy_rerise_pct"]) == (0, 0, 0)
+    assert notes == ["RDY stays high through the supply edges"]
+
+
+def test_supply_ready_under_1_volt_is_not_high():
+    # RDY at VDDA while VDDA is 0.8 V in the dip is not high: it counts as low
+    columns = dip_columns([(60e-6, None)])
+    columns["vdda"] = np.where(columns["vdda"] < 1.3, 0.8, columns["vdda"])
+    columns["rdy"] = np.where((columns["time"] >= 41e-6) & (columns["time"] < 51e-6),
+                              columns["vdda"], columns["rdy"])
+    result, _ = measure.supply(columns, [(40e-6, 41e-6), (51e-6, 52e-6)], with_rdy=True)
+    assert result["t_rdy_us"] == pytest.approx(8.0, abs=0.03)
+
+
+@pytest.mark.parametrize("pairs, match", [([], "low at the end"),
+                                          ([(60e-6, 70e-6)], "low at the end")])
+def test_supply_ready_low_at_the_end(pairs, match):
+    with pytest.raises(MeasureError, match=match):
+        measure.supply(dip_columns(pairs), DIP_EDGES, with_rdy=True)
+
+
+def test_supply_ready_missing_column():
+    columns = dip_columns([(60e-6, None)])
+    del columns["rdy"]
+    with pytest.raises(MeasureError, match="rdy"):
+        measure.supply(columns, DIP_EDGES, with_rdy=True)
+    assert "rdy_low_us" not in measure.supply(columns, DIP_EDGES)[0]
+
+
+def test_cli_supply_ready(tmp_path):
+    path = write_data(tmp_path / "s.dat", dip_columns([(60e-6, None)]))
+    result = run("supply", path, "--edge", "40u:41u", "--edge", "51u:52u", "--rdy")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["t_rdy_us"] == pytest.approx(8.0, abs=0.03)
+    columns = dip_columns([(60e-6, None)])
+    del columns["rdy"]
+    path = write_data(tmp_path / "n.dat", columns)
+    result = run("supply", path, "--edge", "40u:41u", "--edge", "51u:52u", "--rdy")
+    assert result.returncode != 0 and result.stdout == ""
+
+
 @pytest.mark.parametrize("text, edge", [("40u:41u", (40e-6, 41e-6)),
                                         ("8e-5:8.1e-5", (80e-6, 81e-6))])
 def test_parse_edge(text, edge):

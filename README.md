@@ -104,7 +104,7 @@ The trim and the logic add their own rows to the same run, all met:
 
 The project's other rows in the same run are all met on the extracted layout: the model's own VREF at 27 C (0.7471 to 0.7497 V) and tempco (24.9 to 28.8 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and at tt to vref_tt's (0.7488 V), with [[goal]] entries on their worst; the highest VREF after every wake, at most 0.80 V (0.749 V after PD, 0.757 V over the 30 seeds at tt, 0.750 V after a PD pulse, 0.749 V after either ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (12.0 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7440 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner (28.9 ppm/C at worst). The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml). The faults check plants four faults and each is caught: the discharge sources on VSSA (peak_wake_pd), Q2 as four units (model_vref_tt), one R3 unit left out of its string in the layout (LVS of amroc_core) and the trim register reset to 0000 (trim_reset_failures).
 
-Against the last release (15d594d) the cascode bias now carries the NB current, which adds 1.2 uA at tt and shortens the wakes (from PD 14.5 to 11.8 us at worst), and RDY adds 0.19 uA. Over the 30 seeds the box tempco spreads far wider than over the corners: 18.9 to 48.9 ppm/C at tt, 10 of 30 above 30 ppm/C, so about a third of parts miss the typical stretch figure while every part meets the 60 ppm/C of the specification; review/tempco_seeds.txt has the per-seed values of an earlier run on both netlists. The trim does not change a part's tempco.
+Against the last release (15d594d) the cascode bias now carries the NB current, which adds 1.2 uA at tt and shortens the wakes (from PD 14.5 to 11.8 us at worst), and RDY adds 0.34 uA. Over the 30 seeds the box tempco spreads far wider than over the corners: 18.9 to 48.9 ppm/C at tt, 10 of 30 above 30 ppm/C, so about a third of parts miss the typical stretch figure while every part meets the 60 ppm/C of the specification; review/tempco_seeds.txt has the per-seed values of an earlier run on both netlists. The trim does not change a part's tempco.
 
 Outside CI, `make crossings` runs the same rows on the extraction at seven more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors, ss at 105 C at 2.0 and 3.6 V) and 30 seeds at sf_cold and fs_hot. It was last run at 15d594d, before the supply, RDY and N2 rows and the cascode-bias change, and has not been rerun since; review/crossings_table.md and review/crossings_mismatch.txt hold that run (every row held, 41 min). `make review-runs` gives the figures of the design review on the schematic (review/results.txt), last run before the trim. `make margins` gives the VDS - VDSAT margins on the schematic (review/margins.txt), rerun after the cascode-bias change: the mirror devices now have 0.22 to 0.34 V over the five corners (95 mV at ss_cold before), the cascodes 0.85 V and up, the native pair 0.20 V (sf_cold) and up.
 
@@ -112,9 +112,9 @@ signoff/pending holds the four supply-transient rows (peak and sag of supply_ste
 
 ## Ready flag
 
-RDY (cells/rdy.spice, drawn by layout/rdy.py inside amroc_core) tells the always-on domain when VREF can be used. A settle cannot be read from VA - VB, since 0.5% of VREF is about 0.5 mV at the OTA's input, against a native offset sigma of about 0.35 mV. RDY therefore times a delay from the start-up's release, the fall of N2. A copy of the core current, 1/200 of a leg with a cascode, charges a 16.5 x 16.5 um MIM from that point, and a PMOS pair of 8:1 in weak inversion flips once the capacitor reaches n VT ln 8. That threshold rises with temperature, so the delay lengthens towards 105 C as the loop's own settle after the release does, and it scales with the same C/I as the wake. N2 or PD high resets the timer. A second comparator keeps RDY low while VG sits below VREF or VA, where the OTA's output device has left saturation and the core current falls short, which covers the early part of a slow ramp and a supply dip. RDY is the NOR of the two and PD, a CMOS output at VDDA level.
+RDY (cells/rdy.spice, drawn by layout/rdy.py inside amroc_core) tells the always-on domain when VREF can be used. A settle cannot be read from VA - VB, since 0.5% of VREF is about 0.5 mV at the OTA's input, against a native offset sigma of about 0.35 mV. RDY therefore times a delay from the start-up's release, the fall of N2. A copy of the core current, 1/200 of a leg with a cascode, charges a 16 x 16 um MIM from that point, and a PMOS pair of 8:1 in weak inversion flips once the capacitor reaches n VT ln 8. That threshold rises with temperature, so the delay lengthens towards 105 C as the loop's own settle after the release does, and it scales with the same C/I as the wake. N2 or PD high resets the timer. A second comparator keeps RDY low while VG sits below VREF or VA, where the OTA's output device has left saturation and the core current falls short, which covers the early part of a slow ramp and a supply dip; while it does, it also resets the timer, so that after a dip that took the core's headroom the whole delay runs again. A fast rise of VDDA resets the timer for the length of the edge, through a capacitor from VDDA into a diode, since the edge itself lifts the timing capacitor towards the threshold. RDY is the NOR of the two and PD, a CMOS output at VDDA level.
 
-Its rows run on the wake benches and the PD bench: t_rdy_* (RDY's rise after the event, <= 20 us) and rdy_early_* (VREF's largest distance from its final value from RDY's first rise on, <= 0.5%) on wake_pd, wake_pulse, ramp_1us and ramp_1ms at every corner and over the 30 seeds on wake_pd, rdy_off (<= 1 us after PD rises) and rdy_low_pd (RDY under 0.1 V while PD is high). benches/measure.py takes RDY as high above VDDA/2 with VDDA at 1.0 V or more. On the extraction, RDY rises 11.5 to 17.8 us after PD falls and 10.5 to 18.4 us after a 1 us ramp, with VREF then within 0.04% of its final value, falls 2 to 4 ns after PD rises, and adds 0.19 uA at tt (`signoff sim signoff/amroc.toml` per bench, five corners). RDY does not watch VREF itself: through a fast supply step it stays high while VREF moves (next section).
+Its rows run on the wake benches and the PD bench: t_rdy_* (RDY's rise after the event, <= 20 us) and rdy_early_* (VREF's largest distance from its final value from RDY's first rise on, <= 0.5%) on wake_pd, wake_pulse, ramp_1us and ramp_1ms at every corner and over the 30 seeds on wake_pd, rdy_off (<= 1 us after PD rises) and rdy_low_pd (RDY under 0.1 V while PD is high). benches/measure.py takes RDY as high above VDDA/2 with VDDA at 1.0 V or more. On the extraction, RDY rises 11.8 to 18.1 us after PD falls and 11.6 to 19.0 us after a 1 us ramp, with VREF then within 0.04% of its final value, and falls 2 to 5 ns after PD rises (`signoff sim signoff/amroc.toml` per bench, five corners). It adds 0.34 uA at 3.6 V, tt (idd bench on the schematic, run with and without the block). In the supply benches the rows supply_dip_rdy_rerise and supply_step_rdy_rerise bound VREF's distance from its final value from any rise of RDY after the first edge (<= 0.5%; 0 when RDY stays high), and supply_dip_t_rdy its return after a dip (<= 20 us). RDY falls in every dip to 1.2 V and rises again 6.3 to 14.4 us after VDDA's return with VREF within 0.04%; it does not watch VREF itself, so through a fast supply step, or a dip to 1.8 V at tt and 105 C, it stays high while VREF moves (next section).
 
 ## Supply steps and dips
 
