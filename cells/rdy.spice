@@ -18,15 +18,21 @@ XRP  CT   PD   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd
 XRS  CT   SHORT VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
 * and while VDDA rises fast: VG lags a rising VDDA, the charge copy then carries some twenty
 * times its current, and the comparator's gates couple the edge onto CT. XCD's current into the
-* diode XND is C dV/dt, about 0.1 uA at 2 V/us; XRD, 32 times XND's W/L, sinks 32 times that.
+* diode XND is C dV/dt, about 0.26 uA at 2 V/us; XRD, 32 times XND's W/L, sinks 32 times that.
 * With a reset of a quarter of this strength, the 1 us return from a dip to 1.2 V left 0.12 V on
-* CT, past the threshold, and RDY rose with VREF 2% low (schematic, ff_hot). XNK, off NB, empties
-* K within a microsecond after the edge; left to the diode's own tail, K held CT back by 2 to 3 us
-* after a 1 us ramp, and XNK keeps slow ramps (3.6 mV/us) off K
-XCD  K    VDDA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XND  K    K    VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.58 as=0.58 pd=3.16 ps=3.16
+* CT, past the threshold, and RDY rose with VREF 2% low (schematic, ff_hot). With XCD at 5 x 5 um,
+* K reached only 0.56 V on the return from 1.8 V at sf, -40 C, 3.6 V, where NB's own rise on the
+* edge lifts XNK's sink, and CT reached 0.22 V (extracted); at 8 x 8 um K reaches 0.9 V and CT
+* 0.05 V. XNK, off NB, empties K within about 3 us after the edge; left to the diode's own tail,
+* K held CT back longer, and XNK keeps slow ramps (3.6 mV/us) off K
+XCD  K    VDDA sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XND  K    K    VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.29 as=0.29 pd=2.16 ps=2.16
 XNK  K    NB   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.29 as=0.29 pd=2.16 ps=2.16
 XRD  CT   K    VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* RDY high holds K at VSSA: once the delay is done, an edge on a running core leaves the timer
+* alone. Without it, the return from a dip to 1.8 V at ff, 105 C emptied CT while RDY stayed
+* high, and RDY fell for 1.2 us some 8 us later, with VREF settled (extracted)
+XKR  K    RDY  VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.29 as=0.29 pd=2.16 ps=2.16
 
 * timer comparator: a PMOS pair 8:1 in weak inversion balances at CT = n VT ln 8, about 0.1 V,
 * a threshold that rises with temperature as the core's settle after the release lengthens

@@ -102,7 +102,7 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
    * - S2
      - RDY's delay after the start-up's release must be at least 11 us at fs_hot and at most 12 us at ss_cold, while a core-current copy charging a capacitor to a device voltage grows 1.2 to 1.4 times from hot to cold.
      - major
-     - RDY has a block of its own (cells/rdy.spice, layout/rdy.py). After N2's fall a copy of the core current (1/200 of a leg, cascoded) charges a 16 x 16 um MIM, and a PMOS pair of 8:1 in weak inversion flips at n VT ln 8, a threshold that rises with temperature, so the delay tracks the loop's own settle instead of shrinking towards the hot corners. N2 or PD high resets the timer. A second comparator holds RDY low while VG sits below VREF or VA, where the OTA's output device has left saturation (the early part of a slow ramp, a dip), and resets the timer meanwhile; a fast rise of VDDA resets it for the length of the edge (doc/failures.rst, "RDY early after a supply dip"). RDY is a NOR of the two and PD.
+     - RDY has a block of its own (cells/rdy.spice, layout/rdy.py). After N2's fall a copy of the core current (1/200 of a leg, cascoded) charges a 16 x 16 um MIM, and a PMOS pair of 8:1 in weak inversion flips at n VT ln 8, a threshold that rises with temperature, so the delay tracks the loop's own settle instead of shrinking towards the hot corners. N2 or PD high resets the timer. A second comparator holds RDY low while VG sits below VREF or VA, where the OTA's output device has left saturation (the early part of a slow ramp, a dip), and resets the timer meanwhile; while RDY is low, a fast rise of VDDA resets it for the length of the edge (doc/failures.rst, "RDY early after a supply dip"). RDY is a NOR of the two and PD.
      - Rows t_rdy_* (<= 20 us) and rdy_early_* (<= 0.5% of final) on wake_pd, wake_pulse, ramp_1us and ramp_1ms at every corner and on wake_pd over the 30 seeds; rdy_off (<= 1 us) and rdy_low_pd in the pd bench. On the extraction (`signoff sim signoff/amroc.toml` per bench, five corners): the delay after N2's fall is 8.7 us at tt, 13.0 us at fs_hot and 9.0 us at ss_cold; RDY rises 11.8 to 18.1 us after PD falls, 11.6 to 19.0 us after a 1 us ramp and 9.4 to 19.0 us after a PD pulse, and VREF is then within 0.04% of final (0.083% in a 1 ms ramp at ff_hot); RDY falls 2 to 5 ns after PD rises. It adds 0.34 uA at 3.6 V, tt (idd bench on the schematic, with and without the block). After a dip to 1.2 V it rises again 6.3 to 14.4 us after VDDA's return, with VREF within 0.04% (rows supply_dip_rdy_rerise and supply_dip_t_rdy).
    * - S3
      - VTS misses 1.5 C after a two-point calibration at -40 C: QTS's current is one power of T below PTAT, so a line through 27 and 105 C misses VEB by 8.3 mV (4.1 C).

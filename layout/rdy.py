@@ -47,7 +47,7 @@ M1_SPACE = 0.14
 CH_N = ["TB", "B1", "DB", "CT", "K", "A1", "A2", "DL", "WAIT", "N2B", "SHORT", "RDY"]
 # NMOS gates come up from below and PMOS gates down from above: their nets fill channel G from the bottom
 # and from the top, the nets of both lie in the middle; the same in channel P1
-CH_G = ["VA", "VREF", "NB", "K", "A1", "A2", "WAIT", "SHORT", "PD", "N2", "VG", "CT", "VSSA", "VCAS", "DL", "PDB",
+CH_G = ["VA", "VREF", "NB", "K", "RDY", "A1", "A2", "WAIT", "SHORT", "PD", "N2", "VG", "CT", "VSSA", "VCAS", "DL", "PDB",
         "N2B", "B1"]
 CH_P1 = ["VDDA", "CT", "SA", "A1", "A2", "DL", "WAIT", "DB", "B1", "SHORT", "PD", "VSSA"]
 CH_P2 = ["DB", "B1", "SHORT", "N2B", "RDY"]
@@ -59,12 +59,13 @@ NROWS = [
     ("XNB4", "nvt", 0.5, [(6.4, "VA")], ["B1", "TB"]),
     ("XDC/XRN/XRP/XRS/XRD", "nfet", 2, [(4, "CT"), (1, "N2"), (1, "PD"), (1, "SHORT"), (0.5, "K"), (0.5, "K")],
      ["VSSA", "CT", "VSSA", "CT", "VSSA", "CT", "VSSA"]),
-    ("XNA1/XNA2/XKP/XKN/XKS/XND", "nfet", 1, [(4, "A1"), (4, "A1"), (1, "PD"), (1, "N2"), (1, "SHORT"), (4, "K")],
-     ["A1", "VSSA", "A2", "VSSA", "A2", "VSSA", "K"]),
+    ("XNA1/XNA2/XKP/XKN/XKS", "nfet", 1, [(4, "A1"), (4, "A1"), (1, "PD"), (1, "N2"), (1, "SHORT")],
+     ["A1", "VSSA", "A2", "VSSA", "A2", "VSSA"]),
     ("XNS", "nfet", 1, [(2, "A2")], ["WAIT", "VSSA"]),
     ("XNN", "nfet", 4, [(1, "N2")], ["VSSA", "N2B"]),
     ("XNL/XTB", "nfet", 0.5, [(8, "NB"), (2, "NB")], ["DL", "VSSA", "TB"]),
-    ("XNK/XNSB/XKSP", "nfet", 0.5, [(8, "NB"), (2, "NB"), (1, "PD")], ["K", "VSSA", "SHORT", "VSSA"]),
+    ("XND/XNK/XNSB/XKSP/XKR", "nfet", 0.5, [(2, "K"), (8, "NB"), (2, "NB"), (1, "PD"), (1, "RDY")],
+     ["VSSA", "K", "VSSA", "SHORT", "VSSA", "K"]),
     ("XGN1/XGN2/XGN3", "nfet", 1, [(1, "WAIT"), (1, "SHORT"), (1, "PD")], ["VSSA", "RDY", "VSSA", "RDY"]),
 ]
 PROWS1 = [
