@@ -103,7 +103,7 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
      - RDY's delay after the start-up's release must be at least 11 us at fs_hot and at most 12 us at ss_cold, while a core-current copy charging a capacitor to a device voltage grows 1.2 to 1.4 times from hot to cold.
      - major
      - RDY has a block of its own (cells/rdy.spice, layout/rdy.py). After N2's fall a copy of the core current (1/200 of a leg, cascoded) charges a 15 x 15 um MIM, and a PMOS pair of 8:1 in weak inversion flips at n VT ln 8, a threshold that rises with temperature, so the delay tracks the loop's own settle instead of shrinking towards the hot corners. N2 or PD high resets the timer. A second comparator holds RDY low while VG sits below VREF or VA, where the OTA's output device has left saturation (the early part of a slow ramp, a dip), and resets the timer meanwhile; while RDY is low, a fast rise of VDDA resets it for the length of the edge (doc/failures.rst, "RDY early after a supply dip"). RDY is a NOR of the two and PD.
-     - Rows t_rdy_* (<= 20 us) and rdy_early_* (<= 0.5% of final) on wake_pd, wake_pulse, ramp_1us and ramp_1ms at every corner and on wake_pd over the 30 seeds; rdy_off (<= 1 us) and rdy_low_pd in the pd bench. On the extraction (the clean-clone sign-off run of 91ebb6a, five corners): the delay after N2's fall is 8.7 us at tt, 12.9 us at fs_hot and 9.0 us at ss_cold; RDY rises 11.8 to 18.0 us after PD falls, 11.6 to 19.1 us after a 1 us ramp and 9.4 to 19.0 us after a PD pulse, and VREF is then within 0.05% of final (0.086% in a 1 ms ramp at ff_hot); RDY falls 2 to 5 ns after PD rises. At ss, 105 C, 2.0 V (`make crossings`) RDY comes 19.5 us after a 4 us PD pulse, the least room of any corner. It adds 0.34 uA at 3.6 V, tt (idd bench on the schematic, with and without the block). After a dip to 1.2 V it rises again 6.3 to 14.8 us after VDDA's return, with VREF within 0.05% (rows supply_dip_rdy_rerise and supply_dip_t_rdy, also at the crossings).
+     - Rows t_rdy_* (<= 20 us) and rdy_early_* (<= 0.5% of final) on wake_pd, wake_pulse, ramp_1us and ramp_1ms at every corner and on wake_pd over the 30 seeds; rdy_off (<= 1 us) and rdy_low_pd in the pd bench. On the extraction (the clean-clone sign-off run of a822e2e, five corners): the delay after N2's fall is 8.2 us at tt, 12.1 us at fs_hot and 8.4 us at ss_cold; RDY rises 11.2 to 17.2 us after PD falls, 11.1 to 18.5 us after a 1 us ramp and 9.0 to 18.1 us after a PD pulse, and VREF is then within 0.05% of final (0.090% in a 1 ms ramp at ff_hot); RDY falls 2 to 5 ns after PD rises. A 16 um timing capacitor had left 0.15 us of room over the seeds at fs_hot after a 1 us ramp (`make crossings`); at 15 um RDY comes at most 18.6 us after any wake at the twelve corners of `signoff sim review/crossings.toml`. It adds 0.34 uA at 3.6 V, tt (idd bench on the schematic, with and without the block). After a dip to 1.2 V it rises again 6.3 to 13.9 us after VDDA's return, with VREF within 0.05% (rows supply_dip_rdy_rerise and supply_dip_t_rdy, also at the crossings).
    * - S3
      - VTS misses 1.5 C after a two-point calibration at -40 C: QTS's current is one power of T below PTAT, so a line through 27 and 105 C misses VEB by 8.3 mV (4.1 C).
      - major
@@ -123,11 +123,11 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
      - The tempco over mismatch is set by the slope's spread, not the curvature: 20.2 to 49.0 ppm/C over the 30 seeds at tt on the schematic (median 29.4, 14 of 30 above 30), and no row looked at it.
      - major
      - Rows tempco_mismatch (30 seeds at tt, max 60, gating) and tempco_mismatch_stretch (max 30, printed). The README and the datasheet give the distribution. Reducing the spread is left to the curvature work (S1).
-     - tempco_mismatch in `signoff run signoff/amroc.toml`. review/tempco_seeds.txt (`signoff sim signoff/amroc.toml tempco --corner tt --samples 30`, at e471e02): 19.0 to 51.7 ppm/C on the extraction (median 29.4, 14 of 30 above 30) and 20.2 to 49.0 on the schematic.
+     - tempco_mismatch in `signoff run signoff/amroc.toml`. review/tempco_seeds.txt (`signoff sim signoff/amroc.toml tempco --corner tt --samples 30`, at e471e02): 19.0 to 51.7 ppm/C on the extraction (median 29.4, 14 of 30 above 30) and 20.2 to 49.0 on the schematic. Open: the clean-clone run of a822e2e, with the core unchanged but its samples redrawn, puts one seed at 67.2 ppm/C, so tempco_mismatch stands in signoff/pending until the spread is reduced.
    * - T2
      - The start-up's hold is thin: once the core runs, the charger stays on (0.43 to 0.80 uA), held off N2 by MN5 and MN19; at ss_cold MN5 sinks 0.419 uA against the charger's 0.428 uA, and MN19 (gate at VREF, threshold 0.93 V cold) passes 8.6 nA, so a seed or ss at 105 C could leave the discharge partly on.
      - major
      - Every wake bench prints the settled N2 (n2_v). MN19 is 24/1 in place of 4/1, which takes the settled N2 at tt and the hot corners from 11 to 48 mV down to 4 to 20 mV; at ss_cold, where MN19 stays below its threshold, N2 settles near 60 mV. The row's bound follows the discharge devices' leakage at the corner's temperature (review/n2_leak.sp): 50 mV at tt and 105 C, where the three leak up to 1.05 nA (sf) there, and 0.15 V at -40 C, where they leak 11 pA up to 0.2 V.
-     - Rows n2_settled (tt, ff_hot, fs_hot), n2_settled_cold (ss_cold, sf_cold) and n2_settled_mismatch (30 seeds at tt). `make crossings` runs the wake benches at ss, 105 C too; the rows name their corners, so there the figure is printed, not gated: N2 settles at 5.0 and 5.4 mV at ss, 105 C, 2.0 and 3.6 V, and at 62 mV at ss, -40 C, 3.6 V (extracted, at 91ebb6a). On the extraction (`signoff sim signoff/amroc.toml wake_pd`): N2 settles at 4 to 11 mV at tt and the hot corners, 17 mV at sf_cold and 52 mV at ss_cold (36, 22, 31, 43 and 64 mV before), and over the 30 seeds at tt at 30 to 46 mV before the change (schematic 9 to 14 mV after it).
+     - Rows n2_settled (tt, ff_hot, fs_hot), n2_settled_cold (ss_cold, sf_cold) and n2_settled_mismatch (30 seeds at tt). `make crossings` runs the wake benches at ss, 105 C too; the rows name their corners, so there the figure is printed, not gated: N2 settles at 5.0 and 5.4 mV at ss, 105 C, 2.0 and 3.6 V, and at 62 mV at ss, -40 C, 3.6 V (extracted, at 91ebb6a and again at a822e2e). On the extraction (`signoff sim signoff/amroc.toml wake_pd`): N2 settles at 4 to 11 mV at tt and the hot corners, 17 mV at sf_cold and 52 mV at ss_cold (36, 22, 31, 43 and 64 mV before), and over the 30 seeds at tt at 30 to 46 mV before the change (schematic 9 to 14 mV after it).
 
 The reviewers also checked and found sound the current budget and its growth, the mirror's PD leakage at 105 C, the VREF time constant, the natives' enhancement devices in PD, the supply currents taken from transients, and the sign-off CPU time. The current budget holds: 15.4 uA at 3.6 V and tt, and 1.012 for 3.6 V over 2.0 V at worst.

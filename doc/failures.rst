@@ -194,3 +194,7 @@ N2B's pull-up was first 1/40: the kit's 5 V PMOS has no model bin above L = 20 u
 RDY early after a supply dip
 ----------------------------
 RDY fell in a dip of VDDA to 1.2 V at every corner, but at tt, ff_hot and fs_hot it rose again 0 to 1.1 us after VDDA's return ended, while VREF was still 8 to 45% from its final value (supply_dip at vlow = 1.2 V, extracted, at 7f8a655). At ss_cold and sf_cold it rose 7 to 11 us later, with VREF within 0.03%. Cause: the timer was reset only while N2 was high. At 105 C the core runs on at 1.2 V and N2 never fires, and at tt it fires only after the return, so RDY fell through the headroom comparator (SHORT) alone and rose with it, on a timer that had long run out. Fix, in three parts: SHORT now resets the timing capacitor CT and holds A2 low (XRS, XKS), and a low B1 holds WAIT high (XPWB), so that a dip that takes the core's headroom starts the whole delay again; B1 starts low on a supply ramp (XCB) and PD parks SHORT low (XKSP), so that the new resets do not hold the wake. That was not enough at ff_hot on the schematic: the 1 us return itself put 0.12 V on CT, past the comparator's threshold, through the charge copy's current (VG lags the rising VDDA) and the comparator's gate capacitance, and RDY rose 2.8 us after the return with VREF 2.1% low. A reset from the rising edge now holds CT: a capacitor from VDDA into a diode (XCD, XND) drives XRD, 32 times the diode's W/L, for the length of the edge, and XNK empties the diode's node after it. With that capacitor at 5 x 5 um (50 fF) the five corners passed, but `make crossings` found RDY back 0.7 us after the return from 1.8 V at sf, -40 C, 3.6 V with VREF 4.7% low (supply_dip_rdy_rerise, extracted): NB rises on the edge, XNK's sink with it, the diode's node reached only 0.56 V and CT 0.22 V. At 8 x 8 um (128 fF) it reaches 0.9 V and CT stays at 0.05 V, half the threshold. That stronger reset then emptied CT on the return from 1.8 V at ff_hot, where RDY had stayed high, and RDY fell for 1.25 us some 8 us after the return with VREF settled: no row catches such a late glitch, but RDY must stay high once it has risen on a running core. RDY itself now holds the diode's node at VSSA (XKR), so the edge reset acts only while the timer runs. Now (supply_dip, extracted, the five corners and the seven of `make crossings`, both levels, `signoff sim review/crossings.toml`): where RDY falls it rises again 6.3 to 14.8 us after the return ends, with VREF within 0.05% of its final value; at 1.8 V it stays high at tt and at 105 C, where the core keeps its headroom. The rows supply_dip_rdy_rerise, supply_dip_t_rdy and supply_step_rdy_rerise gate it. The wake rows held, with little room on t_rdy at ss, 105 C, 2.0 V: 19.5 us after a 4 us PD pulse and 19.3 us after a 1 us ramp (the same within 0.1 us before these changes), and over the 30 seeds at fs_hot RDY came 19.85 us after a 1 us ramp (`make crossings`), with VREF within 0.04%. The timing capacitor went from 16 to 15 um a side: the delay after N2's fall is now 8.2 us at tt, 12.1 us at fs_hot (at least 11 us, review S2) and 8.4 us at ss_cold, and RDY comes at most 18.6 us after any wake at the twelve corners (extracted).
+
+Tempco over mismatch past 60 ppm/C
+----------------------------------
+The row tempco_mismatch (box tempco of each of the 30 seeds at tt, at most 60 ppm/C) held in the clean-clone runs of 7f8a655, 1c26eba and 91ebb6a (at most 48.9, 46.8 and 53.2 ppm/C) and failed in that of a822e2e: sample 20 reaches 67.2 ppm/C (extracted), a smooth curve from 0.7349 V at -40 C to 0.7421 V near 85 C, its peak moved 50 C above the typical part's. The core did not change between these runs: ngspice draws each device's mismatch in netlist order, so the devices added to RDY and the extraction's new order redrew the samples of the pnp and resistor arrays. Cause: the slope's spread over mismatch (design review T1), which no value trim removes; in weak inversion a VT error in mirror leg B or the OTA is a current error that falls with temperature. Not mended here: the measures against it (leg B's share, the OTA's offset) come with the curvature correction (architecture, section 11.4). The row stays in signoff/pending with no attempt recorded yet.

@@ -49,7 +49,7 @@ amroc_core also brings out OTA_OUT and VG side by side at its right edge, and am
 
 ## Results
 
-Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`, in .ci/run) at commit 91ebb6a in a clean clone. Its verdict is SIGNOFF OPEN: every row is met except the four supply-transient rows listed in signoff/pending. Every row is stated at the trim code 1000, tied through 1 kohm.
+Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`, in .ci/run) at commit a822e2e in a clean clone. Every row is met except the four supply-transient rows and the tempco over the 30 seeds, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
 
 | row | limit | worst | where | status | source | run |
 |---|---|---|---|---|---|---|
@@ -59,12 +59,12 @@ Worst figure of each row over the five locked corners (and the 30 fixed seeds wh
 | VREF, tt | 0.7425 to 0.7575 V | 0.7488 V | tt | met | extracted | signoff run signoff/amroc.toml |
 | VREF, every corner | 0.735 to 0.765 V | 0.7441 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
 | VREF after either ramp | 0.735 to 0.765 V | 0.7441 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7385 V (0.7385 to 0.7615) | tt, seed 3 | met | extracted | signoff run signoff/amroc.toml |
-| VREF mismatch sigma, 30 seeds | <= 6 mV | 5.75 mV (schematic: 4.9 mV) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml wake_pd --corner tt --samples 30 --schematic` | signoff run signoff/amroc.toml |
+| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7406 V (0.7406 to 0.7610) | tt, seed 20 | met | extracted | signoff run signoff/amroc.toml |
+| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.1 mV (schematic: 4.9 mV) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml wake_pd --corner tt --samples 30 --schematic` | signoff run signoff/amroc.toml |
 | tempco, box method | <= 60 ppm/C | 29.5 ppm/C | sf_cold | met | extracted | signoff run signoff/amroc.toml |
 | tempco at tt (stretch) | <= 30 ppm/C | 26.3 ppm/C | tt | met | extracted | signoff run signoff/amroc.toml |
-| tempco, every one of 30 seeds (own row) | <= 60 ppm/C | 53.2 ppm/C (17.6 to 53.2) | tt, seed 3 | met | extracted | signoff run signoff/amroc.toml |
-| tempco, every one of 30 seeds (own stretch row) | <= 30 ppm/C | 53.2 ppm/C, 12 of 30 above 30 | tt | missed (stretch, gates nothing) | extracted | signoff run signoff/amroc.toml |
+| tempco, every one of 30 seeds (own row) | <= 60 ppm/C | 67.2 ppm/C (18.9 to 67.2), 1 of 30 above 60 | tt, seed 20 | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
+| tempco, every one of 30 seeds (own stretch row) | <= 30 ppm/C | 67.2 ppm/C, 12 of 30 above 30 | tt | missed (stretch, gates nothing) | extracted | signoff run signoff/amroc.toml |
 | line, 2.0 to 3.6 V | <= 2 mV/V | 0.087 mV/V | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | supply current at 3.6 V | <= 30 uA | 16.9 uA | tt | met | extracted | signoff run signoff/amroc.toml |
 | supply current, 3.6 V over 2.0 V | <= 1.15 | 1.015 | ss_cold | met | extracted | signoff run signoff/amroc.toml |
@@ -78,12 +78,12 @@ Worst figure of each row over the five locked corners (and the 30 fixed seeds wh
 | VREF's peak, dip to 1.8 or 1.2 V and back (own row) | <= 0.80 V | 0.869 V | fs_hot, 1.2 V | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
 | VREF's sag, dip, while VDDA >= 2.0 V (own row) | >= 0.735 V | 0.663 V | ff_hot, 1.2 V | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
 | settle after the dip (own row) | <= 20 us | 6.2 us | fs_hot, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
-| RDY's rise after PD, a PD pulse, a 1 us or a 1 ms ramp (own rows) | <= 20 us | 19.0 us (PD pulse, fs_hot), 18.0 us (PD, fs_hot), 19.1 us (1 us ramp, ss_cold), 0 us (1 ms ramp); 16.1 us over 30 seeds | fs_hot, ss_cold | met | extracted | signoff run signoff/amroc.toml |
-| VREF's distance from final from RDY's rise on (own rows) | <= 0.5% | 0.086% (1 ms ramp), 0.041% (others), 0.043% over 30 seeds | ff_hot | met | extracted | signoff run signoff/amroc.toml |
+| RDY's rise after PD, a PD pulse, a 1 us or a 1 ms ramp (own rows) | <= 20 us | 18.1 us (PD pulse, fs_hot), 17.2 us (PD, fs_hot), 18.5 us (1 us ramp, ss_cold), 0 us (1 ms ramp); 15.9 us over 30 seeds | fs_hot, ss_cold | met | extracted | signoff run signoff/amroc.toml |
+| VREF's distance from final from RDY's rise on (own rows) | <= 0.5% | 0.090% (1 ms ramp), 0.041% (others), 0.042% over 30 seeds | ff_hot | met | extracted | signoff run signoff/amroc.toml |
 | RDY's fall after PD rises; RDY while PD is high (own rows) | <= 1 us; <= 0.1 V | 4.8 ns; 5 uV | 105 C | met | extracted | signoff run signoff/amroc.toml |
-| VREF's distance from final from RDY's rise after a supply edge on (own rows, 0 where RDY stays high) | <= 0.5% | 0.041% (dip to 1.2 V); 0 (steps: RDY stays high) | tt, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
-| RDY high again after VDDA's return from a dip (own row) | <= 20 us | 14.8 us | fs_hot, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
-| settled N2, tt and 105 C; -40 C; 30 seeds (own rows) | <= 50 mV; <= 150 mV; <= 50 mV | 10.7 mV; 51.8 mV (ss_cold); 12.6 mV | | met | extracted | signoff run signoff/amroc.toml |
+| VREF's distance from final from RDY's rise after a supply edge on (own rows, 0 where RDY stays high) | <= 0.5% | 0.044% (dip to 1.2 V); 0 (steps: RDY stays high) | tt, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
+| RDY high again after VDDA's return from a dip (own row) | <= 20 us | 13.9 us | fs_hot, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
+| settled N2, tt and 105 C; -40 C; 30 seeds (own rows) | <= 50 mV; <= 150 mV; <= 50 mV | 10.7 mV; 51.8 mV (ss_cold); 12.7 mV | | met | extracted | signoff run signoff/amroc.toml |
 
 The trim's switch at code 1000 (XSW3, on) is part of R3 in every row. Against the last run before the trim (the same benches with R3 as 40 series units), VREF at tt moved from 0.7485 to 0.7487 V, the tempco at sf_cold from 28.7 to 29.5 ppm/C and the line figure from 0.043 to 0.089 mV/V: the switch's on-resistance (about 38 ohm at tt) rises with temperature and falls with VDDA, its gate voltage.
 
@@ -91,12 +91,12 @@ The trim and the logic add their own rows to the same run, all met:
 
 | row | bound | worst | where | source |
 |---|---|---|---|---|
-| trimmed error, test procedure, 30 seeds | -2 to +2 mV | -1.24 to +0.92 mV (untrimmed 0.7385 to 0.7615 V, codes 0011 to 1101) | tt | extracted |
-| codes monotonic | 1 | 1; steps 2.28 to 2.34 mV at the corners, 2.14 to 2.65 mV over the seeds | every corner and seed | extracted |
+| trimmed error, test procedure, 30 seeds | -2 to +2 mV | -1.15 to +1.12 mV (untrimmed 0.7406 to 0.7610 V, codes 0100 to 1101) | tt | extracted |
+| codes monotonic | 1 | 1; steps 2.28 to 2.34 mV at the corners, 2.11 to 2.61 mV over the seeds | every corner and seed | extracted |
 | switches' on-resistance drift at code 1111 | <= 0.5 mV | 0.36 mV | ff_hot | extracted |
 | off switch leakage at 105 C | <= 1 nA | 0.92 nA | sf process | the switches alone, schematic sizes, the corner's models |
 | VREF at 1000 after a ramp and the reset, before the loader's write | 0.735 to 0.765 V | 0.7440 V | sf_cold | extracted, register through d_cosim |
-| VREF's fall when 1111 replaces 1000 | 14 to 19 mV | 16.00 to 16.18 mV | every corner | extracted, register through d_cosim |
+| VREF's fall when 1111 replaces 1000 | 14 to 19 mV | 15.99 to 16.18 mV | every corner | extracted, register through d_cosim |
 | settle after the write of 1111 | <= 20 us | 1.71 us | fs_hot | extracted, register through d_cosim |
 | reset test failures (104 checks) | 0 | 0 | | Icarus |
 | register through d_cosim driving the model, failures (64 checks) | 0 | 0 | | model, tt card |
@@ -106,19 +106,19 @@ The trim and the logic add their own rows to the same run, all met:
 
 The project's other rows in the same run are all met on the extracted layout: the model's own VREF at 27 C (0.7471 to 0.7497 V) and tempco (24.9 to 28.8 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and at tt to vref_tt's (0.7488 V), with [[goal]] entries on their worst; the highest VREF after every wake, at most 0.80 V (0.749 V after PD, 0.757 V over the 30 seeds at tt, 0.750 V after a PD pulse, 0.749 V after either ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (12.0 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7440 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner (28.9 ppm/C at worst). The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml). The faults check plants four faults and each is caught: the discharge sources on VSSA (peak_wake_pd), Q2 as four units (model_vref_tt), one R3 unit left out of its string in the layout (LVS of amroc_core) and the trim register reset to 0000 (trim_reset_failures).
 
-Against the last release (15d594d) the cascode bias now carries the NB current, which adds 1.2 uA at tt and shortens the wakes (from PD 14.5 to 11.8 us at worst), and RDY adds 0.34 uA. Over the 30 seeds the box tempco spreads far wider than over the corners: 17.6 to 53.2 ppm/C at tt (median 24.4), 12 of 30 above 30 ppm/C, so a third or more of parts miss the typical stretch figure while every part meets the 60 ppm/C of the specification; review/tempco_seeds.txt has the per-seed values of an earlier run on both netlists. The trim does not change a part's tempco.
+Against the last release (15d594d) the cascode bias now carries the NB current, which adds 1.2 uA at tt and shortens the wakes (from PD 14.5 to 11.8 us at worst), and RDY adds 0.34 uA. Over the 30 seeds the box tempco spreads far wider than over the corners: 18.9 to 67.2 ppm/C at tt (median 29.2), 12 of 30 above 30 ppm/C and one above 60 ppm/C, so a third or more of parts miss the typical stretch figure and a few miss the specification's 60 ppm/C, which the corners meet (doc/failures.rst, "Tempco over mismatch past 60 ppm/C"); review/tempco_seeds.txt has the per-seed values of an earlier run on both netlists. The trim does not change a part's tempco.
 
-The seeds' figures move when a block changes even where the core does not: ngspice draws each device's mismatch in netlist order, and RDY sits before the pnp and resistor arrays, so the devices added to RDY redrew those arrays' samples. With no change to the core, the extracted sigma read 4.2, 5.1 and 5.75 mV in the clean-clone runs of 7f8a655, 1c26eba and 91ebb6a (schematic 4.8, 5.0 and 4.9 mV), and the highest tempco over the seeds 48.9, 46.8 and 53.2 ppm/C. Read such a figure as one estimate from 30 samples: a sigma from 30 samples has a standard error of about 13%, and the latest extracted figure lies 4% under its 6 mV limit.
+The seeds' figures move when a block changes even where the core does not: ngspice draws each device's mismatch in netlist order, and RDY sits before the pnp and resistor arrays, so the devices added to RDY redrew those arrays' samples. With no change to the core, the extracted sigma read 4.2, 5.1, 5.75 and 4.1 mV in the clean-clone runs of 7f8a655, 1c26eba, 91ebb6a and a822e2e (schematic 4.8, 5.0, 4.9 and 4.9 mV), and the highest tempco over the seeds 48.9, 46.8, 53.2 and 67.2 ppm/C. Read such a figure as one estimate from 30 samples: a sigma from 30 samples has a standard error of about 13%, and one run's 5.75 mV lay 4% under its 6 mV limit.
 
-Outside CI, `make crossings` runs the same rows on the extraction at seven more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors, ss at 105 C at 2.0 and 3.6 V) and 30 seeds at sf_cold and fs_hot. review/crossings_table.md and review/crossings_mismatch.txt hold its run at 91ebb6a (51 min for the corners, beside another run; 14 min for the seeds). Every row held at the seven corners except the four supply-transient rows, which miss there as at the five (worst 0.826 and 0.653 V on the steps, 0.872 and 0.649 V in the dips), so that run's verdict is SIGNOFF FAIL: signoff/pending's rows name the sign-off configuration, not this one. RDY has least room at ss, 105 C, 2.0 V: 19.5 us after a 4 us PD pulse. Over the 30 seeds RDY comes at most 19.85 us after a 1 us ramp at fs_hot, with VREF within 0.04%, and the sigma of VREF is 6.5 mV at sf_cold and 5.2 mV at fs_hot (the specification's row is at tt); N2 settles at 5.0 and 5.4 mV at ss, 105 C. `make review-runs` gives the figures of the design review on the schematic (review/results.txt), last run before the trim. `make margins` gives the VDS - VDSAT margins on the schematic (review/margins.txt), rerun after the cascode-bias change: the mirror devices now have 0.22 to 0.34 V over the five corners (95 mV at ss_cold before), the cascodes 0.85 V and up, the native pair 0.20 V (sf_cold) and up.
+Outside CI, `make crossings` runs the same rows on the extraction at seven more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors, ss at 105 C at 2.0 and 3.6 V) and 30 seeds at sf_cold and fs_hot. review/crossings_table.md and review/crossings_mismatch.txt hold its run at a822e2e (55 min, beside a clean-clone CI run). Every row held at the seven corners except those that miss at the five too: the four supply-transient rows (worst 0.826 and 0.653 V on the steps, 0.872 and 0.649 V in the dips) and the tempco over the 30 seeds at tt, so that run's verdict is SIGNOFF FAIL: signoff/pending's rows name the sign-off configuration, not this one. RDY comes at most 18.6 us after any wake at the twelve corners (ss, 105 C, 2.0 V, after a 4 us PD pulse) and at most 18.7 us over the 30 seeds at fs_hot, with VREF then within 0.04%; the sigma of VREF is 4.7 mV at sf_cold and 3.8 mV at fs_hot over the seeds; N2 settles at 5.0 and 5.4 mV at ss, 105 C, and at 62 mV at ss, -40 C, 3.6 V, where the rows, which name their corners, print it without gating. `make review-runs` gives the figures of the design review on the schematic (review/results.txt), last run before the trim. `make margins` gives the VDS - VDSAT margins on the schematic (review/margins.txt), rerun after the cascode-bias change: the mirror devices now have 0.22 to 0.34 V over the five corners (95 mV at ss_cold before), the cascodes 0.85 V and up, the native pair 0.20 V (sf_cold) and up.
 
-signoff/pending holds the four supply-transient rows (peak and sag of supply_step and supply_dip). Every row, cell and fault of the specification is built and met.
+signoff/pending holds the four supply-transient rows (peak and sag of supply_step and supply_dip) and the tempco over the 30 seeds (tempco_mismatch). Every row, cell and fault of the specification is built and met at its corners.
 
 ## Ready flag
 
 RDY (cells/rdy.spice, drawn by layout/rdy.py inside amroc_core) tells the always-on domain when VREF can be used. A settle cannot be read from VA - VB, since 0.5% of VREF is about 0.5 mV at the OTA's input, against a native offset sigma of about 0.35 mV. RDY therefore times a delay from the start-up's release, the fall of N2. A copy of the core current, 1/200 of a leg with a cascode, charges a 15 x 15 um MIM from that point, and a PMOS pair of 8:1 in weak inversion flips once the capacitor reaches n VT ln 8. That threshold rises with temperature, so the delay lengthens towards 105 C as the loop's own settle after the release does, and it scales with the same C/I as the wake. N2 or PD high resets the timer. A second comparator keeps RDY low while VG sits below VREF or VA, where the OTA's output device has left saturation and the core current falls short, which covers the early part of a slow ramp and a supply dip; while it does, it also resets the timer, so that after a dip that took the core's headroom the whole delay runs again. While RDY is low, a fast rise of VDDA resets the timer for the length of the edge, through a capacitor from VDDA into a diode, since the edge itself lifts the timing capacitor towards the threshold. RDY is the NOR of the two and PD, a CMOS output at VDDA level.
 
-Its rows run on the wake benches and the PD bench: t_rdy_* (RDY's rise after the event, <= 20 us) and rdy_early_* (VREF's largest distance from its final value from RDY's first rise on, <= 0.5%) on wake_pd, wake_pulse, ramp_1us and ramp_1ms at every corner and over the 30 seeds on wake_pd, rdy_off (<= 1 us after PD rises) and rdy_low_pd (RDY under 0.1 V while PD is high). benches/measure.py takes RDY as high above VDDA/2 with VDDA at 1.0 V or more. On the extraction, RDY rises 11.8 to 18.0 us after PD falls and 11.6 to 19.1 us after a 1 us ramp, with VREF then within 0.05% of its final value, and falls 2 to 5 ns after PD rises (`signoff sim signoff/amroc.toml` per bench, five corners). It adds 0.34 uA at 3.6 V, tt (idd bench on the schematic, run with and without the block). In the supply benches the rows supply_dip_rdy_rerise and supply_step_rdy_rerise bound VREF's distance from its final value from any rise of RDY after the first edge (<= 0.5%; 0 when RDY stays high), and supply_dip_t_rdy its return after a dip (<= 20 us). RDY falls in every dip to 1.2 V and rises again 6.3 to 14.8 us after VDDA's return with VREF within 0.05% (also at the seven corners of `make crossings`); it does not watch VREF itself, so through a fast supply step, or a dip to 1.8 V at tt and 105 C, it stays high while VREF moves (next section).
+Its rows run on the wake benches and the PD bench: t_rdy_* (RDY's rise after the event, <= 20 us) and rdy_early_* (VREF's largest distance from its final value from RDY's first rise on, <= 0.5%) on wake_pd, wake_pulse, ramp_1us and ramp_1ms at every corner and over the 30 seeds on wake_pd, rdy_off (<= 1 us after PD rises) and rdy_low_pd (RDY under 0.1 V while PD is high). benches/measure.py takes RDY as high above VDDA/2 with VDDA at 1.0 V or more. On the extraction, RDY rises 11.2 to 17.2 us after PD falls and 11.1 to 18.5 us after a 1 us ramp, with VREF then within 0.05% of its final value, and falls 2 to 5 ns after PD rises (`signoff sim signoff/amroc.toml` per bench, five corners). It adds 0.34 uA at 3.6 V, tt (idd bench on the schematic, run with and without the block). In the supply benches the rows supply_dip_rdy_rerise and supply_step_rdy_rerise bound VREF's distance from its final value from any rise of RDY after the first edge (<= 0.5%; 0 when RDY stays high), and supply_dip_t_rdy its return after a dip (<= 20 us). RDY falls in every dip to 1.2 V and rises again 6.3 to 13.9 us after VDDA's return with VREF within 0.05% (also at the seven corners of `make crossings`); it does not watch VREF itself, so through a fast supply step, or a dip to 1.8 V at tt and 105 C, it stays high while VREF moves (next section).
 
 ## Supply steps and dips
 
@@ -173,7 +173,7 @@ The wake rows are stated at a held code. After a ramp the register holds 1000 un
 
 ![amroc layout](doc/layout_amroc.png)
 
-The macro top is 361 x 377 um (136,070 um2), amroc_core 358 x 377 um (134,850 um2, `amroc_core.area_um2` in `signoff run signoff/amroc_core.toml` at 91ebb6a; 133,850 um2 before RDY's resets for a supply dip, 132,460 um2 before RDY was drawn). That is above the plan's 0.06 to 0.08 mm2: the blocks alone take 89,600 um2 (mirror 46,800, resistor array 19,900, OTA 11,300, start-up 10,300 with its three MIMs, pnp array 1,300), the mirror's 25 um fingers between tap strips (Magic's rule that p-diffusion lies within 15 um of an n-tap) make it tall, and the channels between the blocks take the rest. The mirror sits on the left with the start-up under it; the resistor array, the pnp array and the OTA stand on the right; VA, VB and VREF rise in the channel between them, away from the start-up's switching nodes, and VG runs over an N-well tied to VDDA along its whole route. C_VG, the capacitance on the mirror gates, is 36.6 to 38.1 pF at 100 kHz and 39.8 to 40.4 pF at 1 MHz over the five corners (`make cvg`, review/cvg.txt, extracted). Both drawn cells are DRC clean (the kit's KLayout deck and Magic's full rules) and match their schematics in LVS. The picture is made by scripts/plot_layout.py (`make layout-png`).
+The macro top is 361 x 377 um (136,070 um2), amroc_core 358 x 377 um (134,850 um2, `amroc_core.area_um2` in `signoff run signoff/amroc_core.toml` at a822e2e; 133,850 um2 before RDY's resets for a supply dip, 132,460 um2 before RDY was drawn). That is above the plan's 0.06 to 0.08 mm2: the blocks alone take 89,600 um2 (mirror 46,800, resistor array 19,900, OTA 11,300, start-up 10,300 with its three MIMs, pnp array 1,300), the mirror's 25 um fingers between tap strips (Magic's rule that p-diffusion lies within 15 um of an n-tap) make it tall, and the channels between the blocks take the rest. The mirror sits on the left with the start-up under it; the resistor array, the pnp array and the OTA stand on the right; VA, VB and VREF rise in the channel between them, away from the start-up's switching nodes, and VG runs over an N-well tied to VDDA along its whole route. C_VG, the capacitance on the mirror gates, is 36.6 to 38.1 pF at 100 kHz and 39.8 to 40.4 pF at 1 MHz over the five corners (`make cvg`, review/cvg.txt, extracted). Both drawn cells are DRC clean (the kit's KLayout deck and Magic's full rules) and match their schematics in LVS. The picture is made by scripts/plot_layout.py (`make layout-png`).
 
 ## Use
 

@@ -7,71 +7,71 @@
 | box method over -40 to 105 C, untrimmed | at most 60 | 29.533 | ppm/C | sf_cold | 25.048 | 29.533 | met |
 | line sensitivity over VDDA 2.0 to 3.6 V | at most 2 | 0.11722 | mV/V | fs_hot_reslow | 0.018601 | 0.11722 | met |
 | supply current at VDDA 3.6 V, from a transient | at most 30 | 16.865 | uA | tt | 16.865 | 16.865 | met |
-| supply current at 3.6 V over that at 2.0 V | at most 1.15 | 1.015 |  | ss_cold | 1.0088 | 1.015 | met |
-| supply current with PD asserted, at 105 C and both supply ends | at most 0.5 | 0.062378 | uA | sf_cold temp=105 vdd=3.6 | 0.018811 | 0.062378 | met |
-| VREF mismatch sigma, fixed seeds, typical corner | at most 0.006 | 0.0057505 | V | tt, sigma of 30 samples | 0.0057505 | 0.0057505 | met |
+| supply current at 3.6 V over that at 2.0 V | at most 1.15 | 1.0151 |  | ss_cold | 1.0088 | 1.0151 | met |
+| supply current with PD asserted, at 105 C and both supply ends | at most 0.5 | 0.062379 | uA | sf_cold temp=105 vdd=3.6 | 0.018825 | 0.062379 | met |
+| VREF mismatch sigma, fixed seeds, typical corner | at most 0.006 | 0.0040975 | V | tt, sigma of 30 samples | 0.0040975 | 0.0040975 | met |
 | phase margin of the OTA loop, loop gain by Tian's method | at least 45 | 54.681 | deg | ss_cold | 54.681 | 62.581 | met |
 | main function: VREF settled after wake, typical corner | at least 0.7425, at most 0.7575 | 0.74876 | V | tt | 0.74876 | 0.74876 | met |
 | main function: VREF settled after wake, every corner | at least 0.735, at most 0.765 | 0.74403 | V | sf_cold_3v6 | 0.74403 | 0.74876 | met |
 | start-up: VREF settled after a 1 us ramp from zero, every corner | at least 0.735, at most 0.765 | 0.74403 | V | sf_cold_3v6 | 0.74403 | 0.74876 | met |
 | start-up: VREF settled after a 1 ms ramp from zero, every corner | at least 0.735, at most 0.765 | 0.74403 | V | sf_cold_3v6 | 0.74403 | 0.74876 | met |
-| start-up under mismatch: every fixed-seed sample wakes from PD to a working reference | at least 0.7, at most 0.8 | 0.76149 | V | tt sample 16 | 0.73854 | 0.76149 | met |
+| start-up under mismatch: every fixed-seed sample wakes from PD to a working reference | at least 0.7, at most 0.8 | 0.761 | V | tt sample 2 | 0.74064 | 0.761 | met |
 | Verilog-A model against the transistors on VREF(T, VDDA), fitted at the same corner | at most 1.5 | 0.066695 | mV | sf_cold_reshigh | 0.046018 | 0.066695 | met |
-| PSRR at 10 kHz | at least 45 | 50.624 | dB | ss_hot_2v0 | 50.624 | 59.054 | met (stretch) |
+| PSRR at 10 kHz | at least 45 | 50.622 | dB | ss_hot_2v0 | 50.622 | 59.052 | met (stretch) |
 | box-method tempco at the typical corner | at most 30 | 26.266 | ppm/C | tt | 26.266 | 26.266 | met (stretch) |
-| highest VREF from VDDA's rise from 2.0 to 3.6 V in 1 us on, through its fall back | at most 0.8 | 0.82625 | V | ss_hot_3v6 | 0.80361 | 0.82625 | missed |
-| lowest VREF while VDDA falls from 3.6 to 2.0 V in 1 us and then holds at 2.0 V | at least 0.735 | 0.65318 | V | sf_cold_reshigh | 0.65318 | 0.66853 | missed |
-| settle to within 0.5% of final VREF after VDDA's fall from 3.6 to 2.0 V ends | at most 20 | 7.1986 | us | ss_hot_3v6 | 2.846 | 7.1986 | met |
+| highest VREF from VDDA's rise from 2.0 to 3.6 V in 1 us on, through its fall back | at most 0.8 | 0.82625 | V | ss_hot_3v6 | 0.80365 | 0.82625 | missed |
+| lowest VREF while VDDA falls from 3.6 to 2.0 V in 1 us and then holds at 2.0 V | at least 0.735 | 0.65319 | V | sf_cold_reshigh | 0.65319 | 0.66854 | missed |
+| settle to within 0.5% of final VREF after VDDA's fall from 3.6 to 2.0 V ends | at most 20 | 7.1982 | us | ss_hot_3v6 | 2.8456 | 7.1982 | met |
 | VREF settled after the supply steps | at least 0.735, at most 0.765 | 0.74406 | V | sf_cold | 0.74406 | 0.74885 | met |
 | VREF's largest distance from its final value from any rise of RDY after the first step on | at most 0.5 | 0 | % | tt | 0 | 0 | met |
-| highest VREF from a 10 us dip of VDDA to 1.8 or 1.2 V with 1 us edges on | at most 0.8 | 0.87239 | V | fs_hot_reslow vlow=1.2 | 0.74421 | 0.87239 | missed |
-| lowest VREF while VDDA falls towards the dip and is still at or above 2.0 V | at least 0.735 | 0.64852 | V | sf_cold_3v6 vlow=1.2 | 0.64852 | 0.74798 | missed |
-| settle to within 0.5% of final VREF after VDDA's return from the dip ends | at most 20 | 6.6038 | us | ss_cold_3v6 vlow=1.2 | 0.26184 | 6.6038 | met |
+| highest VREF from a 10 us dip of VDDA to 1.8 or 1.2 V with 1 us edges on | at most 0.8 | 0.87239 | V | fs_hot_reslow vlow=1.2 | 0.7442 | 0.87239 | missed |
+| lowest VREF while VDDA falls towards the dip and is still at or above 2.0 V | at least 0.735 | 0.64853 | V | sf_cold_3v6 vlow=1.2 | 0.64853 | 0.74798 | missed |
+| settle to within 0.5% of final VREF after VDDA's return from the dip ends | at most 20 | 6.6044 | us | ss_cold_3v6 vlow=1.2 | 0.26187 | 6.6044 | met |
 | VREF settled after the dip | at least 0.735, at most 0.765 | 0.74403 | V | sf_cold_3v6 vlow=1.8 | 0.74403 | 0.74876 | met |
-| VREF's largest distance from its final value from any rise of RDY after the dip's start on | at most 0.5 | 0.049493 | % | sf_cold_3v6 vlow=1.8 | 0 | 0.049493 | met |
-| RDY high again after VDDA's return from the dip ends (0 when it stays high) | at most 20 | 14.829 | us | ss_hot_2v0 vlow=1.2 | 0 | 14.829 | met |
-| VREF's largest distance from its final value from RDY's first rise on, after PD falls | at most 0.5 | 0.043557 | % | ss_cold_3v6 | 0.013352 | 0.043557 | met |
-| RDY's rise after PD falls | at most 20 | 18.236 | us | ss_hot_2v0 | 11.775 | 18.236 | met |
-| VREF's largest distance from its final value from RDY's first rise on, after the end of a 1 us VDDA ramp from zero | at most 0.5 | 0.045155 | % | ss_cold_3v6 | 0.018085 | 0.045155 | met |
-| RDY's rise after the end of a 1 us VDDA ramp from zero | at most 20 | 19.254 | us | ss_hot_2v0 | 11.226 | 19.254 | met |
-| VREF's largest distance from its final value from RDY's first rise on, after the end of a 1 ms VDDA ramp from zero | at most 0.5 | 0.09798 | % | fs_hot_reslow | 0.02012 | 0.09798 | met |
+| VREF's largest distance from its final value from any rise of RDY after the dip's start on | at most 0.5 | 0.049312 | % | sf_cold_3v6 vlow=1.8 | 0 | 0.049312 | met |
+| RDY high again after VDDA's return from the dip ends (0 when it stays high) | at most 20 | 13.926 | us | fs_hot vlow=1.2 | 0 | 13.926 | met |
+| VREF's largest distance from its final value from RDY's first rise on, after PD falls | at most 0.5 | 0.041431 | % | ss_cold_3v6 | 0.015139 | 0.041431 | met |
+| RDY's rise after PD falls | at most 20 | 17.562 | us | sf_cold_reshigh | 11.249 | 17.562 | met |
+| VREF's largest distance from its final value from RDY's first rise on, after the end of a 1 us VDDA ramp from zero | at most 0.5 | 0.04488 | % | ss_cold_3v6 | 0.015568 | 0.04488 | met |
+| RDY's rise after the end of a 1 us VDDA ramp from zero | at most 20 | 18.48 | us | ss_cold | 10.88 | 18.48 | met |
+| VREF's largest distance from its final value from RDY's first rise on, after the end of a 1 ms VDDA ramp from zero | at most 0.5 | 0.1013 | % | fs_hot_reslow | 0.025654 | 0.1013 | met |
 | RDY's rise after the end of a 1 ms VDDA ramp from zero | at most 20 | 0 | us | tt | 0 | 0 | met |
-| VREF's largest distance from its final value from RDY's first rise on, after a PD pulse of 0.2, 1 or 4 us on a running core | at most 0.5 | 0.044207 | % | ss_cold_3v6 tpulse=0.2u | 0.015835 | 0.044207 | met |
-| RDY's rise after a PD pulse of 0.2, 1 or 4 us on a running core | at most 20 | 19.548 | us | ss_hot_2v0 tpulse=4u | 9.3726 | 19.548 | met |
-| VREF's largest distance from its final value from RDY's first rise on after PD falls, every fixed-seed sample | at most 0.5 | 0.042721 | % | tt sample 6 | 0.037806 | 0.042721 | met |
-| RDY's rise after PD falls, every fixed-seed sample | at most 20 | 16.145 | us | tt sample 5 | 14.285 | 16.145 | met |
-| RDY's fall after PD rises | at most 1 | 0.0048471 | us | fs_hot temp=105 vdd=2.0 | 0.0020303 | 0.0048471 | met |
-| highest RDY while PD is high, from 1 us after its rise | at most 0.1 | 5.1331e-06 | V | tt temp=105 vdd=2.0 | 1.4479e-07 | 5.1331e-06 | met |
+| VREF's largest distance from its final value from RDY's first rise on, after a PD pulse of 0.2, 1 or 4 us on a running core | at most 0.5 | 0.047378 | % | ff_hot_2v0 tpulse=0.2u | 0.012793 | 0.047378 | met |
+| RDY's rise after a PD pulse of 0.2, 1 or 4 us on a running core | at most 20 | 18.642 | us | ss_hot_2v0 tpulse=4u | 9.0073 | 18.642 | met |
+| VREF's largest distance from its final value from RDY's first rise on after PD falls, every fixed-seed sample | at most 0.5 | 0.041588 | % | tt sample 5 | 0.033997 | 0.041588 | met |
+| RDY's rise after PD falls, every fixed-seed sample | at most 20 | 15.864 | us | tt sample 28 | 13.703 | 15.864 | met |
+| RDY's fall after PD rises | at most 1 | 0.0048446 | us | fs_hot_reslow temp=105 vdd=2.0 | 0.0020303 | 0.0048446 | met |
+| highest RDY while PD is high, from 1 us after its rise | at most 0.1 | 5.0087e-06 | V | fs_hot_reslow temp=105 vdd=2.0 | 2.1386e-07 | 5.0087e-06 | met |
 | VREF at the tempco bench's starting operating point | at least 0.735, at most 0.765 | 0.74403 | V | sf_cold_3v6 | 0.74403 | 0.74876 | met |
 | VREF at the line bench's starting operating point | at least 0.735, at most 0.765 | 0.74403 | V | sf_cold_3v6 | 0.74403 | 0.74876 | met |
 | VREF at the loop bench's operating point | at least 0.735, at most 0.765 | 0.74403 | V | sf_cold_3v6 | 0.74403 | 0.74876 | met |
 | VREF at the PSRR bench's operating point | at least 0.735, at most 0.765 | 0.74403 | V | sf_cold_3v6 | 0.74403 | 0.74876 | met |
-| wake-up to within 0.5% of final VREF after a PD pulse of 0.2, 1 or 4 us on a running core | at most 20 | 14.474 | us | sf_cold_reshigh tpulse=4u | 7.0111 | 14.474 | met |
+| wake-up to within 0.5% of final VREF after a PD pulse of 0.2, 1 or 4 us on a running core | at most 20 | 14.475 | us | sf_cold_reshigh tpulse=4u | 6.9965 | 14.475 | met |
 | VREF settled after a short PD pulse | at least 0.735, at most 0.765 | 0.74403 | V | sf_cold_3v6 tpulse=0.2u | 0.74403 | 0.74876 | met |
 | box-method tempco with VDDA at 3.6 V | at most 60 | 28.855 | ppm/C | sf_cold vdd=3.6 | 25.048 | 28.855 | met |
-| box-method tempco, every fixed-seed sample | at most 60 | 53.196 | ppm/C | tt sample 3 | 17.609 | 53.196 | met |
-| box-method tempco, every fixed-seed sample, against 30 ppm/C | at most 30 | 53.196 | ppm/C | tt sample 3 | 17.609 | 53.196 | missed (stretch) |
-| highest VREF after PD falls | at most 0.8 | 0.7502 | V | fs_hot_reslow | 0.7442 | 0.7502 | met |
-| highest VREF after PD falls, every fixed-seed sample | at most 0.8 | 0.76179 | V | tt sample 16 | 0.73884 | 0.76179 | met |
-| highest VREF after a PD pulse of 0.2, 1 or 4 us on a running core | at most 0.8 | 0.75042 | V | fs_hot_reslow tpulse=0.2u | 0.74416 | 0.75042 | met |
-| highest VREF after the end of a 1 us VDDA ramp from zero | at most 0.8 | 0.75021 | V | fs_hot_reslow | 0.74421 | 0.75021 | met |
+| box-method tempco, every fixed-seed sample | at most 60 | 67.195 | ppm/C | tt sample 20 | 18.861 | 67.195 | missed |
+| box-method tempco, every fixed-seed sample, against 30 ppm/C | at most 30 | 67.195 | ppm/C | tt sample 20 | 18.861 | 67.195 | missed (stretch) |
+| highest VREF after PD falls | at most 0.8 | 0.7502 | V | fs_hot_reslow | 0.74418 | 0.7502 | met |
+| highest VREF after PD falls, every fixed-seed sample | at most 0.8 | 0.76127 | V | tt sample 2 | 0.74093 | 0.76127 | met |
+| highest VREF after a PD pulse of 0.2, 1 or 4 us on a running core | at most 0.8 | 0.75042 | V | fs_hot_reslow tpulse=0.2u | 0.7441 | 0.75042 | met |
+| highest VREF after the end of a 1 us VDDA ramp from zero | at most 0.8 | 0.75021 | V | fs_hot_reslow | 0.7442 | 0.75021 | met |
 | highest VREF after the end of a 1 ms VDDA ramp from zero | at most 0.8 | 0.74884 | V | tt | 0.7441 | 0.74884 | met |
 | N2 settled after PD falls (average over the last 2 us), tt and the 105 C corners | at most 0.05 | 0.010672 | V | tt | 0.0043327 | 0.010672 | met |
 | N2 settled after PD falls (average over the last 2 us), the -40 C corners | at most 0.15 | 0.051778 | V | ss_cold | 0.016835 | 0.051778 | met |
-| N2 settled after PD falls, every fixed-seed sample | at most 0.05 | 0.012641 | V | tt sample 19 | 0.0079749 | 0.012641 | met |
+| N2 settled after PD falls, every fixed-seed sample | at most 0.05 | 0.012656 | V | tt sample 27 | 0.0086205 | 0.012656 | met |
 | VREF in the supply-current run at 3.6 V (woken at 3.6 V) | at least 0.735, at most 0.765 | 0.74403 | V | sf_cold | 0.74403 | 0.74875 | met |
 | VREF in the supply-current run after VDDA steps down to 2.0 V | at least 0.735, at most 0.765 | 0.74406 | V | sf_cold | 0.74406 | 0.74885 | met |
-| VREF before PD rises in the PD-current run, at 105 C and both supply ends | at least 0.735, at most 0.765 | 0.74595 | V | sf_cold temp=105 vdd=3.6 | 0.74595 | 0.74822 | met |
+| VREF before PD rises in the PD-current run, at 105 C and both supply ends | at least 0.735, at most 0.765 | 0.74596 | V | sf_cold temp=105 vdd=3.6 | 0.74596 | 0.74822 | met |
 | the model's VREF at 27 C and the corner's supply, fitted at that corner | at least 0.735, at most 0.765 | 0.74701 | V | sf_cold_3v6 | 0.74701 | 0.74968 | met |
 | the model's box-method tempco over -40 to 105 C at the corner's supply | at most 60 | 28.79 | ppm/C | sf_cold_3v6 | 24.917 | 28.79 | met |
 | the model's VREF at 27 C and 3.3 V, fitted at the typical corner | at least 0.7425, at most 0.7575 | 0.74875 | V | tt | 0.74875 | 0.74875 | met |
-| VREF after the test procedure, less 0.750 V, every fixed-seed sample | at least -2, at most 2 | -1.24 | mV | tt sample 15 | -1.24 | 0.916 | met |
+| VREF after the test procedure, less 0.750 V, every fixed-seed sample | at least -2, at most 2 | -1.152 | mV | tt sample 10 | -1.152 | 1.119 | met |
 | VREF falls with every code step from 0000 to 1111 at the corner's supply and temperature (1 = monotonic) | at least 1 | 1 |  | tt | 1 | 1 | met |
 | VREF moved at code 1111 by the switches' on-resistance between the trim point and -40/105 C, 2.0/3.6 V | at most 0.5 | 0.45268 | mV | fs_hot_reslow | 0.27299 | 0.45268 | met |
 | an off trim switch's leakage at 105 C with its segment's voltage across it, the corner's process (schematic sizes) | at most 1 | 0.91795 | nA | sf_cold_reshigh | 0.037008 | 0.91795 | met |
 | VREF at code 1000 after the ramp and the reset, before the loader's write | at least 0.735, at most 0.765 | 0.74403 | V | sf_cold_3v6 | 0.74403 | 0.74875 | met |
-| VREF's fall when code 1111 replaces 1000: 7 steps of about 2.3 mV | at least 14, at most 19 | 15.935 | mV | ff_hot_2v0 | 15.935 | 16.189 | met |
-| settle to within 0.5% of the new final VREF after the loader's write of 1111 | at most 20 | 1.7087 | us | fs_hot | 1.217 | 1.7087 | met |
+| VREF's fall when code 1111 replaces 1000: 7 steps of about 2.3 mV | at least 14, at most 19 | 15.936 | mV | ff_hot_2v0 | 15.936 | 16.187 | met |
+| settle to within 0.5% of the new final VREF after the loader's write of 1111 | at most 20 | 1.7082 | us | fs_hot | 1.217 | 1.7082 | met |
 | failed checks of the trim register's reset test: an unknown output, or a code other than 1000 after a reset with no load | at most 0 | 0 |  | tt | 0 | 0 | met |
 | failed checks of the register driving the model: the reset code, each code's VREF and step against the fitted step, monotonic codes | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and recovery slack, routed, ss 100 C 1.60 V, 5% derate, 10 ns clock | at least 0 | 6.1096 | ns | tt | 6.1096 | 6.1096 | met |
