@@ -49,7 +49,7 @@ amroc_core also brings out OTA_OUT and VG side by side at its right edge, and am
 
 ## Results
 
-Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`, in .ci/run) at commit a822e2e in a clean clone. Every row is met except the four supply-transient rows and the tempco over the 30 seeds, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
+Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`, in .ci/run) at commit a822e2e in a clean clone (the same figures again at 6dbc5d9). Every row is met except the four supply-transient rows and the tempco over the 30 seeds, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
 
 | row | limit | worst | where | status | source | run |
 |---|---|---|---|---|---|---|
@@ -193,7 +193,7 @@ The macro top is 361 x 377 um (136,070 um2), amroc_core 358 x 377 um (134,850 um
 | `make flow` | runs the register through the stock OpenROAD flow by hand into build/flow and prints its figures (the bench `flow` does the same in `signoff run`) |
 | `make datasheet` | after `make test`, writes the datasheet's plots (doc/datasheet/) and its table of figures (doc/datasheet_figures.rst) from build/signoff and review/crossings_table.md, with matplotlib in build/plotenv |
 
-A whole `make test` takes about 24 minutes on 8 cores (1,411 s in .ci/run on a clean clone of 1c26eba, with an empty HOME), nearly all of it the sign-off's simulations of the extracted core. The model bench takes about 4 minutes a corner, most of it DC temperature sweeps that the kit's HSPICE compatibility mode (ngbehavior=hsa, which signoff sets) makes about three times slower; the Q2 fault refits it at tt alone. The stock flow takes about 2.5 minutes on one thread.
+A whole `make test` takes about 16 to 24 minutes on 8 cores (943 s in .ci/run on a clean clone of 6dbc5d9 and 1,411 s on one of 1c26eba, each with an empty HOME and nothing else running), nearly all of it the sign-off's simulations of the extracted core. The model bench takes about 4 minutes a corner, most of it DC temperature sweeps that the kit's HSPICE compatibility mode (ngbehavior=hsa, which signoff sets) makes about three times slower; the Q2 fault refits it at tt alone. The stock flow takes about 2.5 minutes on one thread.
 
 ## Tools
 
