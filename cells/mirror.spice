@@ -4,7 +4,7 @@
 * sigma(dI/I) about 0.28% from A_VT 12 mV um at gm/I 19/V
 * junctions for 16 fingers of 50 um, drains shared in pairs
 * leg B carries 43% of VREF's mismatch variance: VREF moves 21 mV per mV of its VT, against about
-* 7 for each other unit
+* 7 for each other unit; and about 3/4 of the slope's: -56 uV/C per mV, against +21 (A) and +19 (OUT)
 XMA  dA   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
 XMB  dB   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
 XMO1 dO1  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884

@@ -42,8 +42,8 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
    * - R6
      - The plan's VEB and resistor ratio gave 0.767 V and about 47 ppm/C at tt.
      - major
-     - One 3.66 kohm unit throughout: R1a 138, R1b 134, R2 13, R3 40 units.
-     - vref_tt 0.7487 V; tempco 24.9 to 29.5 ppm/C over the five corners (extracted, with the trim at 1000). R6 run at tt (schematic): R1a and R1b at -2%, 0 and +2% of their resistance give 30.7, 25.8 and 44.8 ppm/C and 0.7570, 0.7486 and 0.7404 V.
+     - One 3.66 kohm unit throughout: R1a 138, R1b 134, R2 13, R3 40 units; later R1a 137 and R1b 133, which put the nominal slope at the box optimum (T1).
+     - At 138 units: vref_tt 0.7487 V; tempco 24.9 to 29.5 ppm/C over the five corners (extracted, with the trim at 1000). At 137 units: 0.7519 V at tt, 20.4 to 23.3 ppm/C (`signoff sim signoff/amroc.toml tempco`, extracted). R6 run at tt (schematic): R1a and R1b at -2%, 0 and +2% of their resistance give 30.7, 25.8 and 44.8 ppm/C and 0.7570, 0.7486 and 0.7404 V.
    * - R7
      - The skewed corners were read backwards, so the worst headroom and release cases never ran.
      - major
@@ -93,7 +93,7 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
      - One first-order settle fitted to the transistors' 0.5% wake reaches half of VREF while the transistors are still near zero (replica, then discharge), so a chip-level run would see VREF valid about 3 us early.
      - major
      - A dead time, counted by a second ddt state while the macro is powered and awake, precedes the settle. The model bench takes t_dead as the longer of the transistors' times to 10% of final from PD and after a 1 us ramp (each timed from where the model starts counting), and tau so that the settle from t_dead enters the 0.5% band when the slower of the two does. With t_dead from the wake from PD alone, the model's wake after a 1 us ramp at ss_cold came 2.3 us before the transistors' (doc/failures.rst).
-     - The model bench at every corner (`signoff sim signoff/amroc.toml model`, extracted; README, Model): the model's wake is never shorter than the transistors' from PD or after either ramp, and at most 2.6 us longer (fs_hot after a 1 us ramp). Its VREF error one time constant after the dead time is printed (up to 0.25 V, at ss_cold from PD): the settle marks when VREF is valid, not its waveform. The overshoot is not in the model; the peak rows carry it as a transistor figure.
+     - The model bench at every corner (`signoff sim signoff/amroc.toml model`, extracted; README, Model): the model's wake is never shorter than the transistors' from PD or after either ramp, and at most 2.6 us longer (fs_hot after a 1 us ramp; 2.4 us, ss_cold from PD, in `make model-table` with R1 at 137 units). Its VREF error one time constant after the dead time was up to 0.25 V at ss_cold from PD in the earlier run: the settle marks when VREF is valid, not its waveform. The overshoot is not in the model; the peak rows carry it as a transistor figure.
    * - S1
      - The curvature correction (R4a and R4b from VA and VB to a flat-biased Q3) shunts the OTA's input: at the R4 that cancels the bow (41 to 55 kohm) sigma(VREF) reaches 7.1 to 7.5 mV against the locked 6 mV, and the loop gain falls to 0.36 to 0.41 of today's.
      - blocker
@@ -122,8 +122,8 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
    * - T1
      - The tempco over mismatch is set by the slope's spread, not the curvature: 20.2 to 49.0 ppm/C over the 30 seeds at tt on the schematic (median 29.4, 14 of 30 above 30), and no row looked at it.
      - major
-     - Rows tempco_mismatch (30 seeds at tt, max 60, gating) and tempco_mismatch_stretch (max 30, printed). The README and the datasheet give the distribution. Reducing the spread is left to the curvature work (S1).
-     - tempco_mismatch in `signoff run signoff/amroc.toml`. review/tempco_seeds.txt (`signoff sim signoff/amroc.toml tempco --corner tt --samples 30`, at e471e02): 19.0 to 51.7 ppm/C on the extraction (median 29.4, 14 of 30 above 30) and 20.2 to 49.0 on the schematic. Open: the clean-clone run of a822e2e, with the core unchanged but its samples redrawn, puts one seed at 67.2 ppm/C, so tempco_mismatch stands in signoff/pending until the spread is reduced.
+     - Rows tempco_mismatch (30 seeds at tt, max 60, gating) and tempco_mismatch_stretch (max 30, printed). The README and the datasheet give the distribution. R1 re-centred from 138 to 137 units (R1b 134 to 133): the nominal slope at tt went from +8.3 to -0.2 uV/C, to the box optimum, so the seeds spread about it. Reducing the spread itself is left to the curvature work (S1).
+     - tempco_mismatch in `signoff run signoff/amroc.toml`. review/tempco_seeds.txt (`signoff sim signoff/amroc.toml tempco --corner tt --samples 30`, at e471e02): 19.0 to 51.7 ppm/C on the extraction (median 29.4, 14 of 30 above 30) and 20.2 to 49.0 on the schematic. The clean-clone run of a822e2e, with the core unchanged but its samples redrawn, put one seed at 67.2 ppm/C (slope +47.8 uV/C). With R1 re-centred, `signoff sim signoff/amroc.toml tempco` gives 20.0 to 57.8 ppm/C over the same draws (extracted; 8 of 30 above 30), and the row is met with 2.2 ppm/C to spare. Sensitivity run (schematic, tt, a 1 mV source in series with one gate at a time): the slope moves -55.7 uV/C per mV of leg B's VT, +20.9 for leg A, +18.8 for each OUT unit, under 2 for any OTA device, so leg B carries about three quarters of the slope's variance (sigma 10.9 uV/C). Open: the spread (S1).
    * - T2
      - The start-up's hold is thin: once the core runs, the charger stays on (0.43 to 0.80 uA), held off N2 by MN5 and MN19; at ss_cold MN5 sinks 0.419 uA against the charger's 0.428 uA, and MN19 (gate at VREF, threshold 0.93 V cold) passes 8.6 nA, so a seed or ss at 105 C could leave the discharge partly on.
      - major

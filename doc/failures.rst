@@ -197,4 +197,8 @@ RDY fell in a dip of VDDA to 1.2 V at every corner, but at tt, ff_hot and fs_hot
 
 Tempco over mismatch past 60 ppm/C
 ----------------------------------
-The row tempco_mismatch (box tempco of each of the 30 seeds at tt, at most 60 ppm/C) held in the clean-clone runs of 7f8a655, 1c26eba and 91ebb6a (at most 48.9, 46.8 and 53.2 ppm/C) and failed in that of a822e2e: sample 20 reaches 67.2 ppm/C (extracted), a smooth curve from 0.7349 V at -40 C to 0.7421 V near 85 C, its peak moved 50 C above the typical part's. The core did not change between these runs: ngspice draws each device's mismatch in netlist order, so the devices added to RDY and the extraction's new order redrew the samples of the pnp and resistor arrays. Cause: the slope's spread over mismatch (design review T1), which no value trim removes; in weak inversion a VT error in mirror leg B or the OTA is a current error that falls with temperature. Not mended here: the measures against it (leg B's share, the OTA's offset) come with the curvature correction (architecture, section 11.4). The row stays in signoff/pending with no attempt recorded yet.
+The row tempco_mismatch (box tempco of each of the 30 seeds at tt, at most 60 ppm/C) held in the clean-clone runs of 7f8a655, 1c26eba and 91ebb6a (at most 48.9, 46.8 and 53.2 ppm/C) and failed in that of a822e2e: sample 20 reaches 67.2 ppm/C (extracted), a smooth curve from 0.7349 V at -40 C to 0.7421 V near 85 C, its peak moved 50 C above the typical part's. The core did not change between these runs: ngspice draws each device's mismatch in netlist order, so the devices added to RDY and the extraction's new order redrew the samples of the pnp and resistor arrays.
+
+Cause, from a sensitivity run on the schematic at tt (tempco bench; a 1 mV source in series with one gate at a time): VREF's slope moves by -55.7 uV/C per mV of leg B's VT, +20.9 for leg A, +18.8 for each OUT unit, and under 2 uV/C for any OTA device; over the 30 seeds the slope's sigma is 10.9 uV/C, about three quarters of its variance from leg B. The legs run near weak inversion, where a VT error is a current error that falls with temperature, and leg B's error also changes the pnp current ratio that makes the PTAT voltage. On top of the spread the nominal slope sat off the box optimum: +8.3 uV/C at tt (26.3 ppm/C, 20.5 at the optimum), so the seeds on the PTAT side went further out. Sample 20 of a822e2e has a slope of +47.8 uV/C (the box figure grows 1.3 ppm/C per uV/C out there).
+
+Attempt 1 (met): R1 re-centred from 138 and 134 units (R1a, R1b) to 137 and 133. One unit of R1 moves the slope by about 8.4 uV/C; the nominal slope at tt is now -0.2 uV/C and the box tempco 20.5 ppm/C at tt, 20.4 to 23.3 over the five corners, VREF 3.2 mV higher at code 1000 (`signoff sim signoff/amroc.toml tempco`, extracted). The two freed places in the resistor array are dummies beside its centre. Over the 30 seeds at tt the same run gives 20.0 to 57.8 ppm/C, 8 of 30 above 30 ppm/C: sample 20 is the same draw as before (slope +39.6 uV/C) and now passes with 2.2 ppm/C to spare. The row is met, with a thin margin: the spread itself is unchanged (slope sigma 13.4 uV/C over these extracted draws, 10.9 on the schematic's), and a redraw of the samples can put one past 60 ppm/C again. Leg B's share (its unit area, or source degeneration of the legs) is the remedy for the spread; degeneration costs about I x RS of headroom at sf, -40 C, 2.0 V and needs RDY's and the start-up's VG devices degenerated alike, so it comes with the curvature work (architecture, section 11.4).

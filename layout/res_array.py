@@ -55,9 +55,12 @@ POLY_LEN = L + 2 * HEAD
 
 # array
 ROWS = 5
-ACTIVE = 65         # active units a row: 5 x 65 = 138 + 134 + 13 + 39 + R3's spare place
+ACTIVE = 65         # active units a row: 5 x 65 = 137 + 133 + 13 + 39 + three spare places
 COLS = ACTIVE + 2   # a dummy at each end
-SPARE = (ROWS - 1, 61)   # R3's fortieth place (row, column): a dummy, the trim replaces it
+# spare places (row, column), dummies: R3's fortieth place, which the trim replaces, and one R1a
+# and one R1b place beside the array's centre (R1 re-centred from 138 and 134 units; each string's
+# centroid moves by under 0.03 um)
+SPARES = [(ROWS - 1, 61), (2, 32), (2, 35)]
 
 # wiring (um)
 TW = 0.26           # met1 track / met2 stub width
@@ -72,7 +75,7 @@ SLOTP = 0.60
 
 STRINGS = ["R1a", "R1b", "R2", "R3"]
 PORTS = {"R1a": ("VA", "VSSA"), "R1b": ("VB", "VSSA"), "R2": ("VB", "E2"), "R3": ("VREF", "r3_fixed")}
-COUNTS = {"R1a": 138, "R1b": 134, "R2": 13, "R3": 39}
+COUNTS = {"R1a": 137, "R1b": 133, "R2": 13, "R3": 39}
 
 # trim band: units left to right with their (bottom, top) nets; None is a dummy
 TRIM_ROW = ROWS
@@ -116,15 +119,15 @@ def row_pattern(row):
     names = []
     k = 0
     for p in range(ACTIVE):
-        if (row, p + 1) == SPARE:
-            names.append("D")
-        elif p in r3:
+        if p in r3:
             names.append("R3")
         elif p in r2:
             names.append("R2")
         else:
             names.append(ab[k])
             k += 1
+        if (row, p + 1) in SPARES:        # a spare keeps its neighbours' order
+            names[-1] = "D"
     return ["D"] + names + ["D"]
 
 
@@ -240,10 +243,10 @@ def build(layout):
             add(prev_ch, last, right_gutter[0], "gutter")
             pin_nets[last] = (prev_ch, "right")
 
-    # R3's spare place: both heads to VSSA
-    r, c = SPARE
-    for end in ("bot", "top"):
-        add(head(r, c, end, "VSSA"), "VSSA", width - RINGW / 2, "ring")
+    # spare places: both heads to VSSA
+    for r, c in SPARES:
+        for end in ("bot", "top"):
+            add(head(r, c, end, "VSSA"), "VSSA", width - RINGW / 2, "ring")
 
     # trim heads: one stub a run, at its switch end (the top VSSA run meets the rail)
     trim_cols = len(TRIM_UNITS)

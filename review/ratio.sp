@@ -27,9 +27,9 @@ RSCALE NSCALE 0 1k
 
 .control
 let scale = @vscale[dc]
-* R1a: units 01 to 138; R1b: 01 to 134 (cells/res_array.spice)
+* R1a: units 01 to 137; R1b: 01 to 133 (cells/res_array.spice)
 let k = 1
-while k <= 138
+while k <= 137
   if k < 10
     set unit = xdut.xcore.xres.xr1a_0$&k
   else
@@ -40,7 +40,7 @@ while k <= 138
   let k = k + 1
 end
 let k = 1
-while k <= 134
+while k <= 133
   if k < 10
     set unit = xdut.xcore.xres.xr1b_0$&k
   else

@@ -6,10 +6,13 @@ UNIT = "sky130_fd_pr__res_high_po w=1.41 l=14.67"
 UNIT_OHM = 3657          # tt, 27 C, heads included
 SWITCH = "sky130_fd_pr__nfet_g5v0d10v5"
 
-# strings: name, first node, last node, units, reason
+# strings: name, first node, last node, units, reason.
+# R1 sets the CTAT weight: one unit moves VREF's slope by about 8.4 uV/C at tt. At 138 units the
+# nominal slope was +8.3 uV/C (26.3 ppm/C); at 137 it is -0.1 uV/C (20.5 ppm/C, the curvature
+# alone), so the seeds' slopes spread about the box optimum and not beside it (schematic, tempco)
 STRINGS = [
-    ("R1a", "VA", "VSSA", 138, "VEB/R1 branch of leg A; R1/R2 = 138/13 = 10.6"),
-    ("R1b", "VB", "VSSA", 134, "leg B, 4 units short (e = 2.9%) so VA > VB below the operating point"),
+    ("R1a", "VA", "VSSA", 137, "VEB/R1 branch of leg A; R1/R2 = 137/13 = 10.5, nominal slope at the box optimum"),
+    ("R1b", "VB", "VSSA", 133, "leg B, 4 units short (e = 2.9%) so VA > VB below the operating point"),
     ("R2", "VB", "E2", 13, "VT ln 8 across R2"),
     ("R3", "VREF", "r3_fixed", 39, "fixed part of R3 above the trim; R3(1000) = 39 + 1/8 + 7/8 = 40 units"),
 ]

@@ -49,41 +49,41 @@ amroc_core also brings out OTA_OUT and VG side by side at its right edge, and am
 
 ## Results
 
-Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`, in .ci/run) at commit a822e2e in a clean clone (the same figures again at 6dbc5d9). Every row is met except the four supply-transient rows and the tempco over the 30 seeds, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
+Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`) on the commit that re-centred R1 (R1a 137 units; doc/failures.rst, "Tempco over mismatch past 60 ppm/C"). Every row is met except the four supply-transient rows, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
 
 | row | limit | worst | where | status | source | run |
 |---|---|---|---|---|---|---|
 | wake from PD | <= 20 us | 11.8 us | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | wake after a 1 us ramp | <= 20 us | 14.1 us | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | wake after a 1 ms ramp | <= 20 us | 0 us | every corner | met (the core settles during the ramp) | extracted | signoff run signoff/amroc.toml |
-| VREF, tt | 0.7425 to 0.7575 V | 0.7488 V | tt | met | extracted | signoff run signoff/amroc.toml |
-| VREF, every corner | 0.735 to 0.765 V | 0.7441 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| VREF after either ramp | 0.735 to 0.765 V | 0.7441 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7406 V (0.7406 to 0.7610) | tt, seed 20 | met | extracted | signoff run signoff/amroc.toml |
-| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.1 mV (schematic: 4.9 mV) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml wake_pd --corner tt --samples 30 --schematic` | signoff run signoff/amroc.toml |
-| tempco, box method | <= 60 ppm/C | 29.5 ppm/C | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| tempco at tt (stretch) | <= 30 ppm/C | 26.3 ppm/C | tt | met | extracted | signoff run signoff/amroc.toml |
-| tempco, every one of 30 seeds (own row) | <= 60 ppm/C | 67.2 ppm/C (18.9 to 67.2), 1 of 30 above 60 | tt, seed 20 | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
-| tempco, every one of 30 seeds (own stretch row) | <= 30 ppm/C | 67.2 ppm/C, 12 of 30 above 30 | tt | missed (stretch, gates nothing) | extracted | signoff run signoff/amroc.toml |
+| VREF, tt | 0.7425 to 0.7575 V | 0.7519 V | tt | met | extracted | signoff run signoff/amroc.toml |
+| VREF, every corner | 0.735 to 0.765 V | 0.7478 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
+| VREF after either ramp | 0.735 to 0.765 V | 0.7478 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
+| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7642 V (0.7438 to 0.7642) | tt, seed 2 | met | extracted | signoff run signoff/amroc.toml |
+| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.1 mV (schematic: 4.9 mV at 138 units) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml wake_pd --corner tt --samples 30 --schematic` | signoff run signoff/amroc.toml |
+| tempco, box method | <= 60 ppm/C | 23.3 ppm/C | sf_cold | met | extracted | signoff run signoff/amroc.toml |
+| tempco at tt (stretch) | <= 30 ppm/C | 20.5 ppm/C | tt | met | extracted | signoff run signoff/amroc.toml |
+| tempco, every one of 30 seeds (own row) | <= 60 ppm/C | 57.8 ppm/C (20.0 to 57.8, median 27.4) | tt, seed 20 | met | extracted | signoff run signoff/amroc.toml |
+| tempco, every one of 30 seeds (own stretch row) | <= 30 ppm/C | 57.8 ppm/C, 8 of 30 above 30 | tt | missed (stretch, gates nothing) | extracted | signoff run signoff/amroc.toml |
 | line, 2.0 to 3.6 V | <= 2 mV/V | 0.087 mV/V | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | supply current at 3.6 V | <= 30 uA | 16.9 uA | tt | met | extracted | signoff run signoff/amroc.toml |
 | supply current, 3.6 V over 2.0 V | <= 1.15 | 1.015 | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | PD current at 105 C | <= 0.5 uA | 0.062 uA | sf_cold, 3.6 V | met | extracted | signoff run signoff/amroc.toml |
-| phase margin | >= 45 deg | 54.7 deg | ss_cold | met | extracted | signoff run signoff/amroc.toml |
-| PSRR at 10 kHz (stretch) | >= 45 dB | 52.7 dB | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| phase margin | >= 45 deg | 54.6 deg | ss_cold | met | extracted | signoff run signoff/amroc.toml |
+| PSRR at 10 kHz (stretch) | >= 45 dB | 52.8 dB | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | model against transistors, VREF(T, VDDA) | <= 1.5 mV | 0.065 mV | sf_cold | met | model against the extracted layout, each fitted at the same corner | signoff run signoff/amroc.toml (bench model) |
-| VREF's peak, supply step 2.0 to 3.6 V in 1 us (own row) | <= 0.80 V | 0.823 V (0.803 to 0.823) | fs_hot | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
-| VREF's sag, supply step 3.6 to 2.0 V in 1 us (own row) | >= 0.735 V | 0.655 V (0.655 to 0.668) | ss_cold | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
-| settle after the supply step (own row) | <= 20 us | 6.6 us | fs_hot | met | extracted | signoff run signoff/amroc.toml |
-| VREF's peak, dip to 1.8 or 1.2 V and back (own row) | <= 0.80 V | 0.869 V | fs_hot, 1.2 V | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
-| VREF's sag, dip, while VDDA >= 2.0 V (own row) | >= 0.735 V | 0.663 V | ff_hot, 1.2 V | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
+| VREF's peak, supply step 2.0 to 3.6 V in 1 us (own row) | <= 0.80 V | 0.826 V (0.807 to 0.826) | fs_hot | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
+| VREF's sag, supply step 3.6 to 2.0 V in 1 us (own row) | >= 0.735 V | 0.658 V (0.658 to 0.670) | ss_cold | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
+| settle after the supply step (own row) | <= 20 us | 6.5 us | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| VREF's peak, dip to 1.8 or 1.2 V and back (own row) | <= 0.80 V | 0.872 V | fs_hot, 1.2 V | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
+| VREF's sag, dip, while VDDA >= 2.0 V (own row) | >= 0.735 V | 0.666 V | ff_hot, 1.2 V | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
 | settle after the dip (own row) | <= 20 us | 6.2 us | fs_hot, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
-| RDY's rise after PD, a PD pulse, a 1 us or a 1 ms ramp (own rows) | <= 20 us | 18.1 us (PD pulse, fs_hot), 17.2 us (PD, fs_hot), 18.5 us (1 us ramp, ss_cold), 0 us (1 ms ramp); 15.9 us over 30 seeds | fs_hot, ss_cold | met | extracted | signoff run signoff/amroc.toml |
-| VREF's distance from final from RDY's rise on (own rows) | <= 0.5% | 0.090% (1 ms ramp), 0.041% (others), 0.042% over 30 seeds | ff_hot | met | extracted | signoff run signoff/amroc.toml |
+| RDY's rise after PD, a PD pulse, a 1 us or a 1 ms ramp (own rows) | <= 20 us | 18.1 us (PD pulse, fs_hot), 17.1 us (PD, fs_hot), 18.4 us (1 us ramp, ss_cold), 0 us (1 ms ramp); 15.8 us over 30 seeds | fs_hot, ss_cold | met | extracted | signoff run signoff/amroc.toml |
+| VREF's distance from final from RDY's rise on (own rows) | <= 0.5% | 0.084% (1 ms ramp), 0.043% (others), 0.041% over 30 seeds | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | RDY's fall after PD rises; RDY while PD is high (own rows) | <= 1 us; <= 0.1 V | 4.8 ns; 5 uV | 105 C | met | extracted | signoff run signoff/amroc.toml |
 | VREF's distance from final from RDY's rise after a supply edge on (own rows, 0 where RDY stays high) | <= 0.5% | 0.044% (dip to 1.2 V); 0 (steps: RDY stays high) | tt, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
 | RDY high again after VDDA's return from a dip (own row) | <= 20 us | 13.9 us | fs_hot, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
-| settled N2, tt and 105 C; -40 C; 30 seeds (own rows) | <= 50 mV; <= 150 mV; <= 50 mV | 10.7 mV; 51.8 mV (ss_cold); 12.7 mV | | met | extracted | signoff run signoff/amroc.toml |
+| settled N2, tt and 105 C; -40 C; 30 seeds (own rows) | <= 50 mV; <= 150 mV; <= 50 mV | 10.2 mV; 50.5 mV (ss_cold); 12.1 mV | | met | extracted | signoff run signoff/amroc.toml |
 
 The trim's switch at code 1000 (XSW3, on) is part of R3 in every row. Against the last run before the trim (the same benches with R3 as 40 series units), VREF at tt moved from 0.7485 to 0.7487 V, the tempco at sf_cold from 28.7 to 29.5 ppm/C and the line figure from 0.043 to 0.089 mV/V: the switch's on-resistance (about 38 ohm at tt) rises with temperature and falls with VDDA, its gate voltage.
 
@@ -91,12 +91,12 @@ The trim and the logic add their own rows to the same run, all met:
 
 | row | bound | worst | where | source |
 |---|---|---|---|---|
-| trimmed error, test procedure, 30 seeds | -2 to +2 mV | -1.15 to +1.12 mV (untrimmed 0.7406 to 0.7610 V, codes 0100 to 1101) | tt | extracted |
-| codes monotonic | 1 | 1; steps 2.28 to 2.34 mV at the corners, 2.11 to 2.61 mV over the seeds | every corner and seed | extracted |
+| trimmed error, test procedure, 30 seeds | -2 to +2 mV | -1.11 to +1.08 mV (untrimmed 0.7438 to 0.7642 V, codes 0101 to 1110) | tt | extracted |
+| codes monotonic | 1 | 1; steps 2.30 to 2.35 mV at the corners, 2.12 to 2.62 mV over the seeds | every corner and seed | extracted |
 | switches' on-resistance drift at code 1111 | <= 0.5 mV | 0.36 mV | ff_hot | extracted |
 | off switch leakage at 105 C | <= 1 nA | 0.92 nA | sf process | the switches alone, schematic sizes, the corner's models |
-| VREF at 1000 after a ramp and the reset, before the loader's write | 0.735 to 0.765 V | 0.7440 V | sf_cold | extracted, register through d_cosim |
-| VREF's fall when 1111 replaces 1000 | 14 to 19 mV | 15.99 to 16.18 mV | every corner | extracted, register through d_cosim |
+| VREF at 1000 after a ramp and the reset, before the loader's write | 0.735 to 0.765 V | 0.7477 V | sf_cold | extracted, register through d_cosim |
+| VREF's fall when 1111 replaces 1000 | 14 to 19 mV | 16.07 to 16.24 mV | every corner | extracted, register through d_cosim |
 | settle after the write of 1111 | <= 20 us | 1.71 us | fs_hot | extracted, register through d_cosim |
 | reset test failures (104 checks) | 0 | 0 | | Icarus |
 | register through d_cosim driving the model, failures (64 checks) | 0 | 0 | | model, tt card |
@@ -104,15 +104,15 @@ The trim and the logic add their own rows to the same run, all met:
 | setup / hold slack, fast corner (ff -40 C 1.95 V), 5% derate | >= 0 ns | 7.41 / 0.31 ns | | stock OpenROAD flow, routed |
 | route DRC violations, antenna violations, unrouted nets | 0 | 0, 0, 0 | | stock OpenROAD flow |
 
-The project's other rows in the same run are all met on the extracted layout: the model's own VREF at 27 C (0.7471 to 0.7497 V) and tempco (24.9 to 28.8 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and at tt to vref_tt's (0.7488 V), with [[goal]] entries on their worst; the highest VREF after every wake, at most 0.80 V (0.749 V after PD, 0.757 V over the 30 seeds at tt, 0.750 V after a PD pulse, 0.749 V after either ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (12.0 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7440 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner (28.9 ppm/C at worst). The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml). The faults check plants four faults and each is caught: the discharge sources on VSSA (peak_wake_pd), Q2 as four units (model_vref_tt), one R3 unit left out of its string in the layout (LVS of amroc_core) and the trim register reset to 0000 (trim_reset_failures).
+The project's other rows in the same run are all met on the extracted layout: the model's own VREF at 27 C (0.7503 to 0.7529 V) and tempco (20.0 to 22.4 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and at tt to vref_tt's (0.7519 V), with [[goal]] entries on their worst; the highest VREF after every wake, at most 0.80 V (0.752 V after PD, 0.764 V over the 30 seeds at tt, 0.752 V after a PD pulse, 0.752 V after either ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (12.1 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7478 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner (22.7 ppm/C at worst). The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml). The faults check plants four faults and each is caught: the discharge sources on VSSA (peak_wake_pd), Q2 as four units (model_vref_tt), one R3 unit left out of its string in the layout (LVS of amroc_core) and the trim register reset to 0000 (trim_reset_failures).
 
-Against the last release (15d594d) the cascode bias now carries the NB current, which adds 1.2 uA at tt and shortens the wakes (from PD 14.5 to 11.8 us at worst), and RDY adds 0.34 uA. Over the 30 seeds the box tempco spreads far wider than over the corners: 18.9 to 67.2 ppm/C at tt (median 29.2), 12 of 30 above 30 ppm/C and one above 60 ppm/C, so a third or more of parts miss the typical stretch figure and a few miss the specification's 60 ppm/C, which the corners meet (doc/failures.rst, "Tempco over mismatch past 60 ppm/C"); review/tempco_seeds.txt has the per-seed values of an earlier run on both netlists. The trim does not change a part's tempco.
+Against the last release (15d594d) the cascode bias now carries the NB current, which adds 1.2 uA at tt and shortens the wakes (from PD 14.5 to 11.8 us at worst), and RDY adds 0.34 uA. Over the 30 seeds the box tempco spreads far wider than over the corners: 20.0 to 57.8 ppm/C at tt (median 27.4), 8 of 30 above 30 ppm/C, against 20.4 to 23.3 ppm/C over the five corners. R1 is now 137 units (138 before), which puts the nominal slope at the box optimum (-0.2 uV/C at tt, from +8.3); over the same draws the seeds gave 18.9 to 67.2 ppm/C (median 29.2, 12 above 30) at 138 units. The spread itself, a slope sigma of 13.4 uV/C over these draws and mostly from mirror leg B, is unchanged, so about a quarter of parts miss the typical stretch figure, and the highest seed passes the specification's 60 ppm/C by 2.2 ppm/C (doc/failures.rst, "Tempco over mismatch past 60 ppm/C"); review/tempco_seeds.txt has the per-seed values of an earlier run (138 units) on both netlists. The trim does not change a part's tempco.
 
-The seeds' figures move when a block changes even where the core does not: ngspice draws each device's mismatch in netlist order, and RDY sits before the pnp and resistor arrays, so the devices added to RDY redrew those arrays' samples. With no change to the core, the extracted sigma read 4.2, 5.1, 5.75 and 4.1 mV in the clean-clone runs of 7f8a655, 1c26eba, 91ebb6a and a822e2e (schematic 4.8, 5.0, 4.9 and 4.9 mV), and the highest tempco over the seeds 48.9, 46.8, 53.2 and 67.2 ppm/C. Read such a figure as one estimate from 30 samples: a sigma from 30 samples has a standard error of about 13%, and one run's 5.75 mV lay 4% under its 6 mV limit.
+The seeds' figures move when a block changes even where the core does not: ngspice draws each device's mismatch in netlist order, and RDY sits before the pnp and resistor arrays, so the devices added to RDY redrew those arrays' samples. With no change to the core, the extracted sigma read 4.2, 5.1, 5.75 and 4.1 mV in the clean-clone runs of 7f8a655, 1c26eba, 91ebb6a and a822e2e (schematic 4.8, 5.0, 4.9 and 4.9 mV), and the highest tempco over the seeds 48.9, 46.8, 53.2 and 67.2 ppm/C (R1 at 138 units). Read such a figure as one estimate from 30 samples: a sigma from 30 samples has a standard error of about 13%, and one run's 5.75 mV lay 4% under its 6 mV limit.
 
-Outside CI, `make crossings` runs the same rows on the extraction at seven more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors, ss at 105 C at 2.0 and 3.6 V) and 30 seeds at sf_cold and fs_hot. review/crossings_table.md and review/crossings_mismatch.txt hold its run at a822e2e (55 min, beside a clean-clone CI run). Every row held at the seven corners except those that miss at the five too: the four supply-transient rows (worst 0.826 and 0.653 V on the steps, 0.872 and 0.649 V in the dips) and the tempco over the 30 seeds at tt, so that run's verdict is SIGNOFF FAIL: signoff/pending's rows name the sign-off configuration, not this one. RDY comes at most 18.6 us after any wake at the twelve corners (ss, 105 C, 2.0 V, after a 4 us PD pulse) and at most 18.7 us over the 30 seeds at fs_hot, with VREF then within 0.04%; the sigma of VREF is 4.7 mV at sf_cold and 3.8 mV at fs_hot over the seeds; N2 settles at 5.0 and 5.4 mV at ss, 105 C, and at 62 mV at ss, -40 C, 3.6 V, where the rows, which name their corners, print it without gating. `make review-runs` gives the figures of the design review on the schematic (review/results.txt), last run before the trim. `make margins` gives the VDS - VDSAT margins on the schematic (review/margins.txt), rerun after the cascode-bias change: the mirror devices now have 0.22 to 0.34 V over the five corners (95 mV at ss_cold before), the cascodes 0.85 V and up, the native pair 0.20 V (sf_cold) and up.
+Outside CI, `make crossings` runs the same rows on the extraction at seven more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors, ss at 105 C at 2.0 and 3.6 V) and 30 seeds at sf_cold and fs_hot. review/crossings_table.md and review/crossings_mismatch.txt hold its run with R1 at 137 units (about 40 min, nothing else running). Every row held at the seven corners except those that miss at the five too: the four supply-transient rows (worst 0.829 and 0.657 V on the steps, 0.875 and 0.652 V in the dips), so that run's verdict is SIGNOFF FAIL: signoff/pending's rows name the sign-off configuration, not this one. The box tempco is 20.1 to 23.4 ppm/C at the twelve corners. RDY comes at most 18.6 us after any wake at the twelve corners (ss, 105 C, 2.0 V, after a 4 us PD pulse) and at most 18.6 us over the 30 seeds at fs_hot, with VREF then within 0.05% (0.10% after the 1 ms ramp, fs hot with low resistors); the sigma of VREF is 4.7 mV at sf_cold and 3.8 mV at fs_hot over the seeds; N2 settles at 4.9 and 5.3 mV at ss, 105 C, and at 60 mV at ss, -40 C, 3.6 V, where the rows, which name their corners, print it without gating. `make review-runs` gives the figures of the design review on the schematic (review/results.txt), last run before the trim. `make margins` gives the VDS - VDSAT margins on the schematic (review/margins.txt), rerun after the cascode-bias change: the mirror devices now have 0.22 to 0.34 V over the five corners (95 mV at ss_cold before), the cascodes 0.85 V and up, the native pair 0.20 V (sf_cold) and up.
 
-signoff/pending holds the four supply-transient rows (peak and sag of supply_step and supply_dip) and the tempco over the 30 seeds (tempco_mismatch). Every row, cell and fault of the specification is built and met at its corners.
+signoff/pending holds the four supply-transient rows (peak and sag of supply_step and supply_dip), each with three attempts in doc/failures.rst. Every row, cell and fault of the specification is built and met at its corners.
 
 ## Ready flag
 
@@ -140,21 +140,21 @@ It does not represent the wake's overshoot: the highest VREF after a wake is a t
 
 **Agreement** (`signoff sim signoff/amroc.toml model`, extracted layout; model/parameters.md, made by `make model-table`, has every parameter and a .model card per corner):
 
-| corner | err_mv (limit 1.5) | wake from PD, model / transistors | after a 1 us ramp | after a 1 ms ramp | model VREF error at t_dead + tau, from PD / after the 1 us ramp |
-|---|---|---|---|---|---|
-| tt | 0.054 | 11.0 / 11.0 us | 10.5 / 9.7 us | 0 / 0 us | +133 / +26 mV |
-| ss_cold | 0.049 | 14.7 / 12.4 us | 14.6 / 14.6 us | 0 / 0 us | -246 / +28 mV |
-| ff_hot | 0.060 | 9.5 / 9.5 us | 8.8 / 8.3 us | 0 / 0 us | +153 / +26 mV |
-| sf_cold | 0.068 | 10.5 / 10.2 us | 10.4 / 10.4 us | 0 / 0 us | +41 / +111 mV |
-| fs_hot | 0.046 | 14.5 / 14.5 us | 13.8 / 11.3 us | 0 / 0 us | +43 / -10 mV |
+| corner | err_mv (limit 1.5) | wake from PD, model / transistors | after a 1 us ramp | after a 1 ms ramp |
+|---|---|---|---|---|
+| tt | 0.054 | 10.1 / 10.1 us | 9.6 / 8.8 us | 0 / 0 us |
+| ss_cold | 0.049 | 14.2 / 11.8 us | 14.1 / 14.1 us | 0 / 0 us |
+| ff_hot | 0.058 | 8.1 / 8.1 us | 7.5 / 6.9 us | 0 / 0 us |
+| sf_cold | 0.065 | 10.9 / 10.6 us | 10.8 / 10.8 us | 0 / 0 us |
+| fs_hot | 0.046 | 11.2 / 11.2 us | 10.5 / 9.8 us | 0 / 0 us |
 
-The static agreement is 0.07 mV at worst, twenty times inside the limit, and at the trim codes 0000, 0111, 1000 and 1111 the model is within 0.064 mV of the transistors (err_trim_mv; trim_step 0.003066 to 0.003094 over the corners); the model's VREF at 27 C is within 0.01 mV of the transistors' and its tempco within 0.7 ppm/C. The model's wake time is never shorter than the transistors' in these runs, and up to 2.6 us longer where the two modes differ (fs_hot after a ramp, ss_cold from PD). Between the dead time and the band, one exponential does not follow the transistors' nearly straight slew: one time constant after the dead time the model is up to 0.25 V off, so read the model's wake as the time at which VREF is valid, not as its waveform.
+These figures are from `make model-table` with R1 at 137 units (the table and cards before it dated from before the cascode-bias change). The static agreement is 0.065 mV at worst, twenty times inside the limit, and at the trim codes 0000, 0111, 1000 and 1111 the model is within 0.063 mV of the transistors (err_trim_mv; trim_step 0.003066 to 0.003094 over the corners); the model's VREF at 27 C is within 0.03 mV of the transistors' and its tempco within 1.0 ppm/C (sf_cold: 22.4 against 23.3). The model's wake time is never shorter than the transistors' in these runs, and up to 2.4 us longer where the two modes differ (ss_cold from PD). Between the dead time and the band, one exponential does not follow the transistors' nearly straight slew (in the fit before the cascode-bias change, one time constant after the dead time the model was up to 0.25 V off; this run did not print that figure), so read the model's wake as the time at which VREF is valid, not as its waveform.
 
 **The planted fault that moves the model.** tests/faults/q2_four_units.patch wires Q2 as four units in place of eight, in the schematic and in the pnp array's layout alike (LVS still matches). Fitted to those transistors, the model follows them: at tt its VREF at 27 C is 0.6335 V and its tempco 621 ppm/C, while it still agrees with them within 0.08 mV (`signoff sim signoff/amroc.toml model --corner tt` in a patched copy, extracted). The faults check of `signoff run signoff/amroc.toml` plants it and requires the row model_vref_tt (the model's VREF at 27 C at tt, within vref_tt's 0.7425 to 0.7575 V) to fail; the faults check reruns a row's bench at each of the row's corners, so a row at one corner keeps that rerun to one refit of the model.
 
 ## Trim
 
-R3 is a fixed string of 39 units and one step (8 units in parallel), then four segments at its VSSA end of 1, 2, 4 and 8 steps (8, 4 and 2 units in parallel, and one unit), each shorted by a g5v0d10v5 NMOS switch whose gate is a TRIM bit at VDDA level. One step is R3(1000)/320, about 2.3 mV. A set bit shorts its segment, so a higher code gives a lower VREF; code 1000 is the untrimmed one, with R3(1000) = 40 units as before. The segments are cut from the array's own unit and drawn in a row of the resistor array (layout/res_array.py), so the step tracks R3. The switches are 56, 100, 187.5 and 375 um wide (L 0.5 um): each leaks about 0.92 nA when off at 105 C with its segment's voltage across it, on the leakiest NMOS (sf), against a 1 nA budget, and at code 1111 their on-resistance moves VREF by at most 0.45 mV (fs with low resistors, a crossing corner) between the trim point and the ends of temperature and supply, against 0.5 mV. The trim scales R3, and R3 scales both terms of the core current, so it sets VREF's value and leaves its tempco in ppm/C as it was (tc_trimmed_ppm in the trim bench: 25.0 to 28.8 ppm/C at the chosen code over the five corners).
+R3 is a fixed string of 39 units and one step (8 units in parallel), then four segments at its VSSA end of 1, 2, 4 and 8 steps (8, 4 and 2 units in parallel, and one unit), each shorted by a g5v0d10v5 NMOS switch whose gate is a TRIM bit at VDDA level. One step is R3(1000)/320, about 2.3 mV. A set bit shorts its segment, so a higher code gives a lower VREF; code 1000 is the untrimmed one, with R3(1000) = 40 units as before. The segments are cut from the array's own unit and drawn in a row of the resistor array (layout/res_array.py), so the step tracks R3. The switches are 56, 100, 187.5 and 375 um wide (L 0.5 um): each leaks about 0.92 nA when off at 105 C with its segment's voltage across it, on the leakiest NMOS (sf), against a 1 nA budget, and at code 1111 their on-resistance moves VREF by at most 0.45 mV (fs with low resistors, a crossing corner) between the trim point and the ends of temperature and supply, against 0.5 mV. The trim scales R3, and R3 scales both terms of the core current, so it sets VREF's value and leaves its tempco in ppm/C as it was (tc_trimmed_ppm in the trim bench: 20.1 to 22.8 ppm/C at the chosen code over the five corners).
 
 **Test procedure.** At 27 C and VDDA = 3.3 V, with PD low: write code 1000 and measure VREF; code = 1000 + round((VREF - 0.750 V) / 2.34375 mV), clamped to 0000..1111; write the code and measure VREF again; store it in the option bytes. The trim bench (benches/trim.py, the bench `trim`, cell amroc_core) runs this procedure on the extracted transistors in one ngspice run, so one mismatch draw, with the tester's code source driving the TRIM pins through 1 kohm. At the five corners it then sweeps every code at the corner's supply and temperature (monotonic, smallest and largest step), sweeps the chosen code over temperature (the trimmed tempco), takes codes 0000 and 1111 at -40 and 105 C, 2.0 and 3.6 V against the trim point (the switches' drift), and takes the off switches' leakage at 105 C in a second run of the switches alone at their schematic sizes. Over the 30 seeds it runs the procedure and the code sweep only.
 
