@@ -40,7 +40,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
-import gen_res_array  # noqa: E402  (the switches' widths, as the schematic has them)
+import gen_res_array  # noqa: E402  (the strings' units and the switches' widths, as the schematic has them)
 import mos  # noqa: E402
 import tech  # noqa: E402
 
@@ -75,7 +75,8 @@ SLOTP = 0.60
 
 STRINGS = ["R1a", "R1b", "R2", "R3"]
 PORTS = {"R1a": ("VA", "VSSA"), "R1b": ("VB", "VSSA"), "R2": ("VB", "E2"), "R3": ("VREF", "r3_fixed")}
-COUNTS = {"R1a": 137, "R1b": 133, "R2": 13, "R3": 39}
+# units of each string, as the schematic's generator has them
+COUNTS = {name: units for name, _first, _last, units, _why in gen_res_array.STRINGS}
 
 # trim band: units left to right with their (bottom, top) nets; None is a dummy
 TRIM_ROW = ROWS
