@@ -106,9 +106,9 @@ Wake and power-down
 
 After PD falls, or after VDDA has ramped from zero, VREF rises after a dead time while the start-up charges and releases the mirror, then settles. The wake rows give the time to within 0.5% of the final value, counted from PD's fall or from the end of the ramp, at a held trim code. During a slow ramp the core follows the supply and is settled when the ramp ends. VREF does not overshoot: the vref_peak rows give the highest VREF after every kind of wake, bounded at 0.80 V, so the brown-out comparator and the flash read can use VREF as it rises. A PD pulse as short as 0.2 us on a running core re-arms the start-up (the short-pulse rows).
 
-Wait for RDY before you use VREF at its full accuracy. RDY rises after a delay that the macro times from the start-up's release, and the rows check at every corner, and over the 30 seeds after PD, that VREF is then within 0.5% of its final value (within 0.09% in the sign-off run on the extracted core) and that RDY rises within 20 us of PD's fall or of the end of a ramp (18.5 us at worst, after a 1 us ramp at ss_cold). RDY falls within 5 ns of PD rising and stays low in power-down.
+Wait for RDY before you use VREF at its full accuracy. RDY rises after a delay that the macro times from the start-up's release, and the rows check at every corner, and over the 30 seeds after PD, that VREF is then within 0.5% of its final value (within 0.09% in the sign-off run on the extracted core) and that RDY rises within 20 us of PD's fall or of the end of a ramp (18.4 us at worst, after a 1 us ramp at ss_cold). RDY falls within 5 ns of PD rising and stays low in power-down.
 
-RDY watches the start-up and the core's headroom, not VREF itself. It falls in a supply dip that stops the core or takes its headroom (a dip to 1.2 V at every corner, and to 1.8 V at the -40 C corners) and rises again only once VREF is back within 0.5%: 6.3 to 13.9 us after VDDA's return, with VREF then within 0.05% (supply_dip, extracted, the five corners and the seven of `make crossings`). Through a dip to 1.8 V at tt and at 105 C, and through the supply steps described below, it stays high while VREF moves by up to 12%; the brown-out comparator must allow for that excursion, which the supply-step section gives.
+RDY watches the start-up and the core's headroom, not VREF itself. It falls in a supply dip that stops the core or takes its headroom (a dip to 1.2 V at every corner, and to 1.8 V at the -40 C corners) and rises again only once VREF is back within 0.5%: 5.9 to 13.9 us after VDDA's return, with VREF then within 0.05% (supply_dip, extracted, the five corners and the seven of `make crossings`). Through a dip to 1.8 V at tt and at 105 C, and through the supply steps described below, it stays high while VREF moves by up to 12%; the brown-out comparator must allow for that excursion, which the supply-step section gives.
 
 With PD high the macro draws the PD current of the table (at 105 C, where it is largest). VREF is pulled to VSSA in power-down.
 

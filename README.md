@@ -118,7 +118,7 @@ signoff/pending holds the four supply-transient rows (peak and sag of supply_ste
 
 RDY (cells/rdy.spice, drawn by layout/rdy.py inside amroc_core) tells the always-on domain when VREF can be used. A settle cannot be read from VA - VB, since 0.5% of VREF is about 0.5 mV at the OTA's input, against a native offset sigma of about 0.35 mV. RDY therefore times a delay from the start-up's release, the fall of N2. A copy of the core current, 1/200 of a leg with a cascode, charges a 15 x 15 um MIM from that point, and a PMOS pair of 8:1 in weak inversion flips once the capacitor reaches n VT ln 8. That threshold rises with temperature, so the delay lengthens towards 105 C as the loop's own settle after the release does, and it scales with the same C/I as the wake. N2 or PD high resets the timer. A second comparator keeps RDY low while VG sits below VREF or VA, where the OTA's output device has left saturation and the core current falls short, which covers the early part of a slow ramp and a supply dip; while it does, it also resets the timer, so that after a dip that took the core's headroom the whole delay runs again. While RDY is low, a fast rise of VDDA resets the timer for the length of the edge, through a capacitor from VDDA into a diode, since the edge itself lifts the timing capacitor towards the threshold. RDY is the NOR of the two and PD, a CMOS output at VDDA level.
 
-Its rows run on the wake benches and the PD bench: t_rdy_* (RDY's rise after the event, <= 20 us) and rdy_early_* (VREF's largest distance from its final value from RDY's first rise on, <= 0.5%) on wake_pd, wake_pulse, ramp_1us and ramp_1ms at every corner and over the 30 seeds on wake_pd, rdy_off (<= 1 us after PD rises) and rdy_low_pd (RDY under 0.1 V while PD is high). benches/measure.py takes RDY as high above VDDA/2 with VDDA at 1.0 V or more. On the extraction, RDY rises 11.2 to 17.2 us after PD falls and 11.1 to 18.5 us after a 1 us ramp, with VREF then within 0.05% of its final value, and falls 2 to 5 ns after PD rises (`signoff sim signoff/amroc.toml` per bench, five corners). It adds 0.34 uA at 3.6 V, tt (idd bench on the schematic, run with and without the block). In the supply benches the rows supply_dip_rdy_rerise and supply_step_rdy_rerise bound VREF's distance from its final value from any rise of RDY after the first edge (<= 0.5%; 0 when RDY stays high), and supply_dip_t_rdy its return after a dip (<= 20 us). RDY falls in every dip to 1.2 V and rises again 6.3 to 13.9 us after VDDA's return with VREF within 0.05% (also at the seven corners of `make crossings`); it does not watch VREF itself, so through a fast supply step, or a dip to 1.8 V at tt and 105 C, it stays high while VREF moves (next section).
+Its rows run on the wake benches and the PD bench: t_rdy_* (RDY's rise after the event, <= 20 us) and rdy_early_* (VREF's largest distance from its final value from RDY's first rise on, <= 0.5%) on wake_pd, wake_pulse, ramp_1us and ramp_1ms at every corner and over the 30 seeds on wake_pd, rdy_off (<= 1 us after PD rises) and rdy_low_pd (RDY under 0.1 V while PD is high). benches/measure.py takes RDY as high above VDDA/2 with VDDA at 1.0 V or more. On the extraction, RDY rises 11.2 to 17.1 us after PD falls and 11.1 to 18.4 us after a 1 us ramp, with VREF then within 0.05% of its final value, and falls 2 to 5 ns after PD rises (`signoff run signoff/amroc.toml`, five corners, R1 at 137 units). It adds 0.34 uA at 3.6 V, tt (idd bench on the schematic, run with and without the block). In the supply benches the rows supply_dip_rdy_rerise and supply_step_rdy_rerise bound VREF's distance from its final value from any rise of RDY after the first edge (<= 0.5%; 0 when RDY stays high), and supply_dip_t_rdy its return after a dip (<= 20 us). RDY falls in every dip to 1.2 V and rises again 6.7 to 13.9 us after VDDA's return with VREF within 0.05% (the same run, and the seven corners of `make crossings`); it does not watch VREF itself, so through a fast supply step, or a dip to 1.8 V at tt and 105 C, it stays high while VREF moves (next section).
 
 ## Supply steps and dips
 
