@@ -1,10 +1,4 @@
-"""amroc (cells/amroc.spice), the macro top: amroc_core with its loop closed in metal.
-
-amroc_core brings OTA_OUT and VG out side by side on met2 at its right edge; here both run on to a
-met3 strap beside the core, so the drawn macro cannot ship with its loop open. The user's ports are
-labelled on the core's own pins: VDDA (met4), VSSA (met1), PD, VREF, RDY and TRIM3..TRIM0 (met2, right
-edge; RDY and the trim pins where the core puts them).
-"""
+"""amroc macro top layout (floor plan, wiring and pins: doc/layout.rst)."""
 import os
 import sys
 

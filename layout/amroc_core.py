@@ -1,48 +1,4 @@
-"""amroc_core (cells/amroc_core.spice): the blocks placed and wired, drawn with klayout.db.
-
-Floorplan (um, origin at the lower left):
-
-    +--------------------------------------------------------------+  y = 370
-    | VG ->+---------------+  VC  +---------------------------+ TRIM|
-    | LC   |               |      |   res_array (trim band)   |  RC |
-    |  NB  |    mirror     | VB   |   (VA, VREF, VB at left)  | E2  |
-    |  S   |  (legs, OTA   | VREF +---------------------------+     |
-    |  VG  |   bias, MS)   | VA        +-----+ pnp_array  (E2 up,   |
-    |      |               | VCAS      +-----+  E1 down)            |
-    |      |               | PDB  +---------------------------+ LG  |
-    |      |               |      |            ota            | NB  |
-    |      +---------------+      +---------------------------+ PD  |
-    |  bottom channel: ten met2 tracks, VG in the middle over its shield |
-    | +----------------------------+  pin field   +-----------------+ |
-    | |          startup           |  (met3       |       rdy       | |
-    | +----------------------------+   risers)    |                 | |
-    |                                [pd_logic]   +-----------------+ |
-    +--------------------------------------------------------------+  y = -3.9
-
-Wiring: met2 runs horizontally, met3 vertically, with via2 at every turn, so two nets cross only on
-different layers. The left channel LC takes NB, S and VG down from the mirror's left and top pins; the
-channel VC between the mirror and the right-hand blocks takes VA, VB and VREF up to the resistor array
-and the OTA's inputs, and VCAS and PDB down; the right channel RC takes the OTA's outputs down. VG runs
-over an N-well strip tied to VDDA along its whole route to the core's pin, so its wire capacitance goes
-to VDDA (the PSRR note in the design failures). VA, VB and VREF stay in VC and the upper tracks, away
-from S and N2 (inside the start-up) and from the start-up's pin field.
-
-The ready flag rdy sits at the bottom right, its top level with the start-up's, and reaches 3.9 um below
-the other blocks, so the core's bottom edge lies there. VA, VREF, VG, NB, VCAS, PD and PDB come down to
-its top edge on met3 risers from the bottom channel (VA, VCAS and PDB run on along their tracks to them);
-N2 leaves the start-up's right edge on met2 and enters rdy's left edge after a met3 jog beside the PD
-inverter's PDB riser; VDDA crosses from the start-up's top rail to rdy's on met1; RDY runs on met2 to the
-core's right edge, below the other pins.
-
-TRIM3..TRIM0 leave the resistor array's right edge on met2, from its trim band under its top rail,
-and run straight on to the core's right edge above the end of E2's riser, far from VA, VB and VREF.
-
-Supplies: VSSA is a met1 ring round the core, joined by met1 to each block's VSSA rail or ring; VDDA is
-a met4 trunk along the left edge, joined to each block's VDDA rail by a via stack (met1 to met4) at a
-place that the block leaves free of met2 and met3. Ports, labelled on metal: VDDA (met4), VSSA (met1),
-PD, VREF, RDY, VG and OTA_OUT (met2) at the right edge, VG and OTA_OUT side by side so that the top cell
-joins them; TRIM3..TRIM0 (met2) at the right edge near the top, at a 0.5 um pitch.
-"""
+"""amroc_core layout: the blocks placed and wired (floor plan, wiring and pins: doc/layout.rst)."""
 import os
 import sys
 

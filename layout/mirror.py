@@ -1,19 +1,4 @@
-"""amroc mirror: the wide-swing cascode PMOS mirror (cells/mirror.spice), drawn with klayout.db.
-
-Floor plan, bottom to top, all PMOS in one N-well inside an n-tap ring (VDDA), all inside a p-tap ring (VSSA):
-  bottom strip  NCB (the cascode-bias sink, the block's one NMOS) under the N-well
-  band X        MT (4 x 20/2) and its dummies, CT (4 x 20/4), CS (2 x 20/2), MCB (8/16), MPC and MPG (2/1)
-  bands C1, C2  MS (2 x 4 x 20/8 with dummies) on the left; the cascodes CA, CB, CO1, CO2 (8 x 25/4 each)
-                as islands of two fingers sharing a drain, C1 "C D A B B A D C", C2 "A B C D D C B A",
-                a dummy island at each end
-  bands L0..L7  the legs MA, MB, MO1, MO2 (32 x 25/8 each) as pairs of fingers sharing a drain, eight pairs
-                a row in common centroid (A B C D D C B A and its rotations), a dummy finger at each row end
-Every band sits between two n-tap strips (no diffusion is 15 um from a tap), its sources reach the tap strip
-below in li and met1, its gates join in a poly bar above with a met1 strip on it.  Drains go by via1 to met2
-buses over the channels; the legs' drains go down to the cascodes on four met3 trunks at the right; VG is one
-met2 trunk at the left, over the N-well.  Pins: VDDA (met1, top), VSSA (met1, bottom), VG (met2, top left),
-VA, VB, VREF (met3, bottom), NB and S (met3, left), VCAS and PDB (met2, right).
-"""
+"""Mirror layout (floor plan, wiring and pins: doc/layout.rst)."""
 import os
 import sys
 

@@ -1,29 +1,4 @@
-"""Rows of thick-oxide (5 V) MOS fingers for the amroc layout scripts, drawn as plain klayout.db shapes.
-
-Devices (kind -> model):
-    "pfet" -> sky130_fd_pr__pfet_g5v0d10v5   p+ diffusion (PSDM) in an N-well, under HVI
-    "nfet" -> sky130_fd_pr__nfet_g5v0d10v5   n+ diffusion (NSDM) and HVNTM, under HVI
-    "nvt"  -> sky130_fd_pr__nfet_05v0_nvt    as nfet, plus LVTN over the row (native; L >= 0.9 in the models)
-
-row(cell, kind, x, y, w, gates) draws one horizontal row of vertical gate fingers, all of width w (the
-diffusion runs from y to y + w), left to right from x.  gates lists the fingers' lengths; the string "|"
-breaks the diffusion there (two islands GAP apart).  A source/drain strip of width `strip` lies at both
-ends of every island and between every two fingers; each strip gets a licon column and local
-interconnect, and (metal=True) an mcon column and a met1 column.  The poly of every finger runs from
-y - ext[0] to y + w + ext[1].  The row draws its own source/drain implant (and HVNTM, LVTN); the caller
-draws HVI over the whole region, the N-well of PMOS, taps, gate bars and wiring.
-
-It returns a Row: row.gates[i] and row.strips[j] are (x0, x1) in um, row.y0/row.y1 the diffusion's
-bottom and top, row.m1[j] / row.li[j] the (x0, y0, x1, y1) of strip j's met1 and li columns.  Strip j
-lies left of finger j within an island, so a caller interleaves devices by choosing which fingers and
-strips it wires to which net (common centroid: pairs of fingers sharing a drain strip).
-
-The module's other functions draw what the rows need round them: box (a rectangle in um), tap (a contacted
-tap strip), poly_contact, via1, via2.  Rules used (sky130 periphery, MV where stricter): licon 0.17/0.17,
-diffusion enclosure of licon 0.04 (0.06 one way), licon to gate 0.055, li 0.17 enclosing licon 0.08,
-mcon 0.17/0.19 with met1 enclosure 0.06, via 0.15/0.17 with met1/met2 enclosure 0.085, via2 0.2/0.2,
-MV diffusion width 0.29 and spacing 0.30, poly past diffusion 0.13, implants 0.125 round diffusion.
-"""
+"""Thick-oxide MOS finger rows (floor plan, wiring and pins: doc/layout.rst)."""
 import math
 import os
 

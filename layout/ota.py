@@ -1,23 +1,4 @@
-"""amroc ota: the five-transistor OTA with its native input pair (cells/ota.spice), drawn with klayout.db.
-
-Floor plan, bottom to top, everything under one HVI (thick-oxide) marker:
-  VSSA rail     p-tap strip with a wide met1 rail on the bottom edge; it is also the bottom side of the
-                natives' guard ring
-  pair band     M1 (A) and M2 (B), 2 x 20/20 each, one row "D A B B A D" inside a p-tap guard ring (VSSA):
-                A and B share the source strips (T) between them, the two B fingers share OUT, the A fingers
-                drain into the outer strips (D1); the dummies' strips are both on D1 and their gates on VSSA,
-                so each dummy is shorted.  INP reaches the A gates on a met1 bar below the row, INN the B
-                gates on a bar above it; both leave on met2 at the left edge.
-  right of it   the tail M5 and the NB diode M6 (5/2 each, sharing a VSSA source strip) and the park switch
-                M7 (1/1); T comes over the pair on met2, NB and PD leave on met2 at the right edge.
-  load band     M3 (A) and M4 (B), 8 x 40/8 each, one row of drain-sharing finger pairs "A B B A B A A B"
-                (a common centroid) with a dummy finger at each end, in an N-well inside an n-tap ring
-                (VDDA); the sources and the dummies go up to the ring's top side, which is the VDDA rail on
-                the top edge; the active gates join in a poly bar below the row (D1).
-Drains run on met2 buses over the channels; D1 and OUT rise from the pair to the loads on two met3 trunks
-right of the guard ring and leave on met2 at the right edge, away from INP and INN on the left.
-Pins: VSSA (met1, bottom), VDDA (met1, top), INP and INN (met2, left), PD, NB, OUT, D1 (met2, right).
-"""
+"""OTA layout (floor plan, wiring and pins: doc/layout.rst)."""
 import os
 import sys
 

@@ -1,19 +1,4 @@
-"""pnp_array: the 1:8 bandgap pnp pair as a 5x5 common-centroid array.
-
-Q1 (E1) in the centre, the eight Q2 units (E2) in the ring round it, sixteen
-dummies (E = B = C = VSSA) in the outer ring. Every unit is the kit's fixed cell
-sky130_fd_pr__rf_pnp_05v5_W3p40L3p40, copied unchanged from the kit's GDS.
-
-Pitch 6.44 um: the units' N-wells (bases) then stand at the 1.27 um minimum
-spacing and their p+ collector rings abut, so the array shares one substrate tap
-grid. A p+ guard ring merges with that grid round the array, under a 2 um met1
-VSSA ring on the block's four edges. Bases are strapped to the collector grid in
-li; dummy emitters reach the VSSA ring in met1.
-E2: a square met2 ring through the eight Q2 emitters, symmetric about Q1, leaving
-to a pin on the bottom edge. E1: met3 from Q1 to a met2 pin on the top edge.
-
-Run as  $PYTHON_EXE layout/pnp_array.py  to write build/gds/pnp_array.gds.
-"""
+"""pnp array layout (floor plan, wiring and pins: doc/layout.rst)."""
 import os
 import sys
 

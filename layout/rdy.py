@@ -1,30 +1,4 @@
-"""amroc ready flag (cells/rdy.spice), drawn with klayout.db.
-
-Bottom to top:
-  VSSA rail     met1 over a p-tap strip along the bottom edge
-  channel N     met2 tracks of the NMOS sources and drains (one track a net)
-  NMOS band     the natives (headroom pair, VA's device) under LVTN in their own p-tap ring, then the
-                CT clamp and resets, the timer's NMOS mirror and A2's holds, the second stages, the NB
-                copies and the output NOR's NMOS; diffusions aligned at the top, gates in poly bars above
-  channel G     met2 tracks of the gates of the NMOS band and PMOS band 1; VA and VREF at the bottom,
-                eight tracks from N2
-  N-well        n-tap ring (VDDA)
-  PMOS band 1   the charge and tail copies with their cascodes, the timer pair (eight fingers on CT, one
-                on VSSA), WAIT's pull-ups; gates in poly bars below the diffusion
-  channel P1    met2 tracks of band 1's drains and band 2's gates
-  PMOS band 2   the headroom comparator's mirror, SHORT's pull-up and the NOR's series PMOS, N2B's
-                pull-up; gates below, facing channel P1
-  channel P2    met2 tracks of band 2's drains
-  VDDA rail     met1 over the n-tap strip along the top edge
-  XCT .. XCD    the timing MIM, WAIT's MIM to VDDA, B1's to VSSA and K's to VDDA at the right, over PMOS band 1 and
-                channel P1; their
-                bottom plates land on the VSSA and VDDA tracks of channel P1, their top plates reach CT and
-                WAIT in channel G on met4
-A net in several channels rises on a met3 strap left of the MIMs.  The timing capacitor's w and l are read
-from cells/rdy.spice, so that a new delay is a one-line change there.  Pins: VG, VCAS, NB, VREF, VA, PD
-and PDB on met3 at the top edge (straps from channel G); N2 on met2 at the left edge; RDY on met2 at the
-right edge (channel N); VDDA and VSSA on the met1 rails.
-"""
+"""Ready-flag layout (floor plan, wiring and pins: doc/layout.rst)."""
 import os
 import re
 import sys

@@ -1,37 +1,5 @@
 #!/usr/bin/env python3
-"""res_array: the core's resistors and R3's 4-bit trim, as one array of res_high_po units (w 1.41, l 14.67).
-
-Five rows of 67 unit bodies at one pitch (1.89 um), long side vertical. Each row holds 65 active
-units and one dummy at each end. R1a and R1b alternate unit by unit (A B A B ...); R3's fixed part
-(8 a row, 39 in all: its fortieth place, the last of row 4, is a dummy) and R2 (3 or 2 a row) sit
-at places mirrored about the row's centre, so every string's centroid lies at the centre of the
-array. Rows run as a serpentine (row 0 left to right, row 1 right to left, ...); each string is
-joined in series head to head, alternately at the top and bottom heads.
-
-Trim band (a sixth row, under the top rail): 25 units at the same pitch and orientation from the
-array's first column, a dummy at each end and R3's 23 trim units between, VSSA end first: R3t0
-(8 in parallel), R3t1 (4), R3t2 (2), R3t3 (1), R3s (8). In this order each segment node is one
-run of neighbouring heads on one side (bottom: r3_b0, r3_b2, r3_fixed; top: VSSA, r3_b1, r3_b3),
-joined by met1 across the heads. Right of them the four switches XSW0, XSW1, XSW2, XSW3, one
-island each of fingers up to 12.5 um wide (30, 15, 8 and 5; L 0.5), in a p+ tap ring (VSSA) under HVI; each
-finger's gate goes up to a poly bar with contacts and a met1 line, the gate line of that switch.
-
-Wiring: a head is licon slots, li and mcon up to met1 (as the kit's generator draws it); a via
-takes it up to a short vertical met2 stub, which crosses the channel between rows to the string's
-met1 track. Links run on met1 tracks in the channels, crossings on met2 (stubs, and the jumpers
-in the side gutters where a string leaves a row at its bottom head). A switch's strips join two
-met2 buses over its fingers; the bus of a node whose heads face up (r3_b3, r3_b1) rises on a stub
-to the top channel, that of r3_b2 and r3_b0 falls to channel 5 below the band, and XSW0's VSSA
-strips go down to the ring. R3's fixed string ends (r3_fixed) in channel 5, which carries it to
-R3s (up the right gutter if the string leaves row 4 at its bottom head). A p+ tap ring with met1
-on it (VSSA) surrounds the array; the dummies' heads join the ring, the spare place's through
-channels 4 and 5, and the trim row's right dummy the switches' ring.
-
-Pins: VA, VB, VREF on met2 at the left edge (channel 0), E2 on met2 at the right edge, VSSA on
-the bottom met1 rail; TRIM3..TRIM0 on met2 at the right edge, from the top channel, where each
-runs on its own track from its switch's gate line. VA, VB and VREF stay at the bottom left, away
-from the trim.
-"""
+"""Resistor array layout (floor plan, wiring and pins: doc/layout.rst)."""
 import math
 import os
 import sys

@@ -1,34 +1,4 @@
-"""amroc start-up (cells/startup.spice) and the PD inverter (cells/pd_logic.spice), drawn with klayout.db.
-
-startup, bottom to top:
-  VSSA rail      met1 over a p-tap strip along the bottom edge
-  replica R      R_rep as 16 res_high_po units (0.35 x 200) lying side by side, long side horizontal; each
-                 unit joins the next at its head in li (a serpentine), A and Y leave at the left heads
-  p-tap strip    VSSA met1; with the side columns it closes the p-tap ring round R and round the NMOS
-  channel N      met2 tracks of the NMOS sources and drains (one track a net), met1 stubs down to them
-  NMOS band      the natives MN11, MN14/MN15, MN10 first (under LVTN), then MN10S, MN9/MN18, MN16, MN12,
-                 the discharge row (MN6 8 x 4/2, MN7 6 x 4/2, MN20 2 x 4/2 on shared S sources), then
-                 N2's devices MN17, MN5, MN8, MN19 (6 x 4/1) together at the right; diffusions aligned
-                 at the top, gates in a poly bar above
-  p-tap side     li only (the gate stubs cross it); with a p-tap column (li) right of MN10 it closes the
-                 natives' own ring
-  channel G      met2 tracks of the gate nets; VREF at the bottom, N2 and X at the top, away from it
-  N-well         n-tap ring (VDDA): its bottom side in li, its top side under the VDDA rail
-  PMOS band      MP15, MP14/MP13, MP12, then MP16, MP11 and MPCHG as one row on shared VDDA sources;
-                 gates in a poly bar below the diffusion
-  channel P      met2 tracks of the PMOS drains
-  VDDA rail      met1 over the n-tap strip along the top edge
-  XCA, XCK, XCB  the three 10 x 10 MIMs at the right, over the N-well, beside the PMOS band
-Nets that meet in two channels rise on a met3 strap in a gap between NMOS rows.  Pins on met2 at the right
-edge, each at the end of its own track: S, LG, VCAS, VG and N2 (channel N; N2 for the ready flag's
-timer), VREF, PD, PDB, NB (channel G); VDDA and VSSA on the met1 rails.  The switching nodes stay short:
-X at the natives, N2 on a track of its own between the discharge row and MN19 (no neighbour track along
-it), S along its sources and out; VREF is the bottom track of channel G, seven tracks below N2, and runs
-from MN19 to the edge over no switching track.
-
-pd_logic: one 5 V inverter, NMOS over the VSSA rail, PMOS under the VDDA rail, a shared vertical gate; PD on
-met2 at the left edge, PDB on met2 at the right edge.
-"""
+"""Start-up and PD inverter layout (floor plan, wiring and pins: doc/layout.rst)."""
 import os
 import sys
 

@@ -2,7 +2,7 @@
 
 amroc is a 0.75 V bandgap reference hard macro for the analog domain of a microcontroller, in SKY130. It runs from one supply, VDDA, of 2.0 to 3.6 V over -40 to 105 C, and feeds the ADC reference buffer, the brown-out comparator and the flash read circuits. The core is a current-mode bandgap: a wide-swing cascode PMOS mirror carries VEB/R1 + VT ln 8 / R2 in each leg, a five-transistor OTA with a native input pair forces the two branch nodes equal, and two units of the leg current into R3 give VREF. Its start-up holds the charging PMOS at a fixed voltage below VDDA through a small replica, so the charge current is the same at any supply, and it discharges the mirror gates, and the OTA's load gates with them, onto a native diode that the mirror itself feeds, so the discharge fades and cuts off as the core conducts and the wake does not overshoot. PD stops every current and parks every bias node at a rail, and the start-up wakes the core from that state and from any supply ramp. A 4-bit trim on R3 sets VREF's level once per part; its code comes from a small register in the always-on domain. A ready flag, RDY, rises once VREF has settled after a wake and falls with PD or when the start-up has to run again.
 
-The macro is drawn: layout/ holds one klayout.db script per block, one that places and wires amroc_core and one for the top amroc. Every row of the specification is judged on amroc_core's extracted layout (capacitance only), as the results table says row by row.
+The macro is drawn: layout/ holds one klayout.db script per block, one that places and wires amroc_core and one for the top amroc; doc/layout.rst gives each one's floor plan, wiring and pins. Every row of the specification is judged on amroc_core's extracted layout (capacitance only), as the results table says row by row.
 
 ## Block diagram
 
