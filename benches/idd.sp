@@ -5,7 +5,7 @@ amroc supply current at 3.6 V and 2.0 V
 VDD VDDA 0 pwl(0 3.6 70u 3.6 80u 2.0)
 VPD PDSRC 0 pwl(0 3.6 5u 3.6 5.01u 0)
 RPD PDSRC PD 1k
-XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc
+XDUT VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 amroc
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k

@@ -5,7 +5,7 @@ VPD PDSRC 0 0
 RPD PDSRC PD 1k
 * the core sits at xdut.xcore, as in every other bench
 .subckt loop_dut VDDA VSSA PD VREF RDY OUT VG
-XCORE VDDA VSSA PD VREF RDY OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
+XCORE VDDA VSSA PD VREF RDY VTS OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 VSSA 1k

@@ -20,12 +20,23 @@ SAG_FLOOR = 2.0          # vref_sag: VDDA at or above this, V
 SAG_TOLERANCE = 1e-3     # VDDA settled at the floor counts as at it
 EDGE_STEP = 0.1          # least VDDA change over a supply edge, V
 FLAT = 0.01              # most VDDA change between supply edges, V
+# VTS, the temperature sensor: the datasheet's conversion VTS(T) = V27 + S (T - 27) + C g(T), with
+# g(T) = (k/q) Tk ln(Tk / 300.15 K) and one curvature coefficient C for every part, fitted to the
+# vts bench at tt on the extraction (-6.20 to -6.26 over the five corners); V27 and S come from a
+# two-point calibration
+VTS_CURVATURE = -6.23
+VTS_CAL = (27.0, 105.0)  # calibration temperatures, C
+VTS_SLOPE_TYP = -2.0e-3  # V/C, the datasheet's typical slope: sets 0.1 C in volts for acquisition
+VTS_STEP = 0.1           # acquisition: settled within this many C of the sensor's own value
+BOLTZMANN_Q = 8.617333e-5  # k/q, V/K
+KELVIN = 273.15
+T_REF_K = 300.15
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?$",
                     re.IGNORECASE)
-VALUE_OPTIONS = ("--event", "--from", "--to", "--scale", "--edge", "--rdy-from")
+VALUE_OPTIONS = ("--event", "--from", "--to", "--scale", "--edge", "--rdy-from", "--close", "--hold")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
@@ -523,6 +534,105 @@ def loop_margins(f, t_complex):
             "dc_gain_db": float(20 * np.log10(magnitude[0]))}, len(down) + len(up)
 
 
+def vts_curvature_term(temperature):
+    """g(T) = (k/q) Tk ln(Tk / 300.15 K), V: zero at 27 C."""
+    kelvin = np.asarray(temperature, dtype=float) + KELVIN
+    return BOLTZMANN_Q * kelvin * np.log(kelvin / T_REF_K)
+
+
+def vts_calibration(v_low, v_high, curvature=VTS_CURVATURE, cal=VTS_CAL):
+    """(V27, S) of the datasheet's conversion from VTS at the two calibration temperatures."""
+    low, high = cal
+    slope = (v_high - v_low - curvature * (vts_curvature_term(high) - vts_curvature_term(low))) \
+        / (high - low)
+    if slope >= 0:
+        raise MeasureError(f"VTS rises with temperature between {low:g} and {high:g} C "
+                           f"(slope {slope * 1e3:.4g} mV/C)")
+    v27 = v_low - slope * (low - TEMP_NOMINAL) - curvature * vts_curvature_term(low)
+    return float(v27), float(slope)
+
+
+def quadratic_at(x, y, x0):
+    """y at x0 from the parabola through the three sweep points nearest to it (a calibration
+    reads the sensor between the sweep's points; a straight line there would miss its bow)."""
+    if len(x) < 3:
+        raise MeasureError(f"{len(x)} points, need 3")
+    if not x[0] - _tolerance(x) <= x0 <= x[-1] + _tolerance(x):
+        raise MeasureError(f"{x0:g} is outside the sweep {x[0]:g} to {x[-1]:g}")
+    nearest = np.sort(np.argsort(np.abs(x - x0), kind="stable")[:3])
+    xs, ys = x[nearest], y[nearest]
+    total = 0.0
+    for i in range(3):
+        others = [j for j in range(3) if j != i]
+        total += ys[i] * np.prod([(x0 - xs[j]) / (xs[i] - xs[j]) for j in others])
+    return float(total)
+
+
+def vts_temperature(vts, v27, slope, curvature=VTS_CURVATURE):
+    """Temperature (C) that the datasheet's conversion gives for each VTS."""
+    vts = np.atleast_1d(np.asarray(vts, dtype=float))
+    estimate = TEMP_NOMINAL + (vts - v27) / slope
+    for _ in range(30):          # Newton: the line dominates, the curvature is a few %
+        model = v27 + slope * (estimate - TEMP_NOMINAL) + curvature * vts_curvature_term(estimate)
+        derivative = slope + curvature * BOLTZMANN_Q * (np.log((estimate + KELVIN) / T_REF_K) + 1)
+        step = (model - vts) / derivative
+        estimate = estimate - step
+        if np.all(np.abs(step) < 1e-9):
+            return estimate
+    raise MeasureError("the VTS conversion did not converge")
+
+
+def vts_sensor(temperature, vts, curvature=VTS_CURVATURE):
+    """Figures of a VTS temperature sweep: the fitted slope (mV/C), VTS at 27 C and the largest
+    temperature error (C) over -40 to 105 C after the two-point calibration."""
+    temperature, vts = sorted_sweep(temperature, vts)
+    if len(temperature) < 3:
+        raise MeasureError(f"{len(temperature)} points in the temperature sweep, need 3")
+    if not _covers(temperature, TEMP_LOW, TEMP_HIGH):
+        raise MeasureError(f"sweep {temperature[0]:g} to {temperature[-1]:g} C "
+                           f"does not cover {TEMP_LOW:g} to {TEMP_HIGH:g} C")
+    if np.any(np.diff(vts) >= 0):
+        raise MeasureError("VTS does not fall monotonically with temperature")
+    v_low, v_high = (quadratic_at(temperature, vts, t) for t in VTS_CAL)
+    v27, slope = vts_calibration(v_low, v_high, curvature)
+    inside = (temperature >= TEMP_LOW - _tolerance(temperature)) & \
+        (temperature <= TEMP_HIGH + _tolerance(temperature))
+    error = vts_temperature(vts[inside], v27, slope, curvature) - temperature[inside]
+    fitted = np.polyfit(temperature[inside], vts[inside], 1)[0]
+    return {"vts27": quadratic_at(temperature, vts, TEMP_NOMINAL),
+            "slope_mv_per_c": float(fitted * 1e3),
+            "err_c": float(np.max(np.abs(error)))}
+
+
+def vts_acquisition(t, vts, sampled, vref, closes, hold):
+    """Per sample (switch closure times `closes`, each held `hold` s): the time (us) until the
+    sampled node stays within VTS_STEP C of the sensor's own value before the closure, and VREF's
+    largest move (mV) from its value before the closure while the switch is closed."""
+    t = increasing_time(t)
+    band = abs(VTS_STEP * VTS_SLOPE_TYP)
+    figures = {}
+    for index, close in enumerate(closes, 1):
+        end = close + hold
+        if close - FINAL_WINDOW < t[0] or end > t[-1] + _tolerance(t):
+            raise MeasureError(f"sample {index} at {close * 1e6:g} us: the run does not cover "
+                               f"{(close - FINAL_WINDOW) * 1e6:g} to {end * 1e6:g} us")
+        own = time_average(t, vts, close - FINAL_WINDOW, close)
+        vref_before = time_average(t, vref, close - FINAL_WINDOW, close)
+        window = (t >= close) & (t <= end)
+        outside = window & (np.abs(sampled - own) > band)
+        if not np.any(window):
+            raise MeasureError(f"sample {index}: no points while the switch is closed")
+        if outside[np.flatnonzero(window)[-1]]:
+            raise MeasureError(f"sample {index}: the sampled node is not within {VTS_STEP:g} C "
+                               f"of VTS after {hold * 1e6:g} us")
+        last = t[np.flatnonzero(outside)[-1]] if np.any(outside) else close
+        figures[f"t_acq{index}_us"] = (last - close) * 1e6
+        figures[f"vref_move{index}_mv"] = float(np.max(np.abs(vref[window] - vref_before)) * 1e3)
+    figures["t_acq_us"] = max(figures[f"t_acq{i}_us"] for i in range(1, len(closes) + 1))
+    figures["vref_move_mv"] = max(figures[f"vref_move{i}_mv"] for i in range(1, len(closes) + 1))
+    return figures
+
+
 # figures by kind
 
 # a wake bench's probes, as the raw file names them on the schematic or on the extraction
@@ -594,8 +704,25 @@ def figures_window(columns, args):
     return {args.name: parse_value(args.scale) * average}, []
 
 
+def figures_vts(columns, args):
+    return vts_sensor(column(columns, "temp-sweep"), column(columns, "vts")), []
+
+
+VTS_LOAD_PROBES = {"vts": ["vts", "xdut.vts"], "vtsc": ["vtsc"], "vref": ["vref"]}
+
+
+def figures_vts_load(columns, args):
+    probes = {short: one_of(columns, names) for short, names in VTS_LOAD_PROBES.items()}
+    closes = [parse_value(text) for text in args.close]
+    if sorted(closes) != closes:
+        raise MeasureError("sample times are not in order")
+    return vts_acquisition(column(columns, "time"), probes["vts"], probes["vtsc"], probes["vref"],
+                           closes, parse_value(args.hold)), []
+
+
 KINDS = {"wake": figures_wake, "supply": figures_supply, "tempco": figures_tempco,
-         "line": figures_line, "loop": figures_loop, "window": figures_window}
+         "line": figures_line, "loop": figures_loop, "window": figures_window,
+         "vts": figures_vts, "vts_load": figures_vts_load}
 
 
 # output
@@ -636,8 +763,14 @@ def parser():
     supply_kind.add_argument("--rdy", action="store_true",
                              help="prints rdy_low_us, t_rdy_us and rdy_rerise_pct (needs rdy)")
     for kind, text in (("tempco", "box-method tempco"), ("line", "line sensitivity"),
-                       ("loop", "loop gain margins")):
+                       ("loop", "loop gain margins"),
+                       ("vts", "temperature sensor: slope and calibrated error")):
         kinds.add_parser(kind, help=text).add_argument("file")
+    load = kinds.add_parser("vts_load", help="VTS sampled: acquisition time and VREF's move")
+    load.add_argument("file")
+    load.add_argument("--close", action="append", required=True,
+                      help="a closure of the sampling switch, s, in time order (repeat for each)")
+    load.add_argument("--hold", required=True, help="time the switch stays closed, s")
     window = kinds.add_parser("window", help="time average of a column")
     window.add_argument("file")
     window.add_argument("--name", required=True)

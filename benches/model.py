@@ -5,22 +5,24 @@ then simulate the model on a grid that the fit did not use and compare.
 A command bench of signoff/amroc.toml (cell amroc_core): it runs once for each corner, in
 $SIGNOFF_DIR, with the corner's kit header $SIGNOFF_HEADER and netlist $SIGNOFF_NETLIST.
 
-  transistors  VREF and supply current over -40..105 C at the fit and check supplies; the
+  transistors  VREF, VTS and supply current over -40..105 C at the fit and check supplies; the
                power-down current over temperature at 2.0 and 3.6 V; the wakes from PD and
                after VDDA ramps of 1 us and 1 ms (the sign-off benches' sources and load)
   trim         VREF at 27 C and the corner's supply at the codes 0000, 0111, 1000 and 1111
-  fit          V0, a1, a2, b1 by least squares on the fit grid; I0, g, kt; I_PD; the start-up
-               supply from the 1 ms ramp; the dead time and tau from the wakes from PD
-               and after the 1 us ramp; trim_step from the codes 0000 and 1111
+  fit          V0, a1, a2, b1 by least squares on the fit grid; vts0, vts1, vts_c, vts_b of VTS on
+               the same grid (r_vts is not fitted); I0, g, kt; I_PD; the start-up supply
+               from the 1 ms ramp; the dead time and tau from the wakes from PD and after
+               the 1 us ramp; trim_step from the codes 0000 and 1111
   model        the same runs on the compiled model (build/model/amroc.osdi, `make model`)
 
 It prints err_mv (the largest VREF difference on the check grid), the model's own vref27_v and
-tc_ppm at the corner's supply, the wake times of both for the three modes and their RDY times
-(from the event to RDY's first rise through VDDA/2 with VDDA at 1 V or more; before the end of the
-1 ms ramp it is negative, since both settle during the ramp), the model's VREF
-error at the dead time plus one time constant (from PD and after the 1 us ramp), the trim
-codes' largest VREF difference (err_trim_mv; code 0111 is not in the fit), and the
-fitted parameters (fit_*), as `name = value`. It exits non-zero when a simulation or a figure fails.
+tc_ppm at the corner's supply, vts_err_mv (the largest VTS difference on the check grid) and the
+model's own vts27_v at the corner's supply, the wake times of both for the three modes and their
+RDY times (from the event to RDY's first rise through VDDA/2 with VDDA at 1 V or more; before the
+end of the 1 ms ramp it is negative, since both settle during the ramp), the model's VREF error at
+the dead time plus one time constant (from PD and after the 1 us ramp), the trim codes' largest
+VREF difference (err_trim_mv; code 0111 is not in the fit), and the fitted parameters (fit_*), as
+`name = value`. It exits non-zero when a simulation or a figure fails.
 """
 
 import os
@@ -47,6 +49,7 @@ FIT_TEMP_STEP = 15.0                     # C: the fit takes -40, -25, ... 95 and
 PD_VDDS = [2.0, 3.6]
 PD_TEMPS = "27 105 13"                   # C: the power-down current is fitted from 27 C up
 VREF_WORKING = (0.6, 0.9)                # V: an operating point outside is not the working state
+VTS_WORKING = (0.3, 1.0)                 # V: VTS outside, over -40..105 C awake, is not the VEB
 DEAD_LEVEL = 0.10                        # the dead time ends at 10% of final VREF
 RDY_VDDA_MIN = 1.0                       # V: RDY's rise counts only from this supply up
 WAKE_FIT = ("pd", "ramp_1us")            # the modes whose wakes set t_dead and tau
@@ -96,12 +99,13 @@ def transistors():
     """The macro's transistors: the corner's netlist and the top level above amroc_core."""
     return "\n".join([f".include {os.environ['SIGNOFF_NETLIST']}",
                       f".include {ROOT / 'cells' / 'amroc.spice'}",
-                      "XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc"])
+                      "XDUT VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 amroc"])
 
 
 def model(params):
     card = " ".join(f"{name}={value:.9g}" for name, value in params.items())
-    return "\n".join([f".model amroc_fit amroc {card}", "NDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc_fit"])
+    return "\n".join([f".model amroc_fit amroc {card}",
+                      "NDUT VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 amroc_fit"])
 
 
 def write_deck(template, name, fields, folder=DECKS):
@@ -139,7 +143,7 @@ def pre(is_model):
 
 
 def dc_sweeps(circuit, is_model, vdds, pd, tag, temps):
-    """{vdd: (temperature, vref, idd)} from one run; the operating points must be working."""
+    """{vdd: (temperature, vref, idd, vts)} from one run; the operating points must be working."""
     vdd_text = " ".join(f"{vdd:g}" for vdd in vdds)
     deck = write_deck("dc.sp", f"{tag}.sp", {
         "HEADER": os.environ["SIGNOFF_HEADER"], "CIRCUIT": circuit, "PRE": pre(is_model),
@@ -153,17 +157,22 @@ def dc_sweeps(circuit, is_model, vdds, pd, tag, temps):
             if not VREF_WORKING[0] <= vref <= VREF_WORKING[1]:
                 raise BenchError(f"{tag}: operating point at {vdd:g} V has VREF {vref:g} V, "
                                  "not the working state")
-    sweeps = {}
-    for vdd in vdds:
-        columns = measure.read_columns(Path(os.environ["SIGNOFF_DIR"]) / f"{tag}_{vdd:g}")
-        temp, vref, idd = measure.sorted_sweep(measure.column(columns, "temp-sweep"),
-                                               measure.column(columns, "vref"),
-                                               measure.column(columns, "idd"))
-        low, high = (float(x) for x in temps.split()[:2])
-        if not measure._covers(temp, low, high):
-            raise BenchError(f"{tag} at {vdd:g} V: the sweep does not cover {low:g} to {high:g} C")
-        sweeps[vdd] = (temp, vref, idd)
-    return sweeps
+    low, high = (float(x) for x in temps.split()[:2])
+    return {vdd: read_sweep(Path(os.environ["SIGNOFF_DIR"]) / f"{tag}_{vdd:g}", low, high)
+            for vdd in vdds}
+
+
+def read_sweep(path, low, high):
+    """(temperature, vref, idd, vts) of one temperature sweep's wrdata file, which must cover
+    low to high C and carry every column."""
+    columns = measure.read_columns(path)
+    temp, vref, idd, vts = measure.sorted_sweep(measure.column(columns, "temp-sweep"),
+                                                measure.column(columns, "vref"),
+                                                measure.column(columns, "idd"),
+                                                measure.column(columns, "vts"))
+    if not measure._covers(temp, low, high):
+        raise BenchError(f"{Path(path).name}: the sweep does not cover {low:g} to {high:g} C")
+    return temp, vref, idd, vts
 
 
 def trim_run(circuit, is_model, vdd, tag, codes=TRIM_CODES):
@@ -305,6 +314,38 @@ def fit_vref(points):
     return {"v0": v0, "a1": a1, "a2": a2, "b1": b1}
 
 
+def fit_vts(points):
+    """vts0, vts1, vts_c, vts_b of vts0 + vts1 dT + vts_c g(T) + vts_b (VDDA - 3.3) by least
+    squares over (temperature C, vdda V, vts V) points, g(T) the datasheet's curvature term
+    (measure.vts_curvature_term). VTS must be the VEB, inside VTS_WORKING, and fall with
+    temperature."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or len(points) < 6 or len(set(points[:, 0])) < 4 or len(set(points[:, 1])) < 2:
+        raise BenchError(f"{len(points)} points to fit VTS, need 6 at 4 temperatures and 2 supplies")
+    if not np.all(np.isfinite(points)):
+        raise BenchError("a VTS to fit is not a number")
+    vts = points[:, 2]
+    if np.any(vts < VTS_WORKING[0]) or np.any(vts > VTS_WORKING[1]):
+        raise BenchError(f"VTS from {vts.min():g} to {vts.max():g} V, outside "
+                         f"{VTS_WORKING[0]:g} to {VTS_WORKING[1]:g} V: not the pnp's VEB")
+    dt = points[:, 0] - measure.TEMP_NOMINAL
+    design = np.column_stack([np.ones_like(dt), dt, measure.vts_curvature_term(points[:, 0]),
+                              points[:, 1] - 3.3])
+    (vts0, vts1, vts_c, vts_b), *_ = np.linalg.lstsq(design, vts, rcond=None)
+    if not vts1 < 0:
+        raise BenchError(f"VTS rises with temperature (vts1 = {vts1 * 1e3:.4g} mV/C)")
+    return {"vts0": float(vts0), "vts1": float(vts1), "vts_c": float(vts_c), "vts_b": float(vts_b)}
+
+
+def vts_value(params, temp, vdda=3.3):
+    """The model's VTS awake at temperature(s) temp (C) and supply vdda (V) from its fitted
+    parameters."""
+    temp = np.asarray(temp, dtype=float)
+    return (params["vts0"] + params["vts1"] * (temp - measure.TEMP_NOMINAL)
+            + params["vts_c"] * measure.vts_curvature_term(temp)
+            + params.get("vts_b", 0.0) * (vdda - 3.3))
+
+
 def fit_supply(points):
     """I0, g, kt of I0 (1 + g (VDDA - 2.0)) (1 + kt dT) over (temperature C, vdda V, idd A)
     points: least squares on log I, the product's terms taken to first order."""
@@ -343,7 +384,8 @@ def start_supply(t, vref, vdda, final, band=START_BAND):
 
 
 def largest_difference(reference, other):
-    """Largest |other - reference| over matching {vdd: (temp, vref)} grids, with where."""
+    """Largest |other - reference| over matching {vdd: (temp, value)} grids (VREF or VTS), with
+    where."""
     worst = (-1.0, None, None)
     for vdd, (temp, vref) in reference.items():
         if vdd not in other:
@@ -358,10 +400,10 @@ def largest_difference(reference, other):
     return worst
 
 
-def check_points(temp, vref, fit_set):
-    """The sweep's points at temperatures that the fit did not use."""
+def check_points(temp, value, fit_set):
+    """The sweep's points (VREF or VTS) at temperatures that the fit did not use."""
     keep = [i for i, t0 in enumerate(temp) if min(abs(t0 - f) for f in fit_set) > 0.1]
-    return np.asarray(temp)[keep], np.asarray(vref)[keep]
+    return np.asarray(temp)[keep], np.asarray(value)[keep]
 
 
 # the bench
@@ -387,16 +429,18 @@ def main():
 
     # fit
     temps = fit_temps()
-    vref_points, supply_points = [], []
+    vref_points, supply_points, vts_points = [], [], []
     for vdd in FIT_VDDS:
-        temp, vref, idd = awake[vdd]
+        temp, vref, idd, vts = awake[vdd]
         for t0 in temps:
             vref_points.append((t0, vdd, measure.interpolate(temp, vref, t0)))
             supply_points.append((t0, vdd, measure.interpolate(temp, idd, t0)))
+            vts_points.append((t0, vdd, measure.interpolate(temp, vts, t0)))
     params = fit_vref(vref_points)
+    params.update(fit_vts(vts_points))
     params.update(fit_supply(supply_points))
-    pd_temp, _, ipd_low = asleep[PD_VDDS[0]]
-    _, _, ipd_high = asleep[PD_VDDS[1]]
+    pd_temp, _, ipd_low, _ = asleep[PD_VDDS[0]]
+    _, _, ipd_high, _ = asleep[PD_VDDS[1]]
     params.update(fit_pd(pd_temp, ipd_low, ipd_high, PD_VDDS[0], PD_VDDS[1]))
     t, vref, vdda = wakes["ramp_1ms"]
     params["v_start"] = start_supply(t, vref, vdda, final_value(t, vref))
@@ -421,12 +465,23 @@ def main():
     fit_error = max(abs(v - (params["v0"] + params["a1"] * (t0 - 27) + params["a2"] * (t0 - 27) ** 2
                              + params["b1"] * (vdd - 3.3))) for t0, vdd, v in vref_points)
     figures["fit_residual_mv"] = fit_error * 1e3
+    checked = {vdd: check_points(awake[vdd][0], awake[vdd][3], temps) for vdd in CHECK_VDDS}
+    error, where_vdd, where_temp = largest_difference(
+        checked, {vdd: (m_awake[vdd][0], m_awake[vdd][3]) for vdd in CHECK_VDDS})
+    figures["vts_err_mv"] = error * 1e3
+    figures["vts_err_vdd_v"] = where_vdd
+    figures["vts_err_temp_c"] = where_temp
+    figures["vts_fit_residual_mv"] = max(abs(v - vts_value(params, t0, vdd))
+                                         for t0, vdd, v in vts_points) * 1e3
 
     # the model's own figures at the corner's supply
-    m_temp, m_vref, m_idd = m_awake[vdd_corner]
+    m_temp, m_vref, m_idd, m_vts = m_awake[vdd_corner]
     figures["tc_ppm"], figures["vref27_v"] = measure.box_tempco(m_temp, m_vref)
     tr_tc, tr_vref27 = measure.box_tempco(*awake[vdd_corner][:2])
     figures["tr_tc_ppm"], figures["tr_vref27_v"] = tr_tc, tr_vref27
+    figures["vts27_v"] = measure.interpolate(m_temp, m_vts, measure.TEMP_NOMINAL)
+    figures["tr_vts27_v"] = measure.interpolate(awake[vdd_corner][0], awake[vdd_corner][3],
+                                                measure.TEMP_NOMINAL)
     figures["idd_ua"] = measure.interpolate(m_temp, m_idd, temp_corner) * 1e6
     figures["tr_idd_ua"] = measure.interpolate(awake[vdd_corner][0], awake[vdd_corner][2],
                                                temp_corner) * 1e6

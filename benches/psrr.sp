@@ -4,7 +4,7 @@ VDD VDDA 0 {vdd} ac 1
 VPD PDSRC 0 0
 RPD PDSRC PD 1k
 .include cells/amroc.spice
-XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc
+XDUT VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 amroc
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k

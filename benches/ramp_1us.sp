@@ -6,7 +6,7 @@ amroc start-up from a 1 us VDDA ramp
 VDD VDDA 0 pwl(0 0 {tramp} {vdd})
 VPD PDSRC 0 0
 RPD PDSRC PD 1k
-XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc
+XDUT VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 amroc
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k

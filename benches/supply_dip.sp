@@ -9,7 +9,7 @@ amroc VREF through a supply dip on a running core
 VDD VDDA 0 pwl(0 {vdd} {tdip} {vdd} {tdip+tedge} {vlow} {tdip+tedge+thold} {vlow} {tdip+2*tedge+thold} {vdd})
 VPD PDSRC 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
 RPD PDSRC PD 1k
-XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc
+XDUT VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 amroc
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k

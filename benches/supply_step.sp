@@ -8,7 +8,7 @@ amroc VREF through supply steps on a running core
 VDD VDDA 0 pwl(0 2.0 {trise} 2.0 {trise+tedge} 3.6 {tfall} 3.6 {tfall+tedge} 2.0)
 VPD PDSRC 0 pwl(0 2.0 5u 2.0 5.01u 0)
 RPD PDSRC PD 1k
-XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc
+XDUT VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 amroc
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k

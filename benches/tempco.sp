@@ -3,7 +3,7 @@ amroc box-method tempco, -40 to 105 C
 
 VDD VDDA 0 {vdd}
 VPD PD 0 0
-XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc
+XDUT VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 amroc
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k

@@ -36,7 +36,7 @@ import model as bench  # noqa: E402  (deck writing and ngspice runs)
 
 DECKS = Path(__file__).resolve().parent / "trim"
 TARGET = 0.750                  # V
-STEP = TARGET / 320             # V: one step is R3(1000) / 320, the test program's constant
+STEP = TARGET / 328             # V: one step is R3(1000) / 328 (an eighth of a unit of 41), the test program's constant
 VTEST = 3.3                     # V
 TTEST = 27.0                    # C
 TEMPS = "-40 105 5"             # C: the trimmed tempco's sweep

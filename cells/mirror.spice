@@ -1,12 +1,14 @@
 * amroc wide-swing cascode PMOS mirror
-.subckt mirror VDDA VSSA PDB VG VCAS VA VB VREF NB S
+.subckt mirror VDDA VSSA PDB VG VCAS VA VB VREF NB S VTS
 * unit 800/8 (6,400 um2): near weak inversion at 2.5 uA, VSG 1.20 V at sf -40 C,
 * sigma(dI/I) about 0.28% from A_VT 12 mV um at gm/I 19/V
 * junctions for 16 fingers of 50 um, drains shared in pairs
-* leg B carries 43% of VREF's mismatch variance: VREF moves 21 mV per mV of its VT, against about
-* 7 for each other unit; and about 3/4 of the slope's: -56 uV/C per mV, against +21 (A) and +19 (OUT)
 XMA  dA   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
-XMB  dB   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
+* leg B at the unit's W/L on 2.25 times its area (48 fingers of 25/12 in two halves): VREF moves
+* 21 mV per mV of its VT, against about 7 for each other unit, and its slope -56 uV/C per mV,
+* against +21 (A) and +19 (OUT); at one unit it carried 43% of VREF's mismatch variance
+XMBa dB   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=600 l=12 ad=174 as=196 pd=624 ps=663
+XMBb dB   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=600 l=12 ad=174 as=196 pd=624 ps=663
 XMO1 dO1  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
 XMO2 dO2  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
 * OTA tail reference, 1.5 uA at tt into the NMOS diode NB (1.6 uA with the start-up keep-alive).
@@ -15,6 +17,8 @@ XMO2 dO2  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=8
 XMT  dT   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23 as=26 pd=86 ps=90
 * start-up feed, 0.2 unit: 0.5 uA into the native diode at S
 XMS  dS   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 ad=46 as=52 pd=166 ps=177
+* temperature sensor, 0.2 unit: 0.5 uA into QTS, so VTS's source resistance VT/I is about 50 k
+XMV  dV   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=8 ad=46 as=52 pd=166 ps=177
 
 * cascodes 200/4 a unit, weak inversion. They hold up to 2.9 V at 3.6 V, and at L = 2 their
 * impact-ionisation current, larger in legs A and B (lower drains) than in OUT, moved VREF by
@@ -25,6 +29,11 @@ XCO1 VREF VCAS dO1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=21
 XCO2 VREF VCAS dO2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=216 ps=216
 XCT  NB   VCAS dT  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23 as=23 pd=86 ps=86
 XCS  S    VCAS dS  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=12 as=12 pd=46 ps=46
+* VTS's cascode keeps the sampling capacitor's kick off dV and so off VG. Its gate is on VSSA, not
+* VCAS: dV then sits one VSG (about 1.1 V) up, which leaves MV 0.8 V at 2.0 V, and the kick of a
+* discharged 5 pF couples into ground and not into the other cascodes (VREF moved 0.15 mV with the
+* gate on VCAS, extracted); small, so its own capacitance to VTS is small
+XCV  VTS  VSSA dV  VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * cascode bias: an 8/16 diode at the NB current, 1.6 uA at tt. VCAS must follow VDDA within tens
 * of millivolts through a 1 us supply edge, and the cascodes' gate-drain and wiring capacitance to

@@ -1,14 +1,14 @@
 amroc datasheet
 ===============
 
-amroc is a 0.75 V bandgap reference for the analog domain of a microcontroller, delivered as a hard macro in SKY130. It runs from one supply, VDDA, of 2.0 to 3.6 V over -40 to 105 C, and its one output, VREF, feeds the ADC's reference buffer, the brown-out comparator and the flash read circuits. It starts by itself from any supply ramp and wakes from power-down, and has a 4-bit trim of its output level that your test program sets once per part.
+amroc is a 0.75 V bandgap reference for the analog domain of a microcontroller, delivered as a hard macro in SKY130. It runs from one supply, VDDA, of 2.0 to 3.6 V over -40 to 105 C, and its output VREF feeds the ADC's reference buffer, the brown-out comparator and the flash read circuits. A second output, VTS, is a temperature sensor for the ADC's temperature channel. It starts by itself from any supply ramp and wakes from power-down, and has a 4-bit trim of its output level that your test program sets once per part.
 
 This guide tells you how to connect it, what it does at each corner, how to trim it and what to watch when you integrate it. Every measured figure below comes from a run that the project's CI makes or from a make target whose output is recorded, and names that run and its source: the extracted layout, the schematic, the Verilog-A model, the logic simulator or the digital flow.
 
 How it works
 ------------
 
-The core is a current-mode bandgap. A wide-swing cascode PMOS mirror carries VEB/R1 + VT ln 8 / R2 in each of two legs, one with a single pnp (Q1) and one with eight (Q2), and a five-transistor OTA with a native NMOS input pair holds the two branch nodes equal. Two units of the leg current into R3 give VREF. Because R3 carries a current that is flat over temperature, VREF is set by the ratio of R3 to R1 and R2, all cut from one poly resistor unit.
+The core is a current-mode bandgap. A wide-swing cascode PMOS mirror carries VEB/R1 + VT ln 8 / R2 in each of two legs, one with two pnp units (Q1) and one with sixteen (Q2), and a five-transistor OTA with a native NMOS input pair holds the two branch nodes equal. Two units of the leg current into R3 give VREF. Because R3 carries a current that is flat over temperature, VREF is set by the ratio of R3 to R1 and R2, all cut from one poly resistor unit.
 
 ::
 
@@ -18,7 +18,7 @@ The core is a current-mode bandgap. A wide-swing cascode PMOS mirror carries VEB
                      ▲           ▲              VA         VB          VREF ── R3 ── trim segments ── VSSA
       [start-up]     │ discharge │              |  |       |  |        |            TRIM[3:0]
       replica -> charger -> N2 -> discharge     Q1 R1a    R2 R1b      your load
-      (sources on a native diode fed by the core)          Q2 (8 units)
+      (sources on a native diode fed by the core)          Q2 (16 units)   [VTS leg, 0.5 uA] -> QTS -> VTS
       [OTA, native pair] VA, VB -> OTA_OUT ══ joined inside the macro ══ VG
 
 The start-up holds its charging PMOS at a fixed voltage below VDDA through a small replica, so the charge current does not grow with the supply, and it discharges the mirror gates onto a native diode that the core itself feeds. The discharge therefore fades as the core conducts, which is what keeps the wake from overshooting. PD stops every current and parks every bias node at a rail; the start-up wakes the core from that state and from any ramp of VDDA.
@@ -57,9 +57,13 @@ Pins
    * - VREF
      - output
      - 0.75 V
-     - The reference. Its source resistance is R3, about 146 kohm: load it with capacitance and gates only (up to 5 pF plus the 1 pF gate pair of the ADC's reference buffer, as every bench does), never with a DC current.
+     - The reference. Its source resistance is R3, about 150 kohm: load it with capacitance and gates only (up to 5 pF plus the 1 pF gate pair of the ADC's reference buffer, as every bench does), never with a DC current.
+   * - VTS
+     - output
+     - 0.79 V at -40 C to 0.50 V at 105 C
+     - The temperature sensor: the emitter voltage of one pnp on a 0.5 uA leg, about -2.0 mV/C. Source resistance VT / 0.5 uA, about 50 kohm. Connect it to the ADC's temperature channel; no DC load. 0 V in power-down. See Temperature sensor.
 
-The macro's pins are on metal at its edges: VDDA on met4, VSSA on met1, PD, VREF, RDY and TRIM3..TRIM0 on met2. The loop between the OTA and the mirror is closed in metal inside the macro.
+The macro's pins are on metal at its edges: VDDA on met4, VSSA on met1, PD, VREF, RDY, VTS and TRIM3..TRIM0 on met2. The loop between the OTA and the mirror is closed in metal inside the macro.
 
 Operating conditions
 --------------------
@@ -75,6 +79,8 @@ Operating conditions
      - -40 to 105 C
    * - Load on VREF
      - up to 5 pF plus 1 pF of gates, no DC load
+   * - Load on VTS
+     - the ADC's sampling capacitor, 5 pF through its channel switch (1 kohm in the benches), no DC load
    * - PD, TRIM3..TRIM0
      - 0 V or VDDA, with edges of 10 ns or slower through 1 kohm (the benches' drive)
 
@@ -83,7 +89,7 @@ The figures below are judged at five corners of process, supply and temperature:
 Electrical characteristics
 --------------------------
 
-The tables are generated by `make datasheet` from the sign-off runs of `make test` (what CI runs; here the run, in the work tree, of the commit that re-centred R1 to 137 units) and from the recorded output of `make crossings`, run on the same design. Each row gives the specification's limit, the worst value over its corners and samples, the corner of that worst value, its source and the run. Rows not yet met or not yet measured stay in the table with their status; signoff/pending lists them.
+The tables are generated by `make datasheet` from the sign-off runs of `make test` (what CI runs; here the run, in the work tree, of the commit that added VTS, made Q1 two pnp units and gave mirror leg B 2.25 times its area) and from the recorded output of `make crossings`, run on the same design. Each row gives the specification's limit, the worst value over its corners and samples, the corner of that worst value, its source and the run. Rows not yet met or not yet measured stay in the table with their status; signoff/pending lists them.
 
 .. include:: datasheet_figures.rst
 
@@ -106,16 +112,16 @@ Wake and power-down
 
 After PD falls, or after VDDA has ramped from zero, VREF rises after a dead time while the start-up charges and releases the mirror, then settles. The wake rows give the time to within 0.5% of the final value, counted from PD's fall or from the end of the ramp, at a held trim code. During a slow ramp the core follows the supply and is settled when the ramp ends. VREF does not overshoot: the vref_peak rows give the highest VREF after every kind of wake, bounded at 0.80 V, so the brown-out comparator and the flash read can use VREF as it rises. A PD pulse as short as 0.2 us on a running core re-arms the start-up (the short-pulse rows).
 
-Wait for RDY before you use VREF at its full accuracy. RDY rises after a delay that the macro times from the start-up's release, and the rows check at every corner, and over the 30 seeds after PD, that VREF is then within 0.5% of its final value (within 0.09% in the sign-off run on the extracted core) and that RDY rises within 20 us of PD's fall or of the end of a ramp (18.4 us at worst, after a 1 us ramp at ss_cold). RDY falls within 5 ns of PD rising and stays low in power-down.
+Wait for RDY before you use VREF at its full accuracy. RDY rises after a delay that the macro times from the start-up's release, and the rows check at every corner, and over the 30 seeds after PD, that VREF is then within 0.5% of its final value (within 0.09% in the sign-off run on the extracted core) and that RDY rises within 20 us of PD's fall or of the end of a ramp (18.9 us at worst, after a 1 us ramp at ss_cold). RDY falls within 5 ns of PD rising and stays low in power-down.
 
-RDY watches the start-up and the core's headroom, not VREF itself. It falls in a supply dip that stops the core or takes its headroom (a dip to 1.2 V at every corner, and to 1.8 V at the -40 C corners) and rises again only once VREF is back within 0.5%: 5.9 to 13.9 us after VDDA's return, with VREF then within 0.05% (supply_dip, extracted, the five corners and the seven of `make crossings`). Through a dip to 1.8 V at tt and at 105 C, and through the supply steps described below, it stays high while VREF moves by up to 12%; the brown-out comparator must allow for that excursion, which the supply-step section gives.
+RDY watches the start-up and the core's headroom, not VREF itself. It falls in a supply dip that stops the core or takes its headroom (a dip to 1.2 V at every corner, and to 1.8 V at the -40 C corners) and rises again only once VREF is back within 0.5%: 5.6 to 12.8 us after VDDA's return, with VREF then within 0.05% (supply_dip, extracted, the five corners). Through a dip to 1.8 V at tt and at 105 C, and through the supply steps described below, it stays high while VREF moves by up to 12%; the brown-out comparator must allow for that excursion, which the supply-step section gives.
 
 With PD high the macro draws the PD current of the table (at 105 C, where it is largest). VREF is pulled to VSSA in power-down.
 
 Trim
 ----
 
-R3 is a fixed string with four binary segments at its VSSA end, of 1, 2, 4 and 8 steps, each shorted by an NMOS switch whose gate is a TRIM bit. One step is nominally R3(1000)/320, 0.3125% of VREF (2.34 mV); a switch that is on leaves a few ohm in its segment, so the measured steps are slightly smaller (the trim bench prints the smallest and largest at each corner as step_min_mv and step_max_mv). A set bit shorts its segment, so a higher code gives a lower VREF; 0000 is the highest and 1111 the lowest. The 16 codes span 15 steps, about 35 mV, against the untrimmed spread of the mismatch row.
+R3 is a fixed string with four binary segments at its VSSA end, of 1, 2, 4 and 8 steps, each shorted by an NMOS switch whose gate is a TRIM bit. One step is nominally R3(1000)/328, 0.305% of VREF (2.29 mV); a switch that is on leaves a few ohm in its segment, so the measured steps are slightly smaller (the trim bench prints the smallest and largest at each corner as step_min_mv and step_max_mv). A set bit shorts its segment, so a higher code gives a lower VREF; 0000 is the highest and 1111 the lowest. The 16 codes span 15 steps, about 34 mV, against the untrimmed spread of the mismatch row.
 
 The trim sets VREF's value at the test temperature and leaves its temperature slope in ppm/C as it was: R3 scales both terms of the current, so trimming R3 scales the whole VREF curve. The box tempco of a trimmed part is its untrimmed figure (the trim bench prints it at the chosen code as tc_trimmed_ppm).
 
@@ -125,7 +131,7 @@ Test procedure
 At 27 C and VDDA = 3.3 V:
 
 1. Write code 1000 and measure VREF with PD low, once the wake has settled.
-2. Compute code = 1000 + round((VREF - 0.750 V) / 2.34375 mV), clamped to 0000..1111.
+2. Compute code = 1000 + round((VREF - 0.750 V) / 2.2866 mV), clamped to 0000..1111.
 3. Write the code and measure VREF again. Store the code in the option bytes.
 
 .. image:: datasheet/trim_codes.png
@@ -185,13 +191,24 @@ What this means for you:
 Temperature coefficient over mismatch
 -------------------------------------
 
-The box tempco of a single part is set mostly by its mismatch, not by its corner. Over the 30 fixed-seed samples at tt the sign-off run gives 20.0 to 57.8 ppm/C on the extracted layout (median 27.4), 8 of 30 above 30 ppm/C, while the five corners give 20.4 to 23.3 ppm/C. The slope of VREF spreads with a sigma of about 13 uV/C over these draws (11 uV/C on the schematic), mostly from the mismatch of mirror leg B, and the box figure grows about 1.3 ppm/C for each uV/C of slope beyond the curvature's 20 ppm/C. R1 is set so that the typical part's slope sits at the box optimum; with R1 one unit longer (138 units) the same draws gave 18.9 to 67.2 ppm/C (median 29.2). Read the figures as: every one of the 30 samples within the specification's 60 ppm/C, the highest by 2.2 ppm/C, so a part a little further out in the tail than these 30 can exceed it; and the 30 ppm/C of the typical part a stretch figure that about a quarter of the parts miss. The trim does not change a part's tempco, since it scales VREF's whole curve.
+The box tempco of a single part is set by its mismatch as much as by its corner. Over the 30 fixed-seed samples at tt the sign-off run gives 20.2 to 33.8 ppm/C on the extracted layout (median 24.4), 4 of 30 above 30 ppm/C; the five corners give 23.2 (tt), 24.2 (ss_cold), 28.2 (ff_hot), 35.0 (sf_cold) and 38.5 ppm/C (fs_hot). About 20 ppm/C of every figure is the curvature of the pnp's VEB, which this release does not correct. The rest is VREF's slope: over the seeds it spreads with a sigma of about 8 uV/C (schematic), from the mirror's legs and from the pnps, whose model ties each unit's XTI to its IS, and the box figure grows about 1.3 ppm/C for each uV/C of slope beyond the curvature's 20 ppm/C. At the skewed process corners (sf, fs) mirror leg B, which is longer than the other legs to cut its mismatch, moves against them, which is why sf_cold and fs_hot read higher. Read the figures as: every one of the 30 samples within the specification's 60 ppm/C, the highest by 26 ppm/C; the 30 ppm/C of the typical part a stretch figure that a few parts in 30 miss. The trim does not change a part's tempco, since it scales VREF's whole curve.
+
+Temperature sensor
+------------------
+
+VTS is the emitter voltage of one pnp (QTS, in the pnp array's ring, outside the matched group) fed by a 0.5 uA copy of the core's mirror current. It falls about 2.0 mV/C, from 0.79 V at -40 C to 0.50 V at 105 C, and is 0 V in power-down.
+
+**Conversion.** VTS follows VTS(T) = V27 + S (T - 27 C) + C g(T) with g(T) = (k/q) Tk ln(Tk / 300.15 K), Tk = T + 273.15 K, and C = -6.23 for every part. A straight line through two points misses VTS by several millivolts at -40 C, since the leg's current is not proportional to absolute temperature; the fixed C removes that bow. Calibrate each part at two temperatures, 27 C and 105 C (at the supply it will run at), solve the two equations for V27 and S, store them, and convert a reading by solving VTS(T) = reading for T (a few Newton steps from T = 27 + (reading - V27) / S converge to 1e-9 C). With this conversion the temperature error over -40 to 105 C is at most 0.028 C at the five corners and 0.022 C over the 30 seeds at tt (rows vts_error and vts_error_mismatch, `make signoff`, extracted; the error is the conversion's against the simulator's temperature, not including the ADC).
+
+**Supply.** VTS rises about 1.5 mV per volt of VDDA (0.8 C/V), since the leg's mirror device sees VDDA less one VSG across it. Calibrate at the supply the part will use, or correct with 1.5 mV/V (the model's vts_b).
+
+**Sampling.** VTS's source resistance is VT / 0.5 uA, about 50 kohm at 27 C and 65 kohm at 105 C, and the leg can only charge the ADC's sampling capacitor at 0.5 uA. The vts_load bench switches 5 pF through 1 kohm onto VTS, once from 0 V and once from VDDA: the sampled voltage is within 0.1 C of VTS 5.4 to 9.4 us after the switch closes from 0 V (ss_cold the slowest) and 0.8 to 1.8 us from VDDA. **Give the temperature channel a sampling time of at least 10 us.** VREF moves by at most 0.061 mV meanwhile (sf_cold; row vts_load_vref at most 0.1 mV, `make signoff`, extracted), so the ADC may sample VTS while it converts against VREF.
 
 Integration notes
 -----------------
 
 - Drive PD and TRIM3..TRIM0 at VDDA level from the always-on domain. A level between the rails makes the inputs draw current and, for a TRIM bit, leaves its switch half on.
-- Load VREF with capacitance and gates only. A DC load on VREF draws from R3's 146 kohm and moves VREF.
+- Load VREF with capacitance and gates only. A DC load on VREF draws from R3's 150 kohm and moves VREF.
 - Keep switching nets away from VREF on your routing; VREF's node is high impedance.
 - The wake figures are at a held trim code. A code change on a running part moves VREF within trim_load_settle; the register's bits change within nanoseconds of each other against VREF's time constant of about 1 us, so no intermediate code is seen.
 - The brown-out comparator and the flash read can use VREF while it rises: it never exceeds 0.80 V.
@@ -199,7 +216,7 @@ Integration notes
 Model
 -----
 
-model/amroc.va is a Verilog-A model of the macro with the same pins, for chip-level simulation, compiled with OpenVAF (`make model`). It gives VREF(T, VDDA, code), the supply current awake and in power-down, and the wake as a dead time followed by a first-order settle. Its parameters are fitted to the extracted transistors at each corner by the model bench, whose rows give its agreement with the transistors; model/parameters.md lists every parameter and a .model card for each corner (`make model-table`). The model does not represent the wake's overshoot: the vref_peak rows are transistor figures.
+model/amroc.va is a Verilog-A model of the macro with the same pins, for chip-level simulation, compiled with OpenVAF (`make model`). It gives VREF(T, VDDA, code), VTS(T, VDDA) in the form of the conversion above, the supply current awake and in power-down, and the wake as a dead time followed by a first-order settle; its RDY marks VREF entering its band, so it rises before the transistors' RDY, whose timer waits longer. Its parameters are fitted to the extracted transistors at each corner by the model bench, whose rows give its agreement with the transistors; model/parameters.md lists every parameter and a .model card for each corner (`make model-table`). The model does not represent the wake's overshoot: the vref_peak rows are transistor figures.
 
 Layout
 ------

@@ -97,8 +97,8 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
    * - S1
      - The curvature correction (R4a and R4b from VA and VB to a flat-biased Q3) shunts the OTA's input: at the R4 that cancels the bow (41 to 55 kohm) sigma(VREF) reaches 7.1 to 7.5 mV against the locked 6 mV, and the loop gain falls to 0.36 to 0.41 of today's.
      - blocker
-     - Open: the correction is not built yet. R4 is to be sized from 2 R3 / (R4 + 2 VT / I3), and the offset bought back with OTA area, the correction made partial, or the curvature current put into the OUT leg alone.
-     - Open. vref_sigma over the 30 seeds and the loop rows will judge it.
+     - Open: the correction is not built. The plain form was built on the schematic and measured (doc/failures.rst, "Curvature correction across VA and VB"): with Q3 one unit on 0.5 uA and R4 = 55 units (201 k) it removes an eighth of the bow (c2 -2.83 to -2.48) and raises sigma(VREF) by 0.8 mV and the OTA's offset gain from 7.4 to 9.6; at R4 = 27 units the bow is the same and sigma 1.5 mV up. Halving R4 buys nothing because VA - VE3 carries only 0.18 of VT ln(T/T0): Q1's current is not PTAT here, and Q3's carries the R4 currents. Rejected: the partial form (a sixth of the bow for a fifth of the sigma margin); the offset bought back with OTA area, which the review puts at seven times the pair's area for the full correction, the loop and wake rows to be rerun, and which does not make VA - VE3 curve as assumed either. Left: the curvature current into the OUT leg alone, from a replica of leg A, which needs its own PTAT-biased pnp and a current copy into VREF; not tried. The spread over mismatch, which sets a part's tempco more than the bow does, was reduced instead (T1).
+     - Open; listed in signoff/pending. The figures of the two attempts: `signoff sim signoff/amroc.toml tempco --corner tt --samples 30 --schematic`, with c2 from a fit of the tempco data, and the offset gain from a 1 mV source at the OTA's input (schematic, tt).
    * - S2
      - RDY's delay after the start-up's release must be at least 11 us at fs_hot and at most 12 us at ss_cold, while a core-current copy charging a capacitor to a device voltage grows 1.2 to 1.4 times from hot to cold.
      - major
@@ -107,8 +107,8 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
    * - S3
      - VTS misses 1.5 C after a two-point calibration at -40 C: QTS's current is one power of T below PTAT, so a line through 27 and 105 C misses VEB by 8.3 mV (4.1 C).
      - major
-     - Open: VTS is not built yet. The datasheet's conversion is to carry a fixed curvature coefficient, or VTS is to be a PTAT output.
-     - Open. The VTS error row after the conversion, at every corner and over the 30 seeds.
+     - VTS is built: QTS, one W3p40 unit in the pnp array's ring, on a 0.5 uA mirror leg (MV 160/8) with a cascode whose gate is on VSSA (doc/failures.rst, "VTS's sample kicked VREF"). The datasheet's conversion is VTS(T) = V27 + S (T - 27) + C g(T), g(T) = (k/q) Tk ln(Tk / 300.15 K), with one C for every part, -6.23, fitted at tt on the extraction (-6.20 to -6.26 over the five corners); V27 and S come from the two-point calibration at 27 and 105 C.
+     - Rows vts_error (every corner) and vts_error_mismatch (30 seeds at tt), at most 1.5 C; vts_slope, -2.2 to -1.8 mV/C (benches/vts.sp). `make signoff`, extracted: the error is 0.017 to 0.028 C at the five corners and at most 0.022 C over the seeds; the slope -1.993 to -1.994 mV/C. VTS rises 1.5 mV per V of VDDA (the model bench's fit, vts_b), about 0.8 C/V, which the datasheet gives.
    * - S4
      - With the core settled, VDDA from 3.6 to 2.0 V in 1 us takes VREF to 0.59 V for several microseconds while N2 stays low, so RDY, which watches the start-up, stays high while the brown-out comparator trips 21% low; a 1 us rise lifts VREF to 0.82 V.
      - major
@@ -117,13 +117,13 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
    * - S5
      - VTS acquisition is slew-limited: from a discharged 5 pF, 0.5 uA takes about 8 us to reach 0.8 V at -40 C and about 10 us to settle to 0.1 C.
      - minor
-     - Open: VTS is not built yet. The datasheet is to give C VTS / I plus 8 time constants at 65 kohm as the minimum sampling time.
-     - Open. A bench switching 5 pF onto VTS from 0 V and from VDDA.
+     - The bench vts_load switches 5 pF (through a 1 kohm channel switch) onto VTS from 0 V and from VDDA; the datasheet gives its worst time to 0.1 C as the minimum sampling time. VREF must not move by 0.1 mV meanwhile (the ADC converts against it): the leg's cascode and VTS's route were changed for that (doc/failures.rst).
+     - Rows vts_acquisition (at most 12 us) and vts_load_vref (at most 0.1 mV), every corner. `make signoff`, extracted: 5.4 to 9.4 us from 0 V (ss_cold the slowest), 0.8 to 1.8 us from VDDA; VREF moves 0.029 to 0.061 mV.
    * - T1
      - The tempco over mismatch is set by the slope's spread, not the curvature: 20.2 to 49.0 ppm/C over the 30 seeds at tt on the schematic (median 29.4, 14 of 30 above 30), and no row looked at it.
      - major
-     - Rows tempco_mismatch (30 seeds at tt, max 60, gating) and tempco_mismatch_stretch (max 30, printed). The README and the datasheet give the distribution. R1 re-centred from 138 to 137 units (R1b 134 to 133): the nominal slope at tt went from +8.3 to -0.2 uV/C, to the box optimum, so the seeds spread about it. Reducing the spread itself is left to the curvature work (S1).
-     - tempco_mismatch in `signoff run signoff/amroc.toml`. review/tempco_seeds.txt (`signoff sim signoff/amroc.toml tempco --corner tt --samples 30`, at e471e02): 19.0 to 51.7 ppm/C on the extraction (median 29.4, 14 of 30 above 30) and 20.2 to 49.0 on the schematic. The clean-clone run of a822e2e, with the core unchanged but its samples redrawn, put one seed at 67.2 ppm/C (slope +47.8 uV/C). With R1 re-centred, `signoff sim signoff/amroc.toml tempco` gives 20.0 to 57.8 ppm/C over the same draws (extracted; 8 of 30 above 30), and the row is met with 2.2 ppm/C to spare. Sensitivity run (schematic, tt, a 1 mV source in series with one gate at a time): the slope moves -55.7 uV/C per mV of leg B's VT, +20.9 for leg A, +18.8 for each OUT unit, under 2 for any OTA device, so leg B carries about three quarters of the slope's variance (sigma 10.9 uV/C). Open: the spread (S1).
+     - Rows tempco_mismatch (30 seeds at tt, max 60, gating) and tempco_mismatch_stretch (max 30, printed). The README and the datasheet give the distribution. R1 re-centred from 138 to 137 units (R1b 134 to 133): the nominal slope at tt went from +8.3 to -0.2 uV/C, to the box optimum, so the seeds spread about it. Then the spread itself: a run with one device class's mismatch at a time showed the pnps as large a source as the MOS devices (the kit ties each unit's XTI to its IS draw), so Q1 is two units and Q2 sixteen, and leg B has 2.25 times the area at the same W/L (doc/failures.rst, "The slope's spread: the pnps' share"); R1 is now 141 and 137 units.
+     - tempco_mismatch in `signoff run signoff/amroc.toml`. review/tempco_seeds.txt (`signoff sim signoff/amroc.toml tempco --corner tt --samples 30`, at e471e02): 19.0 to 51.7 ppm/C on the extraction (median 29.4, 14 of 30 above 30) and 20.2 to 49.0 on the schematic. The clean-clone run of a822e2e, with the core unchanged but its samples redrawn, put one seed at 67.2 ppm/C (slope +47.8 uV/C). With R1 re-centred, `signoff sim signoff/amroc.toml tempco` gives 20.0 to 57.8 ppm/C over the same draws (extracted; 8 of 30 above 30), and the row is met with 2.2 ppm/C to spare. Sensitivity run (schematic, tt, a 1 mV source in series with one gate at a time): the slope moves -55.7 uV/C per mV of leg B's VT, +20.9 for leg A, +18.8 for each OUT unit, under 2 for any OTA device, so leg B carries about three quarters of the MOS devices' share of the slope's variance (sigma 10.9 uV/C). After the changes (`make signoff`, extracted): 20.2 to 33.8 ppm/C over the 30 seeds, 4 of 30 above 30; on the schematic the slope's sigma fell from 9.9 to 7.9 uV/C. The cost is at the skewed corners, where leg B's longer channel moves against the other legs: 35.0 (sf_cold) and 38.5 ppm/C (fs_hot), 20.4 to 23.3 before.
    * - T2
      - The start-up's hold is thin: once the core runs, the charger stays on (0.43 to 0.80 uA), held off N2 by MN5 and MN19; at ss_cold MN5 sinks 0.419 uA against the charger's 0.428 uA, and MN19 (gate at VREF, threshold 0.93 V cold) passes 8.6 nA, so a seed or ss at 105 C could leave the discharge partly on.
      - major

@@ -202,3 +202,27 @@ The row tempco_mismatch (box tempco of each of the 30 seeds at tt, at most 60 pp
 Cause, from a sensitivity run on the schematic at tt (tempco bench; a 1 mV source in series with one gate at a time): VREF's slope moves by -55.7 uV/C per mV of leg B's VT, +20.9 for leg A, +18.8 for each OUT unit, and under 2 uV/C for any OTA device; over the 30 seeds the slope's sigma is 10.9 uV/C, about three quarters of its variance from leg B. The legs run near weak inversion, where a VT error is a current error that falls with temperature, and leg B's error also changes the pnp current ratio that makes the PTAT voltage. On top of the spread the nominal slope sat off the box optimum: +8.3 uV/C at tt (26.3 ppm/C, 20.5 at the optimum), so the seeds on the PTAT side went further out. Sample 20 of a822e2e has a slope of +47.8 uV/C (the box figure grows 1.3 ppm/C per uV/C out there).
 
 Attempt 1 (met): R1 re-centred from 138 and 134 units (R1a, R1b) to 137 and 133. One unit of R1 moves the slope by about 8.4 uV/C; the nominal slope at tt is now -0.2 uV/C and the box tempco 20.5 ppm/C at tt, 20.4 to 23.3 over the five corners, VREF 3.2 mV higher at code 1000 (`signoff sim signoff/amroc.toml tempco`, extracted). The two freed places in the resistor array are dummies beside its centre. Over the 30 seeds at tt the same run gives 20.0 to 57.8 ppm/C, 8 of 30 above 30 ppm/C: sample 20 is the same draw as before (slope +39.6 uV/C) and now passes with 2.2 ppm/C to spare. The row is met, with a thin margin: the spread itself is unchanged (slope sigma 13.4 uV/C over these extracted draws, 10.9 on the schematic's), and a redraw of the samples can put one past 60 ppm/C again. Leg B's share (its unit area, or source degeneration of the legs) is the remedy for the spread; degeneration costs about I x RS of headroom at sf, -40 C, 2.0 V and needs RDY's and the start-up's VG devices degenerated alike, so it comes with the curvature work (architecture, section 11.4).
+
+The slope's spread: the pnps' share
+-----------------------------------
+The sensitivity runs above pointed at leg B, but a run that switched off one device class's mismatch at a time (the kit's model files with MC_MM_SWITCH set to 0 for that class, the same 30 draws, tempco bench at tt, schematic) split the slope's sigma of 9.9 uV/C as: the pnps alone 7.0 uV/C, the MOS devices alone 9.1 uV/C, the resistors alone 1.7 uV/C. The pnps change VREF's value little (0.47 mV sigma) but its slope much, because the kit ties each unit's XTI to its IS draw (xti = 5 (1 + mm_is)), and a single Q1 unit's XTI error, 0.011 at one sigma, bends VEB by about VT ln(T/T0) x 0.011 and the PTAT term by six times that. Fix: Q1 is two units and Q2 sixteen (1:8 kept) in a 5 x 8 array, which halves Q1's share of the variance (pnps alone 5.7 uV/C over the new draws); leg B is two 600/12 devices, the unit's W/L on 2.25 times its area (MOS alone 5.4 uV/C with B at four times its area; VREF's sigma 5.0 to 3.5 mV). With both, the slope's sigma is 7.9 uV/C and the box tempco over the 30 seeds 20.5 to 33.2 ppm/C (schematic; 20.5 to 43.2 before, other draws). R1 went from 137 and 133 to 141 and 137 units (Q1's VEB is 18 mV lower at half its current density) and R3 from 40 to 41 units.
+
+Cost, on the extraction (`make signoff`): leg B's longer channel does not follow legs A and OUT (L = 8) across the process corners, so the box tempco at the skewed corners rose: 23.2 (tt), 24.2 (ss_cold), 28.2 (ff_hot), 35.0 (sf_cold) and 38.5 ppm/C (fs_hot), against 20.4 to 23.3 before; with B at one unit and the rest unchanged the schematic gives 25.7 at fs_hot (37.1 with B at 2.25 units, 34.0 with A made like B as well). B's gate adds about 7,000 um2 on VG: PSRR at 10 kHz fell from 52.8 to 47.9 dB (fs_hot), the loop's unity-gain frequency at ss_cold is 148 kHz (phase margin 58.9 deg, 54.6 before), and RDY came later (next note). Over the 30 seeds at tt the box tempco is 20.2 to 33.8 ppm/C (57.8 before) and sigma(VREF) 4.4 mV (4.1 before; the samples are redrawn by any change of the device count, so this pair compares two draws, not two designs).
+
+Curvature correction across VA and VB
+-------------------------------------
+The planned correction (architecture, section 11.4) returns resistors R4a and R4b from VA and VB to a pnp Q3 on a flat mirror current. Its cost and its effect, on the schematic at tt over the 30 seeds (tempco bench; c2 is VREF's coefficient of VT ln(T/T0) in a fit c0 + c1 dT + c2 VT ln(T/T0), -2.83 without the correction; the OTA's offset gain is VREF's move per mV at its input, 7.4 without):
+
+Attempt 1, before the changes of the note above: Q3 one unit on 0.5 uA with R4 = 55 units (201 k): c2 -2.50, sigma(VREF) 6.0 mV (5.3 without, same draws), offset gain 9.7; Q3 two units on 1 uA, R4 = 55 units: c2 -2.25, 6.1 mV, 9.8; Q3 one unit on 1 uA, R4 = 27 units (99 k): c2 -1.97, 6.7 mV, 12.2. Sigma passes the locked 6 mV before a fifth of the bow is gone.
+
+Attempt 2, with Q1 at two units and leg B at 2.25 units: Q3 one unit on 0.5 uA, R4 = 55 units: c2 -2.48, sigma 4.3 mV (3.5 without); R4 = 27 units: c2 -2.48, sigma 5.1 mV, offset gain 11.8. Halving R4 buys no more correction. Cause, probed at R4 = 27 units: VA - VE3 carries 0.18 of VT ln(T/T0), not the 1 that the plan assumed. Q1's current is not PTAT here (1.40 times from -40 to 105 C, against 1.62 for T), and Q3's current is the mirror's 1/R(T) plus the R4 currents, which rise with temperature: the two VEBs bend nearly alike (c2 of VA -5.12, of VE3 -5.29).
+
+Not built. What it would take, and the choice, are in the design review (S1). The stretch row tempco_mismatch_stretch and the targets of section 11.4 (5 ppm/C at tt, 30 for every seed) stay unmet with the bow in place.
+
+VTS's sample kicked VREF
+------------------------
+Switching a discharged 5 pF onto VTS moved VREF by 0.22 to 0.27 mV (vts_load, tt and ss_cold, schematic) with VTS's cascode 40/2 and its gate on VCAS: the cascode's gate capacitance carried the 0.66 V step into VCAS and so into every leg. At 4/2 the move was 0.02 to 0.04 mV on the schematic, but 0.15 to 0.21 mV on the extraction, where VTS's route took 2.2 fF to VA, 0.7 fF to VB, 2.4 fF to VCAS and 0.9 fF to VG: a VTS riser beside VA's in the channel between the mirror and the OTA, and the mirror's own wiring at the cascode. Removing those four capacitances from the extracted netlist alone gave 0.04 mV. Fixes, each run on the extraction: the pnp's sensor unit moved to the far end of its row, so VTS leaves the array towards the right-hand channel; VTS runs on met4 over a met2 shield on VSSA along the bottom channel and up that channel; the cascode's gate on VSSA (dV then sits one VSG, about 1.1 V, up, which leaves MV 0.8 V at 2.0 V); then 0.09 to 0.12 mV, VB's coupling now through the OTA pair's gate bar along the OTA's bottom edge, within 3 um of the met4. A met3 plate on VSSA under VTS and over the OTA's bottom 6 um took the move to 0.044 to 0.061 mV at tt, ss_cold and sf_cold, against the row's 0.1 mV.
+
+RDY later with leg B's area
+---------------------------
+Leg B's larger gate adds about 6,000 um2 to VG; the discharge then takes longer to pull VG down, and the release came 1 to 2 us later (10.9 us after a 1 us ramp at ss_cold). With the 15 um timing capacitor RDY rose 19.75 us after that ramp, against the row's 20 us (ramp_1us, ss_cold, extracted). The capacitor is now 13.5 um a side: 18.9 us there, and 16.9 us after PD at fs_hot, with VREF within 0.03% of its final value when RDY rises.

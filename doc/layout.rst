@@ -12,8 +12,8 @@ The macro top (layout/amroc.py)
 
     amroc_core brings OTA_OUT and VG out side by side on met2 at its right edge; here both run on to a
     met3 strap beside the core, so the drawn macro cannot ship with its loop open. The user's ports are
-    labelled on the core's own pins: VDDA (met4), VSSA (met1), PD, VREF, RDY and TRIM3..TRIM0 (met2, right
-    edge; RDY and the trim pins where the core puts them).
+    labelled on the core's own pins: VDDA (met4), VSSA (met1), PD, VREF, RDY, VTS and TRIM3..TRIM0 (met2,
+    right edge; RDY, VTS and the trim pins where the core puts them).
 
 The core (layout/amroc_core.py)
 -------------------------------
@@ -22,18 +22,19 @@ The core (layout/amroc_core.py)
 
     amroc_core (cells/amroc_core.spice): the blocks placed and wired, drawn with klayout.db.
 
-    Floorplan (um, origin at the lower left):
+    Floorplan (um, origin at the lower left; 404 um wide, the drawing not to scale):
 
         +--------------------------------------------------------------+  y = 370
         | VG ->+---------------+  VC  +---------------------------+ TRIM|
         | LC   |               |      |   res_array (trim band)   |  RC |
         |  NB  |    mirror     | VB   |   (VA, VREF, VB at left)  | E2  |
         |  S   |  (legs, OTA   | VREF +---------------------------+     |
-        |  VG  |   bias, MS)   | VA        +-----+ pnp_array  (E2 up,   |
-        |      |               | VCAS      +-----+  E1 down)            |
+        |  VG  |  bias, MS, MV)| VA        +-----+ pnp_array  (E2 up,   |
+        |      |               | VCAS      +-----+  E1 down, VTS right) |
         |      |               | PDB  +---------------------------+ LG  |
         |      |               |      |            ota            | NB  |
         |      +---------------+      +---------------------------+ PD  |
+        |  VTS on met4 over a VSSA shield, to the right channel     VTS |
         |  bottom channel: ten met2 tracks, VG in the middle over its shield |
         | +----------------------------+  pin field   +-----------------+ |
         | |          startup           |  (met3       |       rdy       | |
@@ -59,11 +60,19 @@ The core (layout/amroc_core.py)
     TRIM3..TRIM0 leave the resistor array's right edge on met2, from its trim band under its top rail,
     and run straight on to the core's right edge above the end of E2's riser, far from VA, VB and VREF.
 
+    VTS leaves the mirror's bottom edge on met3, turns onto met4 at y = 69 (between the bottom channel
+    and the mirror and OTA) and runs right to x = 400.5, up to the pnp array's VTS pin (its right-hand
+    side, the block turned by 180 degrees) and on met2 to the core's right edge. Under the met4 a met2
+    strip on VSSA runs from the mirror's VTS pin to the right-hand VSSA ring, and a met3 plate on VSSA
+    covers the OTA's bottom 6 um (its pair's gate bars): a 5 pF sample switched onto VTS from 0 V swings it
+    by 0.66 V, and VA, VB, VCAS and VG must not see that (doc/failures.rst, "VTS's sample kicked VREF").
+    The pnp array's VSSA strap leaves its right-hand side 4 um below its top, clear of VTS.
+
     Supplies: VSSA is a met1 ring round the core, joined by met1 to each block's VSSA rail or ring; VDDA is
     a met4 trunk along the left edge, joined to each block's VDDA rail by a via stack (met1 to met4) at a
     place that the block leaves free of met2 and met3. Ports, labelled on metal: VDDA (met4), VSSA (met1),
-    PD, VREF, RDY, VG and OTA_OUT (met2) at the right edge, VG and OTA_OUT side by side so that the top cell
-    joins them; TRIM3..TRIM0 (met2) at the right edge near the top, at a 0.5 um pitch.
+    PD, VREF, RDY, VTS, VG and OTA_OUT (met2) at the right edge, VG and OTA_OUT side by side so that the top
+    cell joins them; TRIM3..TRIM0 (met2) at the right edge near the top, at a 0.5 um pitch.
 
 Mirror (layout/mirror.py)
 -------------------------
@@ -74,17 +83,27 @@ Mirror (layout/mirror.py)
 
     Floor plan, bottom to top, all PMOS in one N-well inside an n-tap ring (VDDA), all inside a p-tap ring (VSSA):
       bottom strip  NCB (the cascode-bias sink, the block's one NMOS) under the N-well
-      band X        MT (4 x 20/2) and its dummies, CT (4 x 20/4), CS (2 x 20/2), MCB (8/16), MPC and MPG (2/1)
+      band X        MT (4 x 20/2) and its dummies, CT (4 x 20/4), CS (2 x 20/2), MCB (8/16), MPC and MPG (2/1);
+                    right of them the temperature sensor's leg: MV (8 x 20/8 between dummies) and its cascode
+                    CV (2 x 20/2)
       bands C1, C2  MS (2 x 4 x 20/8 with dummies) on the left; the cascodes CA, CB, CO1, CO2 (8 x 25/4 each)
                     as islands of two fingers sharing a drain, C1 "C D A B B A D C", C2 "A B C D D C B A",
-                    a dummy island at each end
-      bands L0..L7  the legs MA, MB, MO1, MO2 (32 x 25/8 each) as pairs of fingers sharing a drain, eight pairs
-                    a row in common centroid (A B C D D C B A and its rotations), a dummy finger at each row end
+                    a dummy island at each end, at the right end of the band
+      bands L0..L7  the legs as pairs of fingers sharing a drain, nine pairs a row: MA, MO1, MO2 (32 x 25/8
+                    each) in three pairs either side, mirrored about the row's centre ("A C D", "C D A",
+                    "D A C", "A C D" on the left, rows L4..L7 repeating L3..L0), and MBa with MBb (48 x 25/12
+                    together) in the three middle pairs of every row, a band that straddles the array's
+                    vertical centre line; every leg has the same fingers in each row, so all four share the
+                    array's centre.  A dummy finger (25/8) at each row end
     Every band sits between two n-tap strips (no diffusion is 15 um from a tap), its sources reach the tap strip
     below in li and met1, its gates join in a poly bar above with a met1 strip on it.  Drains go by via1 to met2
     buses over the channels; the legs' drains go down to the cascodes on four met3 trunks at the right; VG is one
-    met2 trunk at the left, over the N-well.  Pins: VDDA (met1, top), VSSA (met1, bottom), VG (met2, top left),
-    VA, VB, VREF (met3, bottom), NB and S (met3, left), VCAS and PDB (met2, right).
+    met2 trunk at the left, over the N-well, and a met2 bus along band X to MPG's drain and MV's bar.  CV's bar
+    takes VCAS from band X's VCAS bus; its drain VTS goes down on met3 to the bottom edge.
+    Pins (um, from the block's lower left; the block is 201.22 x 292.18): VDDA (met1, top rail), VSSA (met1,
+    bottom rail), VG (met2, top, x 4.5..5.5), VA, VB, VREF (met3, bottom, centred at x 60.0, 61.6, 63.2), VTS
+    (met3, bottom, x 158.64..159.24), NB and S (met3, left, centred at y 11.06 and 14.06), VCAS and PDB (met2,
+    right, centred at y 4.66 and 24.525).
 
 OTA (layout/ota.py)
 -------------------
@@ -186,13 +205,24 @@ Resistor array (layout/res_array.py)
 
     res_array: the core's resistors and R3's 4-bit trim, as one array of res_high_po units (w 1.41, l 14.67).
 
-    Five rows of 67 unit bodies at one pitch (1.89 um), long side vertical. Each row holds 65 active
-    units and one dummy at each end. R1a and R1b alternate unit by unit (A B A B ...); R3's fixed part
-    (8 a row, 39 in all: its fortieth place, the last of row 4, is a dummy) and R2 (3 or 2 a row) sit
-    at places mirrored about the row's centre, so every string's centroid lies at the centre of the
-    array. Two more places, beside the centre of row 2 (columns 32 and 35), are dummies: one R1a and
-    one R1b place, left when R1 went from 138 and 134 units to 137 and 133, which moves each string's
-    centroid by under 0.03 um. Rows run as a serpentine (row 0 left to right, row 1 right to left, ...); each string is
+    Five rows of 69 unit bodies at one pitch (1.89 um), long side vertical. Each row holds 67 places
+    and one dummy at each end: 335 places for R1a (141 units), R1b (137), R2 (13) and R3's fixed part
+    (40), and four spares. R3 (8 a row) and R2 (3 in rows 0, 2 and 4, 2 in rows 1 and 3) sit at places
+    mirrored about the row's centre; R1a and R1b fill the rest, alternating unit by unit (A B A B ...;
+    row 4 is row 0 turned about the array's centre, rows 1 to 3 are mirrored about their own centres
+    with A at both ends). That interleave gives 142 R1a places and 140 R1b places. The four spares,
+    dummies, are the places round R2's centre unit (row 2, column 34, the array's centre): an R1a
+    place above and below it, an R1b place each side. Three places beside them change strings
+    (column 33 of rows 1 and 3 to R1a, column 32 of row 2 to R1b), which sets 141 and 137 and keeps
+    every string's centroid exactly at the centre of the array (columns count from the left dummy, 0;
+    A is R1a, B R1b, 2 R2, 3 R3, . a spare):
+
+        column  29 30 31 32 33 34 35 36 37 38 39
+        row 3    A  B  A  2  A  .  B  2  A  B  A
+        row 2    A  3  B  B  .  2  .  A  B  3  A
+        row 1    A  B  A  2  A  .  B  2  A  B  A
+
+    Rows run as a serpentine (row 0 left to right, row 1 right to left, ...); each string is
     joined in series head to head, alternately at the top and bottom heads.
 
     Trim band (a sixth row, under the top rail): 25 units at the same pitch and orientation from the
@@ -210,9 +240,9 @@ Resistor array (layout/res_array.py)
     met2 buses over its fingers; the bus of a node whose heads face up (r3_b3, r3_b1) rises on a stub
     to the top channel, that of r3_b2 and r3_b0 falls to channel 5 below the band, and XSW0's VSSA
     strips go down to the ring. R3's fixed string ends (r3_fixed) in channel 5, which carries it to
-    R3s (up the right gutter if the string leaves row 4 at its bottom head). A p+ tap ring with met1
-    on it (VSSA) surrounds the array; the dummies' heads join the ring, the spare place's through
-    channels 4 and 5, and the trim row's right dummy the switches' ring.
+    R3s (up the right gutter: with 8 units a row the string leaves row 4 at its bottom head). A p+
+    tap ring with met1 on it (VSSA) surrounds the array; the dummies' heads join the ring, the spare
+    places' through channels 1 to 4, and the trim row's right dummy the switches' ring.
 
     Pins: VA, VB, VREF on met2 at the left edge (channel 0), E2 on met2 at the right edge, VSSA on
     the bottom met1 rail; TRIM3..TRIM0 on met2 at the right edge, from the top channel, where each
@@ -224,19 +254,40 @@ pnp array (layout/pnp_array.py)
 
 ::
 
-    pnp_array: the 1:8 bandgap pnp pair as a 5x5 common-centroid array.
+    pnp_array: the 2:16 bandgap pnp pair as a common-centroid block in a 5 x 8 array
+    (5 rows, 8 columns), with the temperature sensor's unit in its outer ring.
 
-    Q1 (E1) in the centre, the eight Q2 units (E2) in the ring round it, sixteen
-    dummies (E = B = C = VSSA) in the outer ring. Every unit is the kit's fixed cell
+    The inner 3 x 6 block: Q1's two units (E1) on its two centre places, the sixteen
+    Q2 units (E2) round them; both share the block's centre. The outer ring of 22
+    places: QTS (VTS) at the left end of the centre row, outside the matched block,
+    and 21 dummies (E = B = C = VSSA). Every unit is the kit's fixed cell
     sky130_fd_pr__rf_pnp_05v5_W3p40L3p40, copied unchanged from the kit's GDS.
+
+    Placement (column 0..7 left to right, row 0 at the bottom; D dummy, T QTS):
+
+        row 4   D  D  D  D  D  D  D  D
+        row 3   D  Q2 Q2 Q2 Q2 Q2 Q2 D
+        row 2   T  Q2 Q2 Q1 Q1 Q2 Q2 D
+        row 1   D  Q2 Q2 Q2 Q2 Q2 Q2 D
+        row 0   D  D  D  D  D  D  D  D
 
     Pitch 6.44 um: the units' N-wells (bases) then stand at the 1.27 um minimum
     spacing and their p+ collector rings abut, so the array shares one substrate tap
     grid. A p+ guard ring merges with that grid round the array, under a 2 um met1
     VSSA ring on the block's four edges. Bases are strapped to the collector grid in
-    li; dummy emitters reach the VSSA ring in met1.
-    E2: a square met2 ring through the eight Q2 emitters, symmetric about Q1, leaving
-    to a pin on the bottom edge. E1: met3 from Q1 to a met2 pin on the top edge.
+    li; each dummy's emitter reaches the nearest side of the VSSA ring in met1.
+    Active emitters take a via1 array up to a met2 pad.
+    E2: a met2 ring through the fourteen Q2 emitters on the 3 x 6 block's edge, with
+    a stub from its left and right sides to the Q2 unit beside Q1 in the centre row,
+    leaving on the block's vertical centre line to a pin on the bottom edge.
+    E1: met2 across Q1's two pads, met3 from its middle to a met2 pin on the top edge.
+    VTS: met2 from QTS's pad to a pin on the left edge; in the core the block is turned by 180
+    degrees, so VTS faces the core's right-hand channel, away from VA, VB and VG.
+
+    Block 54.78 x 35.46 um. Pins: E1 met2 (26.39, 33.46)-(28.39, 35.46) on the top
+    edge; E2 met2 (26.39, 0)-(28.39, 2) on the bottom edge; VTS met2
+    (0, 16.73)-(2, 18.73) on the left edge; VSSA met1 (52.78, 16.73)-(54.78, 18.73)
+    on the right rail.
 
     Run as  $PYTHON_EXE layout/pnp_array.py  to write build/gds/pnp_array.gds.
 

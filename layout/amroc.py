@@ -25,7 +25,7 @@ def build(layout):
     for shape in core.shapes(layout.layer(*amroc_core.PIN[MET2])).each():
         if shape.is_text():
             pin_y[shape.text_string] = shape.dtext.position().y
-    missing = [net for net in ("OTA_OUT", "RDY") + amroc_core.TRIM if net not in pin_y]
+    missing = [net for net in ("OTA_OUT", "RDY", "VTS") + amroc_core.TRIM if net not in pin_y]
     if missing:
         raise RuntimeError(f"amroc_core has no pin {', '.join(missing)}")
     y_out = pin_y["OTA_OUT"]
@@ -41,8 +41,9 @@ def build(layout):
     for net in ("PD", "VREF"):
         y = amroc_core.TRACK[net]
         mos.pin(top, MET2, net, w - 0.6, y - M2W / 2, w, y + M2W / 2)
-    y = pin_y["RDY"]
-    mos.pin(top, MET2, "RDY", w - 0.6, y - M2W / 2, w, y + M2W / 2)
+    for net in ("RDY", "VTS"):
+        y = pin_y[net]
+        mos.pin(top, MET2, net, w - 0.6, y - M2W / 2, w, y + M2W / 2)
     for net in amroc_core.TRIM:
         y = pin_y[net]
         half = amroc_core.TRIM_W / 2

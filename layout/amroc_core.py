@@ -16,24 +16,24 @@ from mos import box, tap, via1, via2  # noqa: E402
 from tech import DBU, HVI, LABEL, MET1, MET2, MET3, MET4, NWELL, PIN, VIA3  # noqa: E402
 
 NAME = "amroc_core"
-W, H = 358.0, 370.0          # core outline
+W, H = 404.0, 370.0          # core outline
 RING = 2.0                   # VSSA ring width (met1)
 TRUNK = (0.4, 2.4)           # VDDA trunk (met4), x range
 M2W, M3W = 0.3, 0.4          # track widths
 SHIELD = 1.0                 # N-well shield half-width under VG
 
 # block origins (lower left after rotation)
-AT = {"startup": (12.0, 4.0), "mirror": (12.0, 70.0), "ota": (186.0, 70.0),
-      "pnp_array": (300.0, 150.0), "res_array": (209.0, 215.0), "pd_logic": (245.0, 4.0)}
+AT = {"startup": (12.0, 4.0), "mirror": (12.0, 70.0), "ota": (232.0, 70.0),
+      "pnp_array": (340.0, 150.0), "res_array": (255.0, 215.0), "pd_logic": (245.0, 4.0)}
 # bottom channel tracks (met2), y
 TRACK = {"LG": 54.5, "S": 55.5, "NB": 56.5, "PD": 57.5, "VREF": 58.5, "VG": 61.5,
-         "VB": 64.5, "VA": 65.5, "VCAS": 66.5, "PDB": 67.5}
+         "VB": 64.5, "VA": 65.5, "VCAS": 66.5, "PDB": 67.5, "VTS": 69.0}
 # risers (met3), x
 LC = {"NB": 4.0, "S": 6.0, "VG": 8.0}
-VC = {"VB": 174.0, "VREF": 176.0, "VA": 178.0, "VCAS": 180.0, "PDB": 182.0}
+VC = {"VB": 218.0, "VREF": 220.0, "VA": 222.0, "VCAS": 224.0, "PDB": 226.0}
 FIELD = {"S": 224.0, "LG": 226.0, "VCAS": 228.0, "VG": 230.0, "VREF": 232.0, "PD": 234.0,
          "PDB": 236.0, "NB": 238.0}
-RC = {"LG": 346.0, "NB": 348.0, "PD": 350.0, "E2": 352.0}
+RC = {"LG": 392.0, "NB": 394.0, "PD": 396.0, "E2": 398.0, "VTS": 400.5}
 Y_E1, Y_E2 = 146.0, 196.0    # pnp emitter runs between the OTA, the pnp and the resistor array
 Y_VG_TOP = 366.0             # VG over the mirror's top edge
 TRIM = ("TRIM3", "TRIM2", "TRIM1", "TRIM0")
@@ -180,6 +180,30 @@ def build(layout):
     riser(top, RC["E2"], Y_E2, yr)
     hwire(top, yr, xr - 0.25, RC["E2"], width=0.26)
 
+    # VTS: on met4 over a VSSA shield on met2, above every signal track and riser, so that the
+    # sampling capacitor's swing reaches VG, VA, VB and VCAS only through crossings: from the
+    # mirror's bottom edge along y = TRACK["VTS"] to the right-hand channel, up it to the pnp's
+    # VTS pin, and out to the port level with that pin
+    x, y = mir.at("VTS")
+    yv = TRACK["VTS"]
+    vwire(top, x, y, yv, width=0.6)
+    via3(top, x, yv)
+    box(top, MET4, x, yv - 0.3, RC["VTS"] + 0.3, yv + 0.3)
+    xp, yp = pnp.at("VTS")
+    box(top, MET4, RC["VTS"] - 0.3, yv - 0.3, RC["VTS"] + 0.3, yp)
+    via3(top, RC["VTS"], yp)
+    via2(top, RC["VTS"], yp)
+    hwire(top, yp, xp - 0.25, W - M2W / 2)
+    box(top, MET2, x - 8.0, yv - 0.8, W - RING / 2, yv + 0.8)       # the shield
+    # and a met3 plate on VSSA under VTS and over the OTA's bottom 6 um, where the pair's gate bars
+    # (VA, VB) lie: without it VTS met VB's bar within 3 um (VREF moved 0.12 mV, extracted)
+    box(top, MET3, ota_.box.left - 3.0, yv - 0.6, ota_.box.right + 1.0, ota_.box.bottom + 6.0)
+    for xs in (ota_.box.left - 2.5, ota_.box.right + 0.5):
+        via2(top, xs, yv)
+    via1(top, W - RING / 2, yv)
+    box(top, MET1, x - 7.5 - 0.2, yv, x - 7.5 + 0.2, mir.box.bottom + 0.8)
+    via1(top, x - 7.5, yv)
+
     # start-up: each right-edge pin out on met2 to its riser in the pin field
     for net, x in FIELD.items():
         xp, yp = su.at(net)
@@ -238,7 +262,7 @@ def build(layout):
     box(top, MET1, ota_.box.right - 2.0, ota_.box.bottom + 0.2, W, ota_.box.bottom + 1.1)
     ry = (res.box.bottom + res.box.top) / 2
     box(top, MET1, res.box.right - 1.0, ry - 1.0, W, ry + 1.0)
-    py = (pnp.box.bottom + pnp.box.top) / 2
+    py = pnp.box.top - 4.0                   # clear of VTS, which leaves the pnp at its middle
     box(top, MET1, pnp.box.right - 1.0, py - 1.0, W, py + 1.0)
 
     # VDDA: met4 trunk on the left edge, a via stack on each block's VDDA rail, met4 across to the trunk
@@ -279,6 +303,8 @@ def build(layout):
     mos.pin(top, MET2, "OTA_OUT", W - 0.6, y - M2W / 2, W, y + M2W / 2)
     y = rd.at("RDY")[1]
     mos.pin(top, MET2, "RDY", W - 0.6, y - M2W / 2, W, y + M2W / 2)
+    y = pnp.at("VTS")[1]
+    mos.pin(top, MET2, "VTS", W - 0.6, y - M2W / 2, W, y + M2W / 2)
     # the trim bits, straight on from the resistor array's right edge (TRIM_W wide, as its tracks)
     for net in TRIM:
         x, y = res.at(net)

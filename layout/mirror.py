@@ -15,9 +15,13 @@ ABOVE = 0.80            # diffusion top to the next tap strip
 X0 = 2.52               # rows start here
 PTAP = (0.30, 0.71)     # p-tap ring's left side
 NTAP = (1.61, 2.02)     # n-tap ring's left side
-ROW_LEN = 18 * 8 + 19 * mos.STRIP
-LEGS = ["ABCDDCBA", "CDABBADC", "BADCCDAB", "DCBAABCD"]
-LEGS = LEGS + LEGS[::-1]
+# legs: nine drain-sharing pairs a row, B's three (L = 12) in the middle on the array's centre line,
+# A, C, D either side, mirrored about it
+SIDE = ["ACD", "CDA", "DAC", "ACD"]
+LEGS = [t + "BBB" + t[::-1] for t in SIDE + SIDE[::-1]]
+LEG_L = {"A": 8, "B": 12, "C": 8, "D": 8}
+LEG_GATES = [8] + [LEG_L[d] for d in LEGS[0] for _ in (0, 1)] + [8]   # a dummy finger at each end
+ROW_LEN = sum(LEG_GATES) + (len(LEG_GATES) + 1) * mos.STRIP
 CASC = {"C1": "CDABBADC", "C2": "ABCDDCBA"}
 DRAIN = {"A": "dA", "B": "dB", "C": "dO1", "D": "dO2"}
 OUT = {"A": "VA", "B": "VB", "C": "VREF", "D": "VREF"}
@@ -133,12 +137,13 @@ def build(layout):
         name = f"L{k}"
         yb, yt, below_top, above_bottom = tops(name)
         bar_y = yt + sum(BAR) / 2
-        r = mos.row(cell, "pfet", X0, yb, 25, [8] * 18, ext=(0.13, BAR[1]))
-        for j in [0, 18] + list(range(1, 18, 2)):
+        ng = len(LEG_GATES)
+        r = mos.row(cell, "pfet", X0, yb, 25, LEG_GATES, ext=(0.13, BAR[1]))
+        for j in [0, ng] + list(range(1, ng, 2)):
             to_tap_below(cell, r, j, below_top)
-        for i in (0, 17):
+        for i in (0, ng - 1):
             dummy_gate(cell, r, i, bar_y, above_bottom)
-        comb(cell, r, list(range(1, 17)), bar_y, x_from=vg_x - 0.2)
+        comb(cell, r, list(range(1, ng - 1)), bar_y, x_from=vg_x - 0.2)
         via1(cell, vg_x, bar_y)
         first = {}
         for p, dev in enumerate(LEGS[k]):
@@ -224,6 +229,15 @@ def build(layout):
     to_tap_below(cell, mcb, 0, below_top)
     box(cell, PSDM, ct.x0 - mos.IMPLANT, yb - mos.IMPLANT, mcb.x1 + mos.IMPLANT, yt + mos.IMPLANT)  # one implant
     to_tap_below(cell, sw, 1, below_top)
+    # MV (8 x 20/8 between dummies) and its cascode CV (2 x 2/2, gate on VSSA), the temperature
+    # sensor's leg
+    mv = mos.row(cell, "pfet", sw.x1 + 1.5, yb, 20, [8] * 10, ext=(0.13, BAR[1]))
+    cv = mos.row(cell, "pfet", mv.x1 + mos.GAP, yb, 2, [2, 2], ext=(0.13, 18 + BAR[1]))
+    box(cell, PSDM, mv.x0 - mos.IMPLANT, yb - mos.IMPLANT, cv.x1 + mos.IMPLANT, yt + mos.IMPLANT)
+    for j in (0, 1, 3, 5, 7, 9, 10):
+        to_tap_below(cell, mv, j, below_top)
+    for i in (0, 9):
+        dummy_gate(cell, mv, i, bar_y, above_bottom)
     # VCAS bar over CT, CS and MCB
     box(cell, POLY, ct.gates[0][0], bar_y - 0.165, mcb.gates[0][1], bar_y + 0.165)
     xs = [mid(g) for g in ct.gates + cs.gates + mcb.gates]
@@ -269,8 +283,39 @@ def build(layout):
     mos.pin(cell, MET2, "VCAS", width - 0.6, xb["VCAS"] - 0.2, width, xb["VCAS"] + 0.2)
     via2(cell, vcas_x + 0.5, xb["VCAS"])
     vbus(cell, vcas_x + 0.5, xb["VCAS"] - 0.3, top_c2_bar + 0.3)
-    # VG bus from the trunk to MPG's drain
-    hbus(cell, vg_x - 0.5, mid(sw.strips[2]) + 0.16, xb["VG"], width=0.4)
+    # VG bus from the trunk to MPG's drain and on to MV, up to MV's bar in met1 over its left dummy
+    vg_r = mid(mv.gates[0])
+    hbus(cell, vg_x - 0.5, vg_r + 0.16, xb["VG"], width=0.4)
+    via1(cell, vg_r, xb["VG"])
+    comb(cell, mv, list(range(1, 9)), bar_y, x_from=vg_r - 0.145)
+    box(cell, MET1, vg_r - 0.145, xb["VG"], vg_r + 0.145, bar_y)
+    # CV's bar to VSSA: met3 down to the bottom rail, beside VTS's trunk
+    vc_r = cv.x1 + 0.6
+    comb(cell, cv, [0, 1], bar_y, x_to=vc_r + 0.145)
+    y_cv = yb + 16.5                         # under PDB's bus, over dS's
+    box(cell, MET1, vc_r - 0.145, y_cv, vc_r + 0.145, bar_y)
+    via1(cell, vc_r, y_cv)
+    via2(cell, vc_r, y_cv)
+    vbus(cell, vc_r, 0.4, y_cv + 0.25)
+    via2(cell, vc_r, 0.65)
+    via1(cell, vc_r, 0.65)
+    # dV: MV's drains to CV's sources, at the S bus's height (that bus ends left of MV)
+    for j in (2, 4, 6, 8):
+        via1(cell, mid(mv.strips[j]), xb["S"])
+    for j in (0, 2):
+        box(cell, MET1, mid(cv.strips[j]) - 0.145, cv.m1[j][3] - 0.01, mid(cv.strips[j]) + 0.145,
+            xb["S"] + 0.2)
+        via1(cell, mid(cv.strips[j]), xb["S"])
+    hbus(cell, mid(mv.strips[2]) - 0.16, mid(cv.strips[2]) + 0.16, xb["S"])
+    # VTS: CV's drain, at the dS bus's height, down to the bottom edge in met3
+    vts_x = mid(cv.strips[1]) + 0.55
+    box(cell, MET1, mid(cv.strips[1]) - 0.145, cv.m1[1][3] - 0.01, mid(cv.strips[1]) + 0.145,
+        xb["dS"] + 0.2)
+    via1(cell, mid(cv.strips[1]), xb["dS"])
+    hbus(cell, mid(cv.strips[1]) - 0.16, vts_x + 0.185, xb["dS"], width=0.37)
+    via2(cell, vts_x, xb["dS"])
+    vbus(cell, vts_x, 0.0, xb["dS"] + 0.25)
+    mos.pin(cell, MET3, "VTS", vts_x - 0.3, 0.0, vts_x + 0.3, 0.6)
     # VG trunk, out at the top edge
     box(cell, MET2, vg_x - 0.5, xb["VG"] - 0.2, vg_x + 0.5, height)
     mos.pin(cell, MET2, "VG", vg_x - 0.5, height - 1.0, vg_x + 0.5, height)

@@ -10,7 +10,10 @@ import tech  # noqa: E402
 BLOCK = "pnp_array"
 KIT_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
-N = 5              # units a side
+NX, NY = 8, 5      # units across (columns) and up (rows)
+MID = NY // 2      # the centre row
+Q1 = ((3, MID), (4, MID))   # Q1's two units (column, row), the centre of the 3 x 6 block
+QTS = (0, MID)              # the sensor unit: left end of the centre row
 CELL = 6.70        # kit cell outline
 PITCH = 6.44       # N-well spacing 1.27 (nwell.2a), collector taps abut
 X0 = 1.50          # array origin inside the block (room for guard ring and rail)
@@ -20,7 +23,8 @@ RAIL = 2.0         # VSSA met1 ring width
 GUARD_OUT = 0.50   # guard tap outer edge, from the block edge
 WIRE = 2.0         # emitter wire width (met1 dummy ties, met2 ring and exits, met3)
 
-SIZE = 2 * X0 + (N - 1) * PITCH + CELL
+SX = 2 * X0 + (NX - 1) * PITCH + CELL
+SY = 2 * X0 + (NY - 1) * PITCH + CELL
 
 
 def _um(v):
@@ -46,6 +50,17 @@ def _cuts(cell, layer, x1, y1, x2, y2, size, space, margin):
 
 def _centre(k):
     return X0 + k * PITCH + CTR
+
+
+def _role(i, j):
+    """The net on the emitter of the unit in column i, row j."""
+    if (i, j) in Q1:
+        return "E1"
+    if (i, j) == QTS:
+        return "VTS"
+    if 0 < i < NX - 1 and 0 < j < NY - 1:
+        return "E2"
+    return "VSSA"
 
 
 def _kit_unit(layout):
@@ -77,49 +92,47 @@ def build(layout):
         _box(strap, L["li"], x1, y1, x2, y2)
 
     role = {}
-    for i in range(N):
-        for j in range(N):
-            ring = max(abs(i - 2), abs(j - 2))
-            role[i, j] = ("E1", "E2", "VSSA")[ring]
+    for i in range(NX):
+        for j in range(NY):
+            role[i, j] = _role(i, j)
             t = db.Trans(_um(X0 + i * PITCH), _um(X0 + j * PITCH))
             top.insert(db.CellInstArray(unit.cell_index(), t))
             top.insert(db.CellInstArray(strap.cell_index(), t))
 
-    S = SIZE
     # guard ring: p+ tap from GUARD_OUT to just inside the units' outer collector rings
     gi = X0 + 0.40
     go = GUARD_OUT
-    for (x1, y1, x2, y2) in ((go, go, S - go, gi), (go, S - gi, S - go, S - go),
-                             (go, go, gi, S - go), (S - gi, go, S - go, S - go)):
+    for (x1, y1, x2, y2) in ((go, go, SX - go, gi), (go, SY - gi, SX - go, SY - go),
+                             (go, go, gi, SY - go), (SX - gi, go, SX - go, SY - go)):
         _box(top, L["tap"], x1, y1, x2, y2)
         _box(top, L["psdm"], x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     # contacts along the guard ring centre line, li and mcon stacked
     c1, c2 = go + 0.25, go + 0.85          # contact band inside the tap
-    bands = ((c1, c1, S - c1, c2), (c1, S - c2, S - c1, S - c1),
-             (c1, c2 + 0.30, c2, S - c2 - 0.30), (S - c2, c2 + 0.30, S - c1, S - c2 - 0.30))
+    bands = ((c1, c1, SX - c1, c2), (c1, SY - c2, SX - c1, SY - c1),
+             (c1, c2 + 0.30, c2, SY - c2 - 0.30), (SX - c2, c2 + 0.30, SX - c1, SY - c2 - 0.30))
     for (x1, y1, x2, y2) in bands:
         _box(top, L["li"], x1, y1, x2, y2)
         _cuts(top, L["licon"], x1, y1, x2, y2, 0.17, 0.33, 0.08)
         _cuts(top, L["mcon"], x1, y1, x2, y2, 0.17, 0.33, 0.08)
     # the VSSA rail: met1 ring on the four edges
-    for (x1, y1, x2, y2) in ((0, 0, S, RAIL), (0, S - RAIL, S, S),
-                             (0, 0, RAIL, S), (S - RAIL, 0, S, S)):
+    for (x1, y1, x2, y2) in ((0, 0, SX, RAIL), (0, SY - RAIL, SX, SY),
+                             (0, 0, RAIL, SY), (SX - RAIL, 0, SX, SY)):
         _box(top, L["met1"], x1, y1, x2, y2)
 
     w = WIRE / 2
-    # dummy emitters: met1 from the emitter straight out to the rail
+    # dummy emitters: met1 from the emitter straight out to the nearest rail
     for (i, j), r in role.items():
         if r != "VSSA":
             continue
         cx, cy = _centre(i), _centre(j)
         if j == 0:
             _box(top, L["met1"], cx - w, 0, cx + w, cy)
-        elif j == N - 1:
-            _box(top, L["met1"], cx - w, cy, cx + w, S)
+        elif j == NY - 1:
+            _box(top, L["met1"], cx - w, cy, cx + w, SY)
         elif i == 0:
             _box(top, L["met1"], 0, cy - w, cx, cy + w)
-        else:
-            _box(top, L["met1"], cx, cy - w, S, cy + w)
+        elif i == NX - 1:
+            _box(top, L["met1"], cx, cy - w, SX, cy + w)
 
     # active emitters: via1 array on the kit's emitter met1, met2 pad
     for (i, j), r in role.items():
@@ -129,27 +142,39 @@ def build(layout):
         _box(top, L["met2"], cx - EM, cy - EM, cx + EM, cy + EM)
         _cuts(top, L["via"], cx - 1.0, cy - 1.0, cx + 1.0, cy + 1.0, 0.15, 0.25, 0.0)
 
-    # E2: met2 square ring through the eight Q2 emitters
-    a, b = _centre(1), _centre(3)
-    for (x1, y1, x2, y2) in ((a - w, a - w, b + w, a + w), (a - w, b - w, b + w, b + w),
-                             (a - w, a - w, a + w, b + w), (b - w, a - w, b + w, b + w)):
+    # E2: met2 ring through the fourteen Q2 emitters on the 3 x 6 block's edge, and a
+    # stub from each end of it to the Q2 unit beside Q1 in the centre row
+    a, b = _centre(1), _centre(NX - 2)          # ring's left and right sides
+    c, d = _centre(1), _centre(NY - 2)          # ring's bottom and top sides
+    for (x1, y1, x2, y2) in ((a - w, c - w, b + w, c + w), (a - w, d - w, b + w, d + w),
+                             (a - w, c - w, a + w, d + w), (b - w, c - w, b + w, d + w)):
         _box(top, L["met2"], x1, y1, x2, y2)
-    m = _centre(2)
-    _box(top, L["met2"], m - w, 0, m + w, a)                      # exit to the bottom edge
-    _box(top, pin["met2"], m - w, 0, m + w, RAIL)
-    top.shapes(pin["met2"]).insert(db.Text("E2", db.Trans(_um(m), _um(RAIL / 2))))
+    m = _centre(MID)
+    _box(top, L["met2"], a, m - w, _centre(2), m + w)
+    _box(top, L["met2"], _centre(NX - 3), m - w, b, m + w)
+    xm = SX / 2                                  # the block's vertical centre line, between Q1's units
+    _box(top, L["met2"], xm - w, 0, xm + w, c)                    # exit to the bottom edge
+    _box(top, pin["met2"], xm - w, 0, xm + w, RAIL)
+    top.shapes(pin["met2"]).insert(db.Text("E2", db.Trans(_um(xm), _um(RAIL / 2))))
 
-    # E1: via2 on Q1's met2 pad, met3 up to the top edge, via2 to a met2 pin
-    _cuts(top, L["via2"], m - 1.0, m - 1.0, m + 1.0, m + 1.0, 0.20, 0.30, 0.0)
-    _box(top, L["met3"], m - w, m - w, m + w, S)
-    _box(top, L["met2"], m - w, S - RAIL, m + w, S)
-    _cuts(top, L["via2"], m - 1.0 + 0.1, S - RAIL + 0.1, m + 1.0 - 0.1, S - 0.1, 0.20, 0.30, 0.0)
-    _box(top, pin["met2"], m - w, S - RAIL, m + w, S)
-    top.shapes(pin["met2"]).insert(db.Text("E1", db.Trans(_um(m), _um(S - RAIL / 2))))
+    # E1: met2 across Q1's two pads, via2 in its middle, met3 up to the top edge, via2 to a met2 pin
+    _box(top, L["met2"], _centre(Q1[0][0]), m - w, _centre(Q1[1][0]), m + w)
+    _cuts(top, L["via2"], xm - 1.0, m - 1.0, xm + 1.0, m + 1.0, 0.20, 0.30, 0.0)
+    _box(top, L["met3"], xm - w, m - w, xm + w, SY)
+    _box(top, L["met2"], xm - w, SY - RAIL, xm + w, SY)
+    _cuts(top, L["via2"], xm - 1.0 + 0.1, SY - RAIL + 0.1, xm + 1.0 - 0.1, SY - 0.1, 0.20, 0.30, 0.0)
+    _box(top, pin["met2"], xm - w, SY - RAIL, xm + w, SY)
+    top.shapes(pin["met2"]).insert(db.Text("E1", db.Trans(_um(xm), _um(SY - RAIL / 2))))
 
-    # VSSA pin on the left rail
-    _box(top, pin["met1"], 0, S / 2 - w, RAIL, S / 2 + w)
-    top.shapes(pin["met1"]).insert(db.Text("VSSA", db.Trans(_um(RAIL / 2), _um(S / 2))))
+    # VTS: met2 from QTS's pad straight out to a pin on the left edge
+    tx, ty = _centre(QTS[0]), _centre(QTS[1])
+    _box(top, L["met2"], 0, ty - w, tx, ty + w)
+    _box(top, pin["met2"], 0, ty - w, RAIL, ty + w)
+    top.shapes(pin["met2"]).insert(db.Text("VTS", db.Trans(_um(RAIL / 2), _um(ty))))
+
+    # VSSA pin on the right rail
+    _box(top, pin["met1"], SX - RAIL, SY / 2 - w, SX, SY / 2 + w)
+    top.shapes(pin["met1"]).insert(db.Text("VSSA", db.Trans(_um(SX - RAIL / 2), _um(SY / 2))))
     return top
 
 

@@ -23,12 +23,15 @@ POLY_LEN = L + 2 * HEAD
 
 # array
 ROWS = 5
-ACTIVE = 65         # active units a row: 5 x 65 = 137 + 133 + 13 + 39 + three spare places
+ACTIVE = 67         # active units a row: 5 x 67 = 141 + 137 + 13 + 40 + four spare places
 COLS = ACTIVE + 2   # a dummy at each end
-# spare places (row, column), dummies: R3's fortieth place, which the trim replaces, and one R1a
-# and one R1b place beside the array's centre (R1 re-centred from 138 and 134 units; each string's
-# centroid moves by under 0.03 um)
-SPARES = [(ROWS - 1, 61), (2, 32), (2, 35)]
+# spare places (row, column), dummies: the four places round R2's centre unit (two R1a places
+# above and below it, two R1b places beside it), so the spares are mirrored about both axes
+SPARES = [(1, 34), (3, 34), (2, 33), (2, 35)]
+# places whose R1 string is exchanged (row, column): the interleave leaves 142 R1a and 140 R1b
+# places, the spares take two of each, and these three set 141 and 137 with each string's centroid
+# still at the array's centre
+SWAPS = {(1, 33): "R1a", (3, 33): "R1a", (2, 32): "R1b"}
 
 # wiring (um)
 TW = 0.26           # met1 track / met2 stub width
@@ -67,13 +70,13 @@ BUS_IN = 1.50       # switch buses, in from the diffusion's edges
 
 
 def row_pattern(row):
-    """Names of the 67 units of a row, left to right ('D' is a dummy)."""
+    """Names of the 69 units of a row, left to right ('D' is a dummy)."""
     if row % 2 == 0:
-        r3 = {4, 12, 20, 28, 36, 44, 52, 60}
-        r2 = {16, 32, 48}
+        r3 = {5, 13, 21, 29, 37, 45, 53, 61}
+        r2 = {17, 33, 49}
     else:
-        r3 = {2, 10, 18, 26, 38, 46, 54, 62}
-        r2 = {30, 34}
+        r3 = {3, 11, 19, 27, 39, 47, 55, 63}
+        r2 = {31, 35}
     free = [p for p in range(ACTIVE) if p not in r3 and p not in r2]
     n = len(free)
     ab = []
@@ -93,7 +96,7 @@ def row_pattern(row):
         elif p in r2:
             names.append("R2")
         else:
-            names.append(ab[k])
+            names.append(SWAPS.get((row, p + 1), ab[k]))
             k += 1
         if (row, p + 1) in SPARES:        # a spare keeps its neighbours' order
             names[-1] = "D"
@@ -148,6 +151,10 @@ def build(layout):
 
     # ---- placement: channel heights from the track count, found by a first pass
     pattern = [row_pattern(r) for r in range(ROWS)]
+    for s in STRINGS:                   # check: every string's centroid at the array's centre
+        places = [(r, c) for r in range(ROWS) for c in range(COLS) if pattern[r][c] == s]
+        assert sum(2 * r - ROWS + 1 for r, _ in places) == 0, s
+        assert sum(2 * c - COLS + 1 for _, c in places) == 0, s
     x_poly0 = RINGW + GUTTER
 
     def xc(col):

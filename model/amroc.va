@@ -8,22 +8,25 @@
 //   wake         = a dead time t_dead, counted while powered and awake, then a first-order
 //                  settle of time constant tau towards the target
 //   RDY          = VDDA once the settle is within 0.5% of its target, 0 otherwise
+//   VTS          = vts0 + vts1 dT + vts_c g(T) + vts_b (VDDA - 3.3) through r_vts once the
+//                  dead time ends, awake; 0 in power-down;  g(T) = (k/q) Tk ln(Tk / 300.15 K),  Tk = T + 273.15 K
 //
-// Below the start-up supply v_start the target and the supply current are zero: a model powered
-// at VDDA = 0 reports no reference. The model does not represent the wake's overshoot; the
-// transistors' highest VREF after a wake is a separate figure (the peak rows).
+// Below the start-up supply v_start the targets and the supply current are zero: a model powered
+// at VDDA = 0 reports no reference and no VTS. The model does not represent the wake's overshoot;
+// the transistors' highest VREF after a wake is a separate figure (the peak rows).
 // OpenVAF is continuous-time: the dead time is a second state, t_on, that grows at 1 us per us
 // while powered and awake and is cleared within about t_clear otherwise; no event functions.
 // At DC t_on rests at t_hold (10 ms) awake, so an operating point with the supply on is settled.
 // A TRIM bit counts as high above VDDA/2, as PD does; a set bit shorts its segment of R3, so a
-// higher code gives a lower VREF.
+// higher code gives a lower VREF. VTS follows its target at once when the dead time ends (no
+// settle of its own); its source resistance and the load set its only time constant.
 
 `include "disciplines.vams"
 `include "constants.vams"
 
-module amroc(VDDA, VSSA, PD, VREF, RDY, TRIM3, TRIM2, TRIM1, TRIM0);
-    inout VDDA, VSSA, PD, VREF, RDY, TRIM3, TRIM2, TRIM1, TRIM0;
-    electrical VDDA, VSSA, PD, VREF, RDY, TRIM3, TRIM2, TRIM1, TRIM0;
+module amroc(VDDA, VSSA, PD, VREF, RDY, VTS, TRIM3, TRIM2, TRIM1, TRIM0);
+    inout VDDA, VSSA, PD, VREF, RDY, VTS, TRIM3, TRIM2, TRIM1, TRIM0;
+    electrical VDDA, VSSA, PD, VREF, RDY, VTS, TRIM3, TRIM2, TRIM1, TRIM0;
     electrical t_on, vs;            // internal states: awake time (V = us) and the settle
 
     // VREF over temperature and supply
@@ -31,6 +34,11 @@ module amroc(VDDA, VSSA, PD, VREF, RDY, TRIM3, TRIM2, TRIM1, TRIM0);
     parameter real a1 = 0.0;                   // V/C
     parameter real a2 = 0.0;                   // V/C^2
     parameter real b1 = 0.0;                   // V/V
+    // VTS, the temperature sensor (defaults: the typical line, 0.79 V at -40 C to 0.50 V at 105 C)
+    parameter real vts0 = 0.66;                // V at 27 C
+    parameter real vts1 = -2.0e-3;             // V/C
+    parameter real vts_c = 0.0;                // V per V of g(T)
+    parameter real vts_b = 0.0;                // V/V, VTS against VDDA
     // trim
     parameter real trim_step = 0.003125 from [0:0.05); // one code's step of R3, / R3(1000)
     // supply current
@@ -49,12 +57,13 @@ module amroc(VDDA, VSSA, PD, VREF, RDY, TRIM3, TRIM2, TRIM1, TRIM0);
     parameter real w_t = 0.02e-6 from (0:inf); // s, end of the dead time
     parameter real t_clear = 20e-9 from (0:inf); // s, t_on cleared in PD or without supply
     parameter real r_out = 100 from (0:inf);   // ohm, VREF drive
+    parameter real r_vts = 50e3 from (0:inf);  // ohm, VTS drive: VT/I of the 0.5 uA leg at 27 C
     parameter real t_hold = 10e-3 from (0:inf); // s, t_on leaks towards t_hold, its DC value awake
     parameter real band = 0.005 from (0:1);    // RDY: the settle's band, a fraction of the target
     parameter real w_band = 0.1e-3 from (0:inf); // V, RDY's switching width at the band's edge
 
     real vdda, tc, dt, powered, pd, awake, asleep, running, target, i_awake, i_pd, t_on_us;
-    real code, k, ready;
+    real code, k, ready, g_t, vts_target;
 
     analog function real smooth_step;          // 0 below zero, 1 above, over about +-2 w
         input x, w;
@@ -90,6 +99,11 @@ module amroc(VDDA, VSSA, PD, VREF, RDY, TRIM3, TRIM2, TRIM1, TRIM0);
         target = running * awake * k * (v0 + a1 * dt + a2 * dt * dt + b1 * (vdda - 3.3));
         I(vs) <+ ddt(tau * V(vs)) + V(vs) - target;
         I(VREF, VSSA) <+ (V(VREF, VSSA) - V(vs)) / r_out;
+
+        // VTS: the pnp's VEB, on the same wake state as VREF's target
+        g_t = $vt * ln($temperature / 300.15);     // $vt is (k/q) Tk
+        vts_target = running * awake * (vts0 + vts1 * dt + vts_c * g_t + vts_b * (vdda - 3.3));
+        I(VTS, VSSA) <+ (V(VTS, VSSA) - vts_target) / r_vts;
 
         // ready: the settle inside its band, from the model's own wake state
         ready = running * awake * smooth_step(band * target - abs(V(vs) - target), w_band);

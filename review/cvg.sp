@@ -3,7 +3,7 @@ amroc capacitance on VG: AC admittance of VG with the loop opened at AC by a lar
 VDD VDDA 0 {vdd}
 VPD PDSRC 0 0
 RPD PDSRC PD 1k
-XCORE VDDA 0 PD VREF RDY OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
+XCORE VDDA 0 PD VREF RDY VTS OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k

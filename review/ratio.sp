@@ -7,7 +7,7 @@ amroc VREF over temperature with R1a and R1b scaled, from a working operating po
 
 VDD VDDA 0 {vdd}
 VPD PD 0 0
-XDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amroc
+XDUT VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 amroc
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k
@@ -27,9 +27,9 @@ RSCALE NSCALE 0 1k
 
 .control
 let scale = @vscale[dc]
-* R1a: units 01 to 137; R1b: 01 to 133 (cells/res_array.spice)
+* R1a: units 01 to 141; R1b: 01 to 137 (cells/res_array.spice)
 let k = 1
-while k <= 137
+while k <= 141
   if k < 10
     set unit = xdut.xcore.xres.xr1a_0$&k
   else
@@ -40,7 +40,7 @@ while k <= 137
   let k = k + 1
 end
 let k = 1
-while k <= 133
+while k <= 137
   if k < 10
     set unit = xdut.xcore.xres.xr1b_0$&k
   else

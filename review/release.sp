@@ -4,7 +4,7 @@ amroc start-up release: the mirror gate forced through the core's VG port, PD lo
 * Device probes need the schematic's instance names: run with signoff sim --schematic.
 VDD VDDA 0 {vdd}
 VPD PD 0 0
-XCORE VDDA 0 PD VREF RDY OTA_OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
+XCORE VDDA 0 PD VREF RDY VTS OTA_OUT VG TRIM3 TRIM2 TRIM1 TRIM0 amroc_core
 * trim code 1000 through 1 kohm
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k

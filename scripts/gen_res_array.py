@@ -7,20 +7,20 @@ UNIT_OHM = 3657          # tt, 27 C, heads included
 SWITCH = "sky130_fd_pr__nfet_g5v0d10v5"
 
 # strings: name, first node, last node, units, reason.
-# R1 sets the CTAT weight: one unit moves VREF's slope by about 8.4 uV/C at tt. At 138 units the
-# nominal slope was +8.3 uV/C (26.3 ppm/C); at 137 it is -0.1 uV/C (20.5 ppm/C, the curvature
-# alone), so the seeds' slopes spread about the box optimum and not beside it (schematic, tempco)
+# R1 sets the CTAT weight: one unit moves VREF's slope by about 8.4 uV/C at tt. With Q1 at one pnp
+# unit, 137 put the nominal slope at the box optimum; with Q1 at two units (VEB 18 mV lower) 141 does,
+# so the seeds' slopes spread about the box optimum and not beside it (schematic, tempco)
 STRINGS = [
-    ("R1a", "VA", "VSSA", 137, "VEB/R1 branch of leg A; R1/R2 = 137/13 = 10.5, nominal slope at the box optimum"),
-    ("R1b", "VB", "VSSA", 133, "leg B, 4 units short (e = 2.9%) so VA > VB below the operating point"),
+    ("R1a", "VA", "VSSA", 141, "VEB/R1 branch of leg A; R1/R2 = 141/13 = 10.8, nominal slope at the box optimum"),
+    ("R1b", "VB", "VSSA", 137, "leg B, 4 units short (e = 2.9%) so VA > VB below the operating point"),
     ("R2", "VB", "E2", 13, "VT ln 8 across R2"),
-    ("R3", "VREF", "r3_fixed", 39, "fixed part of R3 above the trim; R3(1000) = 39 + 1/8 + 7/8 = 40 units"),
+    ("R3", "VREF", "r3_fixed", 40, "fixed part of R3 above the trim; R3(1000) = 40 + 1/8 + 7/8 = 41 units"),
 ]
 
 # R3's bottom, VREF side first: name, top node, bottom node, units in parallel, reason.
 # One step is one unit / 8 (457 ohm, 2.3 mV); a set TRIM bit shorts its segment.
 STEPS = [
-    ("R3s", "r3_fixed", "r3_b3", 8, "one step, always in: with steps 1, 2 and 4 it makes R3(1000) 40 units"),
+    ("R3s", "r3_fixed", "r3_b3", 8, "one step, always in: with steps 1, 2 and 4 it makes R3(1000) 41 units"),
     ("R3t3", "r3_b3", "r3_b2", 1, "8 steps, TRIM3"),
     ("R3t2", "r3_b2", "r3_b1", 2, "4 steps, TRIM2"),
     ("R3t1", "r3_b1", "r3_b0", 4, "2 steps, TRIM1"),
@@ -42,9 +42,9 @@ SWITCHES = [
 SWITCH_L = 0.5
 DIFF_EXT = 0.29          # um of diffusion beyond the gate on each side, as the mirror's devices
 
-# dummies: one at each end of the array's 5 rows and of the trim row, and the main array's
-# fortieth R3 place, left to R3's fixed part of 39 units
-DUMMIES = 2 * 5 + 2 + 1
+# dummies: one at each end of the array's 5 rows and of the trim row, and the main array's four
+# spare places (5 x 67 places for 141 + 137 + 13 + 40 units)
+DUMMIES = 2 * 5 + 2 + 4
 
 
 def string_lines(name, first, last, units):
@@ -81,7 +81,7 @@ def main(path):
     for name, drain, gate, source, width, reason in SWITCHES:
         out.append(f"* {name}: {reason}")
         out.append(switch_line(name, drain, gate, source, width))
-    out.append("* dummies at the rows' ends and R3's unused place, shorted to VSSA")
+    out.append("* dummies at the rows' ends and the array's spare places, shorted to VSSA")
     for index in range(DUMMIES):
         out.append(f"XRD_{index + 1:02d} VSSA VSSA VSSA {UNIT}")
     out.append(".ends res_array")

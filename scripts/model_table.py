@@ -12,12 +12,13 @@ import tomllib
 from pathlib import Path
 
 PARAMETERS = ["v0", "a1", "a2", "b1", "i0", "g", "kt", "ipd0", "kpd", "gpd", "v_start", "t_dead",
-              "tau", "trim_step"]
+              "tau", "trim_step", "vts0", "vts1", "vts_c", "vts_b"]
 UNITS = {"v0": "V", "a1": "V/C", "a2": "V/C2", "b1": "V/V", "i0": "A", "g": "1/V", "kt": "1/C",
          "ipd0": "A", "kpd": "1/C", "gpd": "1/V", "v_start": "V", "t_dead": "s", "tau": "s",
-         "trim_step": "1"}
+         "trim_step": "1", "vts0": "V", "vts1": "V/C", "vts_c": "V/V", "vts_b": "V/V"}
 AGREEMENT = ["err_mv", "t_wake_pd_us", "tr_t_wake_pd_us", "t_wake_ramp_1us_us",
-             "tr_t_wake_ramp_1us_us", "t_wake_ramp_1ms_us", "tr_t_wake_ramp_1ms_us", "err_trim_mv"]
+             "tr_t_wake_ramp_1us_us", "t_wake_ramp_1ms_us", "tr_t_wake_ramp_1ms_us", "err_trim_mv",
+             "vts_err_mv"]
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -79,7 +80,8 @@ def table(folder, limits):
             f"{name}={value:.6g}" for name, value in zip(PARAMETERS, values)))
         agreement.append(f"| {corner['name']} | " + " | ".join(
             f"{figures[name]:.3g}" for name in AGREEMENT) + " |")
-    lines += ["", "Wake time to 0.5% (us), model against transistors:", "",
+    lines += ["", "Model against transistors: the largest VREF and VTS differences (mV) on the "
+              "comparison grid and at the trim codes, and the wake time to 0.5% (us):", "",
               "| corner | " + " | ".join(AGREEMENT) + " |", "|" + "---|" * (len(AGREEMENT) + 1)]
     lines += agreement
     lines += ["", "```", *cards, "```", ""]

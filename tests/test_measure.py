@@ -1128,3 +1128,149 @@ def test_raw_garbled_value_fails(tmp_path):
     path.write_text(path.read_text().replace("1.000000000000000e-06", "1.0x0e-06", 1))
     with pytest.raises(MeasureError, match="not numbers"):
         measure.read_columns(path)
+
+
+# VTS: the temperature sensor
+
+def vts_curve(temperature, v27=0.662, slope=-1.45e-3, curvature=measure.VTS_CURVATURE):
+    """A sensor that follows the datasheet's form exactly: slope here is the line's coefficient."""
+    return v27 + slope * (np.asarray(temperature) - 27) + curvature * measure.vts_curvature_term(temperature)
+
+
+def test_vts_exact_curvature_gives_no_error():
+    temperature = np.arange(-40, 106, 5.0)
+    result = measure.vts_sensor(temperature, vts_curve(temperature))
+    assert result["err_c"] < 1e-3       # the calibration reads 27 C between sweep points
+    assert result["vts27"] == pytest.approx(0.662, abs=1e-6)
+    # a line through the curve: its mean slope, near -2.0 mV/C for these coefficients
+    assert -2.05 < result["slope_mv_per_c"] < -1.95
+
+
+def test_vts_calibration_removes_offset_and_slope():
+    temperature = np.arange(-40, 106, 5.0)
+    other = vts_curve(temperature, v27=0.70, slope=-1.30e-3)
+    assert measure.vts_sensor(temperature, other)["err_c"] < 1e-3
+
+
+def test_vts_curvature_error_has_its_known_size():
+    # one unit of curvature missing from the conversion: at -40 C the error is the term left over
+    # after the calibration line, divided by the slope
+    temperature = np.arange(-40, 106, 5.0)
+    wrong = measure.VTS_CURVATURE + 1.0
+    vts = vts_curve(temperature, curvature=wrong)
+    g = measure.vts_curvature_term
+    line = (g(105.0) - g(27.0)) / 78.0
+    left = (g(-40.0) - line * (-40.0 - 27.0))
+    v27, slope = measure.vts_calibration(float(vts_curve(27.0, curvature=wrong)), vts[-1])
+    kelvin = -40.0 + measure.KELVIN
+    gain = slope + measure.VTS_CURVATURE * measure.BOLTZMANN_Q * (math.log(kelvin / measure.T_REF_K) + 1)
+    expected = abs(left / gain)
+    assert measure.vts_sensor(temperature, vts)["err_c"] == pytest.approx(expected, rel=0.03)
+    assert 0.3 < expected < 3.0
+
+
+def test_vts_conversion_inverts_the_curve():
+    temperature = np.array([-40.0, 0.0, 27.0, 60.0, 105.0])
+    v27, slope = measure.vts_calibration(*vts_curve([27.0, 105.0]))
+    assert measure.vts_temperature(vts_curve(temperature), v27, slope) == pytest.approx(temperature, abs=1e-6)
+
+
+def test_vts_rising_curve_fails():
+    temperature = np.arange(-40, 106, 5.0)
+    with pytest.raises(MeasureError, match="monoton"):
+        measure.vts_sensor(temperature, -vts_curve(temperature))
+
+
+def test_quadratic_at_reads_between_points():
+    x = np.arange(-40, 106, 5.0)
+    y = 0.3 + 2e-3 * x - 4e-6 * x ** 2
+    assert measure.quadratic_at(x, y, 27.0) == pytest.approx(0.3 + 2e-3 * 27 - 4e-6 * 27 ** 2, abs=1e-12)
+    # a straight line between 25 and 30 C misses the parabola by 6 uV here
+    assert abs(np.interp(27.0, x, y) - (0.3 + 2e-3 * 27 - 4e-6 * 27 ** 2)) > 5e-6
+    with pytest.raises(MeasureError, match="outside"):
+        measure.quadratic_at(x, y, 110.0)
+
+
+def test_vts_short_sweep_fails():
+    temperature = np.arange(0, 106, 5.0)
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.vts_sensor(temperature, vts_curve(temperature))
+
+
+def test_vts_command_line(tmp_path):
+    temperature = np.arange(-40, 106, 5.0)
+    path = write_data(tmp_path / "vts.dat", {"temp-sweep": temperature, "vts": vts_curve(temperature),
+                                             "vref": np.full_like(temperature, 0.75)})
+    result = run("vts", path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["err_c"] < 1e-3
+
+
+def test_vts_command_line_missing_column_fails(tmp_path):
+    temperature = np.arange(-40, 106, 5.0)
+    path = write_data(tmp_path / "vts.dat", {"temp-sweep": temperature, "vref": np.full_like(temperature, 0.75)})
+    result = run("vts", path)
+    assert result.returncode != 0 and "vts" in result.stderr
+
+
+def acquisition_columns(tau1=2e-6, tau2=0.5e-6, kick=0.05e-3):
+    """VTS at 0.66 V; the sampled node charges from 0 V at the first closure (40 us) and falls from
+    3.3 V at the second (80 us), each with its own time constant; VREF dips by `kick` at the first."""
+    t = time_grid(110e-6, step=50e-9)
+    vts = np.full_like(t, 0.66)
+    sampled = np.zeros_like(t)
+    first, second = t >= 40e-6, t >= 80e-6
+    sampled[first] = 0.66 * (1 - np.exp(-(t[first] - 40e-6) / tau1))
+    sampled[(t > 70e-6) & ~second] = 3.3
+    sampled[second] = 0.66 + (3.3 - 0.66) * np.exp(-(t[second] - 80e-6) / tau2)
+    vref = np.full_like(t, 0.75)
+    vref[first & ~second] -= kick * np.exp(-(t[first & ~second] - 40e-6) / 1e-6)
+    return t, vts, sampled, vref
+
+
+def test_vts_acquisition_known_times():
+    t, vts, sampled, vref = acquisition_columns()
+    band = abs(measure.VTS_STEP * measure.VTS_SLOPE_TYP)
+    result = measure.vts_acquisition(t, vts, sampled, vref, [40e-6, 80e-6], 30e-6)
+    assert result["t_acq1_us"] == pytest.approx(2 * math.log(0.66 / band), abs=0.1)
+    assert result["t_acq2_us"] == pytest.approx(0.5 * math.log((3.3 - 0.66) / band), abs=0.1)
+    assert result["t_acq_us"] == result["t_acq1_us"]
+    assert result["vref_move1_mv"] == pytest.approx(0.05, rel=0.1)
+    assert result["vref_move2_mv"] < 1e-9
+    assert result["vref_move_mv"] == result["vref_move1_mv"]
+
+
+def test_vts_acquisition_worst_either_order():
+    # the slower sample second: the worst follows it
+    t, vts, sampled, vref = acquisition_columns(tau1=0.5e-6, tau2=2e-6)
+    result = measure.vts_acquisition(t, vts, sampled, vref, [40e-6, 80e-6], 30e-6)
+    assert result["t_acq_us"] == result["t_acq2_us"] > result["t_acq1_us"]
+
+
+def test_vts_acquisition_unsettled_fails():
+    t, vts, sampled, vref = acquisition_columns(tau1=20e-6)
+    with pytest.raises(MeasureError, match="not within"):
+        measure.vts_acquisition(t, vts, sampled, vref, [40e-6, 80e-6], 30e-6)
+
+
+def test_vts_acquisition_short_run_fails():
+    t, vts, sampled, vref = acquisition_columns()
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.vts_acquisition(t, vts, sampled, vref, [40e-6, 95e-6], 30e-6)
+
+
+def test_vts_load_command_line(tmp_path):
+    t, vts, sampled, vref = acquisition_columns()
+    path = write_raw(tmp_path / "vts_load.raw", {"time": t, "vref": vref, "vts": vts, "vtsc": sampled})
+    result = run("vts_load", path, "--close", "40u", "--close", "80u", "--hold", "30u")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["t_acq_us"] == pytest.approx(values["t_acq1_us"])
+    assert values["vref_move_mv"] == pytest.approx(0.05, rel=0.1)
+
+
+def test_vts_load_command_line_missing_probe_fails(tmp_path):
+    t, vts, sampled, vref = acquisition_columns()
+    path = write_raw(tmp_path / "vts_load.raw", {"time": t, "vref": vref, "vts": vts})
+    result = run("vts_load", path, "--close", "40u", "--hold", "30u")
+    assert result.returncode != 0

@@ -12,6 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 import model  # noqa: E402
 
 
@@ -64,6 +65,78 @@ def test_fit_vref_recovers_known_coefficients():
 def test_fit_vref_needs_points():
     with pytest.raises(model.BenchError):
         model.fit_vref([(27, 3.3, 0.75)] * 3)
+
+
+VTS_TRUTH = {"vts0": 0.6612, "vts1": -1.93e-3, "vts_c": -6.24, "vts_b": 1.5e-3}
+
+
+def vts_points(truth=VTS_TRUTH, temps=range(-40, 106, 15), vdds=(2.0, 2.8, 3.6)):
+    return [(t, v, model.vts_value(truth, t, v)) for t in temps for v in vdds]
+
+
+def test_vts_value_is_the_datasheet_form():
+    # at 27 C the curvature term is zero; at 105 C it is (k/q) 378.15 K ln(378.15 / 300.15)
+    assert model.vts_value(VTS_TRUTH, 27.0) == pytest.approx(0.6612, abs=1e-12)
+    g105 = 8.617333e-5 * 378.15 * math.log(378.15 / 300.15)
+    assert model.vts_value(VTS_TRUTH, 105.0) == pytest.approx(
+        0.6612 - 1.93e-3 * 78 - 6.24 * g105, abs=1e-9)
+
+
+def test_fit_vts_recovers_known_coefficients():
+    fitted = model.fit_vts(vts_points())
+    for name, value in VTS_TRUTH.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6)
+    # a curvature of the other sign is told apart, not folded into the slope
+    truth = dict(VTS_TRUTH, vts_c=6.24)
+    assert model.fit_vts(vts_points(truth))["vts_c"] == pytest.approx(6.24, rel=1e-6)
+
+
+def test_fit_vts_refuses_a_garbled_vts():
+    points = vts_points()
+    with pytest.raises(model.BenchError):
+        model.fit_vts(points[:4])                          # too few points
+    with pytest.raises(model.BenchError):
+        model.fit_vts([(t, v, float("nan") if t == 50 else x) for t, v, x in points])
+    with pytest.raises(model.BenchError):
+        model.fit_vts([(t, v, 0.0) for t, v, _ in points])     # the leg off: VTS at zero
+    with pytest.raises(model.BenchError):
+        model.fit_vts([(t, v, 2 * x) for t, v, x in points])   # twice the VEB
+    rising = dict(VTS_TRUTH, vts0=0.5, vts1=1.93e-3, vts_c=0.0)
+    with pytest.raises(model.BenchError):
+        model.fit_vts(vts_points(rising))                  # a swapped sign
+
+
+def write_sweep(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(row) + "\n" for row in rows))
+
+
+def sweep_rows(temps=range(-40, 106, 5)):
+    return [[f"{t:g}", "0.75", "1.6e-05", f"{model.vts_value(VTS_TRUTH, t):.9g}"] for t in temps]
+
+
+def test_read_sweep_takes_vts_with_the_other_columns(tmp_path):
+    write_sweep(tmp_path / "s", ["temp-sweep", "vref", "idd", "vts"], sweep_rows())
+    temp, vref, idd, vts = model.read_sweep(tmp_path / "s", -40.0, 105.0)
+    assert len(temp) == 30 and vref[0] == 0.75 and idd[0] == 1.6e-5
+    assert vts[0] == pytest.approx(model.vts_value(VTS_TRUTH, -40.0), abs=1e-9)
+
+
+def test_read_sweep_fails_on_a_missing_or_garbled_vts(tmp_path):
+    rows = sweep_rows()
+    write_sweep(tmp_path / "s", ["temp-sweep", "vref", "idd"], [row[:3] for row in rows])
+    with pytest.raises(measure.MeasureError, match="vts"):
+        model.read_sweep(tmp_path / "s", -40.0, 105.0)
+    rows[7][3] = "garbled"
+    write_sweep(tmp_path / "s", ["temp-sweep", "vref", "idd", "vts"], rows)
+    with pytest.raises(measure.MeasureError):
+        model.read_sweep(tmp_path / "s", -40.0, 105.0)
+    rows[7] = rows[7][:3]                                  # a row without its VTS
+    write_sweep(tmp_path / "s", ["temp-sweep", "vref", "idd", "vts"], rows)
+    with pytest.raises(measure.MeasureError):
+        model.read_sweep(tmp_path / "s", -40.0, 105.0)
+    write_sweep(tmp_path / "s", ["temp-sweep", "vref", "idd", "vts"], sweep_rows(range(-40, 60, 5)))
+    with pytest.raises(model.BenchError):
+        model.read_sweep(tmp_path / "s", -40.0, 105.0)    # stops short of 105 C
 
 
 def test_fit_supply_recovers_its_terms():
@@ -175,6 +248,24 @@ def test_a_field_left_unfilled_fails(tmp_path, monkeypatch):
         model.write_deck("wake.sp", "x.sp", {"HEADER": "h.spice"})
 
 
+def module_ports():
+    """The Verilog-A module's ports, in order, with VSSA as the benches' ground."""
+    text = (ROOT / "model" / "amroc.va").read_text()
+    start = text.index("module amroc(") + len("module amroc(")
+    ports = [name.strip() for name in text[start:text.index(")", start)].split(",")]
+    return ["0" if name == "VSSA" else name for name in ports]
+
+
+def test_model_and_transistor_lines_follow_the_module_ports(monkeypatch):
+    assert module_ports() == ["VDDA", "0", "PD", "VREF", "RDY", "VTS",
+                              "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
+    line = model.model({"v0": 0.75}).splitlines()[-1].split()
+    assert line[0] == "NDUT" and line[1:-1] == module_ports() and line[-1] == "amroc_fit"
+    monkeypatch.setenv("SIGNOFF_NETLIST", "core.spice")
+    line = model.transistors().splitlines()[-1].split()
+    assert line[1:-1] == module_ports()
+
+
 def test_the_bench_refuses_to_run_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
@@ -195,25 +286,26 @@ def test_a_failed_ngspice_run_fails(tmp_path):
 
 MODEL_DECK = """amroc model test
 .model amx amroc v0=0.75 a1=1e-5 a2=-4e-7 b1=1e-5 v_start=1.6 t_dead=3u tau=1u
-+ i0=15u g=0.004 kt=0 ipd0=30n kpd=0.03 gpd=0
++ i0=15u g=0.004 kt=0 ipd0=30n kpd=0.03 gpd=0 vts0=0.6612 vts1=-1.93e-3 vts_c=-6.24
 VDD VDDA 0 dc 0 pwl(0 0 1u 3.3)
 VPD PDSRC 0 pwl(0 0 40u 0 40.01u 3.3 60u 3.3 60.01u 0)
 RPD PDSRC PD 1k
-NX VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amx
+NX VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 amx
 RT3 TRIM3 VDDA 1k
 RT2 TRIM2 0 1k
 RT1 TRIM1 0 1k
 RT0 TRIM0 0 1k
 CL VREF 0 5p
 CRDY RDY 0 50f
+CTS VTS 0 0.1p
 .control
 pre_osdi {osdi}
 set num_threads=1
 op
-print v(vref) i(vdd) v(rdy)
+print v(vref) i(vdd) v(rdy) v(vts)
 alter VDD dc=3.3
 op
-print v(vref) i(vdd) v(rdy)
+print v(vref) i(vdd) v(rdy) v(vts)
 tran 20n 100u 0 50n
 meas tran t10 when v(vref)=0.075 rise=1
 meas tran t10b when v(vref)=0.075 rise=2
@@ -224,6 +316,11 @@ meas tran rdypd max v(rdy) from=41u to=60u
 meas tran v30 find v(vref) at=30u
 meas tran i30 find i(vdd) at=30u
 meas tran i55 find i(vdd) at=55u
+meas tran vts2 find v(vts) at=2u
+meas tran vts30 find v(vts) at=30u
+meas tran vts55 find v(vts) at=55u
+meas tran vts62 find v(vts) at=62u
+meas tran vts80 find v(vts) at=80u
 .endc
 .end
 """
@@ -288,6 +385,59 @@ def test_model_draws_the_power_down_current_in_pd(model_run):
     assert -model_run["i55"][0] == pytest.approx(30e-9 * math.exp(0.03 * (27 - 105)), rel=1e-3)
 
 
+def test_model_vts_follows_the_wake_state(model_run):
+    # none without supply; vts0 at a powered operating point at 27 C, where g(T) is zero
+    assert model_run["v(vts)"][0] == pytest.approx(0.0, abs=1e-9)
+    assert model_run["v(vts)"][1] == pytest.approx(0.6612, abs=1e-6)
+    # none in the dead time after the ramp (it ends at 3.5 us) and after PD's fall at 60 us
+    assert model_run["vts2"][0] == pytest.approx(0.0, abs=1e-3)
+    assert model_run["vts62"][0] == pytest.approx(0.0, abs=1e-3)
+    # vts0 awake, none in PD
+    assert model_run["vts30"][0] == pytest.approx(0.6612, abs=1e-5)
+    assert model_run["vts55"][0] == pytest.approx(0.0, abs=1e-5)
+    assert model_run["vts80"][0] == pytest.approx(0.6612, abs=1e-5)
+
+
+VTS_DECK = """amroc model VTS test
+.model amx amroc vts0=0.6612 vts1=-1.93e-3 vts_c=-6.24 v_start=1.6
+VDD VDDA 0 3.3
+VPD PD 0 0
+VT3 TRIM3 0 3.3
+VT2 TRIM2 0 0
+VT1 TRIM1 0 0
+VT0 TRIM0 0 0
+NX VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 amx
+RL VTS 0 {load}
+.control
+pre_osdi {osdi}
+set num_threads=1
+dc temp -40 105 72.5
+let vts = v(VTS)
+print vts[0] vts[1] vts[2]
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("load, share", [("1e12", 1.0), ("50k", 0.5)])
+def test_model_vts_over_temperature_through_its_source_resistance(tmp_path, load, share):
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    osdi = tmp_path / "amroc.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "amroc.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    (tmp_path / "t.sp").write_text(VTS_DECK.format(osdi=osdi, load=load))
+    done = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          check=True)
+    vts = [float(line.split("=")[1]) for line in done.stdout.splitlines()
+           if line.startswith("vts[")]
+    # the datasheet's form at -40, 32.5 and 105 C; 50 kohm of load takes half (r_vts = 50 kohm)
+    expected = [share * model.vts_value(VTS_TRUTH, t) for t in (-40.0, 32.5, 105.0)]
+    assert vts == pytest.approx(expected, abs=1e-6)
+    assert vts[0] > vts[2]
+
+
 TRIM_DECK = """amroc model trim test
 .model amx amroc v0=0.75 a1=0 a2=0 b1=0 v_start=1.6 t_dead=3u tau=1u trim_step=0.01
 VDD VDDA 0 3.3
@@ -296,7 +446,7 @@ VT3 TRIM3 0 0
 VT2 TRIM2 0 0
 VT1 TRIM1 0 0
 VT0 TRIM0 0 0
-NX VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 amx
+NX VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 amx
 .control
 pre_osdi {osdi}
 set num_threads=1

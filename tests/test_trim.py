@@ -28,8 +28,9 @@ def test_code_is_clamped_to_four_bits():
     assert trim.choose_code(0.750 - 9 * trim.STEP) == 0
 
 
-def test_step_is_r3_over_320_of_the_target():
-    assert trim.STEP == pytest.approx(2.34375e-3)
+def test_step_is_r3_over_328_of_the_target():
+    assert trim.STEP == pytest.approx(0.750 / 328)
+    assert trim.STEP == pytest.approx(2.2866e-3, abs=1e-7)
 
 
 # codes
@@ -66,9 +67,9 @@ def test_switch_drift_takes_out_the_core_and_finds_the_worst_either_way():
 
 
 def test_segment_voltages_follow_the_segments():
-    # R3 at code 0000: 39 units, then 1/8, 1, 1/2, 1/4 and 1/8 of a unit
+    # R3 at code 0000: 40 units, then 1/8, 1, 1/2, 1/4 and 1/8 of a unit
     across = trim.segment_voltages(0.77)
-    total = 39 + 1 / 8 + 1 + 1 / 2 + 1 / 4 + 1 / 8
+    total = 40 + 1 / 8 + 1 + 1 / 2 + 1 / 4 + 1 / 8
     assert across["XSW3"] == pytest.approx(0.77 / total)
     assert across["XSW2"] == pytest.approx(0.77 / 2 / total)
     assert across["XSW0"] == pytest.approx(0.77 / 8 / total)

@@ -57,6 +57,26 @@ def test_garbled_or_repeated_card_fails():
         trim_model.card(text + tt + "\n")
 
 
+# the decks
+
+def module_ports():
+    """The Verilog-A module's ports, in order, with VSSA as the decks' ground."""
+    text = (ROOT / "model" / "amroc.va").read_text()
+    start = text.index("module amroc(") + len("module amroc(")
+    ports = [name.strip() for name in text[start:text.index(")", start)].split(",")]
+    return ["0" if name == "VSSA" else name for name in ports]
+
+
+@pytest.mark.parametrize("deck", ["op.sp", "trim.sp"])
+def test_deck_instantiates_the_model_in_its_port_order(deck):
+    lines = [line.split() for line in (trim_model.DECKS / deck).read_text().splitlines()
+             if line.startswith("NDUT ")]
+    assert len(lines) == 1
+    assert lines[0][1:-1] == module_ports()
+    assert lines[0][1:-1] == ["VDDA", "0", "PD", "VREF", "RDY", "VTS",
+                              "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
+
+
 # the loader's waveforms
 
 def level_at(levels, time):

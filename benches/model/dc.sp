@@ -1,4 +1,4 @@
-amroc model bench: VREF and supply current over temperature at each supply
+amroc model bench: VREF, VTS and supply current over temperature at each supply
 * Written out by benches/model.py, which fills the @...@ fields: the kit header, the circuit
 * (the transistors of the macro, or the Verilog-A model), the supplies and PD's level.
 .include @HEADER@
@@ -15,8 +15,9 @@ RT0 TRIM0 0 1k
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
-* RDY drives a level shifter's input
+* RDY drives a level shifter's input; VTS sees the ADC's channel switch, open between samples
 CRDY RDY 0 50f
+CTS VTS 0 0.1p
 
 .control
 @PRE@
@@ -33,7 +34,8 @@ foreach vdd @VDDS@
   dc temp @TEMPS@
   let vref = v(VREF)
   let idd = -i(VDD)
-  wrdata @OUT@_$vdd vref idd
+  let vts = v(VTS)
+  wrdata @OUT@_$vdd vref idd vts
 end
 .endc
 .end

@@ -19,8 +19,9 @@ RT0 TS0 TRIM0 1k
 CL VREF 0 5p
 XLD1 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
-* RDY drives a level shifter's input
+* RDY drives a level shifter's input; VTS sees the ADC's channel switch, open between samples
 CRDY RDY 0 50f
+CTS VTS 0 0.1p
 
 .control
 @PRE@

@@ -3,15 +3,16 @@ amroc trim model bench: the trim register through d_cosim driving the model's TR
 * from the model's parameter table, the compiled model and register, the supply and the
 * loader's waveforms (reset, then each code 0000 to 1111 in turn).
 @CARD@
-NDUT VDDA 0 PD VREF RDY TRIM3 TRIM2 TRIM1 TRIM0 @MODEL@
+NDUT VDDA 0 PD VREF RDY VTS TRIM3 TRIM2 TRIM1 TRIM0 @MODEL@
 
 * supply from zero in 1 us, PD low
 VDD VDDA 0 pwl(0 0 1u @VDDA@)
 VPD PDSRC 0 0
 RPD PDSRC PD 1k
 CL VREF 0 5p
-* RDY drives a level shifter's input
+* RDY drives a level shifter's input; VTS sees the ADC's channel switch, open between samples
 CRDY RDY 0 50f
+CTS VTS 0 0.1p
 
 * option-byte loader: 0 to VDDA, 5 ns edges
 VCLK CLK 0 pwl(@CLK@)

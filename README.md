@@ -1,6 +1,6 @@
 # amroc
 
-amroc is a 0.75 V bandgap reference hard macro for the analog domain of a microcontroller, in SKY130. It runs from one supply, VDDA, of 2.0 to 3.6 V over -40 to 105 C, and feeds the ADC reference buffer, the brown-out comparator and the flash read circuits. The core is a current-mode bandgap: a wide-swing cascode PMOS mirror carries VEB/R1 + VT ln 8 / R2 in each leg, a five-transistor OTA with a native input pair forces the two branch nodes equal, and two units of the leg current into R3 give VREF. Its start-up holds the charging PMOS at a fixed voltage below VDDA through a small replica, so the charge current is the same at any supply, and it discharges the mirror gates, and the OTA's load gates with them, onto a native diode that the mirror itself feeds, so the discharge fades and cuts off as the core conducts and the wake does not overshoot. PD stops every current and parks every bias node at a rail, and the start-up wakes the core from that state and from any supply ramp. A 4-bit trim on R3 sets VREF's level once per part; its code comes from a small register in the always-on domain. A ready flag, RDY, rises once VREF has settled after a wake and falls with PD or when the start-up has to run again.
+amroc is a 0.75 V bandgap reference hard macro for the analog domain of a microcontroller, in SKY130. It runs from one supply, VDDA, of 2.0 to 3.6 V over -40 to 105 C, and feeds the ADC reference buffer, the brown-out comparator and the flash read circuits. The core is a current-mode bandgap: a wide-swing cascode PMOS mirror carries VEB/R1 + VT ln 8 / R2 in each leg, a five-transistor OTA with a native input pair forces the two branch nodes equal, and two units of the leg current into R3 give VREF. Its start-up holds the charging PMOS at a fixed voltage below VDDA through a small replica, so the charge current is the same at any supply, and it discharges the mirror gates, and the OTA's load gates with them, onto a native diode that the mirror itself feeds, so the discharge fades and cuts off as the core conducts and the wake does not overshoot. PD stops every current and parks every bias node at a rail, and the start-up wakes the core from that state and from any supply ramp. A 4-bit trim on R3 sets VREF's level once per part; its code comes from a small register in the always-on domain. A ready flag, RDY, rises once VREF has settled after a wake and falls with PD or when the start-up has to run again. A temperature-sensor output, VTS, gives the VEB of one more pnp on a 0.5 uA leg for the ADC's temperature channel.
 
 The macro is drawn: layout/ holds one klayout.db script per block, one that places and wires amroc_core and one for the top amroc; doc/layout.rst gives each one's floor plan, wiring and pins. Every row of the specification is judged on amroc_core's extracted layout (capacitance only), as the results table says row by row.
 
@@ -13,7 +13,7 @@ VDDA ─┬──────────────┬────────
                  ▲           ▲                      VA         VB           VREF ── R3 ── VSSA
   [startup]      │ discharge │                      |  |       |  |         |
   replica -> X -> MPCHG -> N2 -> MN6, MN7, MN20     Q1 R1a    R2 R1b       5 pF + 1 pF (load)
-  (VG, VCAS, LG; sources on S, the native diode     |         Q2 (8 units)
+  (VG, VCAS, LG; sources on S, the native diode  (2 units)    Q2 (16 units)      [VTS leg, 0.5 uA] -> QTS -> VTS
   MN10 fed by the mirror)
   [ota: native pair] + VB, - VA -> OTA_OUT ══ joined in amroc ══ VG
   [rdy]  N2 falls -> core-current copy charges CT -> 8:1 pair flips -> RDY (also needs VG above VREF, VA; PD low)
@@ -23,13 +23,13 @@ VDDA ─┬──────────────┬────────
 |---|---|---|---|
 | amroc | cells/amroc.spice | layout/amroc.py | macro top: amroc_core with OTA_OUT joined to VG in metal |
 | amroc_core | cells/amroc_core.spice | layout/amroc_core.py | the blocks below, placed and wired |
-| mirror | cells/mirror.spice | layout/mirror.py | wide-swing cascode PMOS mirror, cascode bias, PD parks of VG and VCAS |
+| mirror | cells/mirror.spice | layout/mirror.py | wide-swing cascode PMOS mirror (leg B at 2.25 units' area), cascode bias, VTS's leg, PD parks of VG and VCAS |
 | ota | cells/ota.spice | layout/ota.py | five-transistor OTA, native pair, tail diode NB; its load gate LG is a port |
 | startup | cells/startup.spice | layout/startup.py | replica, charger, N2 pull-down, clamp and discharge of VG, VCAS and LG, native diode at S |
 | pd_logic | cells/pd_logic.spice | layout/startup.py | PD inverter |
 | rdy | cells/rdy.spice | layout/rdy.py | ready flag: timer after the start-up's release, headroom comparator, output gate |
-| pnp_array | cells/pnp_array.spice | layout/pnp_array.py | Q1 and eight Q2 units in a 3x3 common centroid, 16 dummies (the kit's W3p40 cell, 5x5) |
-| res_array | cells/res_array.spice | layout/res_array.py | R1a, R1b, R2, R3 from one res_high_po unit, R1a and R1b interleaved, R3's four trim segments and their switches, 13 dummies (generated by scripts/gen_res_array.py) |
+| pnp_array | cells/pnp_array.spice | layout/pnp_array.py | Q1 (two units) and Q2 (sixteen) in a 3x6 common centroid, the sensor's QTS and 21 dummies round it (the kit's W3p40 cell, 5x8) |
+| res_array | cells/res_array.spice | layout/res_array.py | R1a, R1b, R2, R3 from one res_high_po unit, R1a and R1b interleaved, R3's four trim segments and their switches, 16 dummies (generated by scripts/gen_res_array.py) |
 | amroc_trim | rtl/amroc_trim.sv | flow/amroc_trim (stock OpenROAD flow, sky130hd) | the 4-bit trim register, in the always-on domain outside the macro |
 
 layout/mos.py draws rows of 5 V MOS fingers for the mirror, OTA and start-up scripts, and layout/tech.py holds the kit's layer numbers.
@@ -41,49 +41,54 @@ layout/mos.py draws rows of 5 V MOS fingers for the mirror, OTA and start-up scr
 | VDDA | supply | 2.0 to 3.6 V |
 | VSSA | ground | 0 V, also substrate and pnp collectors |
 | PD | input | high (VDDA) = power down, CMOS level referred to VDDA |
-| VREF | output | 0.75 V, source resistance about R3 (146 kohm), load up to 5 pF plus a 1 pF gate |
+| VREF | output | 0.75 V, source resistance about R3 (150 kohm), load up to 5 pF plus a 1 pF gate |
 | RDY | output | CMOS at VDDA level; high once VREF is within 0.5% of its final value, low while PD is high and until the core has woken; load a level shifter's input (50 fF in the benches) |
+| VTS | output | about 0.79 V at -40 C to 0.50 V at 105 C, -2.0 mV/C; source resistance VT / 0.5 uA (about 50 kohm); 0 V in PD; load: the ADC's sampling capacitor (5 pF through its switch in the benches) |
 | TRIM3..TRIM0 | inputs | trim code, levels referred to VDDA like PD, each a gate only; 1000 is untrimmed. Driven by amroc_trim's outputs through the always-on controller's level shifters, as PD is |
 
-amroc_core also brings out OTA_OUT and VG side by side at its right edge, and amroc joins them on a met3 strap; only amroc's nine pins are for the user, labelled VDDA (met4), VSSA (met1), PD, VREF, RDY and TRIM3..TRIM0 (met2).
+amroc_core also brings out OTA_OUT and VG side by side at its right edge, and amroc joins them on a met3 strap; only amroc's ten pins are for the user, labelled VDDA (met4), VSSA (met1), PD, VREF, RDY, VTS and TRIM3..TRIM0 (met2).
 
 ## Results
 
-Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make test`) on the commit that re-centred R1 (R1a 137 units; doc/failures.rst, "Tempco over mismatch past 60 ppm/C"). Every row is met except the four supply-transient rows, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
+Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make signoff`, in the work tree of the commit that added VTS, made Q1 two pnp units and gave leg B 2.25 times its area; doc/failures.rst, "The slope's spread: the pnps' share"). Every row is met except the four supply-transient rows, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
 
 | row | limit | worst | where | status | source | run |
 |---|---|---|---|---|---|---|
-| wake from PD | <= 20 us | 11.8 us | ss_cold | met | extracted | signoff run signoff/amroc.toml |
-| wake after a 1 us ramp | <= 20 us | 14.1 us | ss_cold | met | extracted | signoff run signoff/amroc.toml |
+| wake from PD | <= 20 us | 11.8 us | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| wake after a 1 us ramp | <= 20 us | 13.4 us | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | wake after a 1 ms ramp | <= 20 us | 0 us | every corner | met (the core settles during the ramp) | extracted | signoff run signoff/amroc.toml |
-| VREF, tt | 0.7425 to 0.7575 V | 0.7519 V | tt | met | extracted | signoff run signoff/amroc.toml |
-| VREF, every corner | 0.735 to 0.765 V | 0.7478 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| VREF after either ramp | 0.735 to 0.765 V | 0.7478 V | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7642 V (0.7438 to 0.7642) | tt, seed 2 | met | extracted | signoff run signoff/amroc.toml |
-| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.1 mV (schematic: 4.9 mV at 138 units) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml wake_pd --corner tt --samples 30 --schematic` | signoff run signoff/amroc.toml |
-| tempco, box method | <= 60 ppm/C | 23.3 ppm/C | sf_cold | met | extracted | signoff run signoff/amroc.toml |
-| tempco at tt (stretch) | <= 30 ppm/C | 20.5 ppm/C | tt | met | extracted | signoff run signoff/amroc.toml |
-| tempco, every one of 30 seeds (own row) | <= 60 ppm/C | 57.8 ppm/C (20.0 to 57.8, median 27.4) | tt, seed 20 | met | extracted | signoff run signoff/amroc.toml |
-| tempco, every one of 30 seeds (own stretch row) | <= 30 ppm/C | 57.8 ppm/C, 8 of 30 above 30 | tt | missed (stretch, gates nothing) | extracted | signoff run signoff/amroc.toml |
-| line, 2.0 to 3.6 V | <= 2 mV/V | 0.087 mV/V | fs_hot | met | extracted | signoff run signoff/amroc.toml |
-| supply current at 3.6 V | <= 30 uA | 16.9 uA | tt | met | extracted | signoff run signoff/amroc.toml |
-| supply current, 3.6 V over 2.0 V | <= 1.15 | 1.015 | ss_cold | met | extracted | signoff run signoff/amroc.toml |
+| VREF, tt | 0.7425 to 0.7575 V | 0.7542 V | tt | met | extracted | signoff run signoff/amroc.toml |
+| VREF, every corner | 0.735 to 0.765 V | 0.7582 V (0.7421 to 0.7582) | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| VREF after either ramp | 0.735 to 0.765 V | 0.7582 V (0.7421 to 0.7582) | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7666 V (0.7480 to 0.7666) | tt, seed 17 | met | extracted | signoff run signoff/amroc.toml |
+| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.4 mV (schematic: 3.6 mV) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml tempco --corner tt --samples 30 --schematic` (VREF at the bench's operating point) | signoff run signoff/amroc.toml |
+| tempco, box method | <= 60 ppm/C | 38.5 ppm/C (23.2 to 38.5) | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| tempco at tt (stretch) | <= 30 ppm/C | 23.2 ppm/C | tt | met | extracted | signoff run signoff/amroc.toml |
+| tempco, every one of 30 seeds (own row) | <= 60 ppm/C | 33.8 ppm/C (20.2 to 33.8, median 24.4) | tt, seed 30 | met | extracted | signoff run signoff/amroc.toml |
+| tempco, every one of 30 seeds (own stretch row) | <= 30 ppm/C | 33.8 ppm/C, 4 of 30 above 30 | tt | missed (stretch, gates nothing) | extracted | signoff run signoff/amroc.toml |
+| line, 2.0 to 3.6 V | <= 2 mV/V | 0.080 mV/V | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| supply current at 3.6 V | <= 30 uA | 17.2 uA | tt | met | extracted | signoff run signoff/amroc.toml |
+| supply current, 3.6 V over 2.0 V | <= 1.15 | 1.019 | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | PD current at 105 C | <= 0.5 uA | 0.062 uA | sf_cold, 3.6 V | met | extracted | signoff run signoff/amroc.toml |
-| phase margin | >= 45 deg | 54.6 deg | ss_cold | met | extracted | signoff run signoff/amroc.toml |
-| PSRR at 10 kHz (stretch) | >= 45 dB | 52.8 dB | fs_hot | met | extracted | signoff run signoff/amroc.toml |
-| model against transistors, VREF(T, VDDA) | <= 1.5 mV | 0.065 mV | sf_cold | met | model against the extracted layout, each fitted at the same corner | signoff run signoff/amroc.toml (bench model) |
-| VREF's peak, supply step 2.0 to 3.6 V in 1 us (own row) | <= 0.80 V | 0.826 V (0.807 to 0.826) | fs_hot | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
-| VREF's sag, supply step 3.6 to 2.0 V in 1 us (own row) | >= 0.735 V | 0.658 V (0.658 to 0.670) | ss_cold | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
-| settle after the supply step (own row) | <= 20 us | 6.5 us | fs_hot | met | extracted | signoff run signoff/amroc.toml |
-| VREF's peak, dip to 1.8 or 1.2 V and back (own row) | <= 0.80 V | 0.872 V | fs_hot, 1.2 V | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
-| VREF's sag, dip, while VDDA >= 2.0 V (own row) | >= 0.735 V | 0.666 V | ff_hot, 1.2 V | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
-| settle after the dip (own row) | <= 20 us | 6.2 us | fs_hot, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
-| RDY's rise after PD, a PD pulse, a 1 us or a 1 ms ramp (own rows) | <= 20 us | 18.1 us (PD pulse, fs_hot), 17.1 us (PD, fs_hot), 18.4 us (1 us ramp, ss_cold), 0 us (1 ms ramp); 15.8 us over 30 seeds | fs_hot, ss_cold | met | extracted | signoff run signoff/amroc.toml |
-| VREF's distance from final from RDY's rise on (own rows) | <= 0.5% | 0.084% (1 ms ramp), 0.043% (others), 0.041% over 30 seeds | fs_hot | met | extracted | signoff run signoff/amroc.toml |
-| RDY's fall after PD rises; RDY while PD is high (own rows) | <= 1 us; <= 0.1 V | 4.8 ns; 5 uV | 105 C | met | extracted | signoff run signoff/amroc.toml |
-| VREF's distance from final from RDY's rise after a supply edge on (own rows, 0 where RDY stays high) | <= 0.5% | 0.044% (dip to 1.2 V); 0 (steps: RDY stays high) | tt, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
-| RDY high again after VDDA's return from a dip (own row) | <= 20 us | 13.9 us | fs_hot, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
-| settled N2, tt and 105 C; -40 C; 30 seeds (own rows) | <= 50 mV; <= 150 mV; <= 50 mV | 10.2 mV; 50.5 mV (ss_cold); 12.1 mV | | met | extracted | signoff run signoff/amroc.toml |
+| phase margin | >= 45 deg | 58.9 deg | ss_cold | met | extracted | signoff run signoff/amroc.toml |
+| PSRR at 10 kHz (stretch) | >= 45 dB | 47.9 dB | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| model against transistors, VREF(T, VDDA) | <= 1.5 mV | 0.066 mV | sf_cold | met | model against the extracted layout, each fitted at the same corner | signoff run signoff/amroc.toml (bench model) |
+| VREF's peak, supply step 2.0 to 3.6 V in 1 us (own row) | <= 0.80 V | 0.834 V (0.810 to 0.834) | fs_hot | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
+| VREF's sag, supply step 3.6 to 2.0 V in 1 us (own row) | >= 0.735 V | 0.655 V (0.655 to 0.677) | ss_cold | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
+| settle after the supply step (own row) | <= 20 us | 7.5 us | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| VREF's peak, dip to 1.8 or 1.2 V and back (own row) | <= 0.80 V | 0.886 V | fs_hot, 1.2 V | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
+| VREF's sag, dip, while VDDA >= 2.0 V (own row) | >= 0.735 V | 0.672 V | ff_hot, 1.2 V | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
+| settle after the dip (own row) | <= 20 us | 6.9 us | fs_hot, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
+| RDY's rise after PD, a PD pulse, a 1 us or a 1 ms ramp (own rows) | <= 20 us | 17.6 us (PD pulse, fs_hot), 16.9 us (PD, fs_hot), 18.9 us (1 us ramp, ss_cold), 0 us (1 ms ramp); 16.0 us over 30 seeds | fs_hot, ss_cold | met | extracted | signoff run signoff/amroc.toml |
+| VREF's distance from final from RDY's rise on (own rows) | <= 0.5% | 0.091% (1 ms ramp), 0.048% (others), 0.036% over 30 seeds | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| RDY's fall after PD rises; RDY while PD is high (own rows) | <= 1 us; <= 0.1 V | 4.9 ns; 5 uV | 105 C | met | extracted | signoff run signoff/amroc.toml |
+| VREF's distance from final from RDY's rise after a supply edge on (own rows, 0 where RDY stays high) | <= 0.5% | 0.042% (dip to 1.2 V); 0 (steps: RDY stays high) | sf_cold, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
+| RDY high again after VDDA's return from a dip (own row) | <= 20 us | 12.8 us | fs_hot, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
+| settled N2, tt and 105 C; -40 C; 30 seeds (own rows) | <= 50 mV; <= 150 mV; <= 50 mV | 9.9 mV; 52.8 mV (ss_cold); 11.7 mV | | met | extracted | signoff run signoff/amroc.toml |
+| VTS's temperature error after the two-point calibration, every corner; 30 seeds (own rows) | <= 1.5 C | 0.028 C (sf_cold); 0.022 C | | met | extracted | signoff run signoff/amroc.toml |
+| VTS's slope (own row) | -2.2 to -1.8 mV/C | -1.993 to -1.994 mV/C | every corner | met | extracted | signoff run signoff/amroc.toml |
+| VREF's move while 5 pF from 0 V or VDDA is switched onto VTS (own row) | <= 0.1 mV | 0.061 mV | sf_cold | met | extracted | signoff run signoff/amroc.toml |
+| VTS's acquisition, 5 pF from 0 V or VDDA to within 0.1 C (own row) | <= 12 us | 9.4 us | ss_cold | met | extracted | signoff run signoff/amroc.toml |
 
 The trim's switch at code 1000 (XSW3, on) is part of R3 in every row. Against the last run before the trim (the same benches with R3 as 40 series units), VREF at tt moved from 0.7485 to 0.7487 V, the tempco at sf_cold from 28.7 to 29.5 ppm/C and the line figure from 0.043 to 0.089 mV/V: the switch's on-resistance (about 38 ohm at tt) rises with temperature and falls with VDDA, its gate voltage.
 
@@ -91,72 +96,73 @@ The trim and the logic add their own rows to the same run, all met:
 
 | row | bound | worst | where | source |
 |---|---|---|---|---|
-| trimmed error, test procedure, 30 seeds | -2 to +2 mV | -1.11 to +1.08 mV (untrimmed 0.7438 to 0.7642 V, codes 0101 to 1110) | tt | extracted |
-| codes monotonic | 1 | 1; steps 2.30 to 2.35 mV at the corners, 2.12 to 2.62 mV over the seeds | every corner and seed | extracted |
-| switches' on-resistance drift at code 1111 | <= 0.5 mV | 0.36 mV | ff_hot | extracted |
-| off switch leakage at 105 C | <= 1 nA | 0.92 nA | sf process | the switches alone, schematic sizes, the corner's models |
-| VREF at 1000 after a ramp and the reset, before the loader's write | 0.735 to 0.765 V | 0.7477 V | sf_cold | extracted, register through d_cosim |
-| VREF's fall when 1111 replaces 1000 | 14 to 19 mV | 16.07 to 16.24 mV | every corner | extracted, register through d_cosim |
-| settle after the write of 1111 | <= 20 us | 1.71 us | fs_hot | extracted, register through d_cosim |
+| trimmed error, test procedure, 30 seeds | -2 to +2 mV | -1.09 to +1.08 mV (untrimmed 0.7480 to 0.7666 V, codes 0111 to 1111; `signoff sim signoff/amroc.toml trim --corner tt --samples 30` with the step at R3(1000)/328) | tt | extracted |
+| codes monotonic | 1 | 1; steps 2.22 to 2.31 mV at the corners, 2.08 to 2.51 mV over the seeds | every corner and seed | extracted |
+| switches' on-resistance drift at code 1111 | <= 0.5 mV | 0.35 mV | ff_hot | extracted |
+| off switch leakage at 105 C | <= 1 nA | 0.90 nA | sf process | the switches alone, schematic sizes, the corner's models |
+| VREF at 1000 after a ramp and the reset, before the loader's write | 0.735 to 0.765 V | 0.7582 V | fs_hot | extracted, register through d_cosim |
+| VREF's fall when 1111 replaces 1000 | 14 to 19 mV | 15.56 to 15.97 mV | every corner | extracted, register through d_cosim |
+| settle after the write of 1111 | <= 20 us | 1.72 us | fs_hot | extracted, register through d_cosim |
 | reset test failures (104 checks) | 0 | 0 | | Icarus |
 | register through d_cosim driving the model, failures (64 checks) | 0 | 0 | | model, tt card |
 | setup / hold slack, slow corner (ss 100 C 1.60 V), 5% derate | >= 0 ns | 6.11 / 0.98 ns | | stock OpenROAD flow, routed |
 | setup / hold slack, fast corner (ff -40 C 1.95 V), 5% derate | >= 0 ns | 7.41 / 0.31 ns | | stock OpenROAD flow, routed |
 | route DRC violations, antenna violations, unrouted nets | 0 | 0, 0, 0 | | stock OpenROAD flow |
 
-The project's other rows in the same run are all met on the extracted layout: the model's own VREF at 27 C (0.7503 to 0.7529 V) and tempco (20.0 to 22.4 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and at tt to vref_tt's (0.7519 V), with [[goal]] entries on their worst; the highest VREF after every wake, at most 0.80 V (0.752 V after PD, 0.764 V over the 30 seeds at tt, 0.752 V after a PD pulse, 0.752 V after either ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (12.1 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7478 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner (22.7 ppm/C at worst). The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml). The faults check plants four faults and each is caught: the discharge sources on VSSA (peak_wake_pd), Q2 as four units (model_vref_tt), one R3 unit left out of its string in the layout (LVS of amroc_core) and the trim register reset to 0000 (trim_reset_failures).
+The project's other rows in the same run are all met on the extracted layout: the model's own VREF at 27 C (0.7457 to 0.7622 V) and tempco (23.5 to 38.3 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and at tt to vref_tt's (0.7542 V), with [[goal]] entries on their worst; the highest VREF after every wake, at most 0.80 V (0.758 V after PD, 0.769 V over the 30 seeds at tt, 0.759 V after a PD pulse, 0.758 V after either ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (12.0 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7582 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner (38.5 ppm/C at worst). The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml). The faults check plants four faults and each is caught: the discharge sources on VSSA (peak_wake_pd), Q2 as eight units in place of sixteen (model_vref_tt), one R3 unit left out of its string in the layout (LVS of amroc_core) and the trim register reset to 0000 (trim_reset_failures).
 
-Against the last release (15d594d) the cascode bias now carries the NB current, which adds 1.2 uA at tt and shortens the wakes (from PD 14.5 to 11.8 us at worst), and RDY adds 0.34 uA. Over the 30 seeds the box tempco spreads far wider than over the corners: 20.0 to 57.8 ppm/C at tt (median 27.4), 8 of 30 above 30 ppm/C, against 20.4 to 23.3 ppm/C over the five corners. R1 is now 137 units (138 before), which puts the nominal slope at the box optimum (-0.2 uV/C at tt, from +8.3); over the same draws the seeds gave 18.9 to 67.2 ppm/C (median 29.2, 12 above 30) at 138 units. The spread itself, a slope sigma of 13.4 uV/C over these draws and mostly from mirror leg B, is unchanged, so about a quarter of parts miss the typical stretch figure, and the highest seed passes the specification's 60 ppm/C by 2.2 ppm/C (doc/failures.rst, "Tempco over mismatch past 60 ppm/C"); review/tempco_seeds.txt has the per-seed values of an earlier run (138 units) on both netlists. The trim does not change a part's tempco.
+Against the run before (R1 at 137 units, one Q1 unit, leg B at one unit): the box tempco over the 30 seeds at tt is 20.2 to 33.8 ppm/C (median 24.4, 4 of 30 above 30) against 20.0 to 57.8 (median 27.4, 8 above 30), and on the schematic the slope's sigma fell from 9.9 to 7.9 uV/C. Two changes made it: Q1 is two pnp units and Q2 sixteen, since the kit ties each pnp's XTI to its IS draw and a single Q1 set about 6 uV/C of the spread, and leg B is two 600/12 devices, the unit's W/L on 2.25 times its area (doc/failures.rst, "The slope's spread: the pnps' share"). Leg B's longer channel costs at the skewed corners, where it moves against the other legs: the box tempco is 35.0 ppm/C at sf_cold and 38.5 at fs_hot (23.2 at tt; 20.4 to 23.3 over the five before), and its gate adds about 7,000 um2 on VG, so PSRR at 10 kHz fell from 52.8 to 47.9 dB and RDY's timing capacitor went from 15 to 13.5 um a side. VTS adds 0.5 uA: the supply current at 3.6 V, tt, is 17.2 uA (16.9 before). The curvature correction of architecture section 11.4 is not built: the form across VA and VB removed an eighth of the bow for 0.8 mV more sigma (signoff/pending, design review S1). The trim does not change a part's tempco.
 
-The seeds' figures move when a block changes even where the core does not: ngspice draws each device's mismatch in netlist order, and RDY sits before the pnp and resistor arrays, so the devices added to RDY redrew those arrays' samples. With no change to the core, the extracted sigma read 4.2, 5.1, 5.75 and 4.1 mV in the clean-clone runs of 7f8a655, 1c26eba, 91ebb6a and a822e2e (schematic 4.8, 5.0, 4.9 and 4.9 mV), and the highest tempco over the seeds 48.9, 46.8, 53.2 and 67.2 ppm/C (R1 at 138 units). Read such a figure as one estimate from 30 samples: a sigma from 30 samples has a standard error of about 13%, and one run's 5.75 mV lay 4% under its 6 mV limit.
+The seeds' figures move when a block changes even where the core does not: ngspice draws each device's mismatch in netlist order, so any device added before the arrays redraws their samples. With no change to the core, the extracted sigma read 4.2, 5.1, 5.75 and 4.1 mV in the clean-clone runs of 7f8a655, 1c26eba, 91ebb6a and a822e2e (schematic 4.8, 5.0, 4.9 and 4.9 mV); this run's 4.4 mV (schematic 3.6) is again one estimate from 30 samples, whose standard error is about 13%.
 
-Outside CI, `make crossings` runs the same rows on the extraction at seven more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors, ss at 105 C at 2.0 and 3.6 V) and 30 seeds at sf_cold and fs_hot. review/crossings_table.md and review/crossings_mismatch.txt hold its run with R1 at 137 units (about 40 min, nothing else running). Every row held at the seven corners except those that miss at the five too: the four supply-transient rows (worst 0.829 and 0.657 V on the steps, 0.875 and 0.652 V in the dips), so that run's verdict is SIGNOFF FAIL: signoff/pending's rows name the sign-off configuration, not this one. The box tempco is 20.1 to 23.4 ppm/C at the twelve corners. RDY comes at most 18.6 us after any wake at the twelve corners (ss, 105 C, 2.0 V, after a 4 us PD pulse) and at most 18.6 us over the 30 seeds at fs_hot, with VREF then within 0.05% (0.10% after the 1 ms ramp, fs hot with low resistors); the sigma of VREF is 4.7 mV at sf_cold and 3.8 mV at fs_hot over the seeds; N2 settles at 4.9 and 5.3 mV at ss, 105 C, and at 60 mV at ss, -40 C, 3.6 V, where the rows, which name their corners, print it without gating. `make review-runs` gives the figures of the design review on the schematic (review/results.txt), last run before the trim. `make margins` gives the VDS - VDSAT margins on the schematic (review/margins.txt), rerun after the cascode-bias change: the mirror devices now have 0.22 to 0.34 V over the five corners (95 mV at ss_cold before), the cascodes 0.85 V and up, the native pair 0.20 V (sf_cold) and up.
+Outside CI, `make crossings` runs the same rows on the extraction at seven more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors, ss at 105 C at 2.0 and 3.6 V) and 30 seeds at sf_cold and fs_hot. review/crossings_table.md and review/crossings_mismatch.txt hold its run on the design with VTS, Q1 at two pnp units and leg B at 2.25 units (about 35 min). Every row held at the seven corners except those that miss at the five too: the four supply-transient rows (worst 0.834 and 0.650 V on the steps, 0.890 and 0.647 V in the dips), so that run's verdict is SIGNOFF FAIL: signoff/pending's rows name the sign-off configuration, not this one. The box tempco is 23.2 to 38.5 ppm/C at the twelve corners (fs_hot the highest; sf and fs, where leg B's longer channel moves against the other legs, 34.3 to 38.5). RDY comes at most 19.3 us after any wake at the twelve corners (sf, -40 C, 2.0 V, high resistors, after a 1 us ramp, 0.7 us inside the row) and at most 18.4 us over the 30 seeds at fs_hot, with VREF then within 0.06% (0.10% after the 1 ms ramp, fs hot with low resistors); the sigma of VREF is 4.7 mV at sf_cold and 4.2 mV at fs_hot over the seeds. VTS's error after the calibration is at most 0.036 C, its acquisition at most 9.5 us and VREF's move at most 0.061 mV at the twelve corners; PSRR at 10 kHz is 46.5 dB at ss, 105 C, 2.0 V. `make review-runs` gives the figures of the design review on the schematic (review/results.txt), last run before the trim. `make margins` gives the VDS - VDSAT margins on the schematic (review/margins.txt), last run after the cascode-bias change and not since leg B's change: the mirror devices now have 0.22 to 0.34 V over the five corners (95 mV at ss_cold before), the cascodes 0.85 V and up, the native pair 0.20 V (sf_cold) and up.
 
-signoff/pending holds the four supply-transient rows (peak and sag of supply_step and supply_dip), each with three attempts in doc/failures.rst. Every row, cell and fault of the specification is built and met at its corners.
+signoff/pending holds the four supply-transient rows (peak and sag of supply_step and supply_dip), each with three attempts in doc/failures.rst, and the curvature correction of architecture section 11.4, which is not built (two attempts in doc/failures.rst, the choice in design review S1). Every row, cell and fault of the specification is built and met at its corners.
 
 ## Ready flag
 
-RDY (cells/rdy.spice, drawn by layout/rdy.py inside amroc_core) tells the always-on domain when VREF can be used. A settle cannot be read from VA - VB, since 0.5% of VREF is about 0.5 mV at the OTA's input, against a native offset sigma of about 0.35 mV. RDY therefore times a delay from the start-up's release, the fall of N2. A copy of the core current, 1/200 of a leg with a cascode, charges a 15 x 15 um MIM from that point, and a PMOS pair of 8:1 in weak inversion flips once the capacitor reaches n VT ln 8. That threshold rises with temperature, so the delay lengthens towards 105 C as the loop's own settle after the release does, and it scales with the same C/I as the wake. N2 or PD high resets the timer. A second comparator keeps RDY low while VG sits below VREF or VA, where the OTA's output device has left saturation and the core current falls short, which covers the early part of a slow ramp and a supply dip; while it does, it also resets the timer, so that after a dip that took the core's headroom the whole delay runs again. While RDY is low, a fast rise of VDDA resets the timer for the length of the edge, through a capacitor from VDDA into a diode, since the edge itself lifts the timing capacitor towards the threshold. RDY is the NOR of the two and PD, a CMOS output at VDDA level.
+RDY (cells/rdy.spice, drawn by layout/rdy.py inside amroc_core) tells the always-on domain when VREF can be used. A settle cannot be read from VA - VB, since 0.5% of VREF is about 0.5 mV at the OTA's input, against a native offset sigma of about 0.35 mV. RDY therefore times a delay from the start-up's release, the fall of N2. A copy of the core current, 1/200 of a leg with a cascode, charges a 13.5 x 13.5 um MIM from that point, and a PMOS pair of 8:1 in weak inversion flips once the capacitor reaches n VT ln 8. That threshold rises with temperature, so the delay lengthens towards 105 C as the loop's own settle after the release does, and it scales with the same C/I as the wake. N2 or PD high resets the timer. A second comparator keeps RDY low while VG sits below VREF or VA, where the OTA's output device has left saturation and the core current falls short, which covers the early part of a slow ramp and a supply dip; while it does, it also resets the timer, so that after a dip that took the core's headroom the whole delay runs again. While RDY is low, a fast rise of VDDA resets the timer for the length of the edge, through a capacitor from VDDA into a diode, since the edge itself lifts the timing capacitor towards the threshold. RDY is the NOR of the two and PD, a CMOS output at VDDA level.
 
-Its rows run on the wake benches and the PD bench: t_rdy_* (RDY's rise after the event, <= 20 us) and rdy_early_* (VREF's largest distance from its final value from RDY's first rise on, <= 0.5%) on wake_pd, wake_pulse, ramp_1us and ramp_1ms at every corner and over the 30 seeds on wake_pd, rdy_off (<= 1 us after PD rises) and rdy_low_pd (RDY under 0.1 V while PD is high). benches/measure.py takes RDY as high above VDDA/2 with VDDA at 1.0 V or more. On the extraction, RDY rises 11.2 to 17.1 us after PD falls and 11.1 to 18.4 us after a 1 us ramp, with VREF then within 0.05% of its final value, and falls 2 to 5 ns after PD rises (`signoff run signoff/amroc.toml`, five corners, R1 at 137 units). It adds 0.34 uA at 3.6 V, tt (idd bench on the schematic, run with and without the block). In the supply benches the rows supply_dip_rdy_rerise and supply_step_rdy_rerise bound VREF's distance from its final value from any rise of RDY after the first edge (<= 0.5%; 0 when RDY stays high), and supply_dip_t_rdy its return after a dip (<= 20 us). RDY falls in every dip to 1.2 V and rises again 6.7 to 13.9 us after VDDA's return with VREF within 0.05% (the same run, and the seven corners of `make crossings`); it does not watch VREF itself, so through a fast supply step, or a dip to 1.8 V at tt and 105 C, it stays high while VREF moves (next section).
+Its rows run on the wake benches and the PD bench: t_rdy_* (RDY's rise after the event, <= 20 us) and rdy_early_* (VREF's largest distance from its final value from RDY's first rise on, <= 0.5%) on wake_pd, wake_pulse, ramp_1us and ramp_1ms at every corner and over the 30 seeds on wake_pd, rdy_off (<= 1 us after PD rises) and rdy_low_pd (RDY under 0.1 V while PD is high). benches/measure.py takes RDY as high above VDDA/2 with VDDA at 1.0 V or more. On the extraction, RDY rises 11.1 to 16.9 us after PD falls and 10.6 to 18.9 us after a 1 us ramp, with VREF then within 0.05% of its final value, and falls 2 to 5 ns after PD rises (`make signoff`, five corners, with VTS and leg B at 2.25 units). It adds 0.34 uA at 3.6 V, tt (idd bench on the schematic, run with and without the block). In the supply benches the rows supply_dip_rdy_rerise and supply_step_rdy_rerise bound VREF's distance from its final value from any rise of RDY after the first edge (<= 0.5%; 0 when RDY stays high), and supply_dip_t_rdy its return after a dip (<= 20 us). RDY falls in every dip to 1.2 V and rises again 7.1 to 12.8 us after VDDA's return with VREF within 0.05% (the same run); it does not watch VREF itself, so through a fast supply step, or a dip to 1.8 V at tt and 105 C, it stays high while VREF moves (next section).
 
 ## Supply steps and dips
 
-The benches supply_step (core settled at 2.0 V, VDDA to 3.6 V in 1 us and back) and supply_dip (from the corner's supply down to 1.8 or 1.2 V in 1 us, 10 us there, back in 1 us) print the highest VREF after the first edge, the lowest VREF on a falling edge while VDDA is at or above 2.0 V, the settle after the last edge and the settled N2. Charge coupled from VDDA into the mirror's legs moves VREF with the edge, and the OTA's answer to legs A and B overshoots it the other way after the edge (doc/failures.rst, "VREF through a 1 us supply step"). The cascode bias now carries the NB current, which keeps VCAS with VDDA and the mirror saturated on a fall: on the extraction the step peaks at 0.803 to 0.823 V and sags to 0.655 to 0.668 V, against 0.808 to 0.828 and 0.591 to 0.658 V before, and VREF settles within 6.6 us of the last edge. The peak (<= 0.80 V) and sag (>= 0.735 V) rows of both benches are not met and stand in signoff/pending with three recorded attempts; the settle rows are met.
+The benches supply_step (core settled at 2.0 V, VDDA to 3.6 V in 1 us and back) and supply_dip (from the corner's supply down to 1.8 or 1.2 V in 1 us, 10 us there, back in 1 us) print the highest VREF after the first edge, the lowest VREF on a falling edge while VDDA is at or above 2.0 V, the settle after the last edge and the settled N2. Charge coupled from VDDA into the mirror's legs moves VREF with the edge, and the OTA's answer to legs A and B overshoots it the other way after the edge (doc/failures.rst, "VREF through a 1 us supply step"). The cascode bias now carries the NB current, which keeps VCAS with VDDA and the mirror saturated on a fall: on the extraction the step peaks at 0.810 to 0.834 V and sags to 0.655 to 0.677 V (`make signoff` with leg B at 2.25 units; 0.808 to 0.828 and 0.591 to 0.658 V before the cascode-bias change), and VREF settles within 7.5 us of the last edge. The peak (<= 0.80 V) and sag (>= 0.735 V) rows of both benches are not met and stand in signoff/pending with three recorded attempts; the settle rows are met.
 
 ## Model
 
-model/amroc.va is a Verilog-A model of the macro for chip-level budgets, compiled with OpenVAF (`make model`) and loaded in ngspice with `pre_osdi build/model/amroc.osdi` in .control (or `osdi` in .spiceinit). Its ports are the macro's: VDDA, VSSA, PD, VREF, TRIM3..TRIM0. It covers:
+model/amroc.va is a Verilog-A model of the macro for chip-level budgets, compiled with OpenVAF (`make model`) and loaded in ngspice with `pre_osdi build/model/amroc.osdi` in .control (or `osdi` in .spiceinit). Its ports are the macro's, in the order of cells/amroc.spice: VDDA, VSSA, PD, VREF, RDY, VTS, TRIM3..TRIM0. It covers:
 
-- VREF = V0 + a1 dT + a2 dT^2 + b1 (VDDA - 3.3), dT = T - 27 C, driven through 100 ohm (the transistors' VREF has R3's 146 kohm source resistance: put no DC load on it in either);
+- VREF = V0 + a1 dT + a2 dT^2 + b1 (VDDA - 3.3), dT = T - 27 C, driven through 100 ohm (the transistors' VREF has R3's 150 kohm source resistance: put no DC load on it in either);
 - the supply current I0 (1 + g (VDDA - 2.0)) (1 + kt dT) awake and ipd0 exp(kpd (T - 105)) (1 + gpd (VDDA - 2.0)) with PD high (PD is high above VDDA/2);
 - below the start-up supply v_start, zero target and zero supply current, so a model powered at VDDA = 0 reports no reference (finding C3);
 - the wake: a dead time t_dead, counted by a second ddt state that grows while the macro is powered and awake and is cleared within about 20 ns otherwise, then a first-order settle of time constant tau (finding C8). OpenVAF is continuous-time, so there is no event function in it.
-- the trim: VREF scales by R3(code)/R3(1000) = 1 + (8 - code) trim_step, a TRIM bit counting as high above VDDA/2.
+- the trim: VREF scales by R3(code)/R3(1000) = 1 + (8 - code) trim_step, a TRIM bit counting as high above VDDA/2;
+- VTS = vts0 + vts1 dT + vts_c g(T) + vts_b (VDDA - 3.3) once the dead time ends, 0 in PD, through r_vts = 50 kohm (VT / 0.5 uA at 27 C), g(T) = (k/q) Tk ln(Tk / 300.15 K), the datasheet's curvature term.
 
-It does not represent the wake's overshoot: the highest VREF after a wake is a transistor figure (the peak rows above, at most 0.758 V extracted, over the seeds at fs_hot in `make crossings`).
+It does not represent the wake's overshoot: the highest VREF after a wake is a transistor figure (the peak rows above, at most 0.769 V extracted, over the seeds at tt).
 
 **How it is fitted.** The model bench (benches/model.py, the bench `model` of signoff/amroc.toml, cell amroc_core) runs at each corner on the extracted transistors through signoff's header and netlist: temperature sweeps of VREF and supply current from -40 to 105 C in 5 C steps at 2.0, 2.4, 2.8, 3.3 and 3.6 V, the power-down current from 27 to 105 C at 2.0 and 3.6 V, and the wakes from PD and after VDDA ramps of 1 us and 1 ms with the sign-off benches' sources and load. With numpy it fits V0, a1, a2 and b1 by least squares at 2.0, 2.8 and 3.6 V and -40, -25, ... 95 and 105 C; the current terms; v_start as the supply at which VREF enters its 0.5% band in the 1 ms ramp; t_dead as the longer time to 10% of final VREF from PD and after the 1 us ramp (each timed from where the model starts counting, PD's fall or v_start), and tau so that the settle from t_dead enters the 0.5% band when the slower of those two wakes does, so the model never reports VREF valid before the transistors in those modes. trim_step comes from the transistors' VREF at codes 0000 and 1111 against 1000, at 27 C and the corner's supply. It then simulates the compiled model on the same benches and compares VREF at 2.4 and 3.3 V and at the 19 temperatures that the fit did not use, and at the codes 0000, 0111, 1000 and 1111 (err_trim_mv; 0111 is not in the fit).
 
 **Agreement** (`signoff sim signoff/amroc.toml model`, extracted layout; model/parameters.md, made by `make model-table`, has every parameter and a .model card per corner):
 
-| corner | err_mv (limit 1.5) | wake from PD, model / transistors | after a 1 us ramp | after a 1 ms ramp |
-|---|---|---|---|---|
-| tt | 0.054 | 10.1 / 10.1 us | 9.6 / 8.8 us | 0 / 0 us |
-| ss_cold | 0.049 | 14.2 / 11.8 us | 14.1 / 14.1 us | 0 / 0 us |
-| ff_hot | 0.058 | 8.1 / 8.1 us | 7.5 / 6.9 us | 0 / 0 us |
-| sf_cold | 0.065 | 10.9 / 10.6 us | 10.8 / 10.8 us | 0 / 0 us |
-| fs_hot | 0.046 | 11.2 / 11.2 us | 10.5 / 9.8 us | 0 / 0 us |
+| corner | err_mv (limit 1.5) | wake from PD, model / transistors | after a 1 us ramp | after a 1 ms ramp | VTS, vts_err_mv |
+|---|---|---|---|---|---|
+| tt | 0.051 | 10.1 / 10.1 us | 9.6 / 8.8 us | 0 / 0 us | 0.059 |
+| ss_cold | 0.047 | 13.6 / 11.2 us | 13.4 / 13.4 us | 0 / 0 us | 0.059 |
+| ff_hot | 0.054 | 6.3 / 6.3 us | 5.7 / 5.1 us | 0 / 0 us | 0.058 |
+| sf_cold | 0.067 | 11.3 / 10.9 us | 11.2 / 11.2 us | 0 / 0 us | 0.058 |
+| fs_hot | 0.039 | 11.8 / 11.8 us | 11.1 / 10.3 us | 0 / 0 us | 0.060 |
 
-These figures are from `make model-table` with R1 at 137 units (the table and cards before it dated from before the cascode-bias change). The static agreement is 0.065 mV at worst, twenty times inside the limit, and at the trim codes 0000, 0111, 1000 and 1111 the model is within 0.063 mV of the transistors (err_trim_mv; trim_step 0.003066 to 0.003094 over the corners); the model's VREF at 27 C is within 0.03 mV of the transistors' and its tempco within 1.0 ppm/C (sf_cold: 22.4 against 23.3). The model's wake time is never shorter than the transistors' in these runs, and up to 2.4 us longer where the two modes differ (ss_cold from PD). Between the dead time and the band, one exponential does not follow the transistors' nearly straight slew (in the fit before the cascode-bias change, one time constant after the dead time the model was up to 0.25 V off; this run did not print that figure), so read the model's wake as the time at which VREF is valid, not as its waveform.
+These figures are from `make model-table` on the design with VTS, Q1 at two pnp units and leg B at 2.25 units. The static agreement is 0.067 mV at worst, twenty times inside the limit, and at the trim codes 0000, 0111, 1000 and 1111 the model is within 0.061 mV of the transistors (err_trim_mv; trim_step 0.002991 to 0.003019 over the corners); the model's VREF at 27 C is within 0.03 mV of the transistors' and its tempco within 0.7 ppm/C (sf_cold: 34.3 against 35.0; the sign-off run of `make signoff`). VTS is fitted by least squares on the same grid as VREF, and the model follows the transistors' VTS within 0.060 mV (about 0.03 C) on the comparison grid; vts_b, 1.5 to 1.6 mV/V, is the leg's own supply dependence. The model's wake time is never shorter than the transistors' in these runs, and up to 2.4 us longer where the two modes differ (ss_cold from PD). Between the dead time and the band, one exponential does not follow the transistors' nearly straight slew (one time constant after the dead time the model's VREF was 0.18 V off at tt from PD in the model bench's own run, err_dead_tau_pd_mv), so read the model's wake as the time at which VREF is valid, not as its waveform. The model's RDY marks its VREF entering the band, so it rises up to 4.8 us before the transistors' RDY, whose timer waits longer than the settle.
 
-**The planted fault that moves the model.** tests/faults/q2_four_units.patch wires Q2 as four units in place of eight, in the schematic and in the pnp array's layout alike (LVS still matches). Fitted to those transistors, the model follows them: at tt its VREF at 27 C is 0.6335 V and its tempco 621 ppm/C, while it still agrees with them within 0.08 mV (`signoff sim signoff/amroc.toml model --corner tt` in a patched copy, extracted). The faults check of `signoff run signoff/amroc.toml` plants it and requires the row model_vref_tt (the model's VREF at 27 C at tt, within vref_tt's 0.7425 to 0.7575 V) to fail; the faults check reruns a row's bench at each of the row's corners, so a row at one corner keeps that rerun to one refit of the model.
+**The planted fault that moves the model.** tests/faults/q2_half_units.patch wires Q2 as eight units in place of sixteen (2:8, the ratio 1:4), in the schematic and in the pnp array's layout alike (LVS still matches). Fitted to those transistors, the model follows them: at tt its VREF at 27 C is 0.6360 V and its tempco 658 ppm/C, while it still agrees with them within 0.06 mV (the faults check of `make signoff`, extracted). The faults check of `signoff run signoff/amroc.toml` plants it and requires the row model_vref_tt (the model's VREF at 27 C at tt, within vref_tt's 0.7425 to 0.7575 V) to fail; the faults check reruns a row's bench at each of the row's corners, so a row at one corner keeps that rerun to one refit of the model.
 
 ## Trim
 
-R3 is a fixed string of 39 units and one step (8 units in parallel), then four segments at its VSSA end of 1, 2, 4 and 8 steps (8, 4 and 2 units in parallel, and one unit), each shorted by a g5v0d10v5 NMOS switch whose gate is a TRIM bit at VDDA level. One step is R3(1000)/320, about 2.3 mV. A set bit shorts its segment, so a higher code gives a lower VREF; code 1000 is the untrimmed one, with R3(1000) = 40 units as before. The segments are cut from the array's own unit and drawn in a row of the resistor array (layout/res_array.py), so the step tracks R3. The switches are 56, 100, 187.5 and 375 um wide (L 0.5 um): each leaks about 0.92 nA when off at 105 C with its segment's voltage across it, on the leakiest NMOS (sf), against a 1 nA budget, and at code 1111 their on-resistance moves VREF by at most 0.45 mV (fs with low resistors, a crossing corner) between the trim point and the ends of temperature and supply, against 0.5 mV. The trim scales R3, and R3 scales both terms of the core current, so it sets VREF's value and leaves its tempco in ppm/C as it was (tc_trimmed_ppm in the trim bench: 20.1 to 22.8 ppm/C at the chosen code over the five corners).
+R3 is a fixed string of 40 units and one step (8 units in parallel), then four segments at its VSSA end of 1, 2, 4 and 8 steps (8, 4 and 2 units in parallel, and one unit), each shorted by a g5v0d10v5 NMOS switch whose gate is a TRIM bit at VDDA level. One step is R3(1000)/328, about 2.3 mV. A set bit shorts its segment, so a higher code gives a lower VREF; code 1000 is the untrimmed one, with R3(1000) = 41 units (40 before Q1 became two pnp units). The segments are cut from the array's own unit and drawn in a row of the resistor array (layout/res_array.py), so the step tracks R3. The switches are 56, 100, 187.5 and 375 um wide (L 0.5 um): each leaks about 0.90 nA when off at 105 C with its segment's voltage across it, on the leakiest NMOS (sf), against a 1 nA budget, and at code 1111 their on-resistance moves VREF by at most 0.45 mV (fs with low resistors, a crossing corner) between the trim point and the ends of temperature and supply, against 0.5 mV. The trim scales R3, and R3 scales both terms of the core current, so it sets VREF's value and leaves its tempco in ppm/C as it was (tc_trimmed_ppm in the trim bench: 23.1 to 38.0 ppm/C at the chosen code over the five corners).
 
-**Test procedure.** At 27 C and VDDA = 3.3 V, with PD low: write code 1000 and measure VREF; code = 1000 + round((VREF - 0.750 V) / 2.34375 mV), clamped to 0000..1111; write the code and measure VREF again; store it in the option bytes. The trim bench (benches/trim.py, the bench `trim`, cell amroc_core) runs this procedure on the extracted transistors in one ngspice run, so one mismatch draw, with the tester's code source driving the TRIM pins through 1 kohm. At the five corners it then sweeps every code at the corner's supply and temperature (monotonic, smallest and largest step), sweeps the chosen code over temperature (the trimmed tempco), takes codes 0000 and 1111 at -40 and 105 C, 2.0 and 3.6 V against the trim point (the switches' drift), and takes the off switches' leakage at 105 C in a second run of the switches alone at their schematic sizes. Over the 30 seeds it runs the procedure and the code sweep only.
+**Test procedure.** At 27 C and VDDA = 3.3 V, with PD low: write code 1000 and measure VREF; code = 1000 + round((VREF - 0.750 V) / 2.2866 mV), clamped to 0000..1111; write the code and measure VREF again; store it in the option bytes. The trim bench (benches/trim.py, the bench `trim`, cell amroc_core) runs this procedure on the extracted transistors in one ngspice run, so one mismatch draw, with the tester's code source driving the TRIM pins through 1 kohm. At the five corners it then sweeps every code at the corner's supply and temperature (monotonic, smallest and largest step), sweeps the chosen code over temperature (the trimmed tempco), takes codes 0000 and 1111 at -40 and 105 C, 2.0 and 3.6 V against the trim point (the switches' drift), and takes the off switches' leakage at 105 C in a second run of the switches alone at their schematic sizes. Over the 30 seeds it runs the procedure and the code sweep only.
 
 **The register.** rtl/amroc_trim.sv is a 4-bit register for the always-on domain (clk, rst_n, load, data[3:0] -> trim[3:0]): rst_n low clears it asynchronously to 1000, and a rising clk edge with load high takes data. Its outputs reach TRIM3..TRIM0 through the always-on controller's level shifters, as PD does. It is checked by:
 
@@ -167,13 +173,13 @@ R3 is a fixed string of 39 units and one step (8 units in parallel), then four s
 | trim_load (benches/trim_load.py) | the extracted transistors with the register through d_cosim: VDDA from zero in 1 us, reset to 1000 until 2 us, the loader writes 1111 at 31 us | vref_before_v, vref_after_v, move_mv, t_settle_load_us |
 | flow (benches/flow.py, flow/amroc_trim/) | the kit's stock OpenROAD flow on sky130hd (CORNERS = slow fast, 10 ns clock), then OpenROAD's timing on the routed database, one corner at a time with a 5% derate | setup and hold slack at both corners, route DRC and antenna violations, unrouted nets, cells |
 
-The wake rows are stated at a held code. After a ramp the register holds 1000 until the option-byte loader writes the stored code, so VREF settles untrimmed first (the flash read that fetches the code runs on it) and then moves by up to 7 steps; trim_load gives that move and the settle after the write (1.22 to 1.71 us over the five corners). tests/faults/trim_reset.patch (the register resets to 0000) is caught by the reset test: 21 of its 104 checks fail.
+The wake rows are stated at a held code. After a ramp the register holds 1000 until the option-byte loader writes the stored code, so VREF settles untrimmed first (the flash read that fetches the code runs on it) and then moves by up to 7 steps; trim_load gives that move and the settle after the write (1.22 to 1.72 us over the five corners). tests/faults/trim_reset.patch (the register resets to 0000) is caught by the reset test: 21 of its 104 checks fail.
 
 ## Layout
 
 ![amroc layout](doc/layout_amroc.png)
 
-The macro top is 361 x 377 um (136,070 um2), amroc_core 358 x 377 um (134,850 um2, `amroc_core.area_um2` in `signoff run signoff/amroc_core.toml` at a822e2e; 133,850 um2 before RDY's resets for a supply dip, 132,460 um2 before RDY was drawn). That is above the plan's 0.06 to 0.08 mm2: the blocks alone take 89,600 um2 (mirror 46,800, resistor array 19,900, OTA 11,300, start-up 10,300 with its three MIMs, pnp array 1,300), the mirror's 25 um fingers between tap strips (Magic's rule that p-diffusion lies within 15 um of an n-tap) make it tall, and the channels between the blocks take the rest. The mirror sits on the left with the start-up under it; the resistor array, the pnp array and the OTA stand on the right; VA, VB and VREF rise in the channel between them, away from the start-up's switching nodes, and VG runs over an N-well tied to VDDA along its whole route. C_VG, the capacitance on the mirror gates, is 36.6 to 38.1 pF at 100 kHz and 39.8 to 40.4 pF at 1 MHz over the five corners (`make cvg`, review/cvg.txt, extracted). Both drawn cells are DRC clean (the kit's KLayout deck and Magic's full rules) and match their schematics in LVS. The picture is made by scripts/plot_layout.py (`make layout-png`).
+The macro top is 407 x 377 um (153,400 um2), amroc_core 404 x 377 um (152,170 um2, `amroc_core.area_um2` in `signoff run signoff/amroc_core.toml`, `make signoff`; 134,850 um2 before VTS, the 2:16 pnp array and leg B's area). That is above the plan's 0.06 to 0.08 mm2: the blocks alone take 108,700 um2 (mirror 58,800, resistor array 20,500, OTA 11,300, start-up 10,300 with its three MIMs, rdy 6,000, pnp array 1,900), the mirror's 25 um fingers between tap strips (Magic's rule that p-diffusion lies within 15 um of an n-tap) make it tall, and the channels between the blocks take the rest. The mirror sits on the left with the start-up under it; the resistor array, the pnp array and the OTA stand on the right; VA, VB and VREF rise in the channel between them, away from the start-up's switching nodes, and VG runs over an N-well tied to VDDA along its whole route. VTS runs on met4 over a VSSA shield, from the mirror's bottom edge to the right-hand channel and up it to the pnp array, with a VSSA plate over the OTA's pair between them (doc/failures.rst, "VTS's sample kicked VREF"). C_VG, the capacitance on the mirror gates, was 36.6 to 38.1 pF at 100 kHz and 39.8 to 40.4 pF at 1 MHz over the five corners before leg B's change (`make cvg`, review/cvg.txt, extracted; not rerun since). Both drawn cells are DRC clean (the kit's KLayout deck and Magic's full rules) and match their schematics in LVS. The picture is made by scripts/plot_layout.py (`make layout-png`).
 
 ## Use
 
