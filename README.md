@@ -50,7 +50,7 @@ amroc_core also brings out OTA_OUT and VG side by side at its right edge, and am
 
 ## Results
 
-Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make signoff`, in the work tree of the commit that added VTS, made Q1 two pnp units and gave leg B 2.25 times its area; doc/failures.rst, "The slope's spread: the pnps' share"). Every row is met except the four supply-transient rows, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
+Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make signoff`, in the work tree of the commit that added VTS, made Q1 two pnp units and gave leg B 2.25 times its area, aa67f3e; doc/failures.rst, "The slope's spread: the pnps' share"). The clean-clone `.ci/run` of that commit gave the same figures, but for the trimmed error, which its test procedure's new step (R3(1000)/328) moved to -1.09 mV at worst. Every row is met except the four supply-transient rows, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
 
 | row | limit | worst | where | status | source | run |
 |---|---|---|---|---|---|---|
@@ -199,7 +199,7 @@ The macro top is 407 x 377 um (153,400 um2), amroc_core 404 x 377 um (152,170 um
 | `make flow` | runs the register through the stock OpenROAD flow by hand into build/flow and prints its figures (the bench `flow` does the same in `signoff run`) |
 | `make datasheet` | after `make test`, writes the datasheet's plots (doc/datasheet/) and its table of figures (doc/datasheet_figures.rst) from build/signoff and review/crossings_table.md, with matplotlib in build/plotenv |
 
-A whole `make test` takes about 16 to 24 minutes on 8 cores (943 s in .ci/run on a clean clone of 6dbc5d9 and 1,411 s on one of 1c26eba, each with an empty HOME and nothing else running), nearly all of it the sign-off's simulations of the extracted core. The model bench takes about 4 minutes a corner, most of it DC temperature sweeps that the kit's HSPICE compatibility mode (ngbehavior=hsa, which signoff sets) makes about three times slower; the Q2 fault refits it at tt alone. The stock flow takes about 2.5 minutes on one thread.
+A whole `make test` takes about 16 to 24 minutes on 8 cores (943 s in .ci/run on a clean clone of 6dbc5d9, 1,411 s on one of 1c26eba and 1,395 s on one of aa67f3e, the commit that added VTS, each with an empty HOME and nothing else running), nearly all of it the sign-off's simulations of the extracted core. The model bench takes about 4 minutes a corner, most of it DC temperature sweeps that the kit's HSPICE compatibility mode (ngbehavior=hsa, which signoff sets) makes about three times slower; the Q2 fault refits it at tt alone. The stock flow takes about 2.5 minutes on one thread.
 
 ## Tools
 
