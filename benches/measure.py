@@ -471,14 +471,20 @@ def supply(columns, edges, with_rdy=False):
     return figures, notes
 
 
-def box_tempco(temperature, vref):
-    """Box-method tempco (ppm/C) and VREF at 27 C."""
-    temperature, vref = sorted_sweep(temperature, vref)
+def temperature_sweep(temperature, values):
+    """A temperature sweep sorted, with at least 3 points covering -40 to 105 C."""
+    temperature, values = sorted_sweep(temperature, values)
     if len(temperature) < 3:
         raise MeasureError(f"{len(temperature)} points in the temperature sweep, need 3")
     if not _covers(temperature, TEMP_LOW, TEMP_HIGH):
         raise MeasureError(f"sweep {temperature[0]:g} to {temperature[-1]:g} C "
                            f"does not cover {TEMP_LOW:g} to {TEMP_HIGH:g} C")
+    return temperature, values
+
+
+def box_tempco(temperature, vref):
+    """Box-method tempco (ppm/C) and VREF at 27 C."""
+    temperature, vref = temperature_sweep(temperature, vref)
     vref27 = interpolate(temperature, vref, TEMP_NOMINAL)
     if vref27 <= 0:
         raise MeasureError(f"vref at 27 C is {vref27:g} V")
@@ -585,12 +591,7 @@ def vts_temperature(vts, v27, slope, curvature=VTS_CURVATURE):
 def vts_sensor(temperature, vts, curvature=VTS_CURVATURE):
     """Figures of a VTS temperature sweep: the fitted slope (mV/C), VTS at 27 C and the largest
     temperature error (C) over -40 to 105 C after the two-point calibration."""
-    temperature, vts = sorted_sweep(temperature, vts)
-    if len(temperature) < 3:
-        raise MeasureError(f"{len(temperature)} points in the temperature sweep, need 3")
-    if not _covers(temperature, TEMP_LOW, TEMP_HIGH):
-        raise MeasureError(f"sweep {temperature[0]:g} to {temperature[-1]:g} C "
-                           f"does not cover {TEMP_LOW:g} to {TEMP_HIGH:g} C")
+    temperature, vts = temperature_sweep(temperature, vts)
     if np.any(np.diff(vts) >= 0):
         raise MeasureError("VTS does not fall monotonically with temperature")
     v_low, v_high = (quadratic_at(temperature, vts, t) for t in VTS_CAL)

@@ -6,7 +6,9 @@
 XMA  dA   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884
 * leg B at the unit's W/L on 2.25 times its area (48 fingers of 25/12 in two halves): VREF moves
 * 21 mV per mV of its VT, against about 7 for each other unit, and its slope -56 uV/C per mV,
-* against +21 (A) and +19 (OUT); at one unit it carried 43% of VREF's mismatch variance
+* against +21 (A) and +19 (OUT); at one unit it carried 43% of VREF's mismatch variance. Its
+* longer channel moves against A and OUT at the skewed corners (box tempco 35 ppm/C at sf_cold,
+* 38.5 at fs_hot, against 23 at tt, extracted)
 XMBa dB   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=600 l=12 ad=174 as=196 pd=624 ps=663
 XMBb dB   VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=600 l=12 ad=174 as=196 pd=624 ps=663
 XMO1 dO1  VG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=800 l=8 ad=232 as=261 pd=832 ps=884

@@ -5,9 +5,10 @@
 * scales with the core current as the wake does
 XMC  DC   VG   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 ad=4.64 as=4.64 pd=17.16 ps=17.16
 XCC  CT   VCAS DC   VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4.64 as=4.64 pd=17.16 ps=17.16
-* timing capacitor: the one value that sets the delay after the start-up's release, 8.2 us at tt
-* on the extraction (1.5 times that at fs, 105 C, two thirds at sf, -40 C); the delay changes by
-* about 0.6 times any change of its area. layout/rdy.py reads w and l from this line
+* timing capacitor: the one value that sets the delay after the start-up's release, 7.4 us at tt
+* on the extraction (10.9 us at fs, 105 C, 5.2 us at sf, -40 C); the delay changes by about 0.6
+* times any change of its area. 13.5 um, not 15: leg B's larger gate on VG delays the release, and
+* RDY came 19.75 us after a 1 us ramp at ss_cold (row 20 us). layout/rdy.py reads w and l from this line
 XCT  CT   VSSA sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 * clamp: CT stops one VGS up, so the charge leg stays saturated and does not pull on VG when done
 XDC  CT   CT   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.16 as=1.16 pd=5.16 ps=5.16

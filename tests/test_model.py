@@ -326,20 +326,24 @@ meas tran vts80 find v(vts) at=80u
 """
 
 
-@pytest.fixture(scope="module")
-def model_run(tmp_path_factory):
+def run_model_deck(folder, deck):
+    """Compile model/amroc.va into folder, run deck (its {osdi} filled) in ngspice; its stdout."""
     for tool in ("openvaf", "ngspice"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
-    folder = tmp_path_factory.mktemp("va")
     osdi = folder / "amroc.osdi"
     subprocess.run(["openvaf", str(ROOT / "model" / "amroc.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
-    (folder / "t.sp").write_text(MODEL_DECK.format(osdi=osdi))
-    done = subprocess.run(["ngspice", "-b", "t.sp"], cwd=folder, capture_output=True, text=True,
-                          check=True)
+    (folder / "t.sp").write_text(deck.replace("{osdi}", str(osdi)))
+    return subprocess.run(["ngspice", "-b", "t.sp"], cwd=folder, capture_output=True, text=True,
+                          check=True).stdout
+
+
+@pytest.fixture(scope="module")
+def model_run(tmp_path_factory):
+    stdout = run_model_deck(tmp_path_factory.mktemp("va"), MODEL_DECK)
     values = {}
-    for line in done.stdout.splitlines():
+    for line in stdout.splitlines():
         words = line.replace("=", " = ").split()
         if len(words) >= 3 and words[1] == "=":
             values.setdefault(words[0], []).append(float(words[2]))
@@ -421,16 +425,8 @@ print vts[0] vts[1] vts[2]
 
 @pytest.mark.parametrize("load, share", [("1e12", 1.0), ("50k", 0.5)])
 def test_model_vts_over_temperature_through_its_source_resistance(tmp_path, load, share):
-    for tool in ("openvaf", "ngspice"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed")
-    osdi = tmp_path / "amroc.osdi"
-    subprocess.run(["openvaf", str(ROOT / "model" / "amroc.va"), "-o", str(osdi)], check=True,
-                   capture_output=True)
-    (tmp_path / "t.sp").write_text(VTS_DECK.format(osdi=osdi, load=load))
-    done = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          check=True)
-    vts = [float(line.split("=")[1]) for line in done.stdout.splitlines()
+    stdout = run_model_deck(tmp_path, VTS_DECK.replace("{load}", load))
+    vts = [float(line.split("=")[1]) for line in stdout.splitlines()
            if line.startswith("vts[")]
     # the datasheet's form at -40, 32.5 and 105 C; 50 kohm of load takes half (r_vts = 50 kohm)
     expected = [share * model.vts_value(VTS_TRUTH, t) for t in (-40.0, 32.5, 105.0)]
@@ -472,16 +468,8 @@ print v(vref)
 
 
 def test_model_trim_code_moves_vref_by_its_step(tmp_path):
-    for tool in ("openvaf", "ngspice"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed")
-    osdi = tmp_path / "amroc.osdi"
-    subprocess.run(["openvaf", str(ROOT / "model" / "amroc.va"), "-o", str(osdi)], check=True,
-                   capture_output=True)
-    (tmp_path / "t.sp").write_text(TRIM_DECK.format(osdi=osdi))
-    done = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          check=True)
-    vref = [float(line.split("=")[1]) for line in done.stdout.splitlines()
+    stdout = run_model_deck(tmp_path, TRIM_DECK)
+    vref = [float(line.split("=")[1]) for line in stdout.splitlines()
             if line.startswith("v(vref)")]
     # codes 0000, 1000, 1111, then TRIM3 just under and just over VDDA/2 (codes 0111 and 1111)
     assert vref == pytest.approx([0.81, 0.75, 0.6975, 0.7575, 0.6975], abs=1e-5)
