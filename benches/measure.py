@@ -13,6 +13,8 @@ FINAL_WINDOW = 2e-6      # final values: average over the last 2 us
 MIN_AFTER_EVENT = 60e-6  # data needed after the event
 RELEASE_RISE = 0.2       # n2 must rise above this for a discharge pulse
 RDY_VDDA_MIN = 1.0       # RDY counts as high only above VDDA/2 with VDDA at least this
+N2_HIGH = 0.4            # n2 above this arms the count of its next fall
+N2_LOW = 0.2             # an armed n2 below this counts one fall
 TEMP_LOW, TEMP_HIGH, TEMP_NOMINAL = -40.0, 105.0, 27.0
 VDD_LOW, VDD_HIGH = 2.0, 3.6
 COVER = 1e-6             # sweep end tolerance, fraction of the span
@@ -471,6 +473,84 @@ def supply(columns, edges, with_rdy=False):
     return figures, notes
 
 
+def n2_falls(n2, high=N2_HIGH, low=N2_LOW):
+    """Falls of n2 counted with hysteresis: each must rise above high before its fall below low
+    counts."""
+    count, armed = 0, False
+    for value in n2:
+        if value > high:
+            armed = True
+        elif armed and value < low:
+            count += 1
+            armed = False
+    return count
+
+
+def rdy_rises(t, rdy, vdda):
+    """Times of each low-to-high change of RDY, interpolated as rdy_rise does."""
+    t = np.asarray(t, dtype=float)
+    high = rdy_high(rdy, vdda)
+    times = []
+    for i in np.flatnonzero(~high[:-1] & high[1:]):
+        if rdy[i] > vdda[i] / 2:
+            # RDY already above VDDA/2 goes high where VDDA passes RDY_VDDA_MIN: take that
+            # crossing, as the crossing of RDY - VDDA/2 lies outside the two samples
+            fraction = (RDY_VDDA_MIN - vdda[i]) / (vdda[i + 1] - vdda[i])
+            times.append(float(t[i] + fraction * (t[i + 1] - t[i])))
+        else:
+            times.append(rdy_rise(t, rdy, vdda, float(t[i])))
+    return times
+
+
+def supply_last_rise(t, vdda, edge):
+    """Check the supply's last edge against VDDA: a rise of at least EDGE_STEP, flat from its end
+    to the end of the data."""
+    start, end = edge
+    if start < t[0] or end > t[-1]:
+        raise MeasureError(f"supply edge {start:g} to {end:g} s is outside the data "
+                           f"({t[0]:g} to {t[-1]:g})")
+    step = interpolate(t, vdda, end) - interpolate(t, vdda, start)
+    if step < EDGE_STEP:
+        raise MeasureError(f"VDDA moves {step * 1e3:.1f} mV over the edge {start:g} to {end:g} s: "
+                           "not the supply's rise")
+    values = np.concatenate((vdda[t >= end], [interpolate(t, vdda, end)]))
+    if values.max() - values.min() > FLAT:
+        raise MeasureError(f"VDDA moves by {(values.max() - values.min()) * 1e3:.1f} mV after "
+                           f"the edge's end at {end:g} s")
+
+
+def stall(columns, edge):
+    """Start-up through a supply that stalls below its range and then rises to it at edge
+    (node voltages and RDY). RDY's error is VREF's largest distance from final, in %, wherever
+    RDY is high; its time runs from the edge's end to RDY's last rise. RDY low at the end of the
+    data is an error."""
+    t = increasing_time(column(columns, "time"))
+    vdda, vref, n2, rdy = (column(columns, name) for name in ("vdda", "vref", "n2", "rdy"))
+    start, end = edge
+    supply_last_rise(t, vdda, edge)
+    if t[-1] < end + MIN_AFTER_EVENT - _tolerance(t):
+        raise MeasureError(f"data ends {(t[-1] - end) * 1e6:g} us after the edge, "
+                           f"need {MIN_AFTER_EVENT * 1e6:g} us")
+    final = time_average(t, vref, t[-1] - FINAL_WINDOW, t[-1])
+    t_wake = settle(t, vref, end, final)
+
+    # RDY
+    high = rdy_high(rdy, vdda)
+    if not high[-1]:
+        raise MeasureError("RDY is low at the end of the data")
+    rises = rdy_rises(t, rdy, vdda)
+    errors = np.abs(np.concatenate((vref[high], [interpolate(t, vref, rise) for rise in rises]))
+                    - final)
+    t_rdy = max(rises[-1] - end, 0.0) if rises else 0.0
+
+    return {"vref": final,
+            "n2_falls": float(n2_falls(n2)),
+            "n2_falls_stall": float(n2_falls(n2[t < start])),
+            "rdy_err_pct": float(errors.max()) / final * 100,
+            "t_wake_us": t_wake * 1e6,
+            "t_rdy_us": t_rdy * 1e6}, []
+
+
 def temperature_sweep(temperature, values):
     """A temperature sweep sorted, with at least 3 points covering -40 to 105 C."""
     temperature, values = sorted_sweep(temperature, values)
@@ -674,6 +754,10 @@ def figures_supply(columns, args):
     return supply(supply_probes(columns), [parse_edge(edge) for edge in args.edge], args.rdy)
 
 
+def figures_stall(columns, args):
+    return stall(supply_probes(columns), parse_edge(args.edge))
+
+
 def figures_tempco(columns, args):
     tc, vref27 = box_tempco(column(columns, "temp-sweep"), column(columns, "vref"))
     return {"tc_ppm": tc, "vref27": vref27}, []
@@ -721,9 +805,9 @@ def figures_vts_load(columns, args):
                            closes, parse_value(args.hold)), []
 
 
-KINDS = {"wake": figures_wake, "supply": figures_supply, "tempco": figures_tempco,
-         "line": figures_line, "loop": figures_loop, "window": figures_window,
-         "vts": figures_vts, "vts_load": figures_vts_load}
+KINDS = {"wake": figures_wake, "supply": figures_supply, "stall": figures_stall,
+         "tempco": figures_tempco, "line": figures_line, "loop": figures_loop,
+         "window": figures_window, "vts": figures_vts, "vts_load": figures_vts_load}
 
 
 # output
@@ -763,6 +847,11 @@ def parser():
                              help="a VDDA edge START:END, s, in time order (repeat for each)")
     supply_kind.add_argument("--rdy", action="store_true",
                              help="prints rdy_low_us, t_rdy_us and rdy_rerise_pct (needs rdy)")
+    stall_kind = kinds.add_parser("stall", help="start-up through a supply that stalls below "
+                                  "its range")
+    stall_kind.add_argument("file")
+    stall_kind.add_argument("--edge", required=True,
+                            help="the supply's last rise START:END, s")
     for kind, text in (("tempco", "box-method tempco"), ("line", "line sensitivity"),
                        ("loop", "loop gain margins"),
                        ("vts", "temperature sensor: slope and calibrated error")):

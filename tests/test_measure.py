@@ -781,6 +781,192 @@ def test_supply_cli_failures(tmp_path, args):
     assert result.stdout == ""
 
 
+# start-up through a stalled supply: VDDA to 1.3 V in 10 us, held, to 3.3 V from 110 to 111 us
+
+STALL_EDGE = (110e-6, 111e-6)
+
+
+def stall_columns(n2_pulses=(), rdy_pairs=((119e-6, None),), stall_vref=0.675, tau=1e-6,
+                  end=180e-6):
+    """VREF at stall_vref until the edge's end, then to 0.75 V with time constant tau; N2 at
+    1 V over each (start, stop) of n2_pulses; RDY at VDDA over each (rise, fall) of rdy_pairs
+    (fall None: high to the end)."""
+    times = [time for pair in [*n2_pulses, *rdy_pairs] for time in pair if time is not None]
+    t = np.union1d(supply_grid(end, [STALL_EDGE]), times)
+    vdda = np.interp(t, [0, 10e-6, *STALL_EDGE], [0, 1.3, 1.3, 3.3])
+    vref = np.where(t < STALL_EDGE[1], stall_vref,
+                    0.75 - (0.75 - stall_vref) * np.exp(-np.clip(t - STALL_EDGE[1], 0, None) / tau))
+    n2 = sum((pulse(t, start, stop, 1.0) for start, stop in n2_pulses), np.zeros_like(t))
+    high = np.zeros_like(t, dtype=bool)
+    for rise, fall in rdy_pairs:
+        high |= (t >= rise) & (t < (fall if fall is not None else np.inf))
+    return {"time": t, "vdda": vdda, "vref": vref, "n2": n2, "rdy": np.where(high, vdda, 0.0)}
+
+
+@pytest.mark.parametrize("pulses, falls, falls_stall", [
+    ([(20e-6, 25e-6)], 1, 1),
+    ([(20e-6, 25e-6), (60e-6, 65e-6)], 2, 2),
+    ([(120e-6, 125e-6)], 1, 0),
+    ([(20e-6, 25e-6), (120e-6, 125e-6)], 2, 1),
+    ([(109.5e-6, 110.5e-6)], 1, 0),                  # falls during the edge
+])
+def test_stall_n2_falls(pulses, falls, falls_stall):
+    result, _ = measure.stall(stall_columns(n2_pulses=pulses), STALL_EDGE)
+    assert (result["n2_falls"], result["n2_falls_stall"]) == (falls, falls_stall)
+
+
+@pytest.mark.parametrize("shape", ["ripple", "dip"])
+def test_stall_n2_inside_the_hysteresis_counts_no_fall(shape):
+    columns = stall_columns()
+    t = columns["time"]
+    if shape == "ripple":
+        columns["n2"] = 0.3 + 0.05 * np.sin(2 * np.pi * t / 5e-6)
+    else:
+        columns["n2"] = 0.5 - pulse(t, 50e-6, 55e-6, 0.2)
+    result, _ = measure.stall(columns, STALL_EDGE)
+    assert (result["n2_falls"], result["n2_falls_stall"]) == (0, 0)
+
+
+def test_n2_falls_must_rearm():
+    # the rise to 0.3 V does not re-arm: the second fall below 0.2 V does not count
+    assert measure.n2_falls(np.array([0, 0.5, 0.1, 0.3, 0.1, 0.5, 0.1])) == 2
+    assert measure.n2_falls(np.array([0.5, 0.3, 0.5, 0.21, 0.5])) == 0
+
+
+def test_stall_rdy_high_in_the_stall():
+    # RDY high from 20 us, with VREF 10% low until the edge
+    result, _ = measure.stall(stall_columns(rdy_pairs=[(20e-6, None)]), STALL_EDGE)
+    assert result["rdy_err_pct"] == pytest.approx(10.0, rel=1e-3)
+    assert result["t_rdy_us"] == 0.0
+
+
+def test_stall_rdy_high_after_vref_settles():
+    # RDY rises 15 us after the edge: VREF is 10% exp(-15) off
+    result, _ = measure.stall(stall_columns(rdy_pairs=[(126e-6, None)]), STALL_EDGE)
+    assert result["rdy_err_pct"] == pytest.approx(10 * math.exp(-15), rel=0.05)
+    assert result["t_rdy_us"] == pytest.approx(15.0, abs=0.03)
+
+
+def test_stall_rdy_error_at_the_interpolated_rise():
+    # VREF 0.55 V at the last sample before RDY's rise at 119 us: RDY crosses VDDA/2 halfway
+    # to the next sample, where VREF is halfway to 0.75 V, 13.3% low
+    columns = stall_columns()
+    last_low = np.flatnonzero(columns["time"] < 119e-6)[-1]
+    columns["vref"][last_low] = 0.55
+    result, _ = measure.stall(columns, STALL_EDGE)
+    assert result["rdy_err_pct"] == pytest.approx(40 / 3, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 0.675), (0.675, 0.6)])
+def test_stall_rdy_error_is_the_larger_of_two_intervals(first, second):
+    # VREF at first until 60 us, then at second; RDY high 30 to 40 us and from 80 us on
+    columns = stall_columns(rdy_pairs=[(30e-6, 40e-6), (80e-6, None)], stall_vref=second)
+    columns["vref"] = np.where(columns["time"] < 60e-6, first, columns["vref"])
+    result, _ = measure.stall(columns, STALL_EDGE)
+    assert result["rdy_err_pct"] == pytest.approx(20.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau", [1e-6, 2e-6])
+def test_stall_wake_time(tau):
+    # from 10% low to within 0.5%: tau ln(20) after the edge's end
+    result, _ = measure.stall(stall_columns(tau=tau), STALL_EDGE)
+    assert result["vref"] == pytest.approx(0.75, rel=1e-9)
+    assert result["t_wake_us"] == pytest.approx(tau * math.log(20) * 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("pairs, t_rdy", [
+    ([(119e-6, None)], 8.0),
+    ([(20e-6, 30e-6), (119e-6, None)], 8.0),
+    ([(115e-6, 116e-6), (121e-6, None)], 10.0),
+    ([(50e-6, None)], 0.0),
+])
+def test_stall_rdy_time_to_the_last_rise(pairs, t_rdy):
+    result, _ = measure.stall(stall_columns(rdy_pairs=pairs), STALL_EDGE)
+    assert result["t_rdy_us"] == pytest.approx(t_rdy, abs=0.03)
+
+
+def test_stall_rdy_rise_where_vdda_passes_1_volt():
+    # RDY follows VDDA from 0: high where the ramp passes 1 V, at 10 us / 1.3
+    columns = stall_columns(rdy_pairs=[(0.0, None)])
+    rises = measure.rdy_rises(columns["time"], columns["rdy"], columns["vdda"])
+    assert rises == pytest.approx([10e-6 / 1.3], rel=1e-6)
+    result, _ = measure.stall(columns, STALL_EDGE)
+    assert result["t_rdy_us"] == 0.0
+    assert result["rdy_err_pct"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_stall_cli_raw(tmp_path):
+    columns = stall_columns(n2_pulses=[(20e-6, 25e-6), (120e-6, 125e-6)], tau=2e-6)
+    columns["xdut.xcore.xsu_n2"] = columns.pop("n2")
+    write_raw(tmp_path / "stall.raw", columns)
+    result = run("stall", "stall.raw", "--edge", "110u:111u", signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["vref", "n2_falls", "n2_falls_stall", "rdy_err_pct", "t_wake_us",
+                            "t_rdy_us"]
+    assert values["vref"] == pytest.approx(0.75, rel=1e-5)
+    assert (values["n2_falls"], values["n2_falls_stall"]) == (2, 1)
+    assert values["rdy_err_pct"] == pytest.approx(10 * math.exp(-4), rel=0.05)
+    assert values["t_wake_us"] == pytest.approx(2 * math.log(20), rel=0.01)
+    assert values["t_rdy_us"] == pytest.approx(8.0, abs=0.03)
+
+
+@pytest.mark.parametrize("pairs", [[(20e-6, 150e-6)], []])
+def test_stall_rdy_low_at_the_end(pairs):
+    with pytest.raises(MeasureError, match="low at the end"):
+        measure.stall(stall_columns(rdy_pairs=pairs), STALL_EDGE)
+
+
+@pytest.mark.parametrize("name", ["time", "vdda", "vref", "n2", "rdy"])
+def test_stall_missing_column(name):
+    columns = stall_columns()
+    del columns[name]
+    with pytest.raises(MeasureError, match=name):
+        measure.stall(columns, STALL_EDGE)
+
+
+@pytest.mark.parametrize("edge, match", [
+    ((170e-6, 190e-6), "outside the data"),
+    ((50e-6, 51e-6), "not the supply's rise"),       # in the stall
+    ((111e-6, 112e-6), "not the supply's rise"),     # after the rise
+    ((100e-6, 110.5e-6), "after the edge's end"),    # ends halfway up
+])
+def test_stall_edge_that_does_not_match_vdda(edge, match):
+    with pytest.raises(MeasureError, match=match):
+        measure.stall(stall_columns(), edge)
+
+
+def test_stall_falling_edge_fails():
+    columns = stall_columns()
+    columns["vdda"] = np.interp(columns["time"], [0, 10e-6, *STALL_EDGE], [0, 3.3, 3.3, 1.3])
+    with pytest.raises(MeasureError, match="not the supply's rise"):
+        measure.stall(columns, STALL_EDGE)
+
+
+def test_stall_run_too_short_after_the_edge():
+    with pytest.raises(MeasureError, match="60"):
+        measure.stall(stall_columns(end=170e-6), STALL_EDGE)
+
+
+@pytest.mark.parametrize("args", [
+    ["stall", "stall.raw"],
+    ["stall", "stall.raw", "--edge", "110u-111u"],
+    ["stall", "stall.raw", "--edge", "111u:110u"],
+    ["stall", "stall.raw", "--edge", "110u:x"],
+    ["stall", "none.raw", "--edge", "110u:111u"],
+    ["stall", "no_rdy.raw", "--edge", "110u:111u"],
+])
+def test_stall_cli_failures(tmp_path, args):
+    columns = stall_columns()
+    columns["xdut.xcore.xsu.n2"] = columns.pop("n2")
+    write_raw(tmp_path / "stall.raw", columns)
+    del columns["rdy"]
+    write_raw(tmp_path / "no_rdy.raw", columns)
+    result = run(*args, signoff_dir=tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 # tempco
 
 def parabola(temperature, vertex, curvature, v0=0.75):
