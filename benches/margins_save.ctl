@@ -6,7 +6,7 @@ save @m.xdut.xcore.xota.xm3.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xot
 save @m.xdut.xcore.xota.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xota.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 save @m.xdut.xcore.xota.xm5.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcore.xota.xm5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 save @m.xdut.xcore.xmir.xma.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xma.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-save @m.xdut.xcore.xmir.xmb.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xmb.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xdut.xcore.xmir.xmba.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xmba.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 save @m.xdut.xcore.xmir.xmo1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xmo1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 save @m.xdut.xcore.xmir.xmo2.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xmo2.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 save @m.xdut.xcore.xmir.xca.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xmir.xca.msky130_fd_pr__pfet_g5v0d10v5[vdsat]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working cases by hand from the kit's model cards. Their findings R1 to R8 are below, each with the case that fails, its severity, the fix, and the test or run that covers it now. A second reading of the plan and the specification later raised cases C1 to C3, and the review after the first circuit raised C4 to C8. No requirement was eased for any of them. C5 to C7 concern the 4-bit trim and its register, and C8 the Verilog-A model. The plan's second release (supply transients, a ready flag, noise, curvature correction, a temperature-sensor output and the integrator's views) had the same review, whose findings are S1 to S5, and two repairs found in the measurements before it, T1 (the tempco's spread over mismatch) and T2 (the start-up's hold). Those marked open are not built yet.
+The plan was reviewed before any design work by reviewers who had no part in it, working cases by hand from the kit's model cards. Their findings R1 to R8 are below, each with the case that fails, its severity, the fix, and the test or run that covers it now. A second reading of the plan and the specification later raised cases C1 to C3, and the review after the first circuit raised C4 to C8. No requirement was eased for any of them. C5 to C7 concern the 4-bit trim and its register, and C8 the Verilog-A model. The plan's second release (supply transients, a ready flag, noise, curvature correction, a temperature-sensor output and the integrator's views) had the same review, whose findings are S1 to S5, and two repairs found in the measurements before it, T1 (the tempco's spread over mismatch) and T2 (the start-up's hold). The review after the second release's first landing raised U1 to U6; U1 to U3 are below. Those marked open are not built yet.
 
 The design runs quoted here come from `make review-runs` (review/r1.toml, r2.toml, r5.toml and r6.toml, run by `signoff sim` with review/review_post.py; output in review/results.txt with the command of each run), `make margins` (review/margins.txt), `make crossings` (review/crossings.toml, output in review/crossings_table.md and review/crossings_mismatch.txt), `make cvg` (review/cvg.txt) and `make test` (`signoff run` on each configuration in signoff/). The review runs and the margins simulate the schematic, and so do the figures of R1 to R8 and C2, taken before the core was drawn; since then `make test`, `make crossings` and `make cvg` simulate amroc_core's extracted layout, and figures from them are marked extracted.
 
@@ -129,5 +129,20 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
      - major
      - Every wake bench prints the settled N2 (n2_v). MN19 is 24/1 in place of 4/1, which takes the settled N2 at tt and the hot corners from 11 to 48 mV down to 4 to 20 mV; at ss_cold, where MN19 stays below its threshold, N2 settles near 60 mV. The row's bound follows the discharge devices' leakage at the corner's temperature (review/n2_leak.sp): 50 mV at tt and 105 C, where the three leak up to 1.05 nA (sf) there, and 0.15 V at -40 C, where they leak 11 pA up to 0.2 V.
      - Rows n2_settled (tt, ff_hot, fs_hot), n2_settled_cold (ss_cold, sf_cold) and n2_settled_mismatch (30 seeds at tt). `make crossings` runs the wake benches at ss, 105 C too; the rows name their corners, so there the figure is printed, not gated: N2 settles at 5.0 and 5.4 mV at ss, 105 C, 2.0 and 3.6 V, and at 62 mV at ss, -40 C, 3.6 V (extracted, at 91ebb6a and again at a822e2e). On the extraction (`signoff sim signoff/amroc.toml wake_pd`): N2 settles at 4 to 11 mV at tt and the hot corners, 17 mV at sf_cold and 52 mV at ss_cold (36, 22, 31, 43 and 64 mV before), and over the 30 seeds at tt at 30 to 46 mV before the change (schematic 9 to 14 mV after it).
+   * - U1
+     - A slow supply ramp at ss, -40 C passes 1.2 to 1.4 V: the start-up and the core cycle (N2 between 0.1 and 1.25 V, a period near 13.5 us, VREF between 0.27 and 0.73 V), and RDY rose for 7 us at VDDA 1.02 V (tt) and for 49 us at 1.22 V (sf, -40 C) with VREF 12 to 88% from final.
+     - major, open
+     - The mechanism was found by probing (doc/failures.rst, "Start-up cycling below the supply range"): below 1.55 to 1.64 V at the cold corners the OTA's output cannot take VG low enough for the core to hold its current, the core settles under the start-up's release point, and the discharge and the OTA's floor alternate. The fix planned is a hold-off of the charger below about 1.5 to 1.8 V; three forms were built on the schematic and none was kept, so the stall rows that fail stand in signoff/pending.
+     - Bench stall (VDDA to 1.2, 1.3, 1.4 or 1.5 V in 10 us, 100 us there, then to the corner's supply in 1 us) with rows stall_n2_falls (at most one fall), stall_rdy_err (VREF within 0.5% whenever RDY is high), stall_vref, stall_t_wake and stall_t_rdy at every corner, and its 1.3 V case over the 30 seeds at sf_cold in `make crossings`. On the extraction N2 falls twice at tt (1.2 and 1.3 V), ss_cold (1.4 V) and sf_cold (1.2 V), and at fs_hot with 1.5 V RDY is high when the rise to 3.6 V takes VREF 13.3% from final; the wake and RDY rows after the stall are met (figures in the README).
+   * - U2
+     - A VDDA hold-off that lands above 2.0 V at a cold corner or seed leaves every wake there dead, since the native pair at sf_cold stays saturated only above about 1.92 V, and the stall rows alone would pass a dead core.
+     - blocker, on the fix of U1
+     - Any hold-off is biased from the replica, releases at or below 1.8 V at ss_cold and sf_cold over the 30 seeds and holds to at least 1.5 V at every corner. The three attempts recorded for U1 show why none was kept: a threshold from copies of the replica's native diode released at 2.16 V at ff, 105 C, where that diode runs under 4 VT and its copies carry 1.3 times its current, and each form let the start-up fire at 0.9 to 1.1 V in the first microseconds of a ramp, before the replica's references had settled.
+     - The wake rows at every corner and over the seeds, and the stall bench's VREF and wake rows, which hold with today's start-up (no hold-off).
+   * - U3
+     - Leg B (two 600/12) leaves legs A and OUT (800/8) at the skewed corners: box tempco 35.0 ppm/C at sf_cold and 38.5 at fs_hot against 23.2 at tt (20.4 to 23.3 before leg B changed).
+     - major, open
+     - Planned: every matched leg from one 400/4 unit in series-parallel at today's gate area. Built on the schematic, it put VREF at 0.700 V and the box tempco at 144 to 153 ppm/C, since the kit's PMOS model makes the upper devices of a string too strong (doc/failures.rst, "Mirror legs as series strings of one unit"). Identical legs of one unit (800/8, two 500/10 or two 600/12) bring the corners within 3 ppm/C of tt but raise the spread over the seeds (to 40 to 46 ppm/C), sigma(VREF) (4.75 to 5.8 mV for the smaller two) or RDY's time after a 1 us ramp (the largest). Not changed.
+     - Rows tempco (every corner), tempco_mismatch and vref_sigma (30 seeds), t_rdy_ramp_1us. Today: 23.2 to 38.5 ppm/C over the five corners, 20.2 to 33.8 over the seeds and 4.4 mV (extracted, the clean-clone run of f959086's design).
 
 The reviewers also checked and found sound the current budget and its growth, the mirror's PD leakage at 105 C, the VREF time constant, the natives' enhancement devices in PD, the supply currents taken from transients, and the sign-off CPU time. The current budget holds: 15.4 uA at 3.6 V and tt, and 1.012 for 3.6 V over 2.0 V at worst.

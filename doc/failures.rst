@@ -226,3 +226,25 @@ Switching a discharged 5 pF onto VTS moved VREF by 0.22 to 0.27 mV (vts_load, tt
 RDY later with leg B's area
 ---------------------------
 Leg B's larger gate adds about 6,000 um2 to VG; the discharge then takes longer to pull VG down, and the release came 1 to 2 us later (10.9 us after a 1 us ramp at ss_cold). With the 15 um timing capacitor RDY rose 19.75 us after that ramp, against the row's 20 us (ramp_1us, ss_cold, extracted). The capacitor is now 13.5 um a side: 18.9 us there, and 16.9 us after PD at fs_hot, with VREF within 0.03% of its final value when RDY rises.
+
+Start-up cycling below the supply range
+---------------------------------------
+In a slow supply ramp the start-up fired more than once. Probed on the extraction at f959086 with VDDA rising from 1.0 to 1.8 V in 800 us (ss_cold): N2 fell at VDDA = 1.365, 1.376 and 1.388 V, 11.5 us apart, and then once more at 1.576 V; at sf_cold it fell at 1.216 and 1.643 V, at tt at 1.035 and 1.331 V. Between the falls VG sat at the OTA's floor, 0.21 to 0.28 V, one native VGS under VA: the pair's output device cannot take VG lower, so below about 1.55 V (ss_cold) to 1.64 V (sf_cold) the mirror's VSG is too small for the core to hold its working current. The core then settles at 45 to 60% of it, below the start-up's release point (77%), and the charger refills N2. The discharge takes VG the last 30 mV that the OTA cannot, in weak inversion 1.8 times the current, the current passes the release point, N2 falls, the discharge stops, VG returns to the OTA's floor and the current collapses again: a relaxation of about 12 us, and VREF swings between 0.3 and 0.75 V meanwhile (`signoff sim` of a slow-ramp copy of ramp_1ms probing N2, S, VG, VCAS, NB, LG, the OTA's tail and RDY's nodes). Where the swing dies out N2 stays part way up (0.6 V at tt with VDDA at 1.3 V) and falls again once VDDA passes the core's need.
+
+The stall bench (benches/stall.sp) holds VDDA at 1.2 to 1.5 V for 100 us and then raises it to the corner's supply in 1 us. On the extraction at f959086 N2 fell twice at tt (1.2 and 1.3 V), ss_cold (1.4 V) and sf_cold (1.2 V); at fs_hot with 1.5 V the core ran during the stall, RDY rose, and the 1 us rise to 3.6 V took VREF 13.3% from final with RDY high. The cure planned is a hold-off that keeps N2 low below about 1.5 to 1.8 V. Three forms were built on the schematic and none was kept; the rows stall_n2_falls and stall_rdy_err stay in signoff/pending.
+
+- Attempt 1: RH (17 units of R_rep's resistor, about 3.4 Mohm) from VDDA to a node H sunk by copies of the replica's native diode MN14, so that H = VDDA - c (VGS(MN12) - VGS(MN14)); that difference is 0.68 to 0.76 V over the five corners at -40, 27 and 105 C (one-device runs at 0.2 uA). A PMOS pair of 8:1, H against VSSA, drove a hold device on N2. In the 800 us ramp the hold released at 1.54 V (tt), 1.56 and 1.57 V at the cold corners and 1.63 V at fs_hot, but at 2.16 V at ff_hot: MN14 runs at VDS = VGS = 37 mV there, under 4 VT, and its copies at H carried 1.32 times its current. On the ramp's first 10 us the start-up also fired at VDDA of 1.0 to 1.13 V, before the replica had settled and the copies could pull H down.
+- Attempt 2: the pair compared H with MN14's own gate Y, so that the copies match at the threshold, and a second input on X held while the replica lacked headroom. The cold corners and tt released once, at 1.54 to 1.67 V (fs_hot at 1.54 V after a first fire at 1.0 V), but at ff_hot H stayed pinned within 25 mV of Y from 1.1 to 2.1 V: near VDS = Y the copies are no current source, so H hardly moves with VDDA and the comparator never decides. Worked with the one-device figures, the threshold Y + c (VGS(MN12) - VGS(MN14)) spans 0.29 V from ss_cold to ff_hot, the whole window from 1.5 to 1.8 V.
+- Attempt 3: the sink from MP11's current through an NMOS mirror, an NMOS comparator on H (its threshold falling with temperature against MP11's current, which rises 1.5 times at ff, 105 C), a native in series gated by X, and MIMs that start H low and the hold high on a ramp. With RH at 10 units it released at 1.32 (fs_hot) to 1.67 V (ss_cold), and every corner but ss_cold still fired at 0.9 to 1.1 V in the first microseconds of the ramp, where the starved sink leaves H near VDDA while the charger already fills N2.
+
+The three share one fault: every reference that the replica offers at the bottom of the range (its current, its native diode) is itself starved or distorted there, while the charger is not. A hold-off needs a reference that settles before the charger can fire, a threshold flat within 0.3 V over process and temperature, and a sink that stays a current source at ff, 105 C.
+
+Mirror legs as series strings of one unit
+-----------------------------------------
+Leg B (two 600/12 devices) and legs A and OUT (800/8) move apart at the skewed corners (box tempco 35.0 ppm/C at sf_cold and 38.5 at fs_hot against 23.2 at tt, extracted). Both sizes sit in one model bin of the kit's 5 V PMOS (L 8 to 20.2 um; a 400/4 or 25/4 finger falls in the next, L 4 to 8 um), so the drift comes from the model's change with L inside the bin, not from a change of bin. Every leg was rebuilt on the schematic from one 400/4 unit in series-parallel, A and each OUT unit 2 x 2 and B 3 x 3, today's gate area on VG. VREF came out at 0.700 V and the box tempco at 144 to 153 ppm/C over the five corners (tempco, schematic; 115 to 167 ppm/C over the 30 seeds at tt). In the circuit at tt leg B carried 4.3% more than leg A. The kit's model lowers the current of a device whose source sits below its bulk by exp(-0.68 dV/UT) at 27 C (0.74 at -40 C, 0.60 at 105 C) and not by exp(-dV/UT), so the upper devices of a string are too strong: three in series carry 1.045 (-40 C), 1.043 (27 C) and 1.003 (105 C) times two-thirds of two in series, one device's runs at each temperature; L = 2 and L = 8 strings show the same. Not drawn. With one unit at equal W/L, a leg's area grows with the square of its string's height, so one L for every leg, B at 2.25 times A's area and today's gate area on VG cannot all hold. Identical legs, the other way to one unit (schematic, tempco at the five corners and 30 seeds at tt, ramp_1us and loop at ss_cold):
+
+- every leg one 800/8 (25,600 um2 on VG): 20.5 to 25.7 ppm/C over the corners, 21.1 to 45.8 over the seeds, sigma(VREF) 5.8 mV, RDY 14.4 us after a 1 us ramp at ss_cold, phase margin 59.0 deg;
+- every leg two 500/10 in parallel (40,000 um2): the same corners, 21.0 to 41.6 over the seeds, sigma 4.75 mV;
+- every leg two 600/12 in parallel (57,600 um2): the same corners, 20.6 to 40.2 over the seeds, sigma 4.4 mV, RDY 18.9 us on the schematic (3.5 us less than the extraction gave for today's design), phase margin 72.7 deg.
+
+Each trades the skewed corners against the spread over the seeds, sigma(VREF) or RDY's room after a 1 us ramp, so the legs stay as they are (B two 600/12, A and OUT 800/8).
