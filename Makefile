@@ -89,7 +89,8 @@ review-runs:
 	@cat review/results.txt
 
 # the sign-off benches at seven more corners where the ranges cross, and 30 seeds at two corners
-# (the stall at 1.3 V over the seeds at sf_cold);
+# (the stall at 1.3 V over the seeds at sf_cold); review/crossings.toml also holds VTS's error over
+# the 30 seeds at tt, which left CI to keep its time;
 # outside CI; the seeds run whatever the corners' verdict, and the target ends with that verdict's status
 crossings: crossings-corners crossings-seeds
 	@status=$$(cat build/crossings.status); echo "signoff run review/crossings.toml exited $$status"; exit $$status

@@ -280,9 +280,23 @@ def release_time(t, n2, t_event, rise=RELEASE_RISE):
     return falls[-1]
 
 
-def wake(columns, t_event, need_release=False, rdy_from=None):
+def fire_vdda(t, n2, vdda, high=N2_HIGH):
+    """VDDA where n2 first rises through high (the start-up's first firing), interpolated."""
+    t, n2, vdda = (np.asarray(x, dtype=float) for x in (t, n2, vdda))
+    above = np.flatnonzero(n2 > high)
+    if len(above) == 0:
+        raise MeasureError(f"n2 never rises above {high:g} V: the start-up never fires")
+    i = above[0]
+    if i == 0:
+        raise MeasureError("n2 is above its firing level at the start of the data")
+    fraction = (high - n2[i - 1]) / (n2[i] - n2[i - 1])
+    return float(vdda[i - 1] + fraction * (vdda[i] - vdda[i - 1]))
+
+
+def wake(columns, t_event, need_release=False, rdy_from=None, with_fire=False):
     """Wake-up figures and notes from time, vref, n2 and s (node voltages only, so that the
-    same bench runs on the schematic and on the extracted netlist)."""
+    same bench runs on the schematic and on the extracted netlist). with_fire adds VDDA at the
+    start-up's first firing (needs vdda)."""
     t = increasing_time(column(columns, "time"))
     vref, n2, s = (column(columns, name) for name in ("vref", "n2", "s"))
     if not t[0] <= t_event < t[-1]:
@@ -305,6 +319,8 @@ def wake(columns, t_event, need_release=False, rdy_from=None):
         figures["release_us"] = (release - t_event) * 1e6
     figures["s_v"] = float(np.max(s[t >= t_event]))
     figures["n2_v"] = time_average(t, n2, start, t[-1])
+    if with_fire:
+        figures["vdda_fire_v"] = fire_vdda(t, n2, column(columns, "vdda"))
     if rdy_from is not None:
         if not t[0] <= rdy_from <= t_event:
             raise MeasureError(f"RDY search start {rdy_from:g} s is not between the data's start "
@@ -736,7 +752,8 @@ def wake_probes(columns):
 
 def figures_wake(columns, args):
     rdy_from = None if args.rdy_from is None else parse_value(args.rdy_from)
-    return wake(wake_probes(columns), parse_value(args.event), args.need_release, rdy_from)
+    return wake(wake_probes(columns), parse_value(args.event), args.need_release, rdy_from,
+                args.fire_vdda)
 
 
 def supply_probes(columns):
@@ -841,6 +858,8 @@ def parser():
                            help="fail when n2 shows no discharge pulse")
     wake_kind.add_argument("--rdy-from", help="time from which RDY's first rise is sought, s; "
                            "prints t_rdy_us and rdy_early_pct (needs rdy and vdda)")
+    wake_kind.add_argument("--fire-vdda", action="store_true",
+                           help="prints vdda_fire_v, VDDA at the start-up's first firing (needs vdda)")
     supply_kind = kinds.add_parser("supply", help="VREF and N2 through supply edges")
     supply_kind.add_argument("file")
     supply_kind.add_argument("--edge", action="append", required=True,

@@ -1,5 +1,5 @@
 * amroc start-up: replica-held charger, discharge on a core-fed native diode
-.subckt startup VDDA VSSA PD PDB VG VCAS NB S VREF LG N2 X
+.subckt startup VDDA VSSA PD PDB VG VCAS NB S VREF LG N2
 
 * flat replica current: (VGS(MN12) - VGS(MN14)) / R, about 0.2 uA at any VDDA
 * MN11 follows B from VDDA, MN12 senses A and holds B, MN14 and MN15 mirror it into MP11
@@ -45,7 +45,6 @@ XCK  VDDA  B    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * sf, -40 C, 3.6 V: A has about 40 fF of wiring besides MN12's gate, B its two MIMs). 0.2 pF from A
 * to B keeps A one VGS below B
 XCA  A     B    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
 
 * keep-alive: half of MP11 into NB, so NB sits near its threshold before the core conducts
 * and the release follows the core current without first charging NB from VSSA

@@ -132,13 +132,13 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
    * - U1
      - A slow supply ramp at ss, -40 C passes 1.2 to 1.4 V: the start-up and the core cycle (N2 between 0.1 and 1.25 V, a period near 13.5 us, VREF between 0.27 and 0.73 V), and RDY rose for 7 us at VDDA 1.02 V (tt) and for 49 us at 1.22 V (sf, -40 C) with VREF 12 to 88% from final.
      - major, open
-     - The mechanism was found by probing (doc/failures.rst, "Start-up cycling below the supply range"): below 1.55 to 1.64 V at the cold corners the OTA's output cannot take VG low enough for the core to hold its current, the core settles under the start-up's release point, and the discharge and the OTA's floor alternate. The fix planned is a hold-off of the charger below about 1.5 to 1.8 V; three forms were built on the schematic and none was kept, so the stall rows that fail stand in signoff/pending.
-     - Bench stall (VDDA to 1.2, 1.3, 1.4 or 1.5 V in 10 us, 100 us there, then to the corner's supply in 1 us) with rows stall_n2_falls (at most one fall), stall_rdy_err (VREF within 0.5% whenever RDY is high), stall_vref, stall_t_wake and stall_t_rdy at every corner, and its 1.3 V case over the 30 seeds at sf_cold in `make crossings`. On the extraction N2 falls twice at tt (1.2 and 1.3 V), ss_cold (1.4 V) and sf_cold (1.2 V), and at fs_hot with 1.5 V RDY is high when the rise to 3.6 V takes VREF 13.3% from final; the wake and RDY rows after the stall are met (figures in the README).
+     - The mechanism was found by probing (doc/failures.rst, "Start-up cycling below the supply range"): below 1.55 to 1.64 V at the cold corners the OTA's output cannot take VG low enough for the core to hold its current, the core settles under the start-up's release point, and the discharge and the OTA's floor alternate. The cure tried is a hold-off of the charger below about 1.6 V. Four forms were built; the fourth, two native followers of one NMOS VGS compared through resistor taps, met every stall row on the extraction, but it delayed RDY after a 1 us ramp at ss_cold past 20 us and let RDY rise early in a 1 ms ramp at fs, 105 C, so it is not in the macro and the failing stall rows stand in signoff/pending.
+     - Bench stall (VDDA to 1.2, 1.3, 1.4 or 1.5 V in 10 us, 100 us there, then to the corner's supply in 1 us) with rows stall_n2_falls (at most one fall), stall_rdy_err (VREF within 0.5% whenever RDY is high), stall_vref, stall_t_wake and stall_t_rdy at every corner, and its 1.3 V case over the 30 seeds at sf_cold in `make crossings`. With today's start-up N2 falls twice at tt (1.2 and 1.3 V), ss_cold (1.4 V) and sf_cold (1.2 V), and at fs_hot with 1.5 V RDY is high when the rise to 3.6 V takes VREF 13.3% from final; the vref, wake and RDY-time rows after the stall are met (figures in the README). Over the 30 seeds at sf_cold at 1.3 V (`signoff sim`, extracted) N2 falls once in 24 samples, twice in 4 and seven times in 2, and VREF is within 0.12% whenever RDY is high.
    * - U2
      - A VDDA hold-off that lands above 2.0 V at a cold corner or seed leaves every wake there dead, since the native pair at sf_cold stays saturated only above about 1.92 V, and the stall rows alone would pass a dead core.
-     - blocker, on the fix of U1
-     - Any hold-off is biased from the replica, releases at or below 1.8 V at ss_cold and sf_cold over the 30 seeds and holds to at least 1.5 V at every corner. The three attempts recorded for U1 show why none was kept: a threshold from copies of the replica's native diode released at 2.16 V at ff, 105 C, where that diode runs under 4 VT and its copies carry 1.3 times its current, and each form let the start-up fire at 0.9 to 1.1 V in the first microseconds of a ramp, before the replica's references had settled.
-     - The wake rows at every corner and over the seeds, and the stall bench's VREF and wake rows, which hold with today's start-up (no hold-off).
+     - blocker, on the fix of U1; open with it
+     - Any hold-off is biased from the replica, releases at or below 1.8 V at ss_cold and sf_cold over the 30 seeds and holds to at least 1.5 V at every corner. The four attempts recorded for U1 show how each failed it: copies of the replica's native diode released at 2.16 V at ff, 105 C, where that diode runs under 4 VT; the follower form released at 1.61 to 1.66 V at the five corners and at 1.47 to 1.75 V over the 30 seeds at the cold corners (schematic), within the bounds, but one ss_cold seed released below the core's need.
+     - The wake rows at every corner and over the seeds, and the stall bench's VREF and wake rows, which hold with today's start-up (no hold-off). The 1 ms ramp prints vdda_fire_v, VDDA where the start-up first fires, for a hold-off's rows.
    * - U3
      - Leg B (two 600/12) leaves legs A and OUT (800/8) at the skewed corners: box tempco 35.0 ppm/C at sf_cold and 38.5 at fs_hot against 23.2 at tt (20.4 to 23.3 before leg B changed).
      - major, open

@@ -229,15 +229,23 @@ Leg B's larger gate adds about 6,000 um2 to VG; the discharge then takes longer 
 
 Start-up cycling below the supply range
 ---------------------------------------
-In a slow supply ramp the start-up fired more than once. Probed on the extraction at f959086 with VDDA rising from 1.0 to 1.8 V in 800 us (ss_cold): N2 fell at VDDA = 1.365, 1.376 and 1.388 V, 11.5 us apart, and then once more at 1.576 V; at sf_cold it fell at 1.216 and 1.643 V, at tt at 1.035 and 1.331 V. Between the falls VG sat at the OTA's floor, 0.21 to 0.28 V, one native VGS under VA: the pair's output device cannot take VG lower, so below about 1.55 V (ss_cold) to 1.64 V (sf_cold) the mirror's VSG is too small for the core to hold its working current. The core then settles at 45 to 60% of it, below the start-up's release point (77%), and the charger refills N2. The discharge takes VG the last 30 mV that the OTA cannot, in weak inversion 1.8 times the current, the current passes the release point, N2 falls, the discharge stops, VG returns to the OTA's floor and the current collapses again: a relaxation of about 12 us, and VREF swings between 0.3 and 0.75 V meanwhile (`signoff sim` of a slow-ramp copy of ramp_1ms probing N2, S, VG, VCAS, NB, LG, the OTA's tail and RDY's nodes). Where the swing dies out N2 stays part way up (0.6 V at tt with VDDA at 1.3 V) and falls again once VDDA passes the core's need.
+In a slow supply ramp the start-up fired more than once. Probed on the extraction at f959086 with VDDA rising from 1.0 to 1.8 V in 800 us (ss_cold): N2 fell at VDDA = 1.365, 1.376 and 1.388 V, 11.5 us apart, and then once more at 1.576 V; at sf_cold it fell at 1.216 and 1.643 V, at tt at 1.035 and 1.331 V. Between the falls VG sat at the OTA's floor, 0.21 to 0.28 V, one native VGS under VA: the pair's output device cannot take VG lower, so below about 1.55 V (ss_cold) to 1.64 V (sf_cold) the mirror's VSG is too small for the core to hold its working current. The core then settles at 45 to 60% of it, below the start-up's release point (77%), and the charger refills N2. The discharge takes VG the last 30 mV that the OTA cannot, in weak inversion 1.8 times the current, the current passes the release point, N2 falls, the discharge stops, VG returns to the OTA's floor and the current collapses again: a relaxation of about 12 us, and VREF swings between 0.3 and 0.75 V meanwhile (`signoff sim` of a slow-ramp copy of ramp_1ms probing N2, S, VG, VCAS, NB, LG, the OTA's tail and RDY's nodes). Where the swing dies out N2 stays part way up (0.6 V at tt with VDDA at 1.3 V) and falls again once VDDA passes the core's need. The stall bench (benches/stall.sp), which holds VDDA at 1.2 to 1.5 V for 100 us and then raises it to the corner's supply in 1 us, found N2 falling twice at tt (1.2 and 1.3 V), ss_cold (1.4 V) and sf_cold (1.2 V); at fs_hot with 1.5 V the core ran during the stall, RDY rose, and the 1 us rise to 3.6 V took VREF 13.3% from final with RDY high (extracted, f959086).
 
-The stall bench (benches/stall.sp) holds VDDA at 1.2 to 1.5 V for 100 us and then raises it to the corner's supply in 1 us. On the extraction at f959086 N2 fell twice at tt (1.2 and 1.3 V), ss_cold (1.4 V) and sf_cold (1.2 V); at fs_hot with 1.5 V the core ran during the stall, RDY rose, and the 1 us rise to 3.6 V took VREF 13.3% from final with RDY high. The cure planned is a hold-off that keeps N2 low below about 1.5 to 1.8 V. Three forms were built on the schematic and none was kept; the rows stall_n2_falls and stall_rdy_err stay in signoff/pending.
+The cure tried is a hold-off of the charger that keeps N2 at VSSA until VDDA passes about 1.6 V. Four forms were built; none is in the macro, and the rows stall_n2_falls and stall_rdy_err stay in signoff/pending.
 
-- Attempt 1: RH (17 units of R_rep's resistor, about 3.4 Mohm) from VDDA to a node H sunk by copies of the replica's native diode MN14, so that H = VDDA - c (VGS(MN12) - VGS(MN14)); that difference is 0.68 to 0.76 V over the five corners at -40, 27 and 105 C (one-device runs at 0.2 uA). A PMOS pair of 8:1, H against VSSA, drove a hold device on N2. In the 800 us ramp the hold released at 1.54 V (tt), 1.56 and 1.57 V at the cold corners and 1.63 V at fs_hot, but at 2.16 V at ff_hot: MN14 runs at VDS = VGS = 37 mV there, under 4 VT, and its copies at H carried 1.32 times its current. On the ramp's first 10 us the start-up also fired at VDDA of 1.0 to 1.13 V, before the replica had settled and the copies could pull H down.
-- Attempt 2: the pair compared H with MN14's own gate Y, so that the copies match at the threshold, and a second input on X held while the replica lacked headroom. The cold corners and tt released once, at 1.54 to 1.67 V (fs_hot at 1.54 V after a first fire at 1.0 V), but at ff_hot H stayed pinned within 25 mV of Y from 1.1 to 2.1 V: near VDS = Y the copies are no current source, so H hardly moves with VDDA and the comparator never decides. Worked with the one-device figures, the threshold Y + c (VGS(MN12) - VGS(MN14)) spans 0.29 V from ss_cold to ff_hot, the whole window from 1.5 to 1.8 V.
-- Attempt 3: the sink from MP11's current through an NMOS mirror, an NMOS comparator on H (its threshold falling with temperature against MP11's current, which rises 1.5 times at ff, 105 C), a native in series gated by X, and MIMs that start H low and the hold high on a ramp. With RH at 10 units it released at 1.32 (fs_hot) to 1.67 V (ss_cold), and every corner but ss_cold still fired at 0.9 to 1.1 V in the first microseconds of the ramp, where the starved sink leaves H near VDDA while the charger already fills N2.
+- Attempt 1: RH (17 units of R_rep's resistor) from VDDA to a node H sunk by copies of the replica's native diode MN14, so that H = VDDA - c (VGS(MN12) - VGS(MN14)); that difference is 0.68 to 0.76 V over the five corners at -40, 27 and 105 C (one-device runs at 0.2 uA). A PMOS pair of 8:1, H against VSSA, drove a hold device on N2. In the 800 us ramp the hold released at 1.54 V (tt), 1.56 and 1.57 V at the cold corners and 1.63 V at fs_hot, but at 2.16 V at ff_hot: MN14 runs at VDS = VGS = 37 mV there, under 4 VT, and its copies at H carried 1.32 times its current. In the ramp's first 10 us the start-up also fired at VDDA of 1.0 to 1.13 V, before the replica had settled and the copies could pull H down.
+- Attempt 2: the pair compared H with MN14's own gate Y, so that the copies match at the threshold, and a second input on X held while the replica lacked headroom. The cold corners and tt released once, at 1.54 to 1.67 V (fs_hot at 1.54 V after a first fire at 1.0 V), but at ff_hot H stayed pinned within 25 mV of Y from 1.1 to 2.1 V: near VDS = Y the copies are no current source, so H hardly moves with VDDA and the comparator never decides.
+- Attempt 3: the sink from MP11's current through an NMOS mirror, an NMOS comparator on H, a native in series gated by X, and MIMs that start H low and the hold high on a ramp. It released at 1.32 (fs_hot) to 1.67 V (ss_cold), and every corner but ss_cold still fired at 0.9 to 1.1 V in the first microseconds of the ramp, where the starved sink leaves H near VDDA while the charger already fills N2.
+- Attempt 4, drawn and extracted: no current copies. An NMOS diode P on half of MP11's current, two native followers of P at one current density (their sources F1 and F2 at 0.58 to 0.61 V over the five corners), RH (20 units) in F1's follower drain, and a PMOS pair comparing a third of F1 with 3/13 of F2, its output mirror copying the F2 side 0.8 times, so that an idle, starved or balanced pair holds; a trickle off X held while the pair lacked headroom, and a 1/1 NMOS took N2 to VSSA. On the schematic the start-up fired once in the 800 us ramp, at 1.61 to 1.66 V over the five corners, and at 1.47 to 1.73 V (sf_cold) and 1.48 to 1.75 V (ss_cold) over the 30 seeds; one ss_cold seed, at 1.48 V, let it fire below the core's need and N2 fell twice. Every stall row held at every corner, on the schematic and on the extraction (one fall of N2, RDY within 0.032% of final when high, wake at most 9.6 us after the last edge; `signoff sim signoff/amroc.toml stall`, extracted). Drawn under the start-up (254.7 x 37.6 um; amroc_core 404 x 406 um, from 404 x 377), DRC and LVS clean, it put 51 fF on X and 83 fF on N2 (37 and 69 fF before). On the extraction two met rows failed: RDY came 20.09 us after a 1 us ramp at ss_cold (t_rdy_ramp_1us, 18.89 us before), the hold waiting for X to settle before it lets the charger go; and in the 1 ms ramp at fs_hot the charger, which starts below 1 V at fast PMOS and 105 C, filled N2 to 0.75 V at VDDA = 0.55 to 0.97 V, where neither the pair nor the trickle can drive the hold, the hold-off then took N2 down with the core barely on, RDY's timer ran out, and RDY rose at 1.37 V with VREF at 0.05 V (rdy_early_ramp_1ms 93%). Two repairs were tried on the schematic. A buffered copy of the hold into RDY's timer and A2 holds kept RDY low through that case, but the pre-charge left VCAS discharged, and RDY rose with VREF 0.54% from final. A ramp hold (a MIM from VDDA into an NMOS diode, its 32 times copy on N2) made the 1 ms ramp fire at 1.61 to 1.66 V at every corner with rdy_early at most 0.15%, but it held N2 for microseconds after a 1 us ramp: RDY came up to 3.3 us later with 0.8 pF (23.6 us at fs_hot) and 1.7 us later at ss_cold with 0.2 pF. A hold-off that works needs a hold that acts from the charger's lowest supply, below 1 V at fs, 105 C, and a release that does not wait for the replica to settle after a fast ramp.
 
-The three share one fault: every reference that the replica offers at the bottom of the range (its current, its native diode) is itself starved or distorted there, while the charger is not. A hold-off needs a reference that settles before the charger can fire, a threshold flat within 0.3 V over process and temperature, and a sink that stays a current source at ff, 105 C.
+Met on the way to attempt 4, on the schematic:
+
+- The hold-off's PMOS copies on X (first 4/8 and 4/4 devices) slowed X's fall after a 1 us ramp and with it the charger: RDY came 1.1 to 1.8 us later at every corner. Copies of 2/4 and a trickle of 0.5/8 cost 0.2 to 0.8 us (ss_cold after a 1 us ramp the most).
+- A PMOS switch for PD in series between RH and F1's follower sat at one VSG under VDDA and was nearly off; the switches went to VDDA's end of RH and of F2's drain.
+- HOLD started low on a ramp (a MIM to VSSA) to spare the ramp's wake, and the start-up fired at 0.9 to 1.1 V at every corner but ss_cold before the pair could decide; HOLD was then left to rise with the ramp through its PMOS drain's well, and the hold let go within 0.2 to 0.8 us of the replica settling.
+- A MIM from X to PD, which kicks X down at a wake, took 3 us off RDY after a 1 us ramp, but on a running core X then lagged a supply rise and the charger refired: VREF peaked at 1.117 V in supply_step at ss_cold. Not kept.
+- Hysteresis (a PMOS from the pair's tail into F1's tap, gated by HOLD) made the release snap in slow ramps but gave the core a second DC solution: the tempco bench's sweep alternated between 0.732 and 0.760 V at ss_cold (261 ppm/C) after gmin and source stepping failed. Not kept.
+- With a 2/1 hold device, a 1 ms ramp at fs, 105 C crossed the threshold over tens of microseconds with the hold half on, N2 fell early and RDY rose with VREF 0.62% from final (rdy_early_ramp_1ms). The hold device went to 1/1; 1/4 could not hold N2 at 105 C, where HOLD reaches only about 1.0 V.
 
 Mirror legs as series strings of one unit
 -----------------------------------------

@@ -1460,3 +1460,73 @@ def test_vts_load_command_line_missing_probe_fails(tmp_path):
     path = write_raw(tmp_path / "vts_load.raw", {"time": t, "vref": vref, "vts": vts})
     result = run("vts_load", path, "--close", "40u", "--hold", "30u")
     assert result.returncode != 0
+
+
+# the start-up's first firing in a slow ramp
+
+def ramp_fire_columns(t, n2_rises=(20e-6,), ramp=(0.0, 100e-6, 0.0, 2.0)):
+    """VDDA ramping linearly, N2 rising in 1 us at each time given and falling 3 us later."""
+    t0, t1, v0, v1 = ramp
+    vdda = np.interp(t, [t0, t1], [v0, v1])
+    n2 = np.zeros_like(t)
+    for rise in n2_rises:
+        n2 = np.maximum(n2, np.interp(t, [rise, rise + 1e-6, rise + 3e-6, rise + 4e-6],
+                                      [0.0, 1.2, 1.2, 0.0], left=0.0, right=0.0))
+    columns = wake_columns(t, np.full_like(t, 0.75), n2=n2)
+    columns["vdda"] = vdda
+    return columns
+
+
+@pytest.mark.parametrize("rise, expected", [(20e-6, 0.4 + 0.4 / 1.2 * 0.02),
+                                            (50e-6, 1.0 + 0.4 / 1.2 * 0.02)])
+def test_fire_vdda_known_answer(rise, expected):
+    # N2 crosses 0.4 V a third of the way up its 1 us rise; VDDA climbs 20 mV per us
+    t = time_grid(100e-6)
+    result, _ = measure.wake(ramp_fire_columns(t, (rise,)), 10e-6, with_fire=True)
+    assert result["vdda_fire_v"] == pytest.approx(expected, abs=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(30e-6, 60e-6), (60e-6, 30e-6)])
+def test_fire_vdda_takes_the_first_firing(first, second):
+    t = time_grid(100e-6)
+    result, _ = measure.wake(ramp_fire_columns(t, (first, second)), 10e-6, with_fire=True)
+    assert result["vdda_fire_v"] == pytest.approx(0.6 + 0.4 / 1.2 * 0.02, abs=2e-3)
+
+
+def test_fire_vdda_ignores_n2_below_its_firing_level():
+    t = time_grid(100e-6)
+    columns = ramp_fire_columns(t, (70e-6,))
+    columns["n2"] = columns["n2"] + np.where(t < 40e-6, 0.3, 0.0)
+    result, _ = measure.wake(columns, 10e-6, with_fire=True)
+    assert result["vdda_fire_v"] == pytest.approx(1.4 + 0.4 / 1.2 * 0.02, abs=2e-3)
+
+
+def test_fire_vdda_never_fires():
+    t = time_grid(100e-6)
+    with pytest.raises(measure.MeasureError, match="never fires"):
+        measure.wake(ramp_fire_columns(t, ()), 10e-6, with_fire=True)
+
+
+def test_fire_vdda_needs_vdda():
+    t = time_grid(100e-6)
+    columns = ramp_fire_columns(t)
+    del columns["vdda"]
+    with pytest.raises(measure.MeasureError):
+        measure.wake(columns, 10e-6, with_fire=True)
+
+
+def test_fire_vdda_not_printed_without_the_option():
+    t = time_grid(100e-6)
+    result, _ = measure.wake(ramp_fire_columns(t), 10e-6)
+    assert "vdda_fire_v" not in result
+
+
+def test_cli_wake_fire_vdda(tmp_path):
+    t = time_grid(100e-6)
+    path = write_data(tmp_path / "ramp.dat", ramp_fire_columns(t, (20e-6,)))
+    result = run("wake", path, "--event", "10u", "--fire-vdda")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["vdda_fire_v"] == pytest.approx(0.4 + 0.4 / 1.2 * 0.02, abs=2e-3)
+    result = run("wake", write_data(tmp_path / "none.dat", ramp_fire_columns(t, ())), "--event", "10u",
+                 "--fire-vdda")
+    assert result.returncode != 0 and result.stdout == ""

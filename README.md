@@ -50,7 +50,7 @@ amroc_core also brings out OTA_OUT and VG side by side at its right edge, and am
 
 ## Results
 
-Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make signoff`, in the work tree of the commit that added VTS, made Q1 two pnp units and gave leg B 2.25 times its area, aa67f3e; doc/failures.rst, "The slope's spread: the pnps' share"). The clean-clone `.ci/run` of that commit gave the same figures, but for the trimmed error, which its test procedure's new step (R3(1000)/328) moved to -1.09 mV at worst. Every row is met except the four supply-transient rows, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
+Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make signoff`, in the work tree of the commit that added the stall bench; the circuit and layout are those of aa67f3e, the commit that added VTS, made Q1 two pnp units and gave leg B 2.25 times its area, doc/failures.rst, "The slope's spread: the pnps' share"). Every row is met except the four supply-transient rows and two of the stall rows, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
 
 | row | limit | worst | where | status | source | run |
 |---|---|---|---|---|---|---|
@@ -79,13 +79,16 @@ Worst figure of each row over the five locked corners (and the 30 fixed seeds wh
 | VREF's peak, dip to 1.8 or 1.2 V and back (own row) | <= 0.80 V | 0.886 V | fs_hot, 1.2 V | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
 | VREF's sag, dip, while VDDA >= 2.0 V (own row) | >= 0.735 V | 0.672 V | ff_hot, 1.2 V | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
 | settle after the dip (own row) | <= 20 us | 6.9 us | fs_hot, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
+| falls of N2 in a supply stall at 1.2 to 1.5 V for 100 us, then a 1 us rise (own row) | <= 1 | 2 (tt at 1.2 and 1.3 V, ss_cold at 1.4 V, sf_cold at 1.2 V) | | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
+| VREF's distance from final while RDY is high, stall (own row) | <= 0.5% | 13.3% | fs_hot, 1.5 V | missed, in signoff/pending (the core runs at 1.5 V and the 1 us rise is a supply step) | extracted | signoff run signoff/amroc.toml |
+| VREF, wake and RDY after the stall (own rows) | 0.735 to 0.765 V; <= 20 us; <= 20 us | 0.7582 V; 7.0 us; 12.8 us | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | RDY's rise after PD, a PD pulse, a 1 us or a 1 ms ramp (own rows) | <= 20 us | 17.6 us (PD pulse, fs_hot), 16.9 us (PD, fs_hot), 18.9 us (1 us ramp, ss_cold), 0 us (1 ms ramp); 16.0 us over 30 seeds | fs_hot, ss_cold | met | extracted | signoff run signoff/amroc.toml |
 | VREF's distance from final from RDY's rise on (own rows) | <= 0.5% | 0.091% (1 ms ramp), 0.048% (others), 0.036% over 30 seeds | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | RDY's fall after PD rises; RDY while PD is high (own rows) | <= 1 us; <= 0.1 V | 4.9 ns; 5 uV | 105 C | met | extracted | signoff run signoff/amroc.toml |
 | VREF's distance from final from RDY's rise after a supply edge on (own rows, 0 where RDY stays high) | <= 0.5% | 0.042% (dip to 1.2 V); 0 (steps: RDY stays high) | sf_cold, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
 | RDY high again after VDDA's return from a dip (own row) | <= 20 us | 12.8 us | fs_hot, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
 | settled N2, tt and 105 C; -40 C; 30 seeds (own rows) | <= 50 mV; <= 150 mV; <= 50 mV | 9.9 mV; 52.8 mV (ss_cold); 11.7 mV | | met | extracted | signoff run signoff/amroc.toml |
-| VTS's temperature error after the two-point calibration, every corner; 30 seeds (own rows) | <= 1.5 C | 0.028 C (sf_cold); 0.022 C | | met | extracted | signoff run signoff/amroc.toml |
+| VTS's temperature error after the two-point calibration, every corner (own row; its 30 seeds at tt run in `make crossings`, outside CI) | <= 1.5 C | 0.028 C (sf_cold) | | met | extracted | signoff run signoff/amroc.toml |
 | VTS's slope (own row) | -2.2 to -1.8 mV/C | -1.993 to -1.994 mV/C | every corner | met | extracted | signoff run signoff/amroc.toml |
 | VREF's move while 5 pF from 0 V or VDDA is switched onto VTS (own row) | <= 0.1 mV | 0.061 mV | sf_cold | met | extracted | signoff run signoff/amroc.toml |
 | VTS's acquisition, 5 pF from 0 V or VDDA to within 0.1 C (own row) | <= 12 us | 9.4 us | ss_cold | met | extracted | signoff run signoff/amroc.toml |
@@ -115,9 +118,9 @@ Against the run before (R1 at 137 units, one Q1 unit, leg B at one unit): the bo
 
 The seeds' figures move when a block changes even where the core does not: ngspice draws each device's mismatch in netlist order, so any device added before the arrays redraws their samples. With no change to the core, the extracted sigma read 4.2, 5.1, 5.75 and 4.1 mV in the clean-clone runs of 7f8a655, 1c26eba, 91ebb6a and a822e2e (schematic 4.8, 5.0, 4.9 and 4.9 mV); this run's 4.4 mV (schematic 3.6) is again one estimate from 30 samples, whose standard error is about 13%.
 
-Outside CI, `make crossings` runs the same rows on the extraction at seven more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors, ss at 105 C at 2.0 and 3.6 V) and 30 seeds at sf_cold and fs_hot. review/crossings_table.md and review/crossings_mismatch.txt hold its run on the design with VTS, Q1 at two pnp units and leg B at 2.25 units (about 35 min). Every row held at the seven corners except those that miss at the five too: the four supply-transient rows (worst 0.834 and 0.650 V on the steps, 0.890 and 0.647 V in the dips), so that run's verdict is SIGNOFF FAIL: signoff/pending's rows name the sign-off configuration, not this one. The box tempco is 23.2 to 38.5 ppm/C at the twelve corners (fs_hot the highest; sf and fs, where leg B's longer channel moves against the other legs, 34.3 to 38.5). RDY comes at most 19.3 us after any wake at the twelve corners (sf, -40 C, 2.0 V, high resistors, after a 1 us ramp, 0.7 us inside the row) and at most 18.4 us over the 30 seeds at fs_hot, with VREF then within 0.06% (0.10% after the 1 ms ramp, fs hot with low resistors); the sigma of VREF is 4.7 mV at sf_cold and 4.2 mV at fs_hot over the seeds. VTS's error after the calibration is at most 0.036 C, its acquisition at most 9.5 us and VREF's move at most 0.061 mV at the twelve corners; PSRR at 10 kHz is 46.5 dB at ss, 105 C, 2.0 V. `make review-runs` gives the figures of the design review on the schematic (review/results.txt), last run before the trim. `make margins` gives the VDS - VDSAT margins on the schematic (review/margins.txt), last run after the cascode-bias change and not since leg B's change: the mirror devices now have 0.22 to 0.34 V over the five corners (95 mV at ss_cold before), the cascodes 0.85 V and up, the native pair 0.20 V (sf_cold) and up.
+Outside CI, `make crossings` runs the same rows on the extraction at seven more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors, ss at 105 C at 2.0 and 3.6 V) and 30 seeds at sf_cold and fs_hot. review/crossings_table.md and review/crossings_mismatch.txt hold its run on the design with VTS, Q1 at two pnp units and leg B at 2.25 units (about 35 min). Every row held at the seven corners except those that miss at the five too: the four supply-transient rows (worst 0.834 and 0.650 V on the steps, 0.890 and 0.647 V in the dips), so that run's verdict is SIGNOFF FAIL: signoff/pending's rows name the sign-off configuration, not this one. The box tempco is 23.2 to 38.5 ppm/C at the twelve corners (fs_hot the highest; sf and fs, where leg B's longer channel moves against the other legs, 34.3 to 38.5). RDY comes at most 19.3 us after any wake at the twelve corners (sf, -40 C, 2.0 V, high resistors, after a 1 us ramp, 0.7 us inside the row) and at most 18.4 us over the 30 seeds at fs_hot, with VREF then within 0.06% (0.10% after the 1 ms ramp, fs hot with low resistors); the sigma of VREF is 4.7 mV at sf_cold and 4.2 mV at fs_hot over the seeds. VTS's error after the calibration is at most 0.036 C, its acquisition at most 9.5 us and VREF's move at most 0.061 mV at the twelve corners; PSRR at 10 kHz is 46.5 dB at ss, 105 C, 2.0 V. `make crossings` was not rerun with the stall bench; its seeds now also run the stall at 1.3 V over the 30 seeds at sf_cold and VTS's error over the 30 seeds at tt, which left CI to keep its time (its last CI figure, 0.022 C at most, is from the sign-off run of f959086, the same circuit). `make review-runs` gives the figures of the design review on the schematic (review/results.txt), last run before the trim. `make margins` gives the VDS - VDSAT margins on the schematic (review/margins.txt), last run after the cascode-bias change and not since leg B's change: the mirror devices now have 0.22 to 0.34 V over the five corners (95 mV at ss_cold before), the cascodes 0.85 V and up, the native pair 0.20 V (sf_cold) and up.
 
-signoff/pending holds the four supply-transient rows (peak and sag of supply_step and supply_dip), each with three attempts in doc/failures.rst, and the curvature correction of architecture section 11.4, which is not built (two attempts in doc/failures.rst, the choice in design review S1). Every row, cell and fault of the specification is built and met at its corners.
+signoff/pending holds the four supply-transient rows (peak and sag of supply_step and supply_dip), each with three attempts in doc/failures.rst, the two stall rows that fail (N2's falls and RDY's error, four attempts at a hold-off in doc/failures.rst, "Start-up cycling below the supply range"), and the curvature correction of architecture section 11.4, which is not built (two attempts in doc/failures.rst, the choice in design review S1). Every row, cell and fault of the specification is built and met at its corners.
 
 ## Ready flag
 
@@ -128,6 +131,10 @@ Its rows run on the wake benches and the PD bench: t_rdy_* (RDY's rise after the
 ## Supply steps and dips
 
 The benches supply_step (core settled at 2.0 V, VDDA to 3.6 V in 1 us and back) and supply_dip (from the corner's supply down to 1.8 or 1.2 V in 1 us, 10 us there, back in 1 us) print the highest VREF after the first edge, the lowest VREF on a falling edge while VDDA is at or above 2.0 V, the settle after the last edge and the settled N2. Charge coupled from VDDA into the mirror's legs moves VREF with the edge, and the OTA's answer to legs A and B overshoots it the other way after the edge (doc/failures.rst, "VREF through a 1 us supply step"). The cascode bias now carries the NB current, which keeps VCAS with VDDA and the mirror saturated on a fall: on the extraction the step peaks at 0.810 to 0.834 V and sags to 0.655 to 0.677 V (`make signoff` with leg B at 2.25 units; 0.808 to 0.828 and 0.591 to 0.658 V before the cascode-bias change), and VREF settles within 7.5 us of the last edge. The peak (<= 0.80 V) and sag (>= 0.735 V) rows of both benches are not met and stand in signoff/pending with three recorded attempts; the settle rows are met.
+
+## Supply that stalls below the range
+
+Below about 1.55 V (ss_cold) to 1.64 V (sf_cold) the OTA's output cannot take the mirror gates low enough for the core to hold its current, which then settles under the start-up's release point. In a slow ramp or a supply that stalls there, the start-up fires again and again, about every 12 us, and VREF swings between 0.3 and 0.75 V (doc/failures.rst, "Start-up cycling below the supply range"). The stall bench (benches/stall.sp) holds VDDA at 1.2, 1.3, 1.4 or 1.5 V for 100 us after a 10 us ramp and then raises it to the corner's supply in 1 us; it prints N2's falls, VREF's largest distance from its final value while RDY is high, VREF at the end and the wake and RDY times after the last edge. On the extraction N2 falls twice in four of the twenty cases, and at fs_hot with 1.5 V the core runs during the stall, RDY rises, and the 1 us rise to 3.6 V takes VREF 13.3% from its final value with RDY high: the supply step of the section above, on a core that started at 1.5 V. Those two rows are in signoff/pending; after the stall VREF is in its band, within 20 us, and RDY follows within 20 us at every corner. A hold-off of the start-up below about 1.6 V met the stall rows on the extraction but cost the wake rows after a fast ramp and a slow one at fs_hot, and is not in the macro (four attempts, doc/failures.rst). Over the 30 seeds at sf_cold with the stall at 1.3 V (`signoff sim signoff/amroc.toml stall --corner sf_cold --at vstall=1.3 --samples 30`, extracted), N2 falls once in 24 samples, twice in 4 and seven times in 2, which keep cycling through the 100 us stall; VREF is within 0.12% of its final value whenever RDY is high, and the wake after the last edge takes at most 4.5 us. The 1 ms ramp prints VDDA where the start-up first fires (vdda_fire_v).
 
 ## Model
 
@@ -214,7 +221,7 @@ A whole `make test` takes about 16 to 24 minutes on 8 cores (943 s in .ci/run on
 
 ## Benches
 
-The benches in benches/ are plain ngspice decks, one per bench name of signoff/amroc.toml. Each instantiates the macro (the loop bench, amroc_core with Tian's probe between OTA_OUT and VG), loads VREF with 5 pF and a 1 pF gate pair, drives PD through 1 kohm with 10 ns edges, and ties TRIM3..TRIM0 to code 1000 through 1 kohm (TRIM3 to VDDA, so it follows a ramp). They probe nets only, never devices, since the extracted netlist renames its devices; the wake benches save N2 under its schematic and its extracted names and write an ngspice raw file, and benches/measure.py takes whichever name is there. Settling, peak, release, tempco, line and loop figures are computed by benches/measure.py, whose own tests are in tests/test_measure.py. The VDS - VDSAT margins, which need the schematic's device names, are printed by review/margins.sp (`make margins`). The model bench, benches/model.py, is a command bench: it writes its decks from benches/model/dc.sp and benches/model/wake.sp (the transistors or the compiled model, at the corner), fits with numpy and prints its figures; its fits and the model itself are tested in tests/test_model.py. The trim and register benches (trim, trim_load, trim_model, trim_reset, flow) are command benches too, described under Trim, with their tests in tests/test_trim.py, tests/test_trim_model.py, tests/test_trim_reset.py and tests/test_flow.py.
+The benches in benches/ are plain ngspice decks, one per bench name of signoff/amroc.toml. Each instantiates the macro (the loop bench, amroc_core with Tian's probe between OTA_OUT and VG), loads VREF with 5 pF and a 1 pF gate pair, drives PD through 1 kohm with 10 ns edges, and ties TRIM3..TRIM0 to code 1000 through 1 kohm (TRIM3 to VDDA, so it follows a ramp). They probe nets only, never devices, since the extracted netlist renames its devices; the wake benches save N2 under its schematic and its extracted names and write an ngspice raw file, and benches/measure.py takes whichever name is there. Settling, peak, release, stall, tempco, line and loop figures are computed by benches/measure.py, whose own tests are in tests/test_measure.py. The VDS - VDSAT margins, which need the schematic's device names, are printed by review/margins.sp (`make margins`). The model bench, benches/model.py, is a command bench: it writes its decks from benches/model/dc.sp and benches/model/wake.sp (the transistors or the compiled model, at the corner), fits with numpy and prints its figures; its fits and the model itself are tested in tests/test_model.py. The trim and register benches (trim, trim_load, trim_model, trim_reset, flow) are command benches too, described under Trim, with their tests in tests/test_trim.py, tests/test_trim_model.py, tests/test_trim_reset.py and tests/test_flow.py.
 
 ## Documents
 
