@@ -341,6 +341,11 @@ def rdy_rise(t, rdy, vdda, t_from):
     i = index[0]
     if i == 0 or t[i - 1] < t_from or high[i - 1]:
         return float(t[i])
+    if rdy[i - 1] > vdda[i - 1] / 2:
+        # RDY already above VDDA/2 goes high where VDDA passes RDY_VDDA_MIN: the crossing of
+        # RDY - VDDA/2 lies outside the two samples
+        fraction = (RDY_VDDA_MIN - vdda[i - 1]) / (vdda[i] - vdda[i - 1])
+        return float(t[i - 1] + fraction * (t[i] - t[i - 1]))
     # the crossing of RDY - VDDA/2 between the two samples
     before = rdy[i - 1] - vdda[i - 1] / 2
     after = rdy[i] - vdda[i] / 2
@@ -503,19 +508,10 @@ def n2_falls(n2, high=N2_HIGH, low=N2_LOW):
 
 
 def rdy_rises(t, rdy, vdda):
-    """Times of each low-to-high change of RDY, interpolated as rdy_rise does."""
+    """Times of each low-to-high change of RDY, interpolated by rdy_rise."""
     t = np.asarray(t, dtype=float)
     high = rdy_high(rdy, vdda)
-    times = []
-    for i in np.flatnonzero(~high[:-1] & high[1:]):
-        if rdy[i] > vdda[i] / 2:
-            # RDY already above VDDA/2 goes high where VDDA passes RDY_VDDA_MIN: take that
-            # crossing, as the crossing of RDY - VDDA/2 lies outside the two samples
-            fraction = (RDY_VDDA_MIN - vdda[i]) / (vdda[i + 1] - vdda[i])
-            times.append(float(t[i] + fraction * (t[i + 1] - t[i])))
-        else:
-            times.append(rdy_rise(t, rdy, vdda, float(t[i])))
-    return times
+    return [rdy_rise(t, rdy, vdda, float(t[i])) for i in np.flatnonzero(~high[:-1] & high[1:])]
 
 
 def supply_last_rise(t, vdda, edge):

@@ -895,6 +895,18 @@ def test_stall_rdy_rise_where_vdda_passes_1_volt():
     assert result["rdy_err_pct"] == pytest.approx(10.0, rel=1e-3)
 
 
+def test_rdy_rise_where_vdda_passes_1_volt():
+    # RDY follows VDDA up a 0.1 V/us ramp: high once VDDA passes 1 V at 10 us, inside the
+    # samples at 9 and 11 us, not at the extrapolated crossing of RDY - VDDA/2
+    t = np.array([0.0, 9e-6, 11e-6, 20e-6])
+    vdda = t * 1e5
+    assert measure.rdy_rise(t, vdda, vdda, 0.0) == pytest.approx(10e-6, rel=1e-9)
+    # RDY low while VDDA crosses 1 V still rises at its own crossing of VDDA/2
+    rdy = np.array([0.0, 0.0, 0.0, 2.0])
+    # (RDY - VDDA/2 goes from -0.55 V at 11 us to +1.0 V at 20 us)
+    assert measure.rdy_rise(t, rdy, vdda, 0.0) == pytest.approx(11e-6 + 0.55 / 1.55 * 9e-6, rel=1e-9)
+
+
 def test_stall_cli_raw(tmp_path):
     columns = stall_columns(n2_pulses=[(20e-6, 25e-6), (120e-6, 125e-6)], tau=2e-6)
     columns["xdut.xcore.xsu_n2"] = columns.pop("n2")
