@@ -90,7 +90,7 @@ review-runs:
 
 # the sign-off benches at seven more corners where the ranges cross, and 30 seeds at two corners
 # (the stall at 1.3 V over the seeds at sf_cold); review/crossings.toml also holds VTS's error over
-# the 30 seeds at tt, which left CI to keep its time;
+# the 30 seeds at tt, moved out of CI for its time;
 # outside CI; the seeds run whatever the corners' verdict, and the target ends with that verdict's status
 crossings: crossings-corners crossings-seeds
 	@status=$$(cat build/crossings.status); echo "signoff run review/crossings.toml exited $$status"; exit $$status

@@ -23,9 +23,8 @@ XLD2 0 VREF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=10
 * RDY drives a level shifter's input
 CRDY RDY 0 50f
 
-* N2 and S under their schematic and extracted names, as in the wake benches
-.save v(RDY) v(VDDA) v(VREF) v(XDUT.XCORE.XSU.N2) v(XDUT.XCORE.XSU_N2) v(XDUT.XCORE_XSU_N2) v(XDUT.XCORE.S)
-+ v(XDUT.XCORE_S)
+* N2 under its schematic and extracted names, as in the wake benches
+.save v(RDY) v(VDDA) v(VREF) v(XDUT.XCORE.XSU.N2) v(XDUT.XCORE.XSU_N2) v(XDUT.XCORE_XSU_N2)
 .control
 tran 20n 180u 0 50n
 
