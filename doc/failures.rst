@@ -256,3 +256,7 @@ Leg B (two 600/12 devices) and legs A and OUT (800/8) move apart at the skewed c
 - every leg two 600/12 in parallel (57,600 um2): the same corners, 20.6 to 40.2 over the seeds, sigma 4.4 mV, RDY 18.9 us on the schematic (3.5 us less than the extraction gave for today's design), phase margin 72.7 deg.
 
 Each trades the skewed corners against the spread over the seeds, sigma(VREF) or RDY's room after a 1 us ramp, so the legs stay as they are (B two 600/12, A and OUT 800/8).
+
+PD current after a power-up in PD
+---------------------------------
+With PD high through a power-up, the macro drew 13 to 24 uA at 3.6 V and 105 C 100 us after a 1 us ramp (fs_hot 24.0 uA, tt 17.9, ff_hot 14.7, sf_cold 12.8), up to 11.5 uA after a 1 ms ramp, and still 5.2 uA 2 ms after the 1 us ramp at fs_hot, against the PD current row's 0.5 uA (pd_ramp, the five corners at 105 C, extracted at ec30def). The pd bench had missed it: it wakes the core and asserts PD on a running core, so the headroom comparator's output B1 is already high when PD rises. Cause: on a ramp XCB starts B1 at VSSA, and with PD high the comparator's tail is off, so only XPB2's leakage lifts B1, over milliseconds. Meanwhile XPS, gated by B1, is on against XKSP, which parks SHORT low: a path from VDDA to VSSA with SHORT at 0.2 to 0.3 V. Fix: XPBP, a 2/1 PMOS gated by PDB, parks B1 at VDDA while PD is high. On the extraction the current is then 0.017 to 0.062 uA at both readings and both ramps, the DC figure of the pd bench, and under 0.5 uA from 0.1 us after a 1 us ramp's end; the rows of the wake, pd, supply and stall benches give the figures that the README quotes from the sign-off run before the fix, to the digits quoted (`signoff sim signoff/amroc.toml` of those benches, five corners, extracted).

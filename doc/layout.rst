@@ -183,7 +183,7 @@ Ready flag (layout/rdy.py)
                     eight tracks from N2
       N-well        n-tap ring (VDDA)
       PMOS band 1   the charge and tail copies with their cascodes, the timer pair (eight fingers on CT, one
-                    on VSSA), WAIT's pull-ups; gates in poly bars below the diffusion
+                    on VSSA), WAIT's pull-ups, B1's PD park; gates in poly bars below the diffusion
       channel P1    met2 tracks of band 1's drains and band 2's gates
       PMOS band 2   the headroom comparator's mirror, SHORT's pull-up and the NOR's series PMOS, N2B's
                     pull-up; gates below, facing channel P1

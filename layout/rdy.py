@@ -47,8 +47,8 @@ PROWS1 = [
      ["CT", None, "VDDA", None, "SA"]),
     ("XMA1..XMA8/XMA0", 8, [(4, "CT")] * 8 + [(4, "VSSA")],
      ["SA", "A1", "SA", "A1", "SA", "A1", "SA", "A1", "SA", "A2"]),
-    ("XPL1/XPL2/XPP/XPW/XPWB", 2, [(4, "DL"), (4, "DL"), (1, "PDB"), (1, "N2B"), (1, "B1")],
-     ["DL", "VDDA", "WAIT", "VDDA", "WAIT", "VDDA"]),
+    ("XPL1/XPL2/XPP/XPW/XPWB/XPBP", 2, [(4, "DL"), (4, "DL"), (1, "PDB"), (1, "N2B"), (1, "B1"), (1, "PDB")],
+     ["DL", "VDDA", "WAIT", "VDDA", "WAIT", "VDDA", "B1"]),
 ]
 PROWS2 = [
     ("XPB1/XPB2", 2, [(4, "DB"), (4, "DB")], ["DB", "VDDA", "B1"]),
