@@ -21,7 +21,7 @@ The core is a current-mode bandgap. A wide-swing cascode PMOS mirror carries VEB
       (sources on a native diode fed by the core)          Q2 (16 units)   [VTS leg, 0.5 uA] -> QTS -> VTS
       [OTA, native pair] VA, VB -> OTA_OUT ══ joined inside the macro ══ VG
 
-The start-up holds its charging PMOS at a fixed voltage below VDDA through a small replica, so the charge current does not grow with the supply, and it discharges the mirror gates onto a native diode that the core itself feeds. The discharge therefore fades as the core conducts, which is what keeps the wake from overshooting. PD stops every current and parks every bias node at a rail; the start-up wakes the core from that state and from any ramp of VDDA.
+The start-up holds its charging PMOS at a fixed voltage below VDDA through a small replica, so the charge current does not grow with the supply, and it discharges the mirror gates onto a native diode that the core itself feeds. The discharge therefore fades as the core conducts, which limits the wake's overshoot. PD stops every current path from VDDA to VSSA and parks the bias nodes (the mirror and cascode gates, the OTA's tail and load gates, the start-up's nodes and the ready flag's comparator outputs) at a rail; the start-up wakes the core from that state and from any ramp of VDDA.
 
 Pins
 ----
@@ -61,7 +61,7 @@ Pins
    * - VTS
      - output
      - 0.79 V at -40 C to 0.50 V at 105 C
-     - The temperature sensor: the emitter voltage of one pnp on a 0.5 uA leg, about -2.0 mV/C. Source resistance VT / 0.5 uA, about 50 kohm. Connect it to the ADC's temperature channel; no DC load. 0 V in power-down. See Temperature sensor.
+     - The temperature sensor: the emitter voltage of one pnp on a 0.5 uA leg, about -2.0 mV/C. Source resistance VT / 0.5 uA, about 50 kohm. Connect it to the ADC's temperature channel; no DC load. VTS is not driven in power-down and does not fall to 0 V. See Temperature sensor.
 
 The macro's pins are on metal at its edges: VDDA on met4, VSSA on met1, PD, VREF, RDY, VTS and TRIM3..TRIM0 on met2. The loop between the OTA and the mirror is closed in metal inside the macro.
 
@@ -78,7 +78,7 @@ Operating conditions
    * - Temperature
      - -40 to 105 C
    * - Load on VREF
-     - up to 5 pF plus 1 pF of gates, no DC load
+     - up to 5 pF plus 1 pF of gates, no DC load; the vref_peak rows hold at 5 pF plus 1 pF, and less load raises the peak
    * - Load on VTS
      - the ADC's sampling capacitor, 5 pF through its channel switch (1 kohm in the benches), no DC load
    * - PD, TRIM3..TRIM0
@@ -110,7 +110,7 @@ All curves are from the extracted layout of amroc_core in the sign-off run of si
 Wake and power-down
 -------------------
 
-After PD falls, or after VDDA has ramped from zero, VREF rises after a dead time while the start-up charges and releases the mirror, then settles. The wake rows give the time to within 0.5% of the final value, counted from PD's fall or from the end of the ramp, at a held trim code. During a slow ramp the core follows the supply and is settled when the ramp ends. VREF does not overshoot: the vref_peak rows give the highest VREF after every kind of wake, bounded at 0.80 V, so the brown-out comparator and the flash read can use VREF as it rises. A PD pulse as short as 0.2 us on a running core re-arms the start-up (the short-pulse rows).
+After PD falls, or after VDDA has ramped from zero, VREF rises after a dead time while the start-up charges and releases the mirror, then settles. The wake rows give the time to within 0.5% of the final value, counted from PD's fall or from the end of the ramp, at a held trim code. During a slow ramp the core follows the supply and is settled when the ramp ends. With 5 pF plus the 1 pF gate pair on VREF, the highest VREF after every kind of wake is at most 0.80 V at the five corners (the vref_peak rows). It exceeds 0.80 V after PD falls at sf, 105 C (0.811 V at 3.6 V and 0.827 V at 2.0 V in the pd_ramp bench, extracted), and with a lighter load on VREF: with 1 pF alone it reached 0.856 V after PD falls at ss_cold (a copy of the wake_pd bench with that load, extracted). A PD pulse as short as 0.2 us on a running core re-arms the start-up (the short-pulse rows).
 
 Wait for RDY before you use VREF at its full accuracy. RDY rises after a delay that the macro times from the start-up's release, and the rows check at every corner, and over the 30 seeds after PD, that VREF is then within 0.5% of its final value (within 0.09% in the sign-off run on the extracted core) and that RDY rises within 20 us of PD's fall or of the end of a ramp (18.9 us at worst, after a 1 us ramp at ss_cold). RDY falls within 5 ns of PD rising and stays low in power-down.
 
@@ -118,7 +118,7 @@ RDY watches the start-up and the core's headroom, not VREF itself. It falls in a
 
 Below 2.0 V the macro is not specified, and a supply that lingers between about 1.2 and 1.6 V is a case to avoid. There the OTA cannot hold the mirror's gates low enough for the core to keep its current, so the start-up fires again and again, about every 12 us, and VREF swings between 0.3 and 0.75 V. RDY can pulse high meanwhile: in slow ramps it rose for 7 us at VDDA = 1.02 V (tt) and for 49 us at 1.22 V (sf, -40 C) with VREF 12 to 88% from its final value (design review, U1). In the stall bench it stays low at every corner but one: at fs, 105 C the core runs at 1.5 V and RDY rises, and a 1 us rise of VDDA from there to 3.6 V then moves VREF by 13% with RDY high, as in the supply steps below. Once VDDA reaches the specified range the macro wakes as after any ramp, with RDY within 20 us (the stall bench, `make signoff`, extracted). Trust RDY only while your supply monitor reports VDDA at or above 2.0 V.
 
-With PD high the macro draws the PD current of the table (at 105 C, where it is largest). VREF is pulled to VSSA in power-down.
+With PD high the macro draws the PD current of the table (at 105 C, where it is largest), whether PD rose on a running core or was high through the power-up: after a 1 us ramp of VDDA with PD high the current is under 0.5 uA from 0.1 us after the ramp's end on, and through a 1 ms ramp it stays under 0.1 uA (pd_ramp bench, extracted, the five corners at 105 C). VREF is pulled to VSSA in power-down. A few inner nodes of the ready flag and the drains between two off devices are not driven in power-down and settle between the rails on leakage, with no path from VDDA to VSSA through them; VTS is one such node (see Temperature sensor).
 
 Trim
 ----
@@ -198,7 +198,7 @@ The box tempco of a single part is set by its mismatch as much as by its corner.
 Temperature sensor
 ------------------
 
-VTS is the emitter voltage of one pnp (QTS, in the pnp array's ring, outside the matched group) fed by a 0.5 uA copy of the core's mirror current. It falls about 2.0 mV/C, from 0.79 V at -40 C to 0.50 V at 105 C, and is 0 V in power-down.
+VTS is the emitter voltage of one pnp (QTS, in the pnp array's ring, outside the matched group) fed by a 0.5 uA copy of the core's mirror current. It falls about 2.0 mV/C, from 0.79 V at -40 C to 0.50 V at 105 C. VTS is not driven in power-down and does not fall to 0 V: the leg's mirror device is off but leaks into QTS, which holds VTS at a few tenths of a volt, and after PD rises VTS decays slowly. Read VTS only while PD is low.
 
 **Conversion.** VTS follows VTS(T) = V27 + S (T - 27 C) + C g(T) with g(T) = (k/q) Tk ln(Tk / 300.15 K), Tk = T + 273.15 K, and C = -6.23 for every part. A straight line through two points misses VTS by several millivolts at -40 C, since the leg's current is not proportional to absolute temperature; the fixed C removes that bow. Calibrate each part at two temperatures, 27 C and 105 C (at the supply it will run at), solve the two equations for V27 and S, store them, and convert a reading by solving VTS(T) = reading for T (a few Newton steps from T = 27 + (reading - V27) / S converge to 1e-9 C). With this conversion the temperature error over -40 to 105 C is at most 0.028 C at the five corners (row vts_error, `make signoff`, extracted) and 0.022 C over the 30 seeds at tt (the sign-off run of f959086 on the same circuit; the seeds now run in `make crossings`); the error is the conversion's against the simulator's temperature, not including the ADC.
 
@@ -213,12 +213,12 @@ Integration notes
 - Load VREF with capacitance and gates only. A DC load on VREF draws from R3's 150 kohm and moves VREF.
 - Keep switching nets away from VREF on your routing; VREF's node is high impedance.
 - The wake figures are at a held trim code. A code change on a running part moves VREF within trim_load_settle; the register's bits change within nanoseconds of each other against VREF's time constant of about 1 us, so no intermediate code is seen.
-- The brown-out comparator and the flash read can use VREF while it rises: it never exceeds 0.80 V.
+- VREF can exceed 0.80 V while it rises (see Wake and power-down): a brown-out comparator or flash read that uses it before RDY must allow for that.
 
 Model
 -----
 
-model/amroc.va is a Verilog-A model of the macro with the same pins, for chip-level simulation, compiled with OpenVAF (`make model`). It gives VREF(T, VDDA, code), VTS(T, VDDA) in the form of the conversion above, the supply current awake and in power-down, and the wake as a dead time followed by a first-order settle; its RDY marks VREF entering its band, so it rises before the transistors' RDY, whose timer waits longer. Its parameters are fitted to the extracted transistors at each corner by the model bench, whose rows give its agreement with the transistors; model/parameters.md lists every parameter and a .model card for each corner (`make model-table`). The model does not represent the wake's overshoot: the vref_peak rows are transistor figures.
+model/amroc.va is a Verilog-A model of the macro with the same pins, for chip-level simulation, compiled with OpenVAF (`make model`). It gives VREF(T, VDDA, code), VTS(T, VDDA) in the form of the conversion above, the supply current awake and in power-down, and the wake as a dead time followed by a first-order settle; its RDY marks VREF entering its band, so it rises before the transistors' RDY, whose timer waits longer. Its parameters are fitted to the extracted transistors at each corner by the model bench, whose rows give its agreement with the transistors; model/parameters.md lists every parameter and a .model card for each corner (`make model-table`). The model does not represent the wake's overshoot: the vref_peak rows are transistor figures. The model's VTS is 0 V in power-down, which is not the transistors' behaviour (see Temperature sensor).
 
 Layout
 ------

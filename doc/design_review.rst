@@ -144,5 +144,15 @@ The design runs quoted here come from `make review-runs` (review/r1.toml, r2.tom
      - major, open
      - Planned: every matched leg from one 400/4 unit in series-parallel at today's gate area. Built on the schematic, it put VREF at 0.700 V and the box tempco at 144 to 153 ppm/C, since the kit's PMOS model makes the upper devices of a string too strong (doc/failures.rst, "Mirror legs as series strings of one unit"). Identical legs of one unit (800/8, two 500/10 or two 600/12) bring the corners within 3 ppm/C of tt but raise the spread over the seeds (to 40 to 46 ppm/C), sigma(VREF) (4.75 to 5.8 mV for the smaller two) or RDY's time after a 1 us ramp (the largest). Not changed.
      - Rows tempco (every corner), tempco_mismatch and vref_sigma (30 seeds), t_rdy_ramp_1us. Today: 23.2 to 38.5 ppm/C over the five corners, 20.2 to 33.8 over the seeds and 4.4 mV (extracted, the clean-clone run of f959086's design).
+   * - V1
+     - Power-up with PD high: B1 starts low with its tail off, so XPS fights XKSP; 13 to 24 uA at 105 C, 3.6 V, for milliseconds.
+     - major
+     - XPBP parks B1 at VDDA in PD.
+     - Bench pd_ramp, rows ipd_ramp_100us and ipd_ramp_2ms.
+   * - V2
+     - Documents said VREF never exceeds 0.80 V in a wake and VTS is 0 V in PD.
+     - minor
+     - Both claims narrowed to what the runs show.
+     - pd_ramp's vref_peak; the datasheet.
 
 The reviewers also checked and found sound the current budget and its growth, the mirror's PD leakage at 105 C, the VREF time constant, the natives' enhancement devices in PD, the supply currents taken from transients, and the sign-off CPU time. The current budget holds: 15.4 uA at 3.6 V and tt, and 1.012 for 3.6 V over 2.0 V at worst.

@@ -9,7 +9,8 @@
 //                  settle of time constant tau towards the target
 //   RDY          = VDDA once the settle is within 0.5% of its target, 0 otherwise
 //   VTS          = vts0 + vts1 dT + vts_c g(T) + vts_b (VDDA - 3.3) through r_vts once the
-//                  dead time ends, awake; 0 in power-down;  g(T) = (k/q) Tk ln(Tk / 300.15 K),  Tk = T + 273.15 K
+//                  dead time ends, awake; 0 in power-down, where the transistors' VTS is not driven
+//                  and does not fall to 0;  g(T) = (k/q) Tk ln(Tk / 300.15 K),  Tk = T + 273.15 K
 //
 // Below the start-up supply v_start the targets and the supply current are zero: a model powered
 // at VDDA = 0 reports no reference and no VTS. The model does not represent the wake's overshoot;
