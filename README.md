@@ -50,7 +50,7 @@ amroc_core also brings out OTA_OUT and VG side by side at its right edge, and am
 
 ## Results
 
-Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` (`make signoff`, in the work tree of the commit that added the stall bench; the circuit and layout are those of aa67f3e, the commit that added VTS, made Q1 two pnp units and gave leg B 2.25 times its area, doc/failures.rst, "The slope's spread: the pnps' share"). Every row is met except the four supply-transient rows and two of the stall rows, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
+Worst figure of each row over the five locked corners (and the 30 fixed seeds where the row asks for them). Source: amroc_core's extracted layout (Magic, capacitance only), simulated by `signoff run signoff/amroc.toml` in `make test` (.ci/run on a clean clone of 6790b39, the commit that added the pd_ramp bench and the PD park of the headroom comparator's output B1; the rest of the circuit and layout are those of aa67f3e, the commit that added VTS, made Q1 two pnp units and gave leg B 2.25 times its area, doc/failures.rst, "The slope's spread: the pnps' share"). Every row is met except the four supply-transient rows and two of the stall rows, all listed in signoff/pending; with that list the verdict is SIGNOFF OPEN. Every row is stated at the trim code 1000, tied through 1 kohm.
 
 | row | limit | worst | where | status | source | run |
 |---|---|---|---|---|---|---|
@@ -60,12 +60,12 @@ Worst figure of each row over the five locked corners (and the 30 fixed seeds wh
 | VREF, tt | 0.7425 to 0.7575 V | 0.7542 V | tt | met | extracted | signoff run signoff/amroc.toml |
 | VREF, every corner | 0.735 to 0.765 V | 0.7582 V (0.7421 to 0.7582) | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | VREF after either ramp | 0.735 to 0.765 V | 0.7582 V (0.7421 to 0.7582) | fs_hot | met | extracted | signoff run signoff/amroc.toml |
-| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7666 V (0.7480 to 0.7666) | tt, seed 17 | met | extracted | signoff run signoff/amroc.toml |
-| VREF mismatch sigma, 30 seeds | <= 6 mV | 4.4 mV (schematic: 3.6 mV) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml tempco --corner tt --samples 30 --schematic` (VREF at the bench's operating point) | signoff run signoff/amroc.toml |
+| start-up under mismatch, 30 seeds | 0.70 to 0.80 V | 0.7620 V (0.7474 to 0.7620) | tt, seed 13 | met | extracted | signoff run signoff/amroc.toml |
+| VREF mismatch sigma, 30 seeds | <= 6 mV | 3.5 mV (schematic: 3.9 mV) | tt | met | extracted; the specification states this row on the schematic, whose figure is from `signoff sim signoff/amroc.toml tempco --corner tt --samples 30 --schematic` (VREF at the bench's operating point) | signoff run signoff/amroc.toml |
 | tempco, box method | <= 60 ppm/C | 38.5 ppm/C (23.2 to 38.5) | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | tempco at tt (stretch) | <= 30 ppm/C | 23.2 ppm/C | tt | met | extracted | signoff run signoff/amroc.toml |
-| tempco, every one of 30 seeds (own row) | <= 60 ppm/C | 33.8 ppm/C (20.2 to 33.8, median 24.4) | tt, seed 30 | met | extracted | signoff run signoff/amroc.toml |
-| tempco, every one of 30 seeds (own stretch row) | <= 30 ppm/C | 33.8 ppm/C, 4 of 30 above 30 | tt | missed (stretch, gates nothing) | extracted | signoff run signoff/amroc.toml |
+| tempco, every one of 30 seeds (own row) | <= 60 ppm/C | 33.3 ppm/C (20.1 to 33.3, median 24.5) | tt, seed 8 | met | extracted | signoff run signoff/amroc.toml |
+| tempco, every one of 30 seeds (own stretch row) | <= 30 ppm/C | 33.3 ppm/C, 6 of 30 above 30 | tt | missed (stretch, gates nothing) | extracted | signoff run signoff/amroc.toml |
 | line, 2.0 to 3.6 V | <= 2 mV/V | 0.080 mV/V | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | supply current at 3.6 V | <= 30 uA | 17.2 uA | tt | met | extracted | signoff run signoff/amroc.toml |
 | supply current, 3.6 V over 2.0 V | <= 1.15 | 1.019 | ss_cold | met | extracted | signoff run signoff/amroc.toml |
@@ -84,12 +84,12 @@ Worst figure of each row over the five locked corners (and the 30 fixed seeds wh
 | falls of N2 in a supply stall at 1.2 to 1.5 V for 100 us, then a 1 us rise (own row) | <= 1 | 2 (tt at 1.2 and 1.3 V, ss_cold at 1.4 V, sf_cold at 1.2 V) | | missed, in signoff/pending | extracted | signoff run signoff/amroc.toml |
 | VREF's distance from final while RDY is high, stall (own row) | <= 0.5% | 13.3% | fs_hot, 1.5 V | missed, in signoff/pending (the core runs at 1.5 V and the 1 us rise is a supply step) | extracted | signoff run signoff/amroc.toml |
 | VREF, wake and RDY after the stall (own rows) | 0.735 to 0.765 V; <= 20 us; <= 20 us | 0.7582 V; 7.0 us; 12.8 us | fs_hot | met | extracted | signoff run signoff/amroc.toml |
-| RDY's rise after PD, a PD pulse, a 1 us or a 1 ms ramp (own rows) | <= 20 us | 17.6 us (PD pulse, fs_hot), 16.9 us (PD, fs_hot), 18.9 us (1 us ramp, ss_cold), 0 us (1 ms ramp); 16.0 us over 30 seeds | fs_hot, ss_cold | met | extracted | signoff run signoff/amroc.toml |
-| VREF's distance from final from RDY's rise on (own rows) | <= 0.5% | 0.091% (1 ms ramp), 0.048% (others), 0.036% over 30 seeds | fs_hot | met | extracted | signoff run signoff/amroc.toml |
+| RDY's rise after PD, a PD pulse, a 1 us or a 1 ms ramp (own rows) | <= 20 us | 17.6 us (PD pulse, fs_hot), 16.9 us (PD, fs_hot), 18.9 us (1 us ramp, ss_cold), 0 us (1 ms ramp); 16.4 us over 30 seeds | fs_hot, ss_cold | met | extracted | signoff run signoff/amroc.toml |
+| VREF's distance from final from RDY's rise on (own rows) | <= 0.5% | 0.091% (1 ms ramp), 0.048% (others), 0.035% over 30 seeds | fs_hot | met | extracted | signoff run signoff/amroc.toml |
 | RDY's fall after PD rises; RDY while PD is high (own rows) | <= 1 us; <= 0.1 V | 4.9 ns; 5 uV | 105 C | met | extracted | signoff run signoff/amroc.toml |
 | VREF's distance from final from RDY's rise after a supply edge on (own rows, 0 where RDY stays high) | <= 0.5% | 0.042% (dip to 1.2 V); 0 (steps: RDY stays high) | sf_cold, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
 | RDY high again after VDDA's return from a dip (own row) | <= 20 us | 12.8 us | fs_hot, 1.2 V | met | extracted | signoff run signoff/amroc.toml |
-| settled N2, tt and 105 C; -40 C; 30 seeds (own rows) | <= 50 mV; <= 150 mV; <= 50 mV | 9.9 mV; 52.8 mV (ss_cold); 11.7 mV | | met | extracted | signoff run signoff/amroc.toml |
+| settled N2, tt and 105 C; -40 C; 30 seeds (own rows) | <= 50 mV; <= 150 mV; <= 50 mV | 9.9 mV; 52.8 mV (ss_cold); 12.3 mV | | met | extracted | signoff run signoff/amroc.toml |
 | VTS's temperature error after the two-point calibration, every corner (own row; its 30 seeds at tt run in `make crossings`, outside CI) | <= 1.5 C | 0.028 C (sf_cold) | | met | extracted | signoff run signoff/amroc.toml |
 | VTS's slope (own row) | -2.2 to -1.8 mV/C | -1.993 to -1.994 mV/C | every corner | met | extracted | signoff run signoff/amroc.toml |
 | VREF's move while 5 pF from 0 V or VDDA is switched onto VTS (own row) | <= 0.1 mV | 0.061 mV | sf_cold | met | extracted | signoff run signoff/amroc.toml |
@@ -101,8 +101,8 @@ The trim and the logic add their own rows to the same run, all met:
 
 | row | bound | worst | where | source |
 |---|---|---|---|---|
-| trimmed error, test procedure, 30 seeds | -2 to +2 mV | -1.09 to +1.08 mV (untrimmed 0.7480 to 0.7666 V, codes 0111 to 1111; `signoff sim signoff/amroc.toml trim --corner tt --samples 30` with the step at R3(1000)/328) | tt | extracted |
-| codes monotonic | 1 | 1; steps 2.22 to 2.31 mV at the corners, 2.08 to 2.51 mV over the seeds | every corner and seed | extracted |
+| trimmed error, test procedure, 30 seeds | -2 to +2 mV | -1.04 to +1.08 mV (untrimmed 0.7474 to 0.7620 V, codes 0111 to 1101; `signoff sim signoff/amroc.toml trim --corner tt --samples 30` with the step at R3(1000)/328) | tt | extracted |
+| codes monotonic | 1 | 1; steps 2.22 to 2.31 mV at the corners, 2.10 to 2.45 mV over the seeds | every corner and seed | extracted |
 | switches' on-resistance drift at code 1111 | <= 0.5 mV | 0.35 mV | ff_hot | extracted |
 | off switch leakage at 105 C | <= 1 nA | 0.90 nA | sf process | the switches alone, schematic sizes, the corner's models |
 | VREF at 1000 after a ramp and the reset, before the loader's write | 0.735 to 0.765 V | 0.7582 V | fs_hot | extracted, register through d_cosim |
@@ -114,13 +114,13 @@ The trim and the logic add their own rows to the same run, all met:
 | setup / hold slack, fast corner (ff -40 C 1.95 V), 5% derate | >= 0 ns | 7.41 / 0.31 ns | | stock OpenROAD flow, routed |
 | route DRC violations, antenna violations, unrouted nets | 0 | 0, 0, 0 | | stock OpenROAD flow |
 
-The project's other rows in the same run are all met on the extracted layout: the model's own VREF at 27 C (0.7457 to 0.7622 V) and tempco (23.5 to 38.3 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and at tt to vref_tt's (0.7542 V), with [[goal]] entries on their worst; the highest VREF after every wake with 5 pF plus the 1 pF gate pair on VREF, at most 0.80 V (0.758 V after PD, 0.769 V over the 30 seeds at tt, 0.759 V after a PD pulse, 0.758 V after either ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (12.0 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7582 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner (38.5 ppm/C at worst). The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml). The faults check plants four faults and each is caught: the discharge sources on VSSA (peak_wake_pd), Q2 as eight units in place of sixteen (model_vref_tt), one R3 unit left out of its string in the layout (LVS of amroc_core) and the trim register reset to 0000 (trim_reset_failures). VREF exceeds 0.80 V after PD falls at sf, 105 C (0.827 V at 2.0 V in the pd_ramp bench, which has no row on its peak) and with less load on VREF (0.856 V after PD at ss_cold with 1 pF alone, a copy of wake_pd, extracted).
+The project's other rows in the same run are all met on the extracted layout: the model's own VREF at 27 C (0.7457 to 0.7622 V) and tempco (23.5 to 38.3 ppm/C) at each corner's supply, held to the bounds of vref_corners and tempco, and at tt to vref_tt's (0.7542 V), with [[goal]] entries on their worst; the highest VREF after every wake with 5 pF plus the 1 pF gate pair on VREF, at most 0.80 V (0.758 V after PD, 0.768 V over the 30 seeds at tt, 0.759 V after a PD pulse, 0.758 V after either ramp); the wake after PD pulses of 0.2, 1 and 4 us on a running core (12.0 us worst); VREF at the starting operating point of each DC bench and in the supply-current and PD-current runs (0.7582 V worst), so that a core left in its zero-current state cannot pass a current row, and the tempco with VDDA at 3.6 V at every corner (38.5 ppm/C at worst). The drawn configurations add one row each: the phase margin of amroc_core alone (signoff/amroc_core.toml) and the wake from PD of the drawn top through its metal loop (signoff/amroc_top.toml). The faults check plants four faults and each is caught: the discharge sources on VSSA (peak_wake_pd), Q2 as eight units in place of sixteen (model_vref_tt), one R3 unit left out of its string in the layout (LVS of amroc_core) and the trim register reset to 0000 (trim_reset_failures). VREF exceeds 0.80 V after PD falls at sf, 105 C (0.827 V at 2.0 V in the pd_ramp bench, which has no row on its peak) and with less load on VREF (0.856 V after PD at ss_cold with 1 pF alone, a copy of wake_pd, extracted).
 
-Against the run before (R1 at 137 units, one Q1 unit, leg B at one unit): the box tempco over the 30 seeds at tt is 20.2 to 33.8 ppm/C (median 24.4, 4 of 30 above 30) against 20.0 to 57.8 (median 27.4, 8 above 30), and on the schematic the slope's sigma fell from 9.9 to 7.9 uV/C. Two changes made it: Q1 is two pnp units and Q2 sixteen, since the kit ties each pnp's XTI to its IS draw and a single Q1 set about 6 uV/C of the spread, and leg B is two 600/12 devices, the unit's W/L on 2.25 times its area (doc/failures.rst, "The slope's spread: the pnps' share"). Leg B's longer channel costs at the skewed corners, where it moves against the other legs: the box tempco is 35.0 ppm/C at sf_cold and 38.5 at fs_hot (23.2 at tt; 20.4 to 23.3 over the five before), and its gate adds about 7,000 um2 on VG, so PSRR at 10 kHz fell from 52.8 to 47.9 dB and RDY's timing capacitor went from 15 to 13.5 um a side. VTS adds 0.5 uA: the supply current at 3.6 V, tt, is 17.2 uA (16.9 before). The curvature correction of architecture section 11.4 is not built: the form across VA and VB removed an eighth of the bow for 0.8 mV more sigma (signoff/pending, design review S1). The trim does not change a part's tempco.
+Against the run before (R1 at 137 units, one Q1 unit, leg B at one unit): the box tempco over the 30 seeds at tt was 20.2 to 33.8 ppm/C (median 24.4, 4 of 30 above 30, in the sign-off run of the commit that added the stall bench) against 20.0 to 57.8 (median 27.4, 8 above 30), and on the schematic the slope's sigma fell from 9.9 to 7.9 uV/C. Two changes made it: Q1 is two pnp units and Q2 sixteen, since the kit ties each pnp's XTI to its IS draw and a single Q1 set about 6 uV/C of the spread, and leg B is two 600/12 devices, the unit's W/L on 2.25 times its area (doc/failures.rst, "The slope's spread: the pnps' share"). Leg B's longer channel costs at the skewed corners, where it moves against the other legs: the box tempco is 35.0 ppm/C at sf_cold and 38.5 at fs_hot (23.2 at tt; 20.4 to 23.3 over the five before), and its gate adds about 7,000 um2 on VG, so PSRR at 10 kHz fell from 52.8 to 47.9 dB and RDY's timing capacitor went from 15 to 13.5 um a side. VTS adds 0.5 uA: the supply current at 3.6 V, tt, is 17.2 uA (16.9 before). The curvature correction of architecture section 11.4 is not built: the form across VA and VB removed an eighth of the bow for 0.8 mV more sigma (signoff/pending, design review S1). The trim does not change a part's tempco.
 
-The seeds' figures move when a block changes even where the core does not: ngspice draws each device's mismatch in netlist order, so any device added before the arrays redraws their samples. With no change to the core, the extracted sigma read 4.2, 5.1, 5.75 and 4.1 mV in the clean-clone runs of 7f8a655, 1c26eba, 91ebb6a and a822e2e (schematic 4.8, 5.0, 4.9 and 4.9 mV); this run's 4.4 mV (schematic 3.6) is again one estimate from 30 samples, whose standard error is about 13%.
+The seeds' figures move when a block changes even where the core does not: ngspice draws each device's mismatch in netlist order, so any device added before the arrays redraws their samples. With no change to the core, the extracted sigma read 4.2, 5.1, 5.75 and 4.1 mV in the clean-clone runs of 7f8a655, 1c26eba, 91ebb6a and a822e2e (schematic 4.8, 5.0, 4.9 and 4.9 mV); the run of the commit that added the stall bench read 4.4 mV (schematic 3.6), and this run, with one PMOS added to rdy ahead of the arrays, 3.5 mV (schematic 3.9). Each is one estimate from 30 samples, whose standard error is about 13%.
 
-Outside CI, `make crossings` runs the same rows on the extraction at seven more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors, ss at 105 C at 2.0 and 3.6 V) and 30 seeds at sf_cold and fs_hot. review/crossings_table.md and review/crossings_mismatch.txt hold its run on the design with VTS, Q1 at two pnp units and leg B at 2.25 units (about 35 min). Every row held at the seven corners except those that miss at the five too: the four supply-transient rows (worst 0.834 and 0.650 V on the steps, 0.890 and 0.647 V in the dips), so that run's verdict is SIGNOFF FAIL: signoff/pending's rows name the sign-off configuration, not this one. The box tempco is 23.2 to 38.5 ppm/C at the twelve corners (fs_hot the highest; sf and fs, where leg B's longer channel moves against the other legs, 34.3 to 38.5). RDY comes at most 19.3 us after any wake at the twelve corners (sf, -40 C, 2.0 V, high resistors, after a 1 us ramp, 0.7 us inside the row) and at most 18.4 us over the 30 seeds at fs_hot, with VREF then within 0.06% (0.10% after the 1 ms ramp, fs hot with low resistors); the sigma of VREF is 4.7 mV at sf_cold and 4.2 mV at fs_hot over the seeds. VTS's error after the calibration is at most 0.036 C, its acquisition at most 9.5 us and VREF's move at most 0.061 mV at the twelve corners; PSRR at 10 kHz is 46.5 dB at ss, 105 C, 2.0 V. `make crossings` was not rerun with the stall bench; its seeds now also run the stall at 1.3 V over the 30 seeds at sf_cold and VTS's error over the 30 seeds at tt, which left CI to keep its time (its last CI figure, 0.022 C at most, is from the sign-off run of f959086, the same circuit). `make review-runs` gives the figures of the design review on the schematic (review/results.txt), last run before the trim. `make margins` gives the VDS - VDSAT margins on the schematic (review/margins.txt), last run after the cascode-bias change and not since leg B's change: the mirror devices now have 0.22 to 0.34 V over the five corners (95 mV at ss_cold before), the cascodes 0.85 V and up, the native pair 0.20 V (sf_cold) and up.
+Outside CI, `make crossings` runs the same rows on the extraction at seven more corners where the ranges cross (ss at -40 C and 3.6 V, sf at -40 C and 3.6 V, ff at 105 C and 2.0 V, sf cold with high resistors, fs hot with low resistors, ss at 105 C at 2.0 and 3.6 V) and 30 seeds at sf_cold and fs_hot. review/crossings_table.md and review/crossings_mismatch.txt hold its run on the design with VTS, Q1 at two pnp units and leg B at 2.25 units (about 35 min). Every row held at the seven corners except those that miss at the five too: the four supply-transient rows (worst 0.834 and 0.650 V on the steps, 0.890 and 0.647 V in the dips), so that run's verdict is SIGNOFF FAIL: signoff/pending's rows name the sign-off configuration, not this one. The box tempco is 23.2 to 38.5 ppm/C at the twelve corners (fs_hot the highest; sf and fs, where leg B's longer channel moves against the other legs, 34.3 to 38.5). RDY comes at most 19.3 us after any wake at the twelve corners (sf, -40 C, 2.0 V, high resistors, after a 1 us ramp, 0.7 us inside the row) and at most 18.4 us over the 30 seeds at fs_hot, with VREF then within 0.06% (0.10% after the 1 ms ramp, fs hot with low resistors); the sigma of VREF is 4.7 mV at sf_cold and 4.2 mV at fs_hot over the seeds. VTS's error after the calibration is at most 0.036 C, its acquisition at most 9.5 us and VREF's move at most 0.061 mV at the twelve corners; PSRR at 10 kHz is 46.5 dB at ss, 105 C, 2.0 V. `make crossings` was not rerun with the stall bench or the pd_ramp bench; its seeds now also run the stall at 1.3 V over the 30 seeds at sf_cold and VTS's error over the 30 seeds at tt, which left CI to keep its time (its last CI figure, 0.022 C at most, is from the sign-off run of f959086, the same circuit). `make review-runs` gives the figures of the design review on the schematic (review/results.txt), last run before the trim. `make margins` gives the VDS - VDSAT margins on the schematic (review/margins.txt), last run after the cascode-bias change and not since leg B's change: the mirror devices now have 0.22 to 0.34 V over the five corners (95 mV at ss_cold before), the cascodes 0.85 V and up, the native pair 0.20 V (sf_cold) and up.
 
 signoff/pending holds the four supply-transient rows (peak and sag of supply_step and supply_dip), each with three attempts in doc/failures.rst, the two stall rows that fail (N2's falls and RDY's error, four attempts at a hold-off in doc/failures.rst, "Start-up cycling below the supply range"), and the curvature correction of architecture section 11.4, which is not built (two attempts in doc/failures.rst, the choice in design review S1). Every row, cell and fault of the specification is built and met at its corners.
 
@@ -149,7 +149,7 @@ model/amroc.va is a Verilog-A model of the macro for chip-level budgets, compile
 - the trim: VREF scales by R3(code)/R3(1000) = 1 + (8 - code) trim_step, a TRIM bit counting as high above VDDA/2;
 - VTS = vts0 + vts1 dT + vts_c g(T) + vts_b (VDDA - 3.3) once the dead time ends, 0 in PD (the transistors' VTS is not driven in PD and does not fall to 0 V), through r_vts = 50 kohm (VT / 0.5 uA at 27 C), g(T) = (k/q) Tk ln(Tk / 300.15 K), the datasheet's curvature term.
 
-It does not represent the wake's overshoot: the highest VREF after a wake is a transistor figure (the peak rows above, at most 0.769 V extracted, over the seeds at tt).
+It does not represent the wake's overshoot: the highest VREF after a wake is a transistor figure (the peak rows above, at most 0.768 V extracted with the benches' load, over the seeds at tt).
 
 **How it is fitted.** The model bench (benches/model.py, the bench `model` of signoff/amroc.toml, cell amroc_core) runs at each corner on the extracted transistors through signoff's header and netlist: temperature sweeps of VREF and supply current from -40 to 105 C in 5 C steps at 2.0, 2.4, 2.8, 3.3 and 3.6 V, the power-down current from 27 to 105 C at 2.0 and 3.6 V, and the wakes from PD and after VDDA ramps of 1 us and 1 ms with the sign-off benches' sources and load. With numpy it fits V0, a1, a2 and b1 by least squares at 2.0, 2.8 and 3.6 V and -40, -25, ... 95 and 105 C; the current terms; v_start as the supply at which VREF enters its 0.5% band in the 1 ms ramp; t_dead as the longer time to 10% of final VREF from PD and after the 1 us ramp (each timed from where the model starts counting, PD's fall or v_start), and tau so that the settle from t_dead enters the 0.5% band when the slower of those two wakes does, so the model never reports VREF valid before the transistors in those modes. trim_step comes from the transistors' VREF at codes 0000 and 1111 against 1000, at 27 C and the corner's supply. It then simulates the compiled model on the same benches and compares VREF at 2.4 and 3.3 V and at the 19 temperatures that the fit did not use, and at the codes 0000, 0111, 1000 and 1111 (err_trim_mv; 0111 is not in the fit).
 
@@ -208,7 +208,7 @@ The macro top is 407 x 377 um (153,400 um2), amroc_core 404 x 377 um (152,170 um
 | `make flow` | runs the register through the stock OpenROAD flow by hand into build/flow and prints its figures (the bench `flow` does the same in `signoff run`) |
 | `make datasheet` | after `make test`, writes the datasheet's plots (doc/datasheet/) and its table of figures (doc/datasheet_figures.rst) from build/signoff and review/crossings_table.md, with matplotlib in build/plotenv |
 
-A whole `make test` takes about 16 to 24 minutes on 8 cores (943 s in .ci/run on a clean clone of 6dbc5d9, 1,411 s on one of 1c26eba and 1,395 s on one of aa67f3e, the commit that added VTS, each with an empty HOME and nothing else running), nearly all of it the sign-off's simulations of the extracted core. The model bench takes about 4 minutes a corner, most of it DC temperature sweeps that the kit's HSPICE compatibility mode (ngbehavior=hsa, which signoff sets) makes about three times slower; the Q2 fault refits it at tt alone. The stock flow takes about 2.5 minutes on one thread.
+A whole `make test` takes about 16 to 28 minutes on 8 cores (943 s in .ci/run on a clean clone of 6dbc5d9, 1,411 s on one of 1c26eba, 1,395 s on one of aa67f3e, the commit that added VTS, and 1,643 s on one of 6790b39, the commit that added the pd_ramp bench, whose 20 runs took about 560 s of the cores' time; each with an empty HOME and nothing else running), nearly all of it the sign-off's simulations of the extracted core. The model bench takes about 4 minutes a corner, most of it DC temperature sweeps that the kit's HSPICE compatibility mode (ngbehavior=hsa, which signoff sets) makes about three times slower; the Q2 fault refits it at tt alone. The stock flow takes about 2.5 minutes on one thread.
 
 ## Tools
 
