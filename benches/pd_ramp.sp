@@ -24,7 +24,7 @@ CRDY RDY 0 50f
 VTR TRAMP 0 {tramp}
 
 * N2 and S under their schematic and extracted names, as in the wake benches
-.save v(PD) v(RDY) v(VDDA) v(VREF) i(VDD) v(XDUT.XCORE.XSU.N2) v(XDUT.XCORE.XSU_N2)
+.save v(RDY) v(VDDA) v(VREF) i(VDD) v(XDUT.XCORE.XSU.N2) v(XDUT.XCORE.XSU_N2)
 + v(XDUT.XCORE_XSU_N2) v(XDUT.XCORE.S) v(XDUT.XCORE_S) v(TRAMP)
 .control
 tran 100n 3.19m 0 1u

@@ -89,13 +89,13 @@ XNB2 B1   VREF TB   VSSA sky130_fd_pr__nfet_05v0_nvt w=5 l=2 ad=2.9 as=2.9 pd=11
 XNB4 B1   VA   TB   VSSA sky130_fd_pr__nfet_05v0_nvt w=0.5 l=6.4 ad=0.29 as=0.29 pd=2.16 ps=2.16
 XPB1 DB   DB   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.16 as=1.16 pd=5.16 ps=5.16
 XPB2 B1   DB   VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.16 as=1.16 pd=5.16 ps=5.16
-* B1 starts low on a supply ramp with PD low, before anything biases the comparators, so that SHORT, through a
-* real device, holds RDY low, CT at zero and A2 low until the core runs: left to the gate
-* capacitance of its PMOS loads B1 rose with VDDA, A2 followed SA up, and RDY rose 4 us into a
-* 1 us ramp at ss_cold
+* B1 starts low on a supply ramp with PD low, before anything biases the comparators, so that
+* SHORT, through a real device, holds RDY low, CT at zero and A2 low until the core runs: left to
+* the gate capacitance of its PMOS loads B1 rose with VDDA, A2 followed SA up, and RDY rose 4 us
+* into a 1 us ramp at ss_cold
 XCB  B1   VSSA sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * PD parks B1 at VDDA: the tail is off in PD, and a low B1 (XCB starts it there on a ramp) would
-* turn XPS on against XKSP
+* turn XPS on against XKSP. 2/1 as the other PD parks; it adds about 12 fF to B1 (extracted)
 XPBP B1   PDB  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.16 as=1.16 pd=5.16 ps=5.16
 * tail, low enough that the pair stays in weak inversion, enough to slew B1 at about 3 V/us
 XTB  TB   NB   VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.29 as=0.29 pd=2.16 ps=2.16
